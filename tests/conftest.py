@@ -1,0 +1,14 @@
+# -----------------------------------------------------------------------------
+# conftest.py                    Shared test fixtures
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def cases():
+    return CASES

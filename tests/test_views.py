@@ -1,0 +1,99 @@
+# -----------------------------------------------------------------------------
+# test_views.py                  Netlist and layout make steps
+# -----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+
+import pytest
+
+from millrace import ROOT, sizes
+
+CONFIG = tomllib.loads((ROOT / "signoff" / "rx_frontend.toml").read_text())
+CELLS = {cell["name"]: cell["ports"].split() for cell in CONFIG["cell"]}
+VENV = ROOT / "build" / "venv"
+
+
+def built(path):
+    full = ROOT / path
+    assert full.exists(), f"{path} is missing: run make views first"
+    return full
+
+
+def project_copy(tmp_path):
+    """A copy of the sources, with mtimes kept so make rebuilds only what a test changes."""
+    copy = tmp_path / "project"
+    for name in ("Makefile", "pyproject.toml", "millrace", "xschem", "design", "layout", "signoff"):
+        source = ROOT / name
+        if source.is_dir():
+            shutil.copytree(source, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+        else:
+            copy.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, copy / name)
+    return copy
+
+
+def make(copy, target):
+    env = dict(os.environ, HOME=str(copy))
+    return subprocess.run(["make", "-C", str(copy), f"VENV={VENV}", target],
+                          capture_output=True, text=True, env=env)
+
+
+# ============================================================================
+# Netlists
+# ============================================================================
+
+def devices(netlist):
+    found = {}
+    for line in netlist.splitlines():
+        if line.startswith("X"):
+            fields = line.split()
+            params = dict(field.split("=", 1) for field in fields if "=" in field)
+            found[fields[0]] = (fields[-len(params) - 1], params)
+    return found
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_netlist_ports_follow_signoff_order(cell):
+    text = built(f"build/netlist/{cell}.spice").read_text()
+    header = re.search(rf"^\.subckt {cell} (.*)$", text, re.MULTILINE)
+    assert header, f"no subcircuit {cell}"
+    assert header.group(1).split() == CELLS[cell]
+
+
+def test_stage1_netlist_carries_the_sizes():
+    stage = sizes.load()["tia_stage1"]
+    found = devices(built("build/netlist/tia_stage1.spice").read_text())
+    expected = {"XM1": "pair", "XM2": "pair", "XM3": "tail", "XM4": "load", "XM5": "load"}
+    assert set(found) == set(expected)
+    for name, key in expected.items():
+        model, params = found[name]
+        device = stage[key]
+        assert model == f"sky130_fd_pr__{device['model']}"
+        assert float(params["W"]) == pytest.approx(device["w"] * device["nf"])
+        assert float(params["L"]) == pytest.approx(device["l"])
+        assert int(params["nf"]) == device["nf"]
+        assert params["m"] == "1"
+
+
+def test_netlist_step_fails_on_missing_symbol(tmp_path):
+    copy = project_copy(tmp_path)
+    path = copy / "xschem" / "tia_stage1.sch"
+    path.write_text(path.read_text().replace("devices/lab_pin.sym} 370 -200", "devices/nokit_pin.sym} 370 -200"))
+    result = make(copy, "build/netlist/tia_stage1.spice")
+    assert result.returncode != 0
+    assert "could not netlist tia_stage1" in result.stderr
+    assert not (copy / "build" / "netlist" / "tia_stage1.spice").exists()
+
+
+def test_netlist_step_fails_on_stale_schematic(tmp_path):
+    copy = project_copy(tmp_path)
+    path = copy / "design" / "rx_frontend.sizes.toml"
+    text = path.read_text()
+    path.write_text(re.sub(r"(\[tia_stage1\.tail\][^\[]*?nf\s*=\s*)(\d+)", lambda m: m.group(1) + str(int(m.group(2)) + 2), text))
+    result = make(copy, "build/netlist/tia_stage1.spice")
+    assert result.returncode != 0
+    assert "differ from the sizes file" in result.stderr

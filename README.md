@@ -1,0 +1,52 @@
+# millrace-sizer
+
+millrace-sizer is the analog front end of an integrated optical receiver on the SKY130 1.8 V devices, together with the Python tool that sizes it. The front end, `rx_frontend`, is a differential shunt-feedback transimpedance amplifier with a three-stage core, two pfet-triode and poly feedback legs, an on-chip dummy input capacitor and a 4-bit gain DAC. The tool builds gm/ID tables from ngspice, encodes the shunt-feedback equations of the thesis "Equalizer for an Integrated Optical Receiver in 65nm CMOS" (section 2.2.1), and sizes the block for least area against the locked specification. Each cell has an xschem schematic and a Magic Tcl layout generator, and the block is signed off with the machine's `signoff` command.
+
+## 1. Status
+
+The first core gain stage, `tia_stage1`, is drawn, laid out and passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run.
+
+## 2. Tools
+
+The project needs the tools below on the PATH and the SkyWater sky130A PDK under `$PDK_ROOT`. `.ci/run` installs the Debian packages of any that are missing and stops with a message naming each tool that it still cannot find.
+
+| Tool | Used for |
+|---|---|
+| `signoff` | Sign-off: DRC, LVS, extraction, specification rows, faults and the lock |
+| ngspice | gm/ID tables and benches |
+| xschem | Schematics and their netlists |
+| Magic | Layout generators |
+| Netgen, KLayout | Run by `signoff` for LVS and DRC |
+| Python 3.11 | The `millrace` package, in a venv under `build/venv` |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` means that the block is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`.
+
+## 3. Commands
+
+The main job builds every netlist and layout from source:
+
+```
+make views
+```
+
+The test command sets up the venv, builds the gm/ID tables and the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a test or sign-off fails.
+
+```
+make check
+```
+
+The other targets are `make netlists`, `make layouts`, `make tables`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`.
+
+## 4. Layout of the repository
+
+The folders below hold one view each.
+
+| Folder | Contents |
+|---|---|
+| `design/` | Sizes and bench conditions |
+| `xschem/` | Schematics and symbols |
+| `layout/` | Magic Tcl layout generators |
+| `millrace/` | The sizing tool |
+| `signoff/` | Sign-off configuration, locked limits and open items |
+| `doc/` | Design notes and the design review table |
+| `tests/` | Tests, their inputs (`cases/`) and planted faults (`faults/`) |
