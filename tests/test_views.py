@@ -97,3 +97,9 @@ def test_netlist_step_fails_on_stale_schematic(tmp_path):
     result = make(copy, "build/netlist/tia_stage1.spice")
     assert result.returncode != 0
     assert "differ from the sizes file" in result.stderr
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_symbol_pins_follow_signoff_order(cell):
+    text = (ROOT / "xschem" / f"{cell}.sym").read_text()
+    assert re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=", text, re.MULTILINE) == CELLS[cell]

@@ -16,9 +16,9 @@ N 500 -430 500 -460 {lab=vdd}
 N 320 -460 500 -460 {lab=vdd}
 N 410 -170 410 -140 {lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M4
-L=0.5
-W=16
-nf=8
+L=0.15
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -30,9 +30,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 1 {name=M5
-L=0.5
-W=16
-nf=8
+L=0.15
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,8 +45,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M1
 L=0.15
-W=16
-nf=8
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,8 +59,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 1 {name=M2
 L=0.15
-W=16
-nf=8
+W=20
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -72,9 +72,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 390 -200 0 0 {name=M3
-L=0.5
-W=16
-nf=8
+L=0.25
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
