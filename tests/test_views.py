@@ -103,3 +103,58 @@ def test_netlist_step_fails_on_stale_schematic(tmp_path):
 def test_symbol_pins_follow_signoff_order(cell):
     text = (ROOT / "xschem" / f"{cell}.sym").read_text()
     assert re.findall(r"^B 5 \S+ \S+ \S+ \S+ \{name=(\w+) dir=", text, re.MULTILINE) == CELLS[cell]
+
+
+# ============================================================================
+# Layouts
+# ============================================================================
+
+def gds_labels(path, cell):
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.cell(cell)
+    assert top is not None, f"{path} has no cell {cell}"
+    labels = set()
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.add(shape.text.string)
+    return labels
+
+
+@pytest.mark.parametrize("cell", sorted(CELLS))
+def test_layout_labels_every_port_in_top_cell(cell):
+    labels = gds_labels(built(f"build/gds/{cell}.gds"), cell)
+    missing = set(CELLS[cell]) - labels
+    assert not missing, f"ports without a label in {cell}: {sorted(missing)}"
+
+
+def test_layout_step_fails_on_garbled_sizes(tmp_path):
+    copy = project_copy(tmp_path)
+    (copy / "build" / "layout").mkdir(parents=True)
+    (copy / "build" / "layout" / "sizes.tcl").write_text("set sizes [dict create tia_stage1\n")
+    result = subprocess.run([str(copy / "layout" / "build.sh"), "tia_stage1"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "Magic failed on tia_stage1" in result.stderr
+    assert not (copy / "build" / "gds" / "tia_stage1.gds").exists()
+
+
+def test_layout_step_fails_on_missing_device(tmp_path):
+    copy = project_copy(tmp_path)
+    (copy / "build" / "layout").mkdir(parents=True)
+    text = built("build/layout/sizes.tcl").read_text()
+    (copy / "build" / "layout" / "sizes.tcl").write_text(
+        "\n".join(line for line in text.splitlines() if " tail " not in line) + "\n")
+    result = subprocess.run([str(copy / "layout" / "build.sh"), "tia_stage1"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (copy / "build" / "gds" / "tia_stage1.gds").exists()
+
+
+def test_layout_step_builds_from_sizes(tmp_path):
+    copy = project_copy(tmp_path)
+    (copy / "build" / "layout").mkdir(parents=True)
+    shutil.copy(built("build/layout/sizes.tcl"), copy / "build" / "layout" / "sizes.tcl")
+    result = subprocess.run([str(copy / "layout" / "build.sh"), "tia_stage1"], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert set(CELLS["tia_stage1"]) <= gds_labels(copy / "build" / "gds" / "tia_stage1.gds", "tia_stage1")
