@@ -73,11 +73,9 @@ build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) layout/build.sh build
 # gm/ID tables
 #==============================================================================
 
-tables: build/gmid/complete
-
-build/gmid/complete: millrace/gmid.py millrace/spice.py $(VENV)/installed
-	$(MILLRACE) tables --out build/gmid
-	touch $@
+# Every table is opened and its grid compared, so a damaged one is rebuilt.
+tables: $(VENV)/installed
+	$(MILLRACE) tables --if-stale --out build/gmid
 
 #==============================================================================
 # Tests and sign-off

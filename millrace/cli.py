@@ -10,6 +10,12 @@ from . import MillraceError
 
 def _tables(args):
     from . import gmid
+    if args.if_stale:
+        problems = gmid.stale_tables(args.out)
+        if not problems:
+            print(f"tables: every table in {args.out} is complete")
+            return
+        print(f"tables: rebuilding, {len(problems)} tables missing or stale, first: {problems[0]}")
     gmid.build_tables(args.out, jobs=args.jobs)
 
 
@@ -25,6 +31,8 @@ def parser():
     tables = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
     tables.add_argument("--out", default="build/gmid", help="table folder (default build/gmid)")
     tables.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: cores)")
+    tables.add_argument("--if-stale", action="store_true",
+                        help="build only when a table is missing, damaged or of another grid")
     tables.set_defaults(run=_tables)
 
     annotate = commands.add_parser("annotate", help="write the sizes into the schematics and the layout dictionary")

@@ -1,0 +1,190 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst             Findings of the plan reviews and their cover
+.. ---------------------------------------------------------------------------
+
+==========================
+Design Review of the Plan
+==========================
+
+1. Scope
+========
+
+The millrace-sizer Architecture was reviewed twice before design work began.
+The first review, the Design Review of the Architecture, merged its faults
+into eight findings, and the plan was fixed for each. The second review
+raised three cases from reading the plan and the specification, with no
+simulation. This table names, for each finding and case, the test or run
+that covers it. Where that test does not exist yet, the row names the step
+of the release plan (millrace-sizer Architecture, section 5) that brings it.
+Until every row names a test or run that exists, the item
+``millrace:review:design_review_table`` stays in ``signoff/pending``.
+
+2. First Review
+===============
+
+The eight findings of the first review are listed below with the cover that
+exists now and the cover still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 1
+     - high
+     - Self-biased loads put the common mode at ``vdd`` less VSG of the load
+       (0.94 V at tt, 0.79 V at ss_hot), so the tails leave saturation.
+     - PMOS current-source loads on a ``vload`` port, driven by common-mode
+       control to ``vcm`` inside the window. The window, saturation and
+       ``vcm`` are tool constraints.
+     - ``tia_stage1`` has current-source loads on ``vload``, and
+       ``studies/stage1/run.sh`` (stage.sp) shows 1.1 V inside the window
+       with every device saturated at tt, ss_hot and ff_cold. Not yet:
+       the tool's window tests and the common-mode loop gain at every
+       corner (step 3), the output common mode printed by ``frontend``
+       (step 3).
+   * - 2
+     - high
+     - With its body at ``vdd`` and a fixed ``vctrl`` the feedback pfet's
+       code 0 resistance spreads about nine times between corners, down to
+       64.3 dBOhm at ff, 85 C and 1.62 V.
+     - Leg pfets in their own n-wells tied to the input side, ``vctrl``
+       from a replica pfet at ``vcm`` fed by the DAC current. DNL is taken
+       on the DAC current.
+     - Not yet: the tool's evaluation at all nine corners (step 3),
+       ``zt_min_code`` after extraction (steps 6 and 7), the crossing study
+       at ff_hot and ss_cold (step 9).
+   * - 3
+     - high
+     - A table grid ending at 0.6 V of VSB and 1.8 V of VGS and VDS stops
+       every sizing run at ff_cold, and 144 runs overrun the table budget.
+     - VSB to 1.2 V, VGS and VDS to 2.0 V, one ngspice run a device,
+       process and temperature. An off-grid lookup is an error naming the
+       device and axis.
+     - ``tests/test_gmid.py``: ``test_points_just_inside_each_axis_end``
+       and ``test_points_just_past_each_axis_end_fail`` on every axis,
+       ``test_every_built_table_matches_the_grid`` on the full grid, and
+       ``test_deck_sweeps_every_geometry_in_one_run``. ``millrace tables``
+       prints the build time in CI.
+   * - 4
+     - medium
+     - A thermal-only noise model with one leg reads at most 0.23 uA for a
+       2 um pair that integrates to 0.304 uA, so least area passes a design
+       that fails sign-off.
+     - A noise grid of the gate-referred density at 1 kHz and 1 MHz,
+       flicker noise in the model, both legs counted.
+     - ``tests/test_gmid.py``: ``test_noise_between_vgs_nodes_matches_ngspice``
+       (the stored density against a direct ``.noise`` run),
+       ``test_noise_grid_edges`` and ``test_noise_terms_and_finger_count``
+       (flicker and thermal terms). The integration itself is tested by
+       ``tests/test_tia.py::test_noise_of_lone_resistor`` (4kT/R) and
+       ``test_noise_of_flicker_spectrum``. Not yet: the tool's noise of one
+       stage against ``.noise`` at 10 kHz and 100 MHz (step 3),
+       ``input_noise`` after extraction (steps 6 and 7).
+   * - 5
+     - high
+     - ss_hot and ff_cold pair passives the benign way for phase margin and
+       bandwidth, and ``res_xhigh_po`` has no temperature coefficient in
+       ngspice.
+     - ``res_high_po`` for every resistor. Crossing corners in the locked
+       limits, and the tool holds every row at all nine corners.
+     - The nine corners are in ``signoff/rx_frontend.limits.toml``. Not
+       yet: the tool's evaluation at all nine corners (step 3), the
+       crossing study with ``signoff sim`` (step 9).
+   * - 6
+     - medium
+     - A phase read within +-180 deg turns a -10 deg margin into 350 deg,
+       and a common-mode loop that never reaches unity voids a
+       crossing-based measure.
+     - Unwrapped phase, least margin over every crossing, no margin for a
+       loop that never crosses, the common-mode loop printed as its peak
+       gain.
+     - ``tests/test_tia.py``: ``test_phase_margin_of_minus_ten_degrees``,
+       ``test_phase_margin_without_unity_crossing``,
+       ``test_phase_margin_after_wrap``,
+       ``test_phase_margin_takes_least_of_two_crossings`` and
+       ``test_phase_margin_two_pole_analytic``. Not yet: the same rule in
+       the ``loop`` bench measure and the common-mode peak gain (step 3).
+   * - 7
+     - medium
+     - With the feedback pfet off at every code the gain steps are about
+       1e-8 dB, so ``gain_monotonic`` passes or fails at random.
+     - The replica keeps the pfet on at every code, the tool requires a
+       step of at least 0.1 dB, and the benches run at ``reltol=1e-5``.
+     - Not yet: the tool's step constraint test (step 3 and 4),
+       ``gain_monotonic`` after extraction (step 7).
+   * - 8
+     - medium
+     - A full differential evolution in CI takes 10 to 28 minutes and
+       pushes CI past 60 minutes.
+     - CI checks the committed sizes with ``millrace size --check``. The
+       full optimisation is the main job.
+     - Not yet: the determinism test of the optimiser and the CI step
+       times (step 3).
+
+3. Second Review
+================
+
+The three cases of the second review are listed below. Each held for the
+plan. R1 and R3 were run on single devices in ``studies/review/run.sh``,
+whose figures are in the note Review Cases R1 and R3 in Simulation, and R2
+is a loop-measure test. None of the parts they concern is built yet, so each
+rule stands in the description of the open item that will carry it, in
+``signoff/pending``, and in the bench conditions where it is a condition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 34 28
+
+   * - No.
+     - Case
+     - Rule
+     - Covering test or run
+   * - R1
+     - A DAC that sources current into ``idac`` pushes current into the
+       replica pfet, whose source sits at ``vcm``. ``vctrl`` rises above
+       ``vcm`` and the leg pfets are off at every code (replica_polarity.sp
+       puts ``vctrl`` at 1.89 V at tt, with the 20 uA flowing through the
+       forward-biased drain junction). The ``dac`` bench alone does not
+       show it, and an ideal source in the early decks hides it.
+     - ``gain_dac`` sinks ``idac`` out of the replica (NMOS steering or an
+       NMOS output mirror), and ``vctrl`` keeps that sink saturated at
+       code 0 at every corner. The same run shows that a 6 um by 0.35 um
+       replica sinking 20 uA puts ``vctrl`` below ``vss`` at tt and
+       ff_cold, so the replica and the code 0 current must be sized for
+       that headroom.
+     - Not yet: the DAC sizing constraint and the ``frontend`` bench with
+       the real DAC (step 4). The rule stands in the open items
+       ``millrace:cell:gain_dac`` and ``millrace:tool:dac_sizing``.
+   * - R2
+     - A common-mode loop with a DC gain of 100 and poles at 100 MHz,
+       100 MHz and 1 GHz crosses unity near 864 MHz with -27.6 deg of
+       margin and oscillates, while the operating point, AC and noise runs
+       all look normal.
+     - A phase margin row for each common-mode loop on extracted cells at
+       every corner, and a transient of extracted ``rx_frontend`` with a
+       supply ramp and a common-mode kick that must settle.
+     - ``tests/test_tia.py::test_oscillating_common_mode_loop_reads_negative``
+       shows that the margin measure reads this loop as -27.6 deg. Not yet:
+       the rows and the transient, which come with the common-mode control
+       of ``tia_core`` (steps 3 and 6). The rule stands in the open item
+       ``millrace:cell:tia_core``.
+   * - R3
+     - No bench applies the mean photocurrent. Drawn out of ``inp`` (the
+       cathode is there) it lowers the code 0 transimpedance by 0.44 dB at
+       tt and 0.42 dB at ff_hot once the leg sits as in the closed loop
+       (mean_photocurrent.sp). With ``outn`` held at ``vcm`` instead, the
+       change reverses to +0.52 dB, so the sign depends on the common-mode
+       placement and only the full circuit can show it.
+     - The mean photocurrent is drawn out of ``inp`` in the full circuit,
+       with a greatest value for every code in ``design/conditions.toml``
+       (20 uA at code 0, falling by 1 uA a code to 5 uA at code 15). Every
+       row holds at no mean current and at that greatest value, in the
+       benches and in the tool's constraints.
+     - Not yet: the ``frontend`` and ``loop`` benches and the tool's
+       constraints (step 3). The rule stands in the open items of the
+       specification rows and ``millrace:tool:sizing``.

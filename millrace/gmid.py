@@ -1,0 +1,685 @@
+# -----------------------------------------------------------------------------
+# gmid.py                        gm/ID tables from ngspice sweeps
+# -----------------------------------------------------------------------------
+
+import shutil
+import tempfile
+import time
+import zipfile
+from bisect import bisect_right
+from dataclasses import dataclass
+from functools import cached_property
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import ROOT, MillraceError, spice
+
+FOLDER   = ROOT / "build" / "gmid"
+REBUILD  = "make tables"
+FORMAT   = 1
+EDGE     = 1e-9                          # V or um, slack at the grid ends
+
+DEVICES   = ("nfet_01v8", "pfet_01v8")
+PROCESSES = ("tt", "ss", "ff")
+TEMPS     = (-40, 27, 85)
+
+# sf is a slow nfet with a fast pfet, fs the reverse
+CROSSED = {"sf": {"nfet_01v8": "ss", "pfet_01v8": "ff"},
+           "fs": {"nfet_01v8": "ff", "pfet_01v8": "ss"}}
+
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css")
+
+# ngspice operating-point parameters read for each geometry
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css",
+         "cgso", "cgdo", "capbd", "capbs")
+
+# Lookup names. Extensive ones scale with the finger count, which counts NF
+# fingers as NF lone fingers and so overstates the drain and source junction
+# caps of fingers that share diffusion.
+EXTENSIVE = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb", "CGG": "cgg",
+             "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css"}
+INTENSIVE = {"VTH": "vth", "VT": "vth", "VDSAT": "vdsat"}
+
+# Lookups are local cubic (four-point Lagrange) on every swept axis. Currents,
+# conductances and noise are interpolated as logarithms, and all but the caps
+# against 1/L, because below threshold they are exponential in VGS and VSB and
+# the short-channel roll-off is steep in L. Plain linear interpolation was off
+# by up to 30% between VSB nodes, this scheme by less than 1% between voltage
+# nodes. Between length nodes the kit's bins still leave several percent on
+# ID, so lengths are best taken from the grid.
+STENCIL     = 4
+LOGARITHMIC = {"id", "gm", "gds", "gmb"}
+INVERSE_L   = {"id", "gm", "gds", "gmb", "vth", "vdsat", "noise_lo", "noise_hi"}
+
+
+# -----------------------------------------------------------------------------
+# Grid
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Sweep:
+    start: float
+    stop:  float
+    step:  float
+
+    @cached_property
+    def values(self):
+        count = int(round((self.stop - self.start) / self.step)) + 1
+        values = np.round(self.start + self.step * np.arange(count), 9)
+        values.flags.writeable = False
+        return values
+
+    @cached_property
+    def nodes(self):
+        return tuple(float(value) for value in self.values)
+
+
+@dataclass(frozen=True)
+class Grid:
+    lengths:    tuple                    # um
+    widths:     tuple                    # um, one finger
+    vgs:        Sweep
+    vds:        Sweep
+    vsb:        Sweep
+    noise_vgs:  Sweep
+    noise_vds:  float
+    noise_vsb:  float
+    noise_freq: tuple                    # Hz, low and high
+
+    def axes(self):
+        return {"l": np.array(self.lengths, float), "w": np.array(self.widths, float),
+                "vgs": self.vgs.values, "vds": self.vds.values, "vsb": self.vsb.values,
+                "noise_vgs": self.noise_vgs.values,
+                "noise_bias": np.array([self.noise_vds, self.noise_vsb], float),
+                "noise_freq": np.array(self.noise_freq, float)}
+
+    def shape(self):
+        return (len(self.widths), len(self.lengths), len(self.vsb.values),
+                len(self.vds.values), len(self.vgs.values))
+
+    def noise_shape(self):
+        return (len(self.widths), len(self.lengths), len(self.noise_vgs.values))
+
+
+GRID = Grid(lengths    = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0),
+            widths     = (1.0, 2.0, 4.0),
+            vgs        = Sweep(0.0, 2.0, 0.025),
+            vds        = Sweep(0.0, 2.0, 0.05),
+            vsb        = Sweep(0.0, 1.2, 0.2),
+            noise_vgs  = Sweep(0.0, 2.0, 0.1),
+            noise_vds  = 0.9,
+            noise_vsb  = 0.0,
+            noise_freq = (1e3, 1e6))
+
+
+def temp_label(temp):
+    return f"{temp:g}C"
+
+
+def file_name(device, process, temp):
+    return f"{device}_{process}_{temp_label(temp)}.npz"
+
+
+def _rebuild(path, problem):
+    return MillraceError(f"gm/ID table {spice.where(path)} {problem}; rebuild it with `{REBUILD}` (millrace tables)")
+
+
+# -----------------------------------------------------------------------------
+# Decks
+# -----------------------------------------------------------------------------
+
+def _instance(device, index):
+    return f"@m.xg{index}.msky130_fd_pr__{device}"
+
+
+def _noise_name(index, step, end):
+    return f"nz{index}_{step}_{end}"
+
+
+def deck(device, process, temp, grid=GRID, library=None):
+    """One deck sweeping every geometry of one device at one process and temperature."""
+    if device not in DEVICES:
+        raise MillraceError(f"device {device!r} is not one of {DEVICES}")
+    library = library or spice.kit_library()
+    pfet = device.startswith("pfet")
+    geometries = [(w, l) for w in grid.widths for l in grid.lengths]
+
+    lines = [f"* gm/ID sweep of sky130_fd_pr__{device}, {process}, {temp_label(temp)}",
+             f'.lib "{library}" {process}',
+             f".temp {temp:g}",
+             "",
+             "* bias, source at ground"]
+
+    # pfet sources are turned round so that every sweep runs over magnitudes
+    if pfet:
+        lines += ["vgs 0 g dc 0 ac 1", "vds 0 d dc 0", "vsb b 0 dc 0"]
+    else:
+        lines += ["vgs g 0 dc 0 ac 1", "vds d 0 dc 0", "vsb 0 b dc 0"]
+
+    # Diffusion areas follow the kit's schematic symbols for one finger, so the
+    # drain and source caps match an annotated schematic.
+    lines += ["", "* one finger per geometry, drain current sensed for the noise runs"]
+    for index, (w, l) in enumerate(geometries):
+        lines += [f"xg{index} d{index} g 0 b sky130_fd_pr__{device} w={w:g} l={l:g} nf=1 "
+                  f"ad={w * 0.29:.6g} as={w * 0.29:.6g} pd={2 * (w + 0.29):.6g} ps={2 * (w + 0.29):.6g}",
+                  f"vsense{index} d d{index} dc 0",
+                  f"hsense{index} n{index} 0 vsense{index} 1"]
+
+    lines += ["", ".control", "set filetype=binary", "save v(d)"]
+    for index in range(len(geometries)):
+        lines.append("save " + " ".join(f"{_instance(device, index)}[{name}]" for name in SAVED))
+
+    # .dc steps two sources, so VSB steps by alter with one raw file each
+    vgs, vds = grid.vgs, grid.vds
+    for step, vsb in enumerate(grid.vsb.values):
+        lines += [f"alter vsb dc = {vsb:.6g}",
+                  f"dc vgs {vgs.start:.6g} {vgs.stop:.6g} {vgs.step:.6g} vds {vds.start:.6g} {vds.stop:.6g} {vds.step:.6g}",
+                  f"write vsb{step}.raw",
+                  "destroy all"]
+
+    # noise, the save list must go or the spectra are not kept
+    low, high = grid.noise_freq
+    lines += ["delete all",
+              f"alter vds dc = {grid.noise_vds:.6g}",
+              f"alter vsb dc = {grid.noise_vsb:.6g}"]
+    for step, value in enumerate(grid.noise_vgs.values):
+        lines.append(f"alter vgs dc = {value:.6g}")
+        for index in range(len(geometries)):
+            lo, hi = _noise_name(index, step, "lo"), _noise_name(index, step, "hi")
+            lines += [f"noise v(n{index}) vgs lin 2 {low:.6g} {high:.6g}",
+                      "setplot noise1",
+                      f"let {lo} = inoise_spectrum[0]",
+                      f"let {hi} = inoise_spectrum[1]",
+                      f"print {lo} {hi}",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def noise_names(grid=GRID):
+    count = len(grid.widths) * len(grid.lengths)
+    return tuple(_noise_name(index, step, end)
+                 for index in range(count)
+                 for step in range(len(grid.noise_vgs.values))
+                 for end in ("lo", "hi"))
+
+
+# -----------------------------------------------------------------------------
+# Conversion of one run
+# -----------------------------------------------------------------------------
+
+def _column(raw, device, index, name, log):
+    base = f"{_instance(device, index)}[{name}]"
+    for candidate in (base, f"i({base})", f"v({base})"):
+        if candidate in raw.names:
+            return raw[candidate]
+    raise MillraceError(f"{spice.where(raw.path)}: no vector for {base} (see {spice.where(log)})")
+
+
+def _quantities(saved):
+    return {"id":    saved["id"],
+            "gm":    saved["gm"],
+            "gds":   saved["gds"],
+            "gmb":   saved["gmbs"],
+            "vth":   saved["vth"],
+            "vdsat": saved["vdsat"],
+            # ngspice gives intrinsic caps as charge derivatives, so the
+            # off-diagonal ones are negative and the overlaps and junctions
+            # are separate parameters
+            "cgg":   saved["cgg"] + saved["cgso"] + saved["cgdo"],
+            "cgs":   saved["cgso"] - saved["cgs"],
+            "cgd":   saved["cgdo"] - saved["cgd"],
+            "cdd":   saved["cdd"] + saved["cgdo"] + saved["capbd"],
+            "css":   saved["css"] + saved["cgso"] + saved["capbs"]}
+
+
+def convert(job, result):
+    """Turn one sweep run into a table file; runs in the pool worker."""
+    device, process, temp = job.meta["device"], job.meta["process"], job.meta["temp"]
+    grid, target = job.meta["grid"], Path(job.meta["target"])
+    count_w, count_l, count_vsb, count_vds, count_vgs = grid.shape()
+    vgs, vds = grid.vgs.values, grid.vds.values
+    sweep_vgs = np.tile(vgs, count_vds)
+    sweep_vds = np.repeat(vds, count_vgs)
+
+    arrays = {name: np.empty(grid.shape(), np.float32) for name in QUANTITIES}
+    for step in range(count_vsb):
+        raw = result.raws[f"vsb{step}.raw"]
+        see = f"(see {spice.where(result.log)})"
+        if len(raw) != count_vgs * count_vds:
+            raise MillraceError(f"{spice.where(raw.path)}: {len(raw)} points where the grid has "
+                                f"{count_vgs * count_vds} {see}")
+        if not (np.allclose(raw["v(v-sweep)"], sweep_vgs, atol=1e-6)
+                and np.allclose(np.abs(raw["v(d)"]), sweep_vds, atol=1e-6)):
+            raise MillraceError(f"{spice.where(raw.path)}: sweep points differ from the VGS and VDS grid {see}")
+        for index in range(count_w * count_l):
+            iw, il = divmod(index, count_l)
+            saved = {name: _column(raw, device, index, name, result.log) for name in SAVED}
+            for name, values in _quantities(saved).items():
+                arrays[name][iw, il, step] = values.reshape(count_vds, count_vgs)
+
+    # BSIM4 reports a pfet in magnitudes already; a kit that does otherwise must not pass
+    top = (slice(None), slice(None), slice(None), -1, -1)
+    for name in ("id", "gm", "cgg"):
+        if not np.all(arrays[name][top] > 0):
+            raise MillraceError(f"{device} {process} {temp_label(temp)}: {name} is not positive at the top of the "
+                                f"VGS and VDS grid (see {spice.where(result.log)})")
+
+    noise = {}
+    for end, key in (("lo", "noise_lo"), ("hi", "noise_hi")):
+        density = np.empty(grid.noise_shape())
+        for index in range(count_w * count_l):
+            iw, il = divmod(index, count_l)
+            for step in range(len(grid.noise_vgs.values)):
+                density[iw, il, step] = result.values[_noise_name(index, step, end)]
+        if not np.all(density > 0):
+            raise MillraceError(f"{device} {process} {temp_label(temp)}: a noise density is not positive "
+                                f"(see {spice.where(result.log)})")
+        noise[key] = (density ** 2).astype(np.float32)
+
+    write_table(target, grid, device, process, temp, arrays, noise)
+    for raw in result.raws.values():
+        raw.path.unlink()
+    return str(target)
+
+
+def write_table(path, grid, device, process, temp, arrays, noise):
+    """Write one table file: the grid, the quantities and the noise densities."""
+    fields = {"format": np.array(FORMAT), "device": np.array(device),
+              "process": np.array(process), "temp": np.array(float(temp))}
+    fields.update({f"grid_{name}": values for name, values in grid.axes().items()})
+    fields.update({name: np.asarray(arrays[name], np.float32) for name in QUANTITIES})
+    fields.update({name: np.asarray(noise[name], np.float32) for name in ("noise_lo", "noise_hi")})
+    path = Path(path)
+    with open(path, "wb") as handle:
+        np.savez(handle, **fields)
+
+
+# -----------------------------------------------------------------------------
+# Build
+# -----------------------------------------------------------------------------
+
+def build_tables(out=FOLDER, jobs=None, grid=GRID):
+    """Run every sweep and write one table a device, process and temperature."""
+    out = Path(out)
+    count = spice.workers(jobs)
+    library = spice.kit_library()
+    out.mkdir(parents=True, exist_ok=True)
+    runs = out / "runs"
+    shutil.rmtree(runs, ignore_errors=True)
+    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
+
+    corners = [(device, process, temp) for device in DEVICES for process in PROCESSES for temp in TEMPS]
+    names = noise_names(grid)
+    job_list = [spice.Job(name=f"{device}_{process}_{temp_label(temp)}",
+                          deck=deck(device, process, temp, grid, library),
+                          values=names,
+                          raws=tuple(f"vsb{step}.raw" for step in range(len(grid.vsb.values))),
+                          meta={"device": device, "process": process, "temp": temp, "grid": grid,
+                                "target": str(staging / file_name(device, process, temp))})
+                for device, process, temp in corners]
+
+    start = time.monotonic()
+    print(f"tables: {len(job_list)} ngspice runs, {min(count, len(job_list))} at a time", flush=True)
+
+    def progress(done, total, job):
+        print(f"tables: {job.name} done, {done} of {total} runs, {total - done} left, "
+              f"{time.monotonic() - start:.0f} s", flush=True)
+
+    try:
+        written = spice.run_all(job_list, jobs=count, folder=runs, convert=convert, progress=progress)
+        for path in map(Path, written):
+            path.replace(out / path.name)
+    finally:
+        shutil.rmtree(staging, ignore_errors=True)
+    print(f"tables: {len(written)} tables written to {out} in {time.monotonic() - start:.0f} s", flush=True)
+
+
+def stale_tables(out=FOLDER, grid=GRID):
+    """Problems of the table folder: each table that is missing, damaged or of another grid."""
+    problems = []
+    for device in DEVICES:
+        for process in PROCESSES:
+            for temp in TEMPS:
+                try:
+                    load(device, process, temp, folder=out, grid=grid)
+                except MillraceError as error:
+                    problems.append(str(error))
+    return problems
+
+
+# -----------------------------------------------------------------------------
+# Interpolation
+# -----------------------------------------------------------------------------
+
+def _stencil(axis, point, label, name, unit, coordinate=None):
+    """First node and Lagrange weights of the stencil around one point of an axis."""
+    low, high = axis[0], axis[-1]
+    if not low - EDGE <= point <= high + EDGE:
+        raise MillraceError(f"{label}: {name} = {point:g} {unit} is outside the table grid "
+                            f"({low:g} to {high:g} {unit})")
+    point = min(max(point, low), high)
+    if coordinate is not None:
+        axis, point = [coordinate(node) for node in axis], coordinate(point)
+
+    size = min(STENCIL, len(axis))
+    interval = min(max(bisect_right(axis, point) - 1, 0), len(axis) - 2)
+    first = min(max(interval - (size - 1) // 2, 0), len(axis) - size)
+    nodes = axis[first:first + size]
+    weights = np.ones(size)
+    for j in range(size):
+        for m in range(size):
+            if m != j:
+                weights[j] *= (point - nodes[m]) / (nodes[j] - nodes[m])
+    return first, weights
+
+
+def _combine(values, weights, logarithmic):
+    """Weighted sum over the first axis, taken on logarithms where every value is positive."""
+    plain = np.tensordot(weights, values, axes=1)
+    if not logarithmic:
+        return plain
+    positive = np.all(values > 0, axis=0)
+    logs = np.tensordot(weights, np.log(np.where(values > 0, values, 1.0)), axes=1)
+    return np.where(positive, np.exp(logs), plain)
+
+
+def _inverse(length):
+    return -1.0 / length
+
+
+def _scalar(value, name):
+    if isinstance(value, bool) or np.ndim(value) != 0:
+        raise MillraceError(f"{name} must be a single number, got {value!r}")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise MillraceError(f"{name} must be a single number, got {value!r}") from None
+
+
+# -----------------------------------------------------------------------------
+# Tables
+# -----------------------------------------------------------------------------
+
+class Table:
+    """gm/ID table of one device at one process and temperature."""
+
+    def __init__(self, path, grid=GRID):
+        self.path = Path(path)
+        self.grid = grid
+        self._arrays = {}
+        self._open()
+
+    def _open(self):
+        path = self.path
+        if not path.is_file():
+            raise _rebuild(path, "is missing")
+        try:
+            self._zip = zipfile.ZipFile(path)
+            members = {name[:-4] for name in self._zip.namelist() if name.endswith(".npy")}
+            shapes = {key: self._header(f"{key}.npy") for key in members}
+        except (zipfile.BadZipFile, OSError, ValueError, EOFError) as error:
+            raise _rebuild(path, f"is damaged ({error})") from None
+
+        axes = {f"grid_{name}": values for name, values in self.grid.axes().items()}
+        expected = {name: self.grid.shape() for name in QUANTITIES}
+        expected.update({name: self.grid.noise_shape() for name in ("noise_lo", "noise_hi")})
+        absent = sorted((set(axes) | set(expected) | {"format", "device", "process", "temp"}) - members)
+        if absent:
+            raise _rebuild(path, f"has no '{absent[0]}'")
+
+        if int(self._read("format")) != FORMAT:
+            raise _rebuild(path, f"is of format {int(self._read('format'))}, not {FORMAT}")
+        for key, values in axes.items():
+            stored = self._read(key)
+            if stored.shape != values.shape or not np.allclose(stored, values, rtol=0, atol=1e-9):
+                raise _rebuild(path, f"was built on another grid ({key[5:].upper()} differs)")
+        for key, shape in expected.items():
+            if shapes[key] != shape:
+                raise _rebuild(path, f"holds '{key}' of shape {shapes[key]} where the grid needs {shape}")
+
+        self.device = str(self._read("device"))
+        self.process = str(self._read("process"))
+        self.temp = float(self._read("temp"))
+
+    # the open archive cannot be pickled, so a copy sent to a worker reopens it
+    def __getstate__(self):
+        return {"path": self.path, "grid": self.grid}
+
+    def __setstate__(self, state):
+        self.__init__(state["path"], state["grid"])
+
+    def _header(self, member):
+        with self._zip.open(member) as handle:
+            version = np.lib.format.read_magic(handle)
+            if version == (1, 0):
+                shape, _, _ = np.lib.format.read_array_header_1_0(handle)
+            else:
+                shape, _, _ = np.lib.format.read_array_header_2_0(handle)
+        return shape
+
+    def _read(self, key):
+        try:
+            with self._zip.open(f"{key}.npy") as handle:
+                return np.lib.format.read_array(handle)
+        except (zipfile.BadZipFile, OSError, ValueError, EOFError, KeyError) as error:
+            raise _rebuild(self.path, f"is damaged ({error})") from None
+
+    def array(self, name):
+        if name not in self._arrays:
+            self._arrays[name] = self._read(name)
+        return self._arrays[name]
+
+    @property
+    def label(self):
+        return f"{self.device} {self.process} {temp_label(self.temp)}"
+
+    # -- axes ---------------------------------------------------------------
+
+    def _width(self, W):
+        W = _scalar(W, "W")
+        for index, width in enumerate(self.grid.widths):
+            if abs(width - W) <= EDGE:
+                return index
+        widths = ", ".join(f"{width:g}" for width in self.grid.widths)
+        raise MillraceError(f"{self.label}: finger width W = {W:g} um is not in the table ({widths} um)")
+
+    def _length(self, L, quantity):
+        coordinate = _inverse if quantity in INVERSE_L else None
+        return _stencil(self.grid.lengths, _scalar(L, "L"), self.label, "L", "um", coordinate)
+
+    def _vgs(self, VGS, sweep=None, name="VGS"):
+        """Stencils of one or more VGS points."""
+        nodes = (sweep or self.grid.vgs).nodes
+        try:
+            points = [float(point) for point in np.atleast_1d(np.asarray(VGS, float))]
+        except (TypeError, ValueError):
+            raise MillraceError(f"{name} must be a number or an array of numbers, got {VGS!r}") from None
+        return [_stencil(nodes, point, self.label, name, "V") for point in points]
+
+    @staticmethod
+    def _fingers(NF):
+        if isinstance(NF, bool) or not isinstance(NF, (int, np.integer)) or NF < 1:
+            raise MillraceError(f"finger count NF must be a whole number of at least 1, got {NF!r}")
+        return int(NF)
+
+    def _curve(self, quantity, L, W, VDS, VSB, columns=slice(None)):
+        """One finger's quantity over the VGS nodes in columns, at L, W, VDS and VSB."""
+        grid = self.grid
+        width = self._width(W)
+        l0, lw = self._length(L, quantity)
+        s0, sw = _stencil(grid.vsb.nodes, _scalar(VSB, "VSB"), self.label, "VSB", "V")
+        d0, dw = _stencil(grid.vds.nodes, _scalar(VDS, "VDS"), self.label, "VDS", "V")
+        block = self.array(quantity)[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns]
+        block = block.astype(float)
+
+        plain = np.einsum("i,j,k,ijkv->v", lw, sw, dw, block)
+        if quantity not in LOGARITHMIC:
+            return plain
+        positive = np.all(block > 0, axis=(0, 1, 2))
+        logs = np.einsum("i,j,k,ijkv->v", lw, sw, dw, np.log(np.where(block > 0, block, 1.0)))
+        return np.where(positive, np.exp(logs), plain)
+
+    def _term(self, name, L, W, NF, VDS, VSB, columns=slice(None)):
+        """Curve over the VGS nodes of one lookup name, with the key of its array."""
+        if name in EXTENSIVE:
+            return self._curve(EXTENSIVE[name], L, W, VDS, VSB, columns) * NF, EXTENSIVE[name]
+        if name in INTENSIVE:
+            return self._curve(INTENSIVE[name], L, W, VDS, VSB, columns), INTENSIVE[name]
+        span = self.grid.vgs.values[columns].shape
+        if name == "W":
+            return np.full(span, _scalar(W, "W") * NF), None
+        if name == "L":
+            return np.full(span, _scalar(L, "L")), None
+        known = sorted(EXTENSIVE) + sorted(set(INTENSIVE)) + ["L", "W"]
+        raise MillraceError(f"unknown table quantity '{name}' (known: {', '.join(known)})")
+
+    # -- lookups ------------------------------------------------------------
+
+    def lookup(self, expression, *, L, VDS, VSB, VGS=None, GM_ID=None, W=2.0, NF=1):
+        """A quantity or ratio ('GM_ID', 'ID_W', 'GM_CGG') over VGS, at VGS, or at a gm/ID.
+
+        Every extensive quantity is per finger times NF. Without VGS or GM_ID
+        the result is the curve over the VGS nodes of the grid.
+        """
+        NF = self._fingers(NF)
+        parts = expression.upper().split("_")
+        if len(parts) not in (1, 2) or not all(parts):
+            raise MillraceError(f"lookup expression '{expression}' must be a quantity or a ratio such as GM_ID")
+        if VGS is not None and GM_ID is not None:
+            raise MillraceError("give VGS or GM_ID to a lookup, not both")
+        if GM_ID is not None:
+            VGS = self.lookup_vgs(GM_ID=GM_ID, L=L, VDS=VDS, VSB=VSB, W=W)
+
+        if VGS is None:
+            values = [curve for curve, _ in (self._term(part, L, W, NF, VDS, VSB) for part in parts)]
+        else:
+            stencils = self._vgs(VGS)
+            low = min(first for first, _ in stencils)
+            high = max(first + len(weights) for first, weights in stencils)
+            terms = [self._term(part, L, W, NF, VDS, VSB, slice(low, high)) for part in parts]
+            values = [np.array([_combine(curve[first - low:first - low + len(weights)], weights, key in LOGARITHMIC)
+                                for first, weights in stencils])
+                      for curve, key in terms]
+
+        if len(values) == 2:
+            numerator, denominator = values
+            if np.any(denominator == 0):
+                raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
+                                    f"(VDS = {VDS:g} V)")
+            result = numerator / denominator
+        else:
+            result = values[0]
+        if VGS is not None and np.ndim(VGS) == 0:
+            return float(result[0])
+        return result
+
+    def lookup_vgs(self, *, GM_ID, L, VDS, VSB, W=2.0):
+        """The highest VGS at which gm/ID takes the given value.
+
+        The short pfet has a subthreshold hump, so its gm/ID falls, rises and
+        falls again with VGS. The highest solution is the one on the branch
+        that reaches strong inversion.
+        """
+        gm = self._curve("gm", L, W, VDS, VSB)
+        current = self._curve("id", L, W, VDS, VSB)
+        if np.any(current <= 0):
+            raise MillraceError(f"{self.label}: gm/ID is undefined at VDS = {VDS:g} V, where ID is zero")
+        ratio = gm / current
+        nodes = self.grid.vgs.values
+        peak = int(np.argmax(ratio))
+
+        def at(vgs):
+            [(first, weights)] = self._vgs(vgs)
+            span = slice(first, first + len(weights))
+            return _combine(gm[span], weights, True) / _combine(current[span], weights, True) - target
+
+        targets = np.atleast_1d(np.asarray(GM_ID, float))
+        found = np.empty_like(targets)
+        for n, target in enumerate(targets):
+            if not ratio[-1] <= target <= ratio[peak]:
+                raise MillraceError(f"{self.label}: GM_ID = {target:g} is outside the VGS axis of the table "
+                                    f"({ratio[-1]:.3g} at VGS = {nodes[-1]:g} V to {ratio[peak]:.3g} "
+                                    f"at VGS = {nodes[peak]:g} V)")
+            last = int(np.flatnonzero(ratio >= target)[-1])
+            if ratio[last] == target or last == len(nodes) - 1:
+                found[n] = nodes[last]
+            else:
+                found[n] = brentq(at, nodes[last], nodes[last + 1], xtol=1e-9)
+        return float(found[0]) if np.ndim(GM_ID) == 0 else found
+
+    # -- noise ----------------------------------------------------------------
+
+    def noise(self, *, L, VGS, W=2.0, NF=1):
+        """Gate-referred noise densities (V^2/Hz) at the two noise frequencies.
+
+        The noise grid holds VDS and VSB at one bias each (grid.noise_vds and
+        grid.noise_vsb). NF fingers in parallel divide the density by NF.
+        """
+        NF = self._fingers(NF)
+        width = self._width(W)
+        first, weights = self._length(L, "noise_lo")
+        stencils = self._vgs(VGS, self.grid.noise_vgs, "VGS of the noise grid")
+        densities = []
+        for key in ("noise_lo", "noise_hi"):
+            block = self.array(key)[width, first:first + len(weights)].astype(float)
+            curve = _combine(block, weights, True)
+            value = np.array([_combine(curve[start:start + len(vw)], vw, True) for start, vw in stencils]) / NF
+            densities.append(float(value[0]) if np.ndim(VGS) == 0 else value)
+        return tuple(densities)
+
+    def noise_terms(self, *, L, VGS, W=2.0, NF=1):
+        """Thermal density (V^2/Hz) and flicker coefficient (V^2) with S(f) = thermal + flicker / f."""
+        low, high = self.grid.noise_freq
+        s_low, s_high = self.noise(L=L, VGS=VGS, W=W, NF=NF)
+        flicker = (np.asarray(s_low) - np.asarray(s_high)) / (1 / low - 1 / high)
+        thermal = np.asarray(s_high) - flicker / high
+        if np.ndim(VGS) == 0:
+            return float(thermal), float(flicker)
+        return thermal, flicker
+
+
+# -----------------------------------------------------------------------------
+# Loading
+# -----------------------------------------------------------------------------
+
+_loaded = {}
+
+
+def _temperature(temp):
+    for known in TEMPS:
+        if abs(float(temp) - known) <= EDGE:
+            return known
+    raise MillraceError(f"temperature {temp:g} C is not in the tables ({', '.join(map(str, TEMPS))} C)")
+
+
+def load(device, process, temp, folder=None, grid=GRID):
+    """The table of one device at tt, ss or ff and a tabulated temperature."""
+    if device not in DEVICES:
+        raise MillraceError(f"device {device!r} is not one of {DEVICES}")
+    if process not in PROCESSES:
+        raise MillraceError(f"process {process!r} has no table of its own (tables: {', '.join(PROCESSES)})")
+    temp = _temperature(temp)
+    path = Path(folder if folder is not None else FOLDER) / file_name(device, process, temp)
+    try:
+        stamp = path.stat()
+        key = (str(path.resolve()), stamp.st_mtime_ns, stamp.st_size, grid)
+    except FileNotFoundError:
+        raise _rebuild(path, "is missing") from None
+    if key not in _loaded:
+        table = Table(path, grid)
+        if (table.device, table.process, table.temp) != (device, process, float(temp)):
+            raise _rebuild(path, f"holds {table.label}, not {device} {process} {temp_label(temp)}")
+        _loaded[key] = table
+    return _loaded[key]
+
+
+def corner(device, process, temp, folder=None, grid=GRID):
+    """The table for a named process corner, with sf and fs built from ss and ff."""
+    if process in CROSSED:
+        if device not in DEVICES:
+            raise MillraceError(f"device {device!r} is not one of {DEVICES}")
+        process = CROSSED[process][device]
+    return load(device, process, temp, folder, grid)
