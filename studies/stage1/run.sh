@@ -7,8 +7,7 @@ set -euo pipefail
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 out=$root/build/studies/stage1
-: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
-library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+source "$here/../corner.sh"
 
 # corner    process  vdd   temperature
 corners="
@@ -21,18 +20,11 @@ ff_cold     ff       1.98  -40
 # Run folders
 # =============================================================================
 
+# stage.sp also reads the sizes of the sizes file
 prepare() {
-    local deck=$1 corner=$2 process=$3 vdd=$4 temperature=$5
+    local deck=$1 corner=$2
+    prepare_run "$@"
     local folder=$out/${deck}_$corner
-    rm -rf "$folder"
-    mkdir -p "$folder"
-    cp "$here/$deck.sp" "$folder/"
-    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
-    {
-        printf '.lib "%s" %s\n' "$library" "$process"
-        printf '.temp %s\n' "$temperature"
-        printf '.param vsupply = %s\n' "$vdd"
-    } > "$folder/corner.spice"
     [ "$deck" = stage ] || return 0
     python3 - "$root/design/rx_frontend.sizes.toml" > "$folder/sizes.spice" <<'PYTHON'
 import sys, tomllib
@@ -53,16 +45,7 @@ while read -r corner process vdd temperature; do
     [ -n "$corner" ] || continue
     for deck in sweep stage; do
         prepare "$deck" "$corner" "$process" "$vdd" "$temperature"
-        folder=$out/${deck}_$corner
-        echo "$deck at $corner"
-        (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || {
-            echo "ngspice failed, see $folder/$deck.log" >&2
-            exit 1
-        }
-        if grep -q '^Error' "$folder/$deck.log"; then
-            echo "ngspice reported errors, see $folder/$deck.log" >&2
-            exit 1
-        fi
+        run_deck "$deck" "$corner"
     done
     python3 "$here/sweep_tables.py" "$out/sweep_$corner"
 done <<< "$corners"

@@ -1,0 +1,37 @@
+# -----------------------------------------------------------------------------
+# corner.sh                      Run folders and runs for study decks
+# -----------------------------------------------------------------------------
+# Sourced by the study scripts, which set 'here' (the deck folder) and 'out'.
+
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
+
+# prepare_run DECK CORNER PROCESS VDD TEMPERATURE: fresh folder with corner.spice
+prepare_run() {
+    local deck=$1 corner=$2 process=$3 vdd=$4 temperature=$5
+    local folder=$out/${deck}_$corner
+    rm -rf "$folder"
+    mkdir -p "$folder"
+    cp "$here/$deck.sp" "$folder/"
+    printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$folder/.spiceinit"
+    {
+        printf '.lib "%s" %s\n' "$library" "$process"
+        printf '.temp %s\n' "$temperature"
+        printf '.param vsupply = %s\n' "$vdd"
+    } > "$folder/corner.spice"
+}
+
+# run_deck DECK CORNER: ngspice in the prepared folder, failing on any error
+run_deck() {
+    local deck=$1 corner=$2
+    local folder=$out/${deck}_$corner
+    echo "$deck at $corner"
+    (cd "$folder" && ngspice -b "$deck.sp" > "$deck.log" 2>&1) || {
+        echo "ngspice failed, see $folder/$deck.log" >&2
+        exit 1
+    }
+    if grep -q -i -E '^error|no such|not available' "$folder/$deck.log"; then
+        echo "ngspice reported errors, see $folder/$deck.log" >&2
+        exit 1
+    fi
+}
