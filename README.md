@@ -4,7 +4,7 @@ millrace-sizer is the analog front end of an integrated optical receiver on the 
 
 ## 1. Status
 
-The first core gain stage, `tia_stage1`, is drawn, laid out and passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run.
+The first core gain stage, `tia_stage1`, is drawn, laid out and passes DRC, LVS and extraction in sign-off. The tool builds the gm/ID tables of both devices at tt, ss and ff and three temperatures, and holds the shunt-feedback equations and the measurements of loop gain, phase margin, bandwidth and input noise. Sizing, benches and the other cells are not built yet. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run.
 
 ## 2. Tools
 
@@ -48,5 +48,6 @@ The folders below hold one view each.
 | `layout/` | Magic Tcl layout generators |
 | `millrace/` | The sizing tool |
 | `signoff/` | Sign-off configuration, locked limits and open items |
-| `doc/` | Design notes and the design review table |
+| `doc/` | Design notes, the gm/ID tables and the design review table |
+| `studies/` | ngspice decks of the hand sizing and the review cases, each with its run script |
 | `tests/` | Tests, their inputs (`cases/`) and planted faults (`faults/`) |
