@@ -76,8 +76,8 @@ def _array(name, value, low=0.0, high=np.inf, low_included=False):
     return array
 
 
-def mos_area(model, w, l, nf):
-    """Footprint in um2 of MOS rows of finger width w, length l and nf fingers."""
+def mos_box(model, w, l, nf):
+    """Width and height in um of MOS rows of finger width w, length l and nf fingers."""
     if model not in sizes_file.MOS_MODELS:
         raise MillraceError(f"area: model {model!r} is not one of {sizes_file.MOS_MODELS}")
     w  = _array("w", w, 0.0, sizes_file.W_MAX)
@@ -86,30 +86,49 @@ def mos_area(model, w, l, nf):
 
     # Below the shared-contact length the kit puts gate contacts on both
     # sides in turn once there are two fingers, which widens the pitch and
-    # adds a pad row.
-    both_sides = (l < SHARED_CONTACT_L) & (nf >= 2)
+    # adds a pad row. The limit is taken a little low so that a length of
+    # 0.26 um that arithmetic left a hair short still counts as long.
+    both_sides = (l < SHARED_CONTACT_L - 1e-9) & (nf >= 2)
     pitch = np.where(both_sides, np.maximum(l + GATE_SPACE, GATE_PITCH_MIN), l + GATE_SPACE)
     width = MOS_END[model] + 2 * l + nf * pitch
     height = w + MOS_HEIGHT[model] + np.where(both_sides, MOS_BOTH_SIDES[model], 0.0)
-    return width * height
+    return width, height
 
 
-def resistor_area(w, l):
-    """Footprint in um2 of res_high_po bodies of width w and body length l."""
+def resistor_box(w, l):
+    """Width and length in um of res_high_po footprints, body width w and length l."""
     w = _array("w", w)
     l = _array("l", l, sizes_file.RESISTOR_L_MIN, low_included=True)
     kit_width = np.isclose(w[..., None], np.array(sizes_file.RESISTOR_WIDTHS), atol=1e-9).any(axis=-1)
     if not np.all(kit_width):
         first = w.flat[int(np.argmin(kit_width.ravel()))] if w.ndim else float(w)
         raise MillraceError(f"area: resistor width {first} um is not one of {sizes_file.RESISTOR_WIDTHS}")
-    return (w + RESISTOR_SPACE) * (l + RESISTOR_HEADS + RESISTOR_SPACE)
+    return w + RESISTOR_SPACE, l + RESISTOR_HEADS + RESISTOR_SPACE
+
+
+def capacitor_box(w, l):
+    """Width and length in um of cap_mim_m3_1 footprints, top plate w by l."""
+    w = _array("w", w, sizes_file.CAPACITOR_MIN, sizes_file.CAPACITOR_MAX, low_included=True)
+    l = _array("l", l, sizes_file.CAPACITOR_MIN, sizes_file.CAPACITOR_MAX, low_included=True)
+    return w + MIM_MARGIN, l + MIM_MARGIN
+
+
+def mos_area(model, w, l, nf):
+    """Footprint in um2 of MOS rows, for scalars or numpy arrays."""
+    width, height = mos_box(model, w, l, nf)
+    return width * height
+
+
+def resistor_area(w, l):
+    """Footprint in um2 of res_high_po resistors, for scalars or numpy arrays."""
+    width, length = resistor_box(w, l)
+    return width * length
 
 
 def capacitor_area(w, l):
-    """Footprint in um2 of cap_mim_m3_1 top plates of w by l."""
-    w = _array("w", w, sizes_file.CAPACITOR_MIN, sizes_file.CAPACITOR_MAX, low_included=True)
-    l = _array("l", l, sizes_file.CAPACITOR_MIN, sizes_file.CAPACITOR_MAX, low_included=True)
-    return (w + MIM_MARGIN) * (l + MIM_MARGIN)
+    """Footprint in um2 of cap_mim_m3_1 capacitors, for scalars or numpy arrays."""
+    width, length = capacitor_box(w, l)
+    return width * length
 
 
 # =============================================================================
