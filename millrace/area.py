@@ -172,3 +172,33 @@ def cell_area(sizes, cell):
 def total_area(sizes):
     """Estimated layout area in um2 of the front end."""
     return sum(count * cell_area(sizes, cell) for cell, count in FRONT_END.items())
+
+
+# =============================================================================
+# Report
+# =============================================================================
+
+def report(sizes):
+    """Lines of a table of the estimated area of each cell and the front end."""
+    lines = [f"{'cell':<18}{'instances':>10}{'um2 each':>12}{'um2 in all':>12}"]
+
+    def add(cell, count, depth):
+        each = cell_area(sizes, cell)
+        lines.append(f"{'  ' * depth + cell:<18}{count:>10}{each:>12.1f}{count * each:>12.1f}")
+        for child, child_count in CELL_COUNT.get(cell, {}).items():
+            add(child, child_count, depth + 1)
+
+    for cell, count in FRONT_END.items():
+        add(cell, count, 0)
+    lines.append(f"{'front end':<18}{'':>10}{'':>12}{total_area(sizes):>12.1f}")
+    return lines
+
+
+if __name__ == "__main__":
+    import sys
+
+    try:
+        print("\n".join(report(sizes_file.load(*sys.argv[1:2]))))
+    except MillraceError as error:
+        print(f"millrace: {error}", file=sys.stderr)
+        sys.exit(2)

@@ -321,3 +321,10 @@ def test_total_adds_up_the_cells():
     assert area.cell_area(design, "tia_cmfb") == pytest.approx(
         area.CELL_FACTOR * sum(count * area.device_area(design["tia_cmfb"][name])
                                for name, count in area.DEVICE_COUNT["tia_cmfb"].items()))
+
+
+def test_report_lists_every_cell_and_the_total():
+    design = sizes.load()
+    lines = area.report(design)
+    assert len(lines) == 2 + len(area.FRONT_END) + len(area.CELL_COUNT["tia_core"])
+    assert float(lines[-1].split()[-1]) == pytest.approx(area.total_area(design), abs=0.05)
