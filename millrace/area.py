@@ -13,7 +13,8 @@ from . import sizes as sizes_file
 # Widths and lengths in um, areas in um2.
 
 # MOS row: the device between its two one-finger dummies, as layout::mos_row
-# draws it. Row width = end + 2 l + nf * pitch, row height = w + height.
+# draws it, MOS_END + 2 l + nf * pitch wide and w + MOS_HEIGHT high, with
+# MOS_BOTH_SIDES more where the gate pads alternate.
 MOS_END           = {"nfet_01v8": 1.99, "pfet_01v8": 2.35}
 MOS_HEIGHT        = {"nfet_01v8": 0.57, "pfet_01v8": 0.81}
 MOS_BOTH_SIDES    = {"nfet_01v8": 0.31, "pfet_01v8": 0.19}
