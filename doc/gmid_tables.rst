@@ -36,9 +36,14 @@ VSB                  0 to 1.2 V in 0.2 V steps
 Noise grid           VGS 0 to 2.0 V in 0.1 V steps, VDS 0.9 V, VSB 0
 ===================  ==================================================
 
-Each point stores id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cdd and css as
-float32. The capacitances include the overlap and junction terms of one
-finger with the diffusion of the kit's schematic symbol. The noise grid
+Each point stores id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cdd, css, cjd
+and cjs as float32. The capacitances include the overlap and junction terms of
+one finger with the diffusion of the kit's schematic symbol (AD = AS = 0.29 W).
+cjd and cjs are the drain and source junction terms alone (``capbd`` and
+``capbs``), which are already part of cdd and css. The schematic netlists pass
+no diffusion areas, so the schematic benches see no junction capacitance. A
+model of a schematic takes cdd - cjd and css - cjs, and a layout estimate adds
+the junctions back scaled to the drawn diffusion. The noise grid
 stores the gate-referred density at 1 kHz and 1 MHz from ``.noise``, from
 which the flicker and thermal terms are split on a 1/f slope.
 
@@ -62,7 +67,8 @@ A table is read as in Murmann's starter kit and ``pygmid``:
    nfet.lookup("ID_W", L=0.15, GM_ID=12, VDS=0.9, VSB=0.3)
    nfet.lookup_vgs(GM_ID=12, L=0.15, VDS=0.9, VSB=0.3)
 
-Ratios such as ``ID_W``, ``GM_CGG`` and ``GM_GDS`` are formed from the
+The junction terms are looked up as ``CJD`` and ``CJS``. Ratios such as
+``ID_W``, ``GM_CGG`` and ``GM_GDS`` are formed from the
 stored quantities. ``W`` selects the finger width and ``NF`` multiplies the
 extensive quantities, which counts shared diffusion as separate fingers and
 so overstates the junction capacitance of a multi-finger device. A point

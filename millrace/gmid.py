@@ -18,7 +18,7 @@ from . import ROOT, MillraceError, spice
 
 FOLDER   = ROOT / "build" / "gmid"
 REBUILD  = "make tables"
-FORMAT   = 1
+FORMAT   = 2
 EDGE     = 1e-9                          # V or um, slack at the grid ends
 
 DEVICES   = ("nfet_01v8", "pfet_01v8")
@@ -31,7 +31,7 @@ TEMPS     = (-40, 27, 85)
 CROSSED = {"sf": {"nfet_01v8": "ff", "pfet_01v8": "ss"},
            "fs": {"nfet_01v8": "ss", "pfet_01v8": "ff"}}
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cjd", "cjs")
 
 # ngspice operating-point parameters read for each geometry
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css",
@@ -41,7 +41,7 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", 
 # fingers as NF lone fingers and so overstates the drain and source junction
 # caps of fingers that share diffusion.
 EXTENSIVE = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb", "CGG": "cgg",
-             "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css"}
+             "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css", "CJD": "cjd", "CJS": "cjs"}
 INTENSIVE = {"VTH": "vth", "VT": "vth", "VDSAT": "vdsat"}
 
 # Lookups are local cubic (four-point Lagrange) on every swept axis. Currents,
@@ -229,12 +229,15 @@ def _quantities(saved):
             "vdsat": saved["vdsat"],
             # ngspice gives intrinsic caps as charge derivatives, so the
             # off-diagonal ones are negative and the overlaps and junctions
-            # are separate parameters
+            # are separate parameters. The junctions are kept apart as well,
+            # because the schematic netlists pass no diffusion areas.
             "cgg":   saved["cgg"] + saved["cgso"] + saved["cgdo"],
             "cgs":   saved["cgso"] - saved["cgs"],
             "cgd":   saved["cgdo"] - saved["cgd"],
             "cdd":   saved["cdd"] + saved["cgdo"] + saved["capbd"],
-            "css":   saved["css"] + saved["cgso"] + saved["capbs"]}
+            "css":   saved["css"] + saved["cgso"] + saved["capbs"],
+            "cjd":   saved["capbd"],
+            "cjs":   saved["capbs"]}
 
 
 def convert(job, result):
@@ -428,12 +431,13 @@ class Table:
         axes = {f"grid_{name}": values for name, values in self.grid.axes().items()}
         expected = {name: self.grid.shape() for name in QUANTITIES}
         expected.update({name: self.grid.noise_shape() for name in ("noise_lo", "noise_hi")})
-        absent = sorted((set(axes) | set(expected) | {"format", "device", "process", "temp"}) - members)
-        if absent:
-            raise _rebuild(path, f"has no '{absent[0]}'")
-
+        if "format" not in members:
+            raise _rebuild(path, "has no 'format'")
         if int(self._read("format")) != FORMAT:
             raise _rebuild(path, f"is of format {int(self._read('format'))}, not {FORMAT}")
+        absent = sorted((set(axes) | set(expected) | {"device", "process", "temp"}) - members)
+        if absent:
+            raise _rebuild(path, f"has no '{absent[0]}'")
         for key, values in axes.items():
             stored = self._read(key)
             if stored.shape != values.shape or not np.allclose(stored, values, rtol=0, atol=1e-9):

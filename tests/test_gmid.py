@@ -44,7 +44,9 @@ def analytic(vgs, vds, vsb, l, w, scale=1.0):
             "cgs":   w * 1e-15 * (0.5 + l + 0.3 * vgs ** 2),
             "cgd":   w * 1e-15 * (0.2 + 0.1 * l - 0.05 * vds ** 2),
             "cdd":   w * 1e-15 * (0.8 + 0.2 * l + 0.1 * vds),
-            "css":   w * 1e-15 * (0.9 + 0.3 * l - 0.1 * vsb)}
+            "css":   w * 1e-15 * (0.9 + 0.3 * l - 0.1 * vsb),
+            "cjd":   w * 1e-15 * (0.4 - 0.05 * vds + 0.01 * vds ** 2 - 0.03 * vsb),
+            "cjs":   w * 1e-15 * (0.4 - 0.04 * vsb + 0.01 * vsb ** 3)}
 
 
 def analytic_noise(vgs, l, w):
@@ -84,7 +86,8 @@ def expected(name, L, W, VGS, VDS, VSB):
     return analytic(VGS, VDS, VSB, L, W)[name]
 
 
-@pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGS", "CGD", "CDD", "CSS"])
+@pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB", "VTH", "VDSAT", "CGG", "CGS", "CGD", "CDD", "CSS",
+                                  "CJD", "CJS"])
 def test_lookup_between_nodes_is_exact_on_cubic_data(table, name):
     value = table.lookup(name, **POINT)
     assert value == pytest.approx(expected(name.lower(), **POINT), rel=2e-5)
@@ -113,7 +116,7 @@ def test_array_of_vgs(table):
 
 def test_finger_count_scales_extensive_quantities_only(table):
     point = dict(POINT)
-    for name in ("ID", "GM", "GDS", "GMB", "CGG", "CSS"):
+    for name in ("ID", "GM", "GDS", "GMB", "CGG", "CSS", "CJD", "CJS"):
         assert table.lookup(name, NF=3, **point) == pytest.approx(3 * table.lookup(name, **point), rel=1e-12)
     for name in ("GM_ID", "ID_W", "GM_CGG", "VTH", "VDSAT"):
         assert table.lookup(name, NF=3, **point) == pytest.approx(table.lookup(name, **point), rel=1e-12)
@@ -290,6 +293,23 @@ def test_table_of_another_grid_names_the_rebuild(tmp_path, change, axis):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
+def test_table_of_the_former_format_is_stale(tmp_path, monkeypatch):
+    monkeypatch.setattr(gmid, "FORMAT", 1)
+    write_every_table(tmp_path)
+    monkeypatch.undo()
+    with pytest.raises(MillraceError, match=r"is of format 1, not 2; rebuild it with `make tables`"):
+        gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
+    assert len(gmid.stale_tables(tmp_path, grid=SMALL)) == 18
+
+
+def test_table_without_junction_caps_is_stale(tmp_path):
+    path = write(tmp_path)
+    fields = {key: np.load(path)[key] for key in np.load(path).files if key != "cjd"}
+    np.savez(path, **fields)
+    with pytest.raises(MillraceError, match=r"has no 'cjd'; rebuild it"):
+        gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
+
+
 def test_table_of_another_device_names_the_rebuild(tmp_path):
     write(tmp_path, device="pfet_01v8")
     (tmp_path / gmid.file_name("pfet_01v8", "tt", 27)).rename(tmp_path / gmid.file_name("nfet_01v8", "tt", 27))
@@ -423,6 +443,8 @@ def test_conversion_places_every_point(tmp_path):
         assert table.array("cgd")[iw, il, step, ivds, ivgs] == pytest.approx(saved("cgdo") - saved("cgd"), rel=1e-6)
         assert table.array("css")[iw, il, step, ivds, ivgs] == pytest.approx(
             saved("css") + saved("cgso") + saved("capbs"), rel=1e-6)
+        assert table.array("cjd")[iw, il, step, ivds, ivgs] == pytest.approx(saved("capbd"), rel=1e-6)
+        assert table.array("cjs")[iw, il, step, ivds, ivgs] == pytest.approx(saved("capbs"), rel=1e-6)
 
     assert table.array("noise_lo")[1, 0, 2] == pytest.approx(result.values["nz2_2_lo"] ** 2, rel=1e-6)
     assert not any(raw.path.exists() for raw in result.raws.values())
