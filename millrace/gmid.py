@@ -44,6 +44,13 @@ EXTENSIVE = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb", "CGG": "cgg",
              "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css", "CJD": "cjd", "CJS": "cjs"}
 INTENSIVE = {"VTH": "vth", "VT": "vth", "VDSAT": "vdsat"}
 
+# Triode block of the pfet tables, in the instance's own frame: id is signed,
+# positive for current from source to drain, and VDS and VSB take either sign
+TRIODE       = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+TRIODE_SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo")
+TRIODE_NAMES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb",
+                "CGG": "cgg", "CGS": "cgs", "CGD": "cgd"}
+
 # Lookups are local cubic (four-point Lagrange) on every swept axis. Currents,
 # conductances and noise are interpolated as logarithms, and all but the caps
 # against 1/L, because below threshold they are exponential in VGS and VSB and
@@ -79,6 +86,22 @@ class Sweep:
 
 
 @dataclass(frozen=True)
+class Triode:
+    lengths: tuple                       # um, a subset of the grid lengths
+    vgs:     Sweep
+    vds:     Sweep                       # signed, source-referenced
+    vsb:     Sweep
+
+    def axes(self):
+        return {"l": np.array(self.lengths, float), "vgs": self.vgs.values,
+                "vds": self.vds.values, "vsb": self.vsb.values}
+
+    def shape(self, widths):
+        return (len(widths), len(self.lengths), len(self.vsb.values),
+                len(self.vds.values), len(self.vgs.values))
+
+
+@dataclass(frozen=True)
 class Grid:
     lengths:    tuple                    # um
     widths:     tuple                    # um, one finger
@@ -89,6 +112,7 @@ class Grid:
     noise_vds:  float
     noise_vsb:  float
     noise_freq: tuple                    # Hz, low and high
+    triode:     Triode = None            # pfet tables only
 
     def axes(self):
         return {"l": np.array(self.lengths, float), "w": np.array(self.widths, float),
@@ -113,7 +137,11 @@ GRID = Grid(lengths    = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0),
             noise_vgs  = Sweep(0.0, 2.0, 0.1),
             noise_vds  = 0.9,
             noise_vsb  = 0.0,
-            noise_freq = (1e3, 1e6))
+            noise_freq = (1e3, 1e6),
+            triode     = Triode(lengths = (0.15, 0.18, 0.25, 0.35, 0.5),
+                                vgs     = Sweep(0.0, 2.0, 0.025),
+                                vds     = Sweep(-0.2, 0.2, 0.01),
+                                vsb     = Sweep(-0.2, 0.2, 0.1)))
 
 
 def temp_label(temp):
@@ -138,6 +166,23 @@ def _instance(device, index):
 
 def _noise_name(index, step, end):
     return f"nz{index}_{step}_{end}"
+
+
+def _triode_instances(grid):
+    """Instance index, width index and block length index of every triode geometry."""
+    missing = [length for length in grid.triode.lengths if length not in grid.lengths]
+    if missing:
+        raise MillraceError(f"triode block length {missing[0]:g} um is not a length of the grid")
+    return [(width * len(grid.lengths) + grid.lengths.index(length), width, position)
+            for width in range(len(grid.widths))
+            for position, length in enumerate(grid.triode.lengths)]
+
+
+def raw_names(device, grid=GRID):
+    names = [f"vsb{step}.raw" for step in range(len(grid.vsb.values))]
+    if device.startswith("pfet") and grid.triode:
+        names += [f"triode{step}.raw" for step in range(len(grid.triode.vsb.values))]
+    return tuple(names)
 
 
 def deck(device, process, temp, grid=GRID, library=None):
@@ -180,6 +225,19 @@ def deck(device, process, temp, grid=GRID, library=None):
                   f"dc vgs {vgs.start:.6g} {vgs.stop:.6g} {vgs.step:.6g} vds {vds.start:.6g} {vds.stop:.6g} {vds.step:.6g}",
                   f"write vsb{step}.raw",
                   "destroy all"]
+
+    # triode block, on the same sources with VDS and VSB of either sign
+    if pfet and grid.triode:
+        block = _triode_instances(grid)
+        lines += ["delete all", "save v(d) " + " ".join(f"i(vsense{index})" for index, _, _ in block)]
+        for index, _, _ in block:
+            lines.append("save " + " ".join(f"{_instance(device, index)}[{name}]" for name in TRIODE_SAVED))
+        vgs, vds = grid.triode.vgs, grid.triode.vds
+        for step, vsb in enumerate(grid.triode.vsb.values):
+            lines += [f"alter vsb dc = {vsb:.6g}",
+                      f"dc vgs {vgs.start:.6g} {vgs.stop:.6g} {vgs.step:.6g} vds {vds.start:.6g} {vds.stop:.6g} {vds.step:.6g}",
+                      f"write triode{step}.raw",
+                      "destroy all"]
 
     # noise, the save list must go or the spectra are not kept
     low, high = grid.noise_freq
@@ -240,6 +298,67 @@ def _quantities(saved):
             "cjs":   saved["capbs"]}
 
 
+def _triode_quantities(saved, vds):
+    """Block quantities in the instance frame.
+
+    Where VDS < 0, BSIM4 runs the device with source and drain exchanged and
+    reports id, gm, gds, gmbs and the intrinsic caps of that exchanged device,
+    all positive. They are turned back here, so that gm = dId/dVGS, gds =
+    dId/dVDS and gmb = dId/dVBS hold at both signs of VDS.
+    """
+    reverse = vds < 0
+    sign = np.where(reverse, -1.0, 1.0)
+    return {"id":  sign * saved["id"],
+            "gm":  sign * saved["gm"],
+            "gds": np.where(reverse, saved["gm"] + saved["gds"] + saved["gmbs"], saved["gds"]),
+            "gmb": sign * saved["gmbs"],
+            "cgg": saved["cgg"] + saved["cgso"] + saved["cgdo"],
+            "cgs": saved["cgso"] - np.where(reverse, saved["cgd"], saved["cgs"]),
+            "cgd": saved["cgdo"] - np.where(reverse, saved["cgs"], saved["cgd"])}
+
+
+def _sense(raw, index, log):
+    for name in (f"i(vsense{index})", f"vsense{index}#branch"):
+        if name in raw.names:
+            return raw[name]
+    raise MillraceError(f"{spice.where(raw.path)}: no current of vsense{index} (see {spice.where(log)})")
+
+
+def convert_triode(device, grid, result):
+    """The triode block of one pfet run, checked against the drain terminal currents."""
+    triode = grid.triode
+    shape = triode.shape(grid.widths)
+    _, _, count_vsb, count_vds, count_vgs = shape
+    sweep_vgs = np.tile(triode.vgs.values, count_vds)
+    sweep_vds = np.repeat(triode.vds.values, count_vgs)
+    see = f"(see {spice.where(result.log)})"
+
+    arrays = {name: np.empty(shape, np.float32) for name in TRIODE}
+    for step in range(count_vsb):
+        raw = result.raws[f"triode{step}.raw"]
+        if len(raw) != count_vgs * count_vds:
+            raise MillraceError(f"{spice.where(raw.path)}: {len(raw)} points where the triode block has "
+                                f"{count_vgs * count_vds} {see}")
+        if not (np.allclose(raw["v(v-sweep)"], sweep_vgs, atol=1e-6)
+                and np.allclose(-raw["v(d)"], sweep_vds, atol=1e-6)):
+            raise MillraceError(f"{spice.where(raw.path)}: sweep points differ from the triode block {see}")
+        for index, width, position in _triode_instances(grid):
+            saved = {name: _column(raw, device, index, name, result.log) for name in TRIODE_SAVED}
+            values = _triode_quantities(saved, sweep_vds)
+
+            # The drain terminal current must carry the sign given to id. It
+            # holds the junction current too, up to 0.1 nA with the drain
+            # diode 0.4 V forward, so only currents above 10 nA are compared.
+            terminal = -_sense(raw, index, result.log)
+            strong = np.abs(terminal) > 1e-8
+            if not np.allclose(values["id"][strong], terminal[strong], rtol=0.05, atol=0):
+                raise MillraceError(f"{device}: triode id of geometry {index} differs from its drain current "
+                                    f"at VSB = {triode.vsb.values[step]:g} V {see}")
+            for name in TRIODE:
+                arrays[name][width, position, step] = values[name].reshape(count_vds, count_vgs)
+    return arrays
+
+
 def convert(job, result):
     """Turn one sweep run into a table file; runs in the pool worker."""
     device, process, temp = job.meta["device"], job.meta["process"], job.meta["temp"]
@@ -284,19 +403,23 @@ def convert(job, result):
                                 f"(see {spice.where(result.log)})")
         noise[key] = (density ** 2).astype(np.float32)
 
-    write_table(target, grid, device, process, temp, arrays, noise)
+    triode = convert_triode(device, grid, result) if device.startswith("pfet") and grid.triode else None
+    write_table(target, grid, device, process, temp, arrays, noise, triode)
     for raw in result.raws.values():
         raw.path.unlink()
     return str(target)
 
 
-def write_table(path, grid, device, process, temp, arrays, noise):
-    """Write one table file: the grid, the quantities and the noise densities."""
+def write_table(path, grid, device, process, temp, arrays, noise, triode=None):
+    """Write one table file: the grid, the quantities, the noise densities and a pfet's triode block."""
     fields = {"format": np.array(FORMAT), "device": np.array(device),
               "process": np.array(process), "temp": np.array(float(temp))}
     fields.update({f"grid_{name}": values for name, values in grid.axes().items()})
     fields.update({name: np.asarray(arrays[name], np.float32) for name in QUANTITIES})
     fields.update({name: np.asarray(noise[name], np.float32) for name in ("noise_lo", "noise_hi")})
+    if triode is not None:
+        fields.update({f"triode_grid_{name}": values for name, values in grid.triode.axes().items()})
+        fields.update({f"triode_{name}": np.asarray(triode[name], np.float32) for name in TRIODE})
     path = Path(path)
     with open(path, "wb") as handle:
         np.savez(handle, **fields)
@@ -321,7 +444,7 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
     job_list = [spice.Job(name=f"{device}_{process}_{temp_label(temp)}",
                           deck=deck(device, process, temp, grid, library),
                           values=names,
-                          raws=tuple(f"vsb{step}.raw" for step in range(len(grid.vsb.values))),
+                          raws=raw_names(device, grid),
                           meta={"device": device, "process": process, "temp": temp, "grid": grid,
                                 "target": str(staging / file_name(device, process, temp))})
                 for device, process, temp in corners]
@@ -359,11 +482,11 @@ def stale_tables(out=FOLDER, grid=GRID):
 # Interpolation
 # -----------------------------------------------------------------------------
 
-def _stencil(axis, point, label, name, unit, coordinate=None):
+def _stencil(axis, point, label, name, unit, coordinate=None, where="the table grid"):
     """First node and Lagrange weights of the stencil around one point of an axis."""
     low, high = axis[0], axis[-1]
     if not low - EDGE <= point <= high + EDGE:
-        raise MillraceError(f"{label}: {name} = {point:g} {unit} is outside the table grid "
+        raise MillraceError(f"{label}: {name} = {point:g} {unit} is outside {where} "
                             f"({low:g} to {high:g} {unit})")
     point = min(max(point, low), high)
     if coordinate is not None:
@@ -449,6 +572,27 @@ class Table:
         self.device = str(self._read("device"))
         self.process = str(self._read("process"))
         self.temp = float(self._read("temp"))
+        if self.has_triode:
+            self._check_triode(members, shapes)
+
+    @property
+    def has_triode(self):
+        return self.device.startswith("pfet") and self.grid.triode is not None
+
+    def _check_triode(self, members, shapes):
+        triode = self.grid.triode
+        axes = {f"triode_grid_{name}": values for name, values in triode.axes().items()}
+        expected = {f"triode_{name}": triode.shape(self.grid.widths) for name in TRIODE}
+        absent = sorted((set(axes) | set(expected)) - members)
+        if absent:
+            raise _rebuild(self.path, f"has no '{absent[0]}'")
+        for key, values in axes.items():
+            stored = self._read(key)
+            if stored.shape != values.shape or not np.allclose(stored, values, rtol=0, atol=1e-9):
+                raise _rebuild(self.path, f"was built on another triode block ({key[12:].upper()} differs)")
+        for key, shape in expected.items():
+            if shapes[key] != shape:
+                raise _rebuild(self.path, f"holds '{key}' of shape {shapes[key]} where the triode block needs {shape}")
 
     # the open archive cannot be pickled, so a copy sent to a worker reopens it
     def __getstate__(self):
@@ -496,14 +640,14 @@ class Table:
         coordinate = _inverse if quantity in INVERSE_L else None
         return _stencil(self.grid.lengths, _scalar(L, "L"), self.label, "L", "um", coordinate)
 
-    def _vgs(self, VGS, sweep=None, name="VGS"):
+    def _vgs(self, VGS, sweep=None, name="VGS", where="the table grid"):
         """Stencils of one or more VGS points."""
         nodes = (sweep or self.grid.vgs).nodes
         try:
             points = [float(point) for point in np.atleast_1d(np.asarray(VGS, float))]
         except (TypeError, ValueError):
             raise MillraceError(f"{name} must be a number or an array of numbers, got {VGS!r}") from None
-        return [_stencil(nodes, point, self.label, name, "V") for point in points]
+        return [_stencil(nodes, point, self.label, name, "V", None, where) for point in points]
 
     @staticmethod
     def _fingers(NF):
@@ -615,6 +759,87 @@ class Table:
             else:
                 found[n] = brentq(at, nodes[last], nodes[last + 1], xtol=1e-9)
         return float(found[0]) if np.ndim(GM_ID) == 0 else found
+
+    # -- triode block ---------------------------------------------------------
+
+    def _odd(self, quantity):
+        """id, gm or gmb over VDS, which keeps one sign across VDS = 0.
+
+        At the VDS = 0 node id / VDS is gds there, and gm and gmb over VDS
+        take the mean of the two neighbouring nodes. The node itself still
+        gives zero, since the lookup multiplies by VDS again.
+        """
+        key = f"triode_{quantity}/vds"
+        if key not in self._arrays:
+            values = self.array(f"triode_{quantity}").astype(float)
+            vds = self.grid.triode.vds.values
+            zero = np.abs(vds) <= EDGE
+            ratio = values / np.where(zero, 1.0, vds)[:, None]
+            for node in np.flatnonzero(zero):
+                if quantity == "id":
+                    ratio[:, :, :, node] = self.array("triode_gds")[:, :, :, node]
+                else:
+                    neighbours = [n for n in (node - 1, node + 1) if 0 <= n < len(vds)]
+                    ratio[:, :, :, node] = np.mean([ratio[:, :, :, n] for n in neighbours], axis=0)
+            self._arrays[key] = ratio
+        return self._arrays[key]
+
+    def _triode_curve(self, quantity, L, W, VDS, VSB, columns):
+        """One finger's quantity over the block's VGS nodes in columns, and the factor that restores it."""
+        triode, where = self.grid.triode, "the triode block"
+        width = self._width(W)
+        coordinate = _inverse if quantity in INVERSE_L else None
+        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", coordinate, where)
+        s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
+        d0, dw = _stencil(triode.vds.nodes, VDS, self.label, "VDS", "V", None, where)
+        odd = quantity in ("id", "gm", "gmb")
+        values = self._odd(quantity) if odd else self.array(f"triode_{quantity}")
+        block = values[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns].astype(float)
+
+        plain = np.einsum("i,j,k,ijkv->v", lw, sw, dw, block)
+        if quantity in LOGARITHMIC:
+            positive = np.all(block > 0, axis=(0, 1, 2))
+            logs = np.einsum("i,j,k,ijkv->v", lw, sw, dw, np.log(np.where(block > 0, block, 1.0)))
+            plain = np.where(positive, np.exp(logs), plain)
+        return plain, (VDS if odd else 1.0)
+
+    def triode(self, expression, *, L, VGS, VDS, VSB, W=2.0, NF=1):
+        """A quantity or ratio of the pfet triode block at VGS, with VDS and VSB of either sign.
+
+        id is positive for current from source to drain, and GDS is dId/dVDS
+        at both signs of VDS. Extensive quantities are per finger times NF.
+        """
+        if not self.has_triode:
+            raise MillraceError(f"{self.label}: only the pfet tables hold a triode block")
+        NF = self._fingers(NF)
+        VDS, VSB = _scalar(VDS, "VDS"), _scalar(VSB, "VSB")
+        parts = expression.upper().split("_")
+        if len(parts) not in (1, 2) or not all(parts):
+            raise MillraceError(f"triode expression '{expression}' must be a quantity or a ratio such as GM_ID")
+        unknown = [part for part in parts if part not in TRIODE_NAMES]
+        if unknown:
+            raise MillraceError(f"unknown triode quantity '{unknown[0]}' (known: {', '.join(TRIODE_NAMES)})")
+
+        stencils = self._vgs(VGS, self.grid.triode.vgs, where="the triode block")
+        low = min(first for first, _ in stencils)
+        high = max(first + len(weights) for first, weights in stencils)
+        values = []
+        for part in parts:
+            key = TRIODE_NAMES[part]
+            curve, factor = self._triode_curve(key, L, W, VDS, VSB, slice(low, high))
+            value = np.array([_combine(curve[first - low:first - low + len(weights)], weights, key in LOGARITHMIC)
+                              for first, weights in stencils])
+            values.append(value * factor * NF)
+
+        if len(values) == 2:
+            numerator, denominator = values
+            if np.any(denominator == 0):
+                raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
+                                    f"(VDS = {VDS:g} V)")
+            result = numerator / denominator
+        else:
+            result = values[0]
+        return float(result[0]) if np.ndim(VGS) == 0 else result
 
     # -- noise ----------------------------------------------------------------
 

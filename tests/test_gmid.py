@@ -55,6 +55,27 @@ def analytic_noise(vgs, l, w):
             np.exp(-33 - 0.5 * vgs + 0.1 * u) / w)
 
 
+# The triode block is odd in VDS. id, gm and gmb are VDS times an exponential
+# of a cubic, and gds is the exact derivative of id, so that id / VDS at the
+# VDS = 0 node equals gds there.
+
+def ratio_exponent(vgs, vds, vsb, u):
+    return -9 + 6 * vgs - 1.5 * vgs ** 2 + 0.6 * vds - 2 * vds ** 2 + 3 * vds ** 3 - 0.8 * vsb + 0.3 * u
+
+
+def analytic_triode(vgs, vds, vsb, l, w):
+    u = -1 / l
+    exponent = ratio_exponent(vgs, vds, vsb, u)
+    slope = 0.6 - 4 * vds + 9 * vds ** 2
+    return {"id":  w * vds * np.exp(exponent),
+            "gds": w * np.exp(exponent) * (1 + vds * slope),
+            "gm":  w * vds * np.exp(exponent + 1.2 - 0.5 * vgs + 0.4 * vds ** 2),
+            "gmb": w * vds * np.exp(exponent - 0.7 + 0.2 * vsb + 0.3 * vds),
+            "cgg": w * 1e-15 * (1 + 2 * l + 0.5 * vgs ** 3 + 0.2 * vds ** 2 - 0.1 * vsb),
+            "cgs": w * 1e-15 * (0.5 + l + 0.3 * vgs ** 2 - 0.4 * vds),
+            "cgd": w * 1e-15 * (0.5 + l + 0.3 * vgs ** 2 + 0.4 * vds - 0.2 * vds ** 3)}
+
+
 def write(folder, device="nfet_01v8", process="tt", temp=27, grid=SMALL, scale=1.0, gm_id=None):
     """Write a synthetic table; gm_id(vgs) replaces gm by that gm/ID times id."""
     w, l, vsb, vds, vgs = np.meshgrid(grid.widths, grid.lengths, grid.vsb.values,
@@ -64,8 +85,15 @@ def write(folder, device="nfet_01v8", process="tt", temp=27, grid=SMALL, scale=1
         arrays["gm"] = gm_id(vgs) * arrays["id"]
     wn, ln, vn = np.meshgrid(grid.widths, grid.lengths, grid.noise_vgs.values, indexing="ij")
     low, high = analytic_noise(vn, ln, wn)
+    triode = None
+    if device.startswith("pfet") and grid.triode:
+        block = grid.triode
+        axes = np.meshgrid(grid.widths, block.lengths, block.vsb.values, block.vds.values, block.vgs.values,
+                           indexing="ij")
+        w, l, vsb, vds, vgs = axes
+        triode = analytic_triode(vgs, vds, vsb, l, w)
     path = Path(folder) / gmid.file_name(device, process, temp)
-    gmid.write_table(path, grid, device, process, temp, arrays, {"noise_lo": low, "noise_hi": high})
+    gmid.write_table(path, grid, device, process, temp, arrays, {"noise_lo": low, "noise_hi": high}, triode)
     return path
 
 
@@ -241,6 +269,146 @@ def test_ratio_at_zero_current_fails(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Triode block
+# -----------------------------------------------------------------------------
+
+BLOCK = gmid.Grid(**{**SMALL.__dict__,
+                     "triode": gmid.Triode(lengths=(0.15, 0.3, 0.6),
+                                           vgs=gmid.Sweep(0.0, 1.0, 0.1),
+                                           vds=gmid.Sweep(-0.2, 0.2, 0.05),
+                                           vsb=gmid.Sweep(-0.2, 0.2, 0.1))})
+
+
+@pytest.fixture
+def pfet(tmp_path):
+    write(tmp_path, device="pfet_01v8", grid=BLOCK)
+    return gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+
+
+TRIODE_POINT = {"L": 0.42, "W": 2.0, "VGS": 0.537, "VSB": -0.13}
+
+
+def triode_expected(name, L, W, VGS, VDS, VSB):
+    return analytic_triode(VGS, VDS, VSB, L, W)[name]
+
+
+@pytest.mark.parametrize("vds", [-0.17, -0.02, -0.005, 0.005, 0.02, 0.13])
+@pytest.mark.parametrize("name", ["ID", "CGG", "CGS", "CGD"])
+def test_triode_between_nodes_is_exact_on_cubic_data(pfet, name, vds):
+    point = {**TRIODE_POINT, "VDS": vds}
+    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5)
+
+
+@pytest.mark.parametrize("vds", [-0.17, -0.12, 0.13, 0.18])
+@pytest.mark.parametrize("name", ["GM", "GMB"])
+def test_triode_transconductances_away_from_zero_vds(pfet, name, vds):
+    # the VDS = 0 node is a mean of its neighbours, so only stencils clear of it are exact
+    point = {**TRIODE_POINT, "VDS": vds}
+    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5)
+
+
+@pytest.mark.parametrize("vds", [-0.03, -0.01, 0.01, 0.03])
+@pytest.mark.parametrize("name", ["GM", "GMB"])
+def test_triode_transconductances_near_zero_vds_keep_their_sign(pfet, name, vds):
+    point = {**TRIODE_POINT, "VDS": vds}
+    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=0.02)
+
+
+def test_triode_current_changes_sign_with_vds(pfet):
+    assert pfet.triode("ID", **TRIODE_POINT, VDS=0.0) == 0.0
+    assert pfet.triode("ID", **TRIODE_POINT, VDS=-0.001) < 0 < pfet.triode("ID", **TRIODE_POINT, VDS=0.001)
+    assert pfet.triode("GM", **TRIODE_POINT, VDS=-0.1) < 0 < pfet.triode("GM", **TRIODE_POINT, VDS=0.1)
+
+
+@pytest.mark.parametrize("vds", [-0.17, -0.03, 0.0, 0.03, 0.17])
+def test_triode_conductance_is_the_slope_of_the_current(pfet, vds):
+    point = {**TRIODE_POINT, "VDS": vds}
+    step = 1e-4
+    slope = (pfet.triode("ID", **{**point, "VDS": vds + step}) -
+             pfet.triode("ID", **{**point, "VDS": vds - step})) / (2 * step)
+    assert pfet.triode("GDS", **point) == pytest.approx(triode_expected("gds", **point), rel=2e-3)
+    assert pfet.triode("GDS", **point) == pytest.approx(slope, rel=2e-3)
+
+
+def test_triode_on_the_nodes(pfet):
+    for vds in (-0.2, -0.05, 0.05, 0.2):
+        point = {"L": 0.3, "W": 1.0, "VGS": 0.4, "VDS": vds, "VSB": 0.1}
+        for name in ("ID", "GM", "GDS", "GMB", "CGS"):
+            assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-6)
+
+
+def test_triode_fingers_ratios_and_vgs_arrays(pfet):
+    point = {**TRIODE_POINT, "VDS": -0.13}
+    assert pfet.triode("GDS", NF=3, **point) == pytest.approx(3 * pfet.triode("GDS", **point), rel=1e-12)
+    ratio = triode_expected("gm", **point) / triode_expected("id", **point)
+    assert pfet.triode("GM_ID", NF=3, **point) == pytest.approx(ratio, rel=5e-5)
+    vgs = np.array([0.05, 0.37, 0.91])
+    values = pfet.triode("ID", **{**point, "VGS": vgs})
+    assert np.allclose(values, triode_expected("id", point["L"], point["W"], vgs, -0.13, point["VSB"]), rtol=2e-5)
+
+
+def test_main_grid_lookup_of_a_block_table_is_unchanged(pfet, table):
+    assert pfet.lookup("ID", **POINT) == pytest.approx(table.lookup("ID", **POINT), rel=1e-12)
+
+
+BLOCK_EDGES = [("VGS", 0.0, 1.0), ("VDS", -0.2, 0.2), ("VSB", -0.2, 0.2), ("L", 0.15, 0.6)]
+
+
+@pytest.mark.parametrize("axis, low, high", BLOCK_EDGES)
+def test_triode_points_just_inside_each_block_end(pfet, axis, low, high):
+    for value in (low, low + JUST, high - JUST, high):
+        point = {**TRIODE_POINT, "VDS": -0.07, axis: value}
+        assert np.isfinite(pfet.triode("GDS", **point))
+
+
+@pytest.mark.parametrize("axis, low, high", BLOCK_EDGES)
+def test_triode_points_just_past_each_block_end_fail(pfet, axis, low, high):
+    for value in (low - JUST, high + JUST):
+        with pytest.raises(MillraceError, match=rf"pfet_01v8 tt 27C: {axis} = .* outside the triode block"):
+            pfet.triode("ID", **{**TRIODE_POINT, "VDS": -0.07, axis: value})
+
+
+def test_triode_width_off_the_set_fails(pfet):
+    with pytest.raises(MillraceError, match=r"pfet_01v8 tt 27C: finger width W = 3 um is not in the table"):
+        pfet.triode("ID", **{**TRIODE_POINT, "VDS": 0.1, "W": 3.0})
+
+
+def test_triode_of_an_nfet_table_fails(tmp_path):
+    write(tmp_path, device="nfet_01v8", grid=BLOCK)
+    nfet = gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+    with pytest.raises(MillraceError, match=r"nfet_01v8 tt 27C: only the pfet tables hold a triode block"):
+        nfet.triode("ID", **TRIODE_POINT, VDS=0.1)
+
+
+def test_unknown_triode_quantity_fails(pfet):
+    with pytest.raises(MillraceError, match="unknown triode quantity 'VTH'"):
+        pfet.triode("VTH", **TRIODE_POINT, VDS=0.1)
+
+
+def test_pfet_table_without_its_block_is_stale(tmp_path):
+    write(tmp_path, device="pfet_01v8", grid=SMALL)
+    with pytest.raises(MillraceError, match=r"pfet_01v8_tt_27C.npz has no 'triode_cgd'; rebuild it"):
+        gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+
+
+def test_pfet_table_of_another_block_is_stale(tmp_path):
+    other = gmid.Grid(**{**BLOCK.__dict__, "triode": gmid.Triode(BLOCK.triode.lengths, BLOCK.triode.vgs,
+                                                                 gmid.Sweep(-0.2, 0.2, 0.1), BLOCK.triode.vsb)})
+    write(tmp_path, device="pfet_01v8", grid=other)
+    with pytest.raises(MillraceError, match=r"another triode block \(VDS differs\); rebuild it"):
+        gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+
+
+def test_damaged_triode_block_is_stale(tmp_path):
+    path = write(tmp_path, device="pfet_01v8", grid=BLOCK)
+    fields = {key: np.load(path)[key] for key in np.load(path).files}
+    fields["triode_id"] = fields["triode_id"][:, :, :, :-1]
+    np.savez(path, **fields)
+    with pytest.raises(MillraceError, match=r"holds 'triode_id' of shape .* where the triode block needs"):
+        gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+
+
+# -----------------------------------------------------------------------------
 # Noise
 # -----------------------------------------------------------------------------
 
@@ -393,6 +561,19 @@ def test_deck_sweeps_every_geometry_in_one_run():
 def test_nfet_deck_keeps_the_sources_upright():
     lines = gmid.deck("nfet_01v8", "tt", 27, library="kit/sky130.lib.spice").splitlines()
     assert {"vgs g 0 dc 0 ac 1", "vds d 0 dc 0", "vsb 0 b dc 0"} <= set(lines)
+    assert not any("triode" in line or "vds -0.2" in line for line in lines)
+    assert gmid.raw_names("nfet_01v8") == tuple(f"vsb{step}.raw" for step in range(7))
+
+
+def test_pfet_deck_sweeps_the_triode_block():
+    lines = gmid.deck("pfet_01v8", "tt", 27, library="kit/sky130.lib.spice").splitlines()
+    assert lines.count("dc vgs 0 2 0.025 vds -0.2 0.2 0.01") == 5
+    assert [line for line in lines if line.startswith("alter vsb")][7:12] == \
+        [f"alter vsb dc = {value:g}" for value in (-0.2, -0.1, 0, 0.1, 0.2)]
+    sensed = next(line for line in lines if line.startswith("save v(d) i(vsense"))
+    assert sensed.split()[2:] == [f"i(vsense{8 * width + length})" for width in range(3) for length in range(5)]
+    assert gmid.raw_names("pfet_01v8")[7:] == tuple(f"triode{step}.raw" for step in range(5))
+    assert lines.index("write triode4.raw") < next(n for n, line in enumerate(lines) if line.startswith("noise"))
 
 
 TINY = gmid.Grid(lengths=(0.15, 0.3), widths=(1.0, 2.0), vgs=gmid.Sweep(0.0, 0.2, 0.1),
@@ -448,6 +629,70 @@ def test_conversion_places_every_point(tmp_path):
 
     assert table.array("noise_lo")[1, 0, 2] == pytest.approx(result.values["nz2_2_lo"] ** 2, rel=1e-6)
     assert not any(raw.path.exists() for raw in result.raws.values())
+
+
+TINY_BLOCK = gmid.Grid(**{**TINY.__dict__, "triode": gmid.Triode(lengths=(0.3,), vgs=gmid.Sweep(0.0, 0.2, 0.1),
+                                                                  vds=gmid.Sweep(-0.1, 0.1, 0.1),
+                                                                  vsb=gmid.Sweep(-0.1, 0.1, 0.1))})
+
+
+def reported(name, index, step, vds, vgs):
+    """What the fake run reports: positive, like BSIM4 in either mode."""
+    position = gmid.TRIODE_SAVED.index(name)
+    return 1e-6 * (1 + position + 10 * index + 100 * step) * (1 + np.abs(vds) + vgs)
+
+
+def add_triode(result, terminal=1.0):
+    block = TINY_BLOCK.triode
+    count_vds, count_vgs = len(block.vds.values), len(block.vgs.values)
+    vgs = np.tile(block.vgs.values, count_vds)
+    vds = np.repeat(block.vds.values, count_vgs)
+    for step in range(len(block.vsb.values)):
+        names, columns = ["v(v-sweep)", "v(d)"], [vgs, -vds]
+        for index, _, _ in gmid._triode_instances(TINY_BLOCK):
+            base = f"@m.xg{index}.msky130_fd_pr__pfet_01v8"
+            for name in gmid.TRIODE_SAVED:
+                names.append(f"i({base}[id])" if name == "id" else f"{base}[{name}]")
+                columns.append(reported(name, index, step, vds, vgs))
+            names.append(f"i(vsense{index})")
+            columns.append(-terminal * np.where(vds < 0, -1, 1) * reported("id", index, step, vds, vgs))
+        path = result.folder / f"triode{step}.raw"
+        path.write_bytes(b"")
+        result.raws[path.name] = spice.Raw(path, "DC transfer characteristic", names, np.column_stack(columns))
+    return result
+
+
+def block_job(tmp_path):
+    job = fake_job(tmp_path, "pfet_01v8")
+    job.meta["grid"] = TINY_BLOCK
+    return job
+
+
+def test_conversion_turns_the_reverse_mode_back(tmp_path):
+    gmid.convert(block_job(tmp_path), add_triode(fake_result(tmp_path, "pfet_01v8")))
+    table = gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=TINY_BLOCK)
+    index = 1                                    # W = 1 um, L = 0.3 um
+    for step, ivds, ivgs in [(0, 0, 1), (2, 0, 2), (1, 1, 1), (1, 2, 2)]:
+        vds, vgs = TINY_BLOCK.triode.vds.values[ivds], TINY_BLOCK.triode.vgs.values[ivgs]
+
+        def value(name):
+            return reported(name, index, step, vds, vgs)
+        sign = -1 if vds < 0 else 1
+        stored = {name: table.array(f"triode_{name}")[0, 0, step, ivds, ivgs] for name in gmid.TRIODE}
+        assert stored["id"] == pytest.approx(sign * value("id"), rel=1e-6)
+        assert stored["gm"] == pytest.approx(sign * value("gm"), rel=1e-6)
+        assert stored["gmb"] == pytest.approx(sign * value("gmbs"), rel=1e-6)
+        gds = value("gm") + value("gds") + value("gmbs") if vds < 0 else value("gds")
+        assert stored["gds"] == pytest.approx(gds, rel=1e-6)
+        assert stored["cgg"] == pytest.approx(value("cgg") + value("cgso") + value("cgdo"), rel=1e-6)
+        source, drain = ("cgd", "cgs") if vds < 0 else ("cgs", "cgd")
+        assert stored["cgs"] == pytest.approx(value("cgso") - value(source), rel=1e-6)
+        assert stored["cgd"] == pytest.approx(value("cgdo") - value(drain), rel=1e-6)
+
+
+def test_conversion_of_a_triode_current_against_its_terminal_fails(tmp_path):
+    with pytest.raises(MillraceError, match="triode id of geometry 1 differs from its drain current"):
+        gmid.convert(block_job(tmp_path), add_triode(fake_result(tmp_path, "pfet_01v8"), terminal=-1.0))
 
 
 def test_conversion_of_a_swapped_sweep_fails(tmp_path):
