@@ -347,11 +347,11 @@ def convert_triode(device, grid, result):
             values = _triode_quantities(saved, sweep_vds)
 
             # The drain terminal current must carry the sign given to id. It
-            # holds the junction current too, up to 0.1 nA with the drain
-            # diode 0.4 V forward, so only currents above 10 nA are compared.
+            # holds the junction current too, up to 20 nA at 85 C with the
+            # drain diode 0.4 V forward, so only currents above 10 uA compare.
             terminal = -_sense(raw, index, result.log)
-            strong = np.abs(terminal) > 1e-8
-            if not np.allclose(values["id"][strong], terminal[strong], rtol=0.05, atol=0):
+            strong = np.abs(terminal) > 1e-5
+            if not strong.any() or not np.allclose(values["id"][strong], terminal[strong], rtol=0.01, atol=0):
                 raise MillraceError(f"{device}: triode id of geometry {index} differs from its drain current "
                                     f"at VSB = {triode.vsb.values[step]:g} V {see}")
             for name in TRIODE:
@@ -502,6 +502,23 @@ def _stencil(axis, point, label, name, unit, coordinate=None, where="the table g
             if m != j:
                 weights[j] *= (point - nodes[m]) / (nodes[j] - nodes[m])
     return first, weights
+
+
+def _slopes(axis, first, point):
+    """Derivatives of the Lagrange weights of the stencil from first, at point."""
+    size = min(STENCIL, len(axis))
+    nodes = axis[first:first + size]
+    slopes = np.zeros(size)
+    for j in range(size):
+        for k in range(size):
+            if k == j:
+                continue
+            term = 1.0 / (nodes[j] - nodes[k])
+            for m in range(size):
+                if m not in (j, k):
+                    term *= (point - nodes[m]) / (nodes[j] - nodes[m])
+            slopes[j] += term
+    return slopes
 
 
 def _combine(values, weights, logarithmic):
@@ -762,52 +779,77 @@ class Table:
 
     # -- triode block ---------------------------------------------------------
 
-    def _odd(self, quantity):
-        """id, gm or gmb over VDS, which keeps one sign across VDS = 0.
+    def _conductance(self):
+        """id / VDS over the block, which keeps one sign across VDS = 0.
 
-        At the VDS = 0 node id / VDS is gds there, and gm and gmb over VDS
-        take the mean of the two neighbouring nodes. The node itself still
-        gives zero, since the lookup multiplies by VDS again.
+        At a VDS = 0 node it is the slope of id there, taken from the two
+        nodes on either side as (4 (r1 + r-1) - (r2 + r-2)) / 6, which is
+        exact to fourth order in the VDS step.
         """
-        key = f"triode_{quantity}/vds"
+        key = "triode_id/vds"
         if key not in self._arrays:
-            values = self.array(f"triode_{quantity}").astype(float)
+            current = self.array("triode_id").astype(float)
             vds = self.grid.triode.vds.values
             zero = np.abs(vds) <= EDGE
-            ratio = values / np.where(zero, 1.0, vds)[:, None]
+            ratio = current / np.where(zero, 1.0, vds)[:, None]
             for node in np.flatnonzero(zero):
-                if quantity == "id":
-                    ratio[:, :, :, node] = self.array("triode_gds")[:, :, :, node]
-                else:
-                    neighbours = [n for n in (node - 1, node + 1) if 0 <= n < len(vds)]
-                    ratio[:, :, :, node] = np.mean([ratio[:, :, :, n] for n in neighbours], axis=0)
+                if not 2 <= node <= len(vds) - 3:
+                    raise MillraceError(f"{self.label}: the triode block needs two VDS nodes on each side of 0 V")
+                near = ratio[:, :, :, node - 1] + ratio[:, :, :, node + 1]
+                far = ratio[:, :, :, node - 2] + ratio[:, :, :, node + 2]
+                ratio[:, :, :, node] = (4 * near - far) / 6
             self._arrays[key] = ratio
         return self._arrays[key]
 
-    def _triode_curve(self, quantity, L, W, VDS, VSB, columns):
-        """One finger's quantity over the block's VGS nodes in columns, and the factor that restores it."""
+    def _current(self, L, W, VGS, VDS, VSB):
+        """id and its slopes along VGS, VDS and VSB at each VGS point, per finger."""
         triode, where = self.grid.triode, "the triode block"
         width = self._width(W)
-        coordinate = _inverse if quantity in INVERSE_L else None
-        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", coordinate, where)
+        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", _inverse, where)
         s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
         d0, dw = _stencil(triode.vds.nodes, VDS, self.label, "VDS", "V", None, where)
-        odd = quantity in ("id", "gm", "gmb")
-        values = self._odd(quantity) if odd else self.array(f"triode_{quantity}")
-        block = values[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns].astype(float)
+        ss = _slopes(triode.vsb.nodes, s0, min(max(VSB, triode.vsb.nodes[0]), triode.vsb.nodes[-1]))
+        ds = _slopes(triode.vds.nodes, d0, min(max(VDS, triode.vds.nodes[0]), triode.vds.nodes[-1]))
+        ratio = self._conductance()[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw)]
+        ratio = ratio.transpose(3, 0, 1, 2)
 
-        plain = np.einsum("i,j,k,ijkv->v", lw, sw, dw, block)
-        if quantity in LOGARITHMIC:
-            positive = np.all(block > 0, axis=(0, 1, 2))
-            logs = np.einsum("i,j,k,ijkv->v", lw, sw, dw, np.log(np.where(block > 0, block, 1.0)))
-            plain = np.where(positive, np.exp(logs), plain)
-        return plain, (VDS if odd else 1.0)
+        nodes = triode.vgs.nodes
+        points = np.clip(np.atleast_1d(np.asarray(VGS, float)), nodes[0], nodes[-1])
+        results = []
+        for point, (first, gw) in zip(points, self._vgs(VGS, triode.vgs, where=where)):
+            block = ratio[first:first + len(gw)]
+            gs = _slopes(nodes, first, point)
+            positive = np.all(block > 0)
+            values = np.log(block) if positive else block
+
+            def weighted(vgs, vsb, vds):
+                return float(np.einsum("v,i,j,k,vijk->", vgs, lw, vsb, vds, values))
+            level = weighted(gw, sw, dw)
+            slopes = np.array([weighted(gs, sw, dw), weighted(gw, sw, ds), weighted(gw, ss, dw)])
+            conductance = np.exp(level) if positive else level
+            slopes = conductance * slopes if positive else slopes
+
+            # id = VDS r, so its VDS slope gains r itself
+            results.append((VDS * conductance, VDS * slopes[0], conductance + VDS * slopes[1], VDS * slopes[2]))
+        return np.array(results)
+
+    def _triode_cap(self, quantity, L, W, VDS, VSB, columns):
+        """One finger's cap over the block's VGS nodes in columns."""
+        triode, where = self.grid.triode, "the triode block"
+        width = self._width(W)
+        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", None, where)
+        s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
+        d0, dw = _stencil(triode.vds.nodes, VDS, self.label, "VDS", "V", None, where)
+        block = self.array(f"triode_{quantity}")[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns]
+        return np.einsum("i,j,k,ijkv->v", lw, sw, dw, block.astype(float))
 
     def triode(self, expression, *, L, VGS, VDS, VSB, W=2.0, NF=1):
         """A quantity or ratio of the pfet triode block at VGS, with VDS and VSB of either sign.
 
-        id is positive for current from source to drain, and GDS is dId/dVDS
-        at both signs of VDS. Extensive quantities are per finger times NF.
+        ID is positive for current from source to drain. GM, GDS and GMB are
+        the slopes of the interpolated ID along VGS, VDS and VBS (= -VSB),
+        so they hold at the terminals and at both signs of VDS. Extensive
+        quantities are per finger times NF.
         """
         if not self.has_triode:
             raise MillraceError(f"{self.label}: only the pfet tables hold a triode block")
@@ -820,16 +862,21 @@ class Table:
         if unknown:
             raise MillraceError(f"unknown triode quantity '{unknown[0]}' (known: {', '.join(TRIODE_NAMES)})")
 
-        stencils = self._vgs(VGS, self.grid.triode.vgs, where="the triode block")
-        low = min(first for first, _ in stencils)
-        high = max(first + len(weights) for first, weights in stencils)
         values = []
         for part in parts:
             key = TRIODE_NAMES[part]
-            curve, factor = self._triode_curve(key, L, W, VDS, VSB, slice(low, high))
-            value = np.array([_combine(curve[first - low:first - low + len(weights)], weights, key in LOGARITHMIC)
-                              for first, weights in stencils])
-            values.append(value * factor * NF)
+            if key in ("id", "gm", "gds", "gmb"):
+                current = self._current(L, W, VGS, VDS, VSB)
+                column = {"id": 0, "gm": 1, "gds": 2, "gmb": 3}[key]
+                value = current[:, column] * (-1 if key == "gmb" else 1)
+            else:
+                stencils = self._vgs(VGS, self.grid.triode.vgs, where="the triode block")
+                low = min(first for first, _ in stencils)
+                high = max(first + len(weights) for first, weights in stencils)
+                curve = self._triode_cap(key, L, W, VDS, VSB, slice(low, high))
+                value = np.array([weights @ curve[first - low:first - low + len(weights)]
+                                  for first, weights in stencils])
+            values.append(value * NF)
 
         if len(values) == 2:
             numerator, denominator = values

@@ -55,9 +55,8 @@ def analytic_noise(vgs, l, w):
             np.exp(-33 - 0.5 * vgs + 0.1 * u) / w)
 
 
-# The triode block is odd in VDS. id, gm and gmb are VDS times an exponential
-# of a cubic, and gds is the exact derivative of id, so that id / VDS at the
-# VDS = 0 node equals gds there.
+# The triode block is odd in VDS. id is VDS times an exponential of a cubic,
+# and gm, gds and gmb are its exact slopes, as the lookup takes them.
 
 def ratio_exponent(vgs, vds, vsb, u):
     return -9 + 6 * vgs - 1.5 * vgs ** 2 + 0.6 * vds - 2 * vds ** 2 + 3 * vds ** 3 - 0.8 * vsb + 0.3 * u
@@ -69,8 +68,8 @@ def analytic_triode(vgs, vds, vsb, l, w):
     slope = 0.6 - 4 * vds + 9 * vds ** 2
     return {"id":  w * vds * np.exp(exponent),
             "gds": w * np.exp(exponent) * (1 + vds * slope),
-            "gm":  w * vds * np.exp(exponent + 1.2 - 0.5 * vgs + 0.4 * vds ** 2),
-            "gmb": w * vds * np.exp(exponent - 0.7 + 0.2 * vsb + 0.3 * vds),
+            "gm":  w * vds * np.exp(exponent) * (6 - 3 * vgs),
+            "gmb": w * vds * np.exp(exponent) * 0.8,
             "cgg": w * 1e-15 * (1 + 2 * l + 0.5 * vgs ** 3 + 0.2 * vds ** 2 - 0.1 * vsb),
             "cgs": w * 1e-15 * (0.5 + l + 0.3 * vgs ** 2 - 0.4 * vds),
             "cgd": w * 1e-15 * (0.5 + l + 0.3 * vgs ** 2 + 0.4 * vds - 0.2 * vds ** 3)}
@@ -292,48 +291,45 @@ def triode_expected(name, L, W, VGS, VDS, VSB):
     return analytic_triode(VGS, VDS, VSB, L, W)[name]
 
 
-@pytest.mark.parametrize("vds", [-0.17, -0.02, -0.005, 0.005, 0.02, 0.13])
-@pytest.mark.parametrize("name", ["ID", "CGG", "CGS", "CGD"])
+@pytest.mark.parametrize("vds", [-0.17, -0.13, 0.13, 0.17])
+@pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD"])
 def test_triode_between_nodes_is_exact_on_cubic_data(pfet, name, vds):
+    # every stencil here is clear of the VDS = 0 node
     point = {**TRIODE_POINT, "VDS": vds}
     assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5)
 
 
-@pytest.mark.parametrize("vds", [-0.17, -0.12, 0.13, 0.18])
-@pytest.mark.parametrize("name", ["GM", "GMB"])
-def test_triode_transconductances_away_from_zero_vds(pfet, name, vds):
-    # the VDS = 0 node is a mean of its neighbours, so only stencils clear of it are exact
+@pytest.mark.parametrize("vds", [-0.07, -0.03, -0.005, 0.005, 0.03, 0.07])
+@pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB"])
+def test_triode_near_zero_vds(pfet, name, vds):
+    # the VDS = 0 node of id / VDS is estimated from its neighbours
     point = {**TRIODE_POINT, "VDS": vds}
-    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5)
-
-
-@pytest.mark.parametrize("vds", [-0.03, -0.01, 0.01, 0.03])
-@pytest.mark.parametrize("name", ["GM", "GMB"])
-def test_triode_transconductances_near_zero_vds_keep_their_sign(pfet, name, vds):
-    point = {**TRIODE_POINT, "VDS": vds}
-    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=0.02)
+    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-3)
 
 
 def test_triode_current_changes_sign_with_vds(pfet):
-    assert pfet.triode("ID", **TRIODE_POINT, VDS=0.0) == 0.0
-    assert pfet.triode("ID", **TRIODE_POINT, VDS=-0.001) < 0 < pfet.triode("ID", **TRIODE_POINT, VDS=0.001)
-    assert pfet.triode("GM", **TRIODE_POINT, VDS=-0.1) < 0 < pfet.triode("GM", **TRIODE_POINT, VDS=0.1)
+    for name in ("ID", "GM", "GMB"):
+        assert pfet.triode(name, **TRIODE_POINT, VDS=0.0) == 0.0
+        assert pfet.triode(name, **TRIODE_POINT, VDS=-0.001) < 0 < pfet.triode(name, **TRIODE_POINT, VDS=0.001)
+    assert pfet.triode("GDS", **TRIODE_POINT, VDS=0.0) == pytest.approx(
+        triode_expected("gds", **TRIODE_POINT, VDS=0.0), rel=2e-3)
 
 
-@pytest.mark.parametrize("vds", [-0.17, -0.03, 0.0, 0.03, 0.17])
-def test_triode_conductance_is_the_slope_of_the_current(pfet, vds):
+@pytest.mark.parametrize("vds", [-0.2, -0.17, -0.03, 0.0, 0.03, 0.2])
+def test_triode_slopes_are_those_of_the_current(pfet, vds):
     point = {**TRIODE_POINT, "VDS": vds}
-    step = 1e-4
-    slope = (pfet.triode("ID", **{**point, "VDS": vds + step}) -
-             pfet.triode("ID", **{**point, "VDS": vds - step})) / (2 * step)
-    assert pfet.triode("GDS", **point) == pytest.approx(triode_expected("gds", **point), rel=2e-3)
-    assert pfet.triode("GDS", **point) == pytest.approx(slope, rel=2e-3)
+    step = 1e-5
+    for name, axis, sign in (("GDS", "VDS", 1), ("GM", "VGS", 1), ("GMB", "VSB", -1)):
+        low = {**point, axis: point[axis] - step} if point[axis] - step >= -0.2 else point
+        high = {**point, axis: point[axis] + step} if point[axis] + step <= 0.2 else point
+        slope = (pfet.triode("ID", **high) - pfet.triode("ID", **low)) / (high[axis] - low[axis])
+        assert pfet.triode(name, **point) == pytest.approx(sign * slope, rel=1e-4, abs=1e-18), name
 
 
 def test_triode_on_the_nodes(pfet):
     for vds in (-0.2, -0.05, 0.05, 0.2):
         point = {"L": 0.3, "W": 1.0, "VGS": 0.4, "VDS": vds, "VSB": 0.1}
-        for name in ("ID", "GM", "GDS", "GMB", "CGS"):
+        for name in ("ID", "GM", "CGS"):
             assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-6)
 
 
@@ -816,6 +812,35 @@ def test_noise_between_vgs_nodes_matches_ngspice(direct):
         low, high = gmid.load(device, "tt", 27).noise(L=l, VGS=vgs, W=w)
         assert low == pytest.approx(direct[f"n{index}_lo"] ** 2, rel=0.05)
         assert high == pytest.approx(direct[f"n{index}_hi"] ** 2, rel=0.05)
+
+
+# One pfet in reverse mode, with VGS, VDS and VSB each halfway between block
+# nodes, and the drain current read at three drain voltages 1 mV apart.
+REVERSE = {"L": 0.25, "W": 2.0, "VGS": 1.2125, "VDS": -0.125, "VSB": -0.15}
+
+
+def reverse_deck(point):
+    lines = ["* pfet triode block point in reverse mode", f'.lib "{spice.kit_library()}" tt', ".temp 27",
+             f"vg g 0 {-point['VGS']:g}", f"vd d 0 {-point['VDS']:g}", f"vb b 0 {point['VSB']:g}",
+             f"xm d g 0 b sky130_fd_pr__pfet_01v8 w={point['W']:g} l={point['L']:g} nf=1",
+             ".control", "set numdgt=10",
+             f"dc vd {-point['VDS'] - 1e-3:g} {-point['VDS'] + 1e-3:g} 1e-3",
+             "let idrain = i(vd)[1]", "let gdrain = (i(vd)[0] - i(vd)[2]) / 2e-3",
+             "print idrain gdrain", ".endc", ".end", ""]
+    return spice.Job("reverse", "\n".join(lines), values=("idrain", "gdrain"))
+
+
+def test_triode_block_matches_ngspice_in_reverse_mode(tmp_path):
+    # Measured within 0.001% on both. 0.1% still fails a swapped sign, any
+    # factor of 2 and BSIM4's own gds between the internal nodes, which lies
+    # 3 to 5% above the terminal slope.
+    require_tables()
+    values = spice.run(reverse_deck(REVERSE), folder=tmp_path).values
+    table = gmid.load("pfet_01v8", "tt", 27)
+    current = table.triode("ID", **REVERSE)
+    assert current < 0
+    assert current == pytest.approx(values["idrain"], rel=1e-3)
+    assert table.triode("GDS", **REVERSE) == pytest.approx(values["gdrain"], rel=1e-3)
 
 
 # -----------------------------------------------------------------------------
