@@ -429,8 +429,14 @@ def write_table(path, grid, device, process, temp, arrays, noise, triode=None):
 # Build
 # -----------------------------------------------------------------------------
 
-def build_tables(out=FOLDER, jobs=None, grid=GRID):
-    """Run every sweep and write one table a device, process and temperature."""
+def _convert(job, result):
+    return job.meta.get("convert", convert)(job, result)
+
+
+def build_tables(out=FOLDER, jobs=None, grid=GRID, passive_grid=None):
+    """Run every sweep and write one table a device, process and temperature, and the passive table."""
+    from . import passives
+    passive_grid = passive_grid or passives.GRID
     out = Path(out)
     count = spice.workers(jobs)
     library = spice.kit_library()
@@ -439,7 +445,8 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
     shutil.rmtree(runs, ignore_errors=True)
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
 
-    corners = [(device, process, temp) for device in DEVICES for process in PROCESSES for temp in TEMPS]
+    # the longest runs go first, so that the short ones fill the pool at the end
+    corners = [(device, process, temp) for device in reversed(DEVICES) for process in PROCESSES for temp in TEMPS]
     names = noise_names(grid)
     job_list = [spice.Job(name=f"{device}_{process}_{temp_label(temp)}",
                           deck=deck(device, process, temp, grid, library),
@@ -448,6 +455,7 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
                           meta={"device": device, "process": process, "temp": temp, "grid": grid,
                                 "target": str(staging / file_name(device, process, temp))})
                 for device, process, temp in corners]
+    job_list += passives.jobs(library, passive_grid)
 
     start = time.monotonic()
     print(f"tables: {len(job_list)} ngspice runs, {min(count, len(job_list))} at a time", flush=True)
@@ -457,16 +465,21 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
               f"{time.monotonic() - start:.0f} s", flush=True)
 
     try:
-        written = spice.run_all(job_list, jobs=count, folder=runs, convert=convert, progress=progress)
-        for path in map(Path, written):
+        results = spice.run_all(job_list, jobs=count, folder=runs, convert=_convert, progress=progress)
+        written = [Path(result) for result in results if isinstance(result, str)]
+        passives.assemble([result for result in results if isinstance(result, dict)],
+                          staging / passives.FILE, passive_grid)
+        for path in written + [staging / passives.FILE]:
             path.replace(out / path.name)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    print(f"tables: {len(written)} tables written to {out} in {time.monotonic() - start:.0f} s", flush=True)
+    print(f"tables: {len(written)} tables and {passives.FILE} written to {out} in "
+          f"{time.monotonic() - start:.0f} s", flush=True)
 
 
-def stale_tables(out=FOLDER, grid=GRID):
+def stale_tables(out=FOLDER, grid=GRID, passive_grid=None):
     """Problems of the table folder: each table that is missing, damaged or of another grid."""
+    from . import passives
     problems = []
     for device in DEVICES:
         for process in PROCESSES:
@@ -475,6 +488,10 @@ def stale_tables(out=FOLDER, grid=GRID):
                     load(device, process, temp, folder=out, grid=grid)
                 except MillraceError as error:
                     problems.append(str(error))
+    try:
+        passives.load(out, passive_grid or passives.GRID)
+    except MillraceError as error:
+        problems.append(str(error))
     return problems
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from millrace import MillraceError, cli, gmid, spice
+from millrace import MillraceError, cli, gmid, passives, spice
 
 SMALL = gmid.Grid(lengths    = (0.15, 0.3, 0.6, 1.2, 2.0),
                   widths     = (1.0, 2.0),
@@ -852,6 +852,9 @@ def write_every_table(folder):
         for process in gmid.PROCESSES:
             for temp in gmid.TEMPS:
                 write(folder, device, process, temp)
+    grid = passives.GRID
+    passives.write(Path(folder) / passives.FILE, np.ones(grid.resistance_shape()),
+                   np.ones(grid.capacitance_shape()), grid)
 
 
 def test_complete_folder_is_not_stale(tmp_path):
