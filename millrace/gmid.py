@@ -799,9 +799,10 @@ class Table:
     def _conductance(self):
         """id / VDS over the block, which keeps one sign across VDS = 0.
 
-        At a VDS = 0 node it is the slope of id there, taken from the two
-        nodes on either side as (4 (r1 + r-1) - (r2 + r-2)) / 6, which is
-        exact to fourth order in the VDS step.
+        BSIM4 is not quite symmetric in source and drain, so id / VDS bends
+        at VDS = 0 (by 0.7% per 10 mV at 1.2 V of VGS). Each side is therefore
+        interpolated on its own nodes, and the value at a VDS = 0 node is the
+        mean of the cubic extrapolations of its logarithm from either side.
         """
         key = "triode_id/vds"
         if key not in self._arrays:
@@ -810,13 +811,30 @@ class Table:
             zero = np.abs(vds) <= EDGE
             ratio = current / np.where(zero, 1.0, vds)[:, None]
             for node in np.flatnonzero(zero):
-                if not 2 <= node <= len(vds) - 3:
-                    raise MillraceError(f"{self.label}: the triode block needs two VDS nodes on each side of 0 V")
-                near = ratio[:, :, :, node - 1] + ratio[:, :, :, node + 1]
-                far = ratio[:, :, :, node - 2] + ratio[:, :, :, node + 2]
-                ratio[:, :, :, node] = (4 * near - far) / 6
+                if not STENCIL <= node <= len(vds) - 1 - STENCIL:
+                    raise MillraceError(f"{self.label}: the triode block needs {STENCIL} VDS nodes on each side of 0 V")
+                sides = [ratio[:, :, :, [node - 1, node - 2, node - 3, node - 4]],
+                         ratio[:, :, :, [node + 1, node + 2, node + 3, node + 4]]]
+                weights = np.array([4.0, -6.0, 4.0, -1.0])
+                positive = np.all([np.all(side > 0, axis=3) for side in sides], axis=0)
+                logs = [np.tensordot(np.log(np.where(side > 0, side, 1.0)), weights, axes=([3], [0])) for side in sides]
+                plain = [np.tensordot(side, weights, axes=([3], [0])) for side in sides]
+                ratio[:, :, :, node] = np.where(positive, np.exp((logs[0] + logs[1]) / 2), (plain[0] + plain[1]) / 2)
             self._arrays[key] = ratio
         return self._arrays[key]
+
+    def _vds(self, VDS):
+        """Stencil on the block's VDS axis, kept to the side of 0 V where VDS lies."""
+        nodes = self.grid.triode.vds.nodes
+        _stencil(nodes, VDS, self.label, "VDS", "V", None, "the triode block")
+        zero = [index for index, node in enumerate(nodes) if abs(node) <= EDGE]
+        offset, side = 0, nodes
+        if zero and nodes[0] < 0 < nodes[-1]:
+            offset = 0 if VDS < 0 else zero[0]
+            side = nodes[:zero[0] + 1] if VDS < 0 else nodes[zero[0]:]
+        point = min(max(VDS, side[0]), side[-1])
+        first, weights = _stencil(side, point, self.label, "VDS", "V", None, "the triode block")
+        return offset + first, weights, _slopes(side, first, point)
 
     def _current(self, L, W, VGS, VDS, VSB):
         """id and its slopes along VGS, VDS and VSB at each VGS point, per finger."""
@@ -824,9 +842,8 @@ class Table:
         width = self._width(W)
         l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", _inverse, where)
         s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
-        d0, dw = _stencil(triode.vds.nodes, VDS, self.label, "VDS", "V", None, where)
+        d0, dw, ds = self._vds(VDS)
         ss = _slopes(triode.vsb.nodes, s0, min(max(VSB, triode.vsb.nodes[0]), triode.vsb.nodes[-1]))
-        ds = _slopes(triode.vds.nodes, d0, min(max(VDS, triode.vds.nodes[0]), triode.vds.nodes[-1]))
         ratio = self._conductance()[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw)]
         ratio = ratio.transpose(3, 0, 1, 2)
 
@@ -856,7 +873,7 @@ class Table:
         width = self._width(W)
         l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", None, where)
         s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
-        d0, dw = _stencil(triode.vds.nodes, VDS, self.label, "VDS", "V", None, where)
+        d0, dw, _ = self._vds(VDS)
         block = self.array(f"triode_{quantity}")[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns]
         return np.einsum("i,j,k,ijkv->v", lw, sw, dw, block.astype(float))
 

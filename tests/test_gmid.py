@@ -291,20 +291,11 @@ def triode_expected(name, L, W, VGS, VDS, VSB):
     return analytic_triode(VGS, VDS, VSB, L, W)[name]
 
 
-@pytest.mark.parametrize("vds", [-0.17, -0.13, 0.13, 0.17])
+@pytest.mark.parametrize("vds", [-0.17, -0.13, -0.03, -0.005, 0.0, 0.005, 0.03, 0.13, 0.17])
 @pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB", "CGG", "CGS", "CGD"])
 def test_triode_between_nodes_is_exact_on_cubic_data(pfet, name, vds):
-    # every stencil here is clear of the VDS = 0 node
     point = {**TRIODE_POINT, "VDS": vds}
-    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5)
-
-
-@pytest.mark.parametrize("vds", [-0.07, -0.03, -0.005, 0.005, 0.03, 0.07])
-@pytest.mark.parametrize("name", ["ID", "GM", "GDS", "GMB"])
-def test_triode_near_zero_vds(pfet, name, vds):
-    # the VDS = 0 node of id / VDS is estimated from its neighbours
-    point = {**TRIODE_POINT, "VDS": vds}
-    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-3)
+    assert pfet.triode(name, **point) == pytest.approx(triode_expected(name.lower(), **point), rel=2e-5, abs=1e-30)
 
 
 def test_triode_current_changes_sign_with_vds(pfet):
@@ -312,7 +303,21 @@ def test_triode_current_changes_sign_with_vds(pfet):
         assert pfet.triode(name, **TRIODE_POINT, VDS=0.0) == 0.0
         assert pfet.triode(name, **TRIODE_POINT, VDS=-0.001) < 0 < pfet.triode(name, **TRIODE_POINT, VDS=0.001)
     assert pfet.triode("GDS", **TRIODE_POINT, VDS=0.0) == pytest.approx(
-        triode_expected("gds", **TRIODE_POINT, VDS=0.0), rel=2e-3)
+        triode_expected("gds", **TRIODE_POINT, VDS=0.0), rel=2e-5)
+
+
+def test_triode_sides_of_zero_vds_are_interpolated_apart(tmp_path):
+    # A kink of id / VDS at 0 V, as BSIM4 has, must not leak into the other side.
+    path = write(tmp_path, device="pfet_01v8", grid=BLOCK)
+    fields = dict(np.load(path))
+    vds = BLOCK.triode.vds.values
+    fields["triode_id"] = fields["triode_id"] * (1 + 0.5 * np.abs(vds))[:, None]
+    np.savez(path, **fields)
+    pfet = gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
+    for vds in (-0.03, 0.0, 0.03):
+        point = {**TRIODE_POINT, "VDS": vds}
+        assert pfet.triode("ID", **point) == pytest.approx(
+            triode_expected("id", **point) * (1 + 0.5 * abs(vds)), rel=2e-5, abs=1e-30)
 
 
 @pytest.mark.parametrize("vds", [-0.2, -0.17, -0.03, 0.0, 0.03, 0.2])
