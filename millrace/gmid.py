@@ -44,8 +44,8 @@ EXTENSIVE = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb", "CGG": "cgg",
              "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css", "CJD": "cjd", "CJS": "cjs"}
 INTENSIVE = {"VTH": "vth", "VT": "vth", "VDSAT": "vdsat"}
 
-# Triode block of the pfet tables, in the instance's own frame: id is signed,
-# positive for current from source to drain, and VDS and VSB take either sign
+# Triode block of the pfet tables, in the instance's own frame. id is signed,
+# positive for current from source to drain, and VDS and VSB take either sign.
 TRIODE       = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
 TRIODE_SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo")
 TRIODE_NAMES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb",
@@ -304,7 +304,9 @@ def _triode_quantities(saved, vds):
     Where VDS < 0, BSIM4 runs the device with source and drain exchanged and
     reports id, gm, gds, gmbs and the intrinsic caps of that exchanged device,
     all positive. They are turned back here, so that gm = dId/dVGS, gds =
-    dId/dVDS and gmb = dId/dVBS hold at both signs of VDS.
+    dId/dVDS and gmb = dId/dVBS hold at both signs of VDS. Like the main
+    grid's, these slopes are BSIM4's own, between its internal nodes, and the
+    lookup takes the terminal slopes from id instead.
     """
     reverse = vds < 0
     sign = np.where(reverse, -1.0, 1.0)
