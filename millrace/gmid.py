@@ -18,7 +18,7 @@ from . import ROOT, MillraceError, spice
 
 FOLDER   = ROOT / "build" / "gmid"
 REBUILD  = "make tables"
-FORMAT   = 1
+FORMAT   = 2
 EDGE     = 1e-9                          # V or um, slack at the grid ends
 
 DEVICES   = ("nfet_01v8", "pfet_01v8")
@@ -31,7 +31,7 @@ TEMPS     = (-40, 27, 85)
 CROSSED = {"sf": {"nfet_01v8": "ff", "pfet_01v8": "ss"},
            "fs": {"nfet_01v8": "ss", "pfet_01v8": "ff"}}
 
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css", "cjd", "cjs")
 
 # ngspice operating-point parameters read for each geometry
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", "css",
@@ -41,8 +41,15 @@ SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdd", 
 # fingers as NF lone fingers and so overstates the drain and source junction
 # caps of fingers that share diffusion.
 EXTENSIVE = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb", "CGG": "cgg",
-             "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css"}
+             "CGS": "cgs", "CGD": "cgd", "CDD": "cdd", "CSS": "css", "CJD": "cjd", "CJS": "cjs"}
 INTENSIVE = {"VTH": "vth", "VT": "vth", "VDSAT": "vdsat"}
+
+# Triode block of the pfet tables, in the instance's own frame. id is signed,
+# positive for current from source to drain, and VDS and VSB take either sign.
+TRIODE       = ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd")
+TRIODE_SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo")
+TRIODE_NAMES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb",
+                "CGG": "cgg", "CGS": "cgs", "CGD": "cgd"}
 
 # Lookups are local cubic (four-point Lagrange) on every swept axis. Currents,
 # conductances and noise are interpolated as logarithms, and all but the caps
@@ -79,6 +86,22 @@ class Sweep:
 
 
 @dataclass(frozen=True)
+class Triode:
+    lengths: tuple                       # um, a subset of the grid lengths
+    vgs:     Sweep
+    vds:     Sweep                       # signed, source-referenced
+    vsb:     Sweep
+
+    def axes(self):
+        return {"l": np.array(self.lengths, float), "vgs": self.vgs.values,
+                "vds": self.vds.values, "vsb": self.vsb.values}
+
+    def shape(self, widths):
+        return (len(widths), len(self.lengths), len(self.vsb.values),
+                len(self.vds.values), len(self.vgs.values))
+
+
+@dataclass(frozen=True)
 class Grid:
     lengths:    tuple                    # um
     widths:     tuple                    # um, one finger
@@ -89,6 +112,7 @@ class Grid:
     noise_vds:  float
     noise_vsb:  float
     noise_freq: tuple                    # Hz, low and high
+    triode:     Triode = None            # pfet tables only
 
     def axes(self):
         return {"l": np.array(self.lengths, float), "w": np.array(self.widths, float),
@@ -113,7 +137,11 @@ GRID = Grid(lengths    = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0),
             noise_vgs  = Sweep(0.0, 2.0, 0.1),
             noise_vds  = 0.9,
             noise_vsb  = 0.0,
-            noise_freq = (1e3, 1e6))
+            noise_freq = (1e3, 1e6),
+            triode     = Triode(lengths = (0.15, 0.18, 0.25, 0.35, 0.5),
+                                vgs     = Sweep(0.0, 2.0, 0.025),
+                                vds     = Sweep(-0.2, 0.2, 0.01),
+                                vsb     = Sweep(-0.2, 0.2, 0.1)))
 
 
 def temp_label(temp):
@@ -138,6 +166,23 @@ def _instance(device, index):
 
 def _noise_name(index, step, end):
     return f"nz{index}_{step}_{end}"
+
+
+def _triode_instances(grid):
+    """Instance index, width index and block length index of every triode geometry."""
+    missing = [length for length in grid.triode.lengths if length not in grid.lengths]
+    if missing:
+        raise MillraceError(f"triode block length {missing[0]:g} um is not a length of the grid")
+    return [(width * len(grid.lengths) + grid.lengths.index(length), width, position)
+            for width in range(len(grid.widths))
+            for position, length in enumerate(grid.triode.lengths)]
+
+
+def raw_names(device, grid=GRID):
+    names = [f"vsb{step}.raw" for step in range(len(grid.vsb.values))]
+    if device.startswith("pfet") and grid.triode:
+        names += [f"triode{step}.raw" for step in range(len(grid.triode.vsb.values))]
+    return tuple(names)
 
 
 def deck(device, process, temp, grid=GRID, library=None):
@@ -180,6 +225,19 @@ def deck(device, process, temp, grid=GRID, library=None):
                   f"dc vgs {vgs.start:.6g} {vgs.stop:.6g} {vgs.step:.6g} vds {vds.start:.6g} {vds.stop:.6g} {vds.step:.6g}",
                   f"write vsb{step}.raw",
                   "destroy all"]
+
+    # triode block, on the same sources with VDS and VSB of either sign
+    if pfet and grid.triode:
+        block = _triode_instances(grid)
+        lines += ["delete all", "save v(d) " + " ".join(f"i(vsense{index})" for index, _, _ in block)]
+        for index, _, _ in block:
+            lines.append("save " + " ".join(f"{_instance(device, index)}[{name}]" for name in TRIODE_SAVED))
+        vgs, vds = grid.triode.vgs, grid.triode.vds
+        for step, vsb in enumerate(grid.triode.vsb.values):
+            lines += [f"alter vsb dc = {vsb:.6g}",
+                      f"dc vgs {vgs.start:.6g} {vgs.stop:.6g} {vgs.step:.6g} vds {vds.start:.6g} {vds.stop:.6g} {vds.step:.6g}",
+                      f"write triode{step}.raw",
+                      "destroy all"]
 
     # noise, the save list must go or the spectra are not kept
     low, high = grid.noise_freq
@@ -229,12 +287,78 @@ def _quantities(saved):
             "vdsat": saved["vdsat"],
             # ngspice gives intrinsic caps as charge derivatives, so the
             # off-diagonal ones are negative and the overlaps and junctions
-            # are separate parameters
+            # are separate parameters. The junctions are kept apart as well,
+            # because the schematic netlists pass no diffusion areas.
             "cgg":   saved["cgg"] + saved["cgso"] + saved["cgdo"],
             "cgs":   saved["cgso"] - saved["cgs"],
             "cgd":   saved["cgdo"] - saved["cgd"],
             "cdd":   saved["cdd"] + saved["cgdo"] + saved["capbd"],
-            "css":   saved["css"] + saved["cgso"] + saved["capbs"]}
+            "css":   saved["css"] + saved["cgso"] + saved["capbs"],
+            "cjd":   saved["capbd"],
+            "cjs":   saved["capbs"]}
+
+
+def _triode_quantities(saved, vds):
+    """Block quantities in the instance frame.
+
+    Where VDS < 0, BSIM4 runs the device with source and drain exchanged and
+    reports id, gm, gds, gmbs and the intrinsic caps of that exchanged device,
+    all positive. They are turned back here, so that gm = dId/dVGS, gds =
+    dId/dVDS and gmb = dId/dVBS hold at both signs of VDS. Like the main
+    grid's, these slopes are BSIM4's own, between its internal nodes, and the
+    lookup takes the terminal slopes from id instead.
+    """
+    reverse = vds < 0
+    sign = np.where(reverse, -1.0, 1.0)
+    return {"id":  sign * saved["id"],
+            "gm":  sign * saved["gm"],
+            "gds": np.where(reverse, saved["gm"] + saved["gds"] + saved["gmbs"], saved["gds"]),
+            "gmb": sign * saved["gmbs"],
+            "cgg": saved["cgg"] + saved["cgso"] + saved["cgdo"],
+            "cgs": saved["cgso"] - np.where(reverse, saved["cgd"], saved["cgs"]),
+            "cgd": saved["cgdo"] - np.where(reverse, saved["cgs"], saved["cgd"])}
+
+
+def _sense(raw, index, log):
+    for name in (f"i(vsense{index})", f"vsense{index}#branch"):
+        if name in raw.names:
+            return raw[name]
+    raise MillraceError(f"{spice.where(raw.path)}: no current of vsense{index} (see {spice.where(log)})")
+
+
+def convert_triode(device, grid, result):
+    """The triode block of one pfet run, checked against the drain terminal currents."""
+    triode = grid.triode
+    shape = triode.shape(grid.widths)
+    _, _, count_vsb, count_vds, count_vgs = shape
+    sweep_vgs = np.tile(triode.vgs.values, count_vds)
+    sweep_vds = np.repeat(triode.vds.values, count_vgs)
+    see = f"(see {spice.where(result.log)})"
+
+    arrays = {name: np.empty(shape, np.float32) for name in TRIODE}
+    for step in range(count_vsb):
+        raw = result.raws[f"triode{step}.raw"]
+        if len(raw) != count_vgs * count_vds:
+            raise MillraceError(f"{spice.where(raw.path)}: {len(raw)} points where the triode block has "
+                                f"{count_vgs * count_vds} {see}")
+        if not (np.allclose(raw["v(v-sweep)"], sweep_vgs, atol=1e-6)
+                and np.allclose(-raw["v(d)"], sweep_vds, atol=1e-6)):
+            raise MillraceError(f"{spice.where(raw.path)}: sweep points differ from the triode block {see}")
+        for index, width, position in _triode_instances(grid):
+            saved = {name: _column(raw, device, index, name, result.log) for name in TRIODE_SAVED}
+            values = _triode_quantities(saved, sweep_vds)
+
+            # The drain terminal current must carry the sign given to id. It
+            # holds the junction current too, up to 20 nA at 85 C with the
+            # drain diode 0.4 V forward, so only currents above 10 uA compare.
+            terminal = -_sense(raw, index, result.log)
+            strong = np.abs(terminal) > 1e-5
+            if not strong.any() or not np.allclose(values["id"][strong], terminal[strong], rtol=0.01, atol=0):
+                raise MillraceError(f"{device}: triode id of geometry {index} differs from its drain current "
+                                    f"at VSB = {triode.vsb.values[step]:g} V {see}")
+            for name in TRIODE:
+                arrays[name][width, position, step] = values[name].reshape(count_vds, count_vgs)
+    return arrays
 
 
 def convert(job, result):
@@ -281,19 +405,23 @@ def convert(job, result):
                                 f"(see {spice.where(result.log)})")
         noise[key] = (density ** 2).astype(np.float32)
 
-    write_table(target, grid, device, process, temp, arrays, noise)
+    triode = convert_triode(device, grid, result) if device.startswith("pfet") and grid.triode else None
+    write_table(target, grid, device, process, temp, arrays, noise, triode)
     for raw in result.raws.values():
         raw.path.unlink()
     return str(target)
 
 
-def write_table(path, grid, device, process, temp, arrays, noise):
-    """Write one table file: the grid, the quantities and the noise densities."""
+def write_table(path, grid, device, process, temp, arrays, noise, triode=None):
+    """Write one table file: the grid, the quantities, the noise densities and a pfet's triode block."""
     fields = {"format": np.array(FORMAT), "device": np.array(device),
               "process": np.array(process), "temp": np.array(float(temp))}
     fields.update({f"grid_{name}": values for name, values in grid.axes().items()})
     fields.update({name: np.asarray(arrays[name], np.float32) for name in QUANTITIES})
     fields.update({name: np.asarray(noise[name], np.float32) for name in ("noise_lo", "noise_hi")})
+    if triode is not None:
+        fields.update({f"triode_grid_{name}": values for name, values in grid.triode.axes().items()})
+        fields.update({f"triode_{name}": np.asarray(triode[name], np.float32) for name in TRIODE})
     path = Path(path)
     with open(path, "wb") as handle:
         np.savez(handle, **fields)
@@ -303,8 +431,14 @@ def write_table(path, grid, device, process, temp, arrays, noise):
 # Build
 # -----------------------------------------------------------------------------
 
-def build_tables(out=FOLDER, jobs=None, grid=GRID):
-    """Run every sweep and write one table a device, process and temperature."""
+def _convert(job, result):
+    return job.meta.get("convert", convert)(job, result)
+
+
+def build_tables(out=FOLDER, jobs=None, grid=GRID, passive_grid=None):
+    """Run every sweep and write one table a device, process and temperature, and the passive table."""
+    from . import passives
+    passive_grid = passive_grid or passives.GRID
     out = Path(out)
     count = spice.workers(jobs)
     library = spice.kit_library()
@@ -313,15 +447,17 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
     shutil.rmtree(runs, ignore_errors=True)
     staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
 
-    corners = [(device, process, temp) for device in DEVICES for process in PROCESSES for temp in TEMPS]
+    # the longest runs go first, so that the short ones fill the pool at the end
+    corners = [(device, process, temp) for device in reversed(DEVICES) for process in PROCESSES for temp in TEMPS]
     names = noise_names(grid)
     job_list = [spice.Job(name=f"{device}_{process}_{temp_label(temp)}",
                           deck=deck(device, process, temp, grid, library),
                           values=names,
-                          raws=tuple(f"vsb{step}.raw" for step in range(len(grid.vsb.values))),
+                          raws=raw_names(device, grid),
                           meta={"device": device, "process": process, "temp": temp, "grid": grid,
                                 "target": str(staging / file_name(device, process, temp))})
                 for device, process, temp in corners]
+    job_list += passives.jobs(library, passive_grid)
 
     start = time.monotonic()
     print(f"tables: {len(job_list)} ngspice runs, {min(count, len(job_list))} at a time", flush=True)
@@ -331,16 +467,21 @@ def build_tables(out=FOLDER, jobs=None, grid=GRID):
               f"{time.monotonic() - start:.0f} s", flush=True)
 
     try:
-        written = spice.run_all(job_list, jobs=count, folder=runs, convert=convert, progress=progress)
-        for path in map(Path, written):
+        results = spice.run_all(job_list, jobs=count, folder=runs, convert=_convert, progress=progress)
+        written = [Path(result) for result in results if isinstance(result, str)]
+        passives.assemble([result for result in results if isinstance(result, dict)],
+                          staging / passives.FILE, passive_grid)
+        for path in written + [staging / passives.FILE]:
             path.replace(out / path.name)
     finally:
         shutil.rmtree(staging, ignore_errors=True)
-    print(f"tables: {len(written)} tables written to {out} in {time.monotonic() - start:.0f} s", flush=True)
+    print(f"tables: {len(written)} tables and {passives.FILE} written to {out} in "
+          f"{time.monotonic() - start:.0f} s", flush=True)
 
 
-def stale_tables(out=FOLDER, grid=GRID):
+def stale_tables(out=FOLDER, grid=GRID, passive_grid=None):
     """Problems of the table folder: each table that is missing, damaged or of another grid."""
+    from . import passives
     problems = []
     for device in DEVICES:
         for process in PROCESSES:
@@ -349,6 +490,10 @@ def stale_tables(out=FOLDER, grid=GRID):
                     load(device, process, temp, folder=out, grid=grid)
                 except MillraceError as error:
                     problems.append(str(error))
+    try:
+        passives.load(out, passive_grid or passives.GRID)
+    except MillraceError as error:
+        problems.append(str(error))
     return problems
 
 
@@ -356,11 +501,11 @@ def stale_tables(out=FOLDER, grid=GRID):
 # Interpolation
 # -----------------------------------------------------------------------------
 
-def _stencil(axis, point, label, name, unit, coordinate=None):
+def _stencil(axis, point, label, name, unit, coordinate=None, where="the table grid"):
     """First node and Lagrange weights of the stencil around one point of an axis."""
     low, high = axis[0], axis[-1]
     if not low - EDGE <= point <= high + EDGE:
-        raise MillraceError(f"{label}: {name} = {point:g} {unit} is outside the table grid "
+        raise MillraceError(f"{label}: {name} = {point:g} {unit} is outside {where} "
                             f"({low:g} to {high:g} {unit})")
     point = min(max(point, low), high)
     if coordinate is not None:
@@ -376,6 +521,23 @@ def _stencil(axis, point, label, name, unit, coordinate=None):
             if m != j:
                 weights[j] *= (point - nodes[m]) / (nodes[j] - nodes[m])
     return first, weights
+
+
+def _slopes(axis, first, point):
+    """Derivatives of the Lagrange weights of the stencil from first, at point."""
+    size = min(STENCIL, len(axis))
+    nodes = axis[first:first + size]
+    slopes = np.zeros(size)
+    for j in range(size):
+        for k in range(size):
+            if k == j:
+                continue
+            term = 1.0 / (nodes[j] - nodes[k])
+            for m in range(size):
+                if m not in (j, k):
+                    term *= (point - nodes[m]) / (nodes[j] - nodes[m])
+            slopes[j] += term
+    return slopes
 
 
 def _combine(values, weights, logarithmic):
@@ -428,12 +590,13 @@ class Table:
         axes = {f"grid_{name}": values for name, values in self.grid.axes().items()}
         expected = {name: self.grid.shape() for name in QUANTITIES}
         expected.update({name: self.grid.noise_shape() for name in ("noise_lo", "noise_hi")})
-        absent = sorted((set(axes) | set(expected) | {"format", "device", "process", "temp"}) - members)
-        if absent:
-            raise _rebuild(path, f"has no '{absent[0]}'")
-
+        if "format" not in members:
+            raise _rebuild(path, "has no 'format'")
         if int(self._read("format")) != FORMAT:
             raise _rebuild(path, f"is of format {int(self._read('format'))}, not {FORMAT}")
+        absent = sorted((set(axes) | set(expected) | {"device", "process", "temp"}) - members)
+        if absent:
+            raise _rebuild(path, f"has no '{absent[0]}'")
         for key, values in axes.items():
             stored = self._read(key)
             if stored.shape != values.shape or not np.allclose(stored, values, rtol=0, atol=1e-9):
@@ -445,6 +608,27 @@ class Table:
         self.device = str(self._read("device"))
         self.process = str(self._read("process"))
         self.temp = float(self._read("temp"))
+        if self.has_triode:
+            self._check_triode(members, shapes)
+
+    @property
+    def has_triode(self):
+        return self.device.startswith("pfet") and self.grid.triode is not None
+
+    def _check_triode(self, members, shapes):
+        triode = self.grid.triode
+        axes = {f"triode_grid_{name}": values for name, values in triode.axes().items()}
+        expected = {f"triode_{name}": triode.shape(self.grid.widths) for name in TRIODE}
+        absent = sorted((set(axes) | set(expected)) - members)
+        if absent:
+            raise _rebuild(self.path, f"has no '{absent[0]}'")
+        for key, values in axes.items():
+            stored = self._read(key)
+            if stored.shape != values.shape or not np.allclose(stored, values, rtol=0, atol=1e-9):
+                raise _rebuild(self.path, f"was built on another triode block ({key[12:].upper()} differs)")
+        for key, shape in expected.items():
+            if shapes[key] != shape:
+                raise _rebuild(self.path, f"holds '{key}' of shape {shapes[key]} where the triode block needs {shape}")
 
     # the open archive cannot be pickled, so a copy sent to a worker reopens it
     def __getstate__(self):
@@ -492,14 +676,14 @@ class Table:
         coordinate = _inverse if quantity in INVERSE_L else None
         return _stencil(self.grid.lengths, _scalar(L, "L"), self.label, "L", "um", coordinate)
 
-    def _vgs(self, VGS, sweep=None, name="VGS"):
+    def _vgs(self, VGS, sweep=None, name="VGS", where="the table grid"):
         """Stencils of one or more VGS points."""
         nodes = (sweep or self.grid.vgs).nodes
         try:
             points = [float(point) for point in np.atleast_1d(np.asarray(VGS, float))]
         except (TypeError, ValueError):
             raise MillraceError(f"{name} must be a number or an array of numbers, got {VGS!r}") from None
-        return [_stencil(nodes, point, self.label, name, "V") for point in points]
+        return [_stencil(nodes, point, self.label, name, "V", None, where) for point in points]
 
     @staticmethod
     def _fingers(NF):
@@ -611,6 +795,134 @@ class Table:
             else:
                 found[n] = brentq(at, nodes[last], nodes[last + 1], xtol=1e-9)
         return float(found[0]) if np.ndim(GM_ID) == 0 else found
+
+    # -- triode block ---------------------------------------------------------
+
+    def _conductance(self):
+        """id / VDS over the block, which keeps one sign across VDS = 0.
+
+        BSIM4 is not quite symmetric in source and drain, so id / VDS bends
+        at VDS = 0 (by 0.7% per 10 mV at 1.2 V of VGS). Each side is therefore
+        interpolated on its own nodes, and the value at a VDS = 0 node is the
+        mean of the cubic extrapolations of its logarithm from either side.
+        """
+        key = "triode_id/vds"
+        if key not in self._arrays:
+            current = self.array("triode_id").astype(float)
+            vds = self.grid.triode.vds.values
+            zero = np.abs(vds) <= EDGE
+            ratio = current / np.where(zero, 1.0, vds)[:, None]
+            for node in np.flatnonzero(zero):
+                if not STENCIL <= node <= len(vds) - 1 - STENCIL:
+                    raise MillraceError(f"{self.label}: the triode block needs {STENCIL} VDS nodes on each side of 0 V")
+                sides = [ratio[:, :, :, [node - 1, node - 2, node - 3, node - 4]],
+                         ratio[:, :, :, [node + 1, node + 2, node + 3, node + 4]]]
+                weights = np.array([4.0, -6.0, 4.0, -1.0])
+                positive = np.all([np.all(side > 0, axis=3) for side in sides], axis=0)
+                logs = [np.tensordot(np.log(np.where(side > 0, side, 1.0)), weights, axes=([3], [0])) for side in sides]
+                plain = [np.tensordot(side, weights, axes=([3], [0])) for side in sides]
+                ratio[:, :, :, node] = np.where(positive, np.exp((logs[0] + logs[1]) / 2), (plain[0] + plain[1]) / 2)
+            self._arrays[key] = ratio
+        return self._arrays[key]
+
+    def _vds(self, VDS):
+        """Stencil on the block's VDS axis, kept to the side of 0 V where VDS lies."""
+        nodes = self.grid.triode.vds.nodes
+        _stencil(nodes, VDS, self.label, "VDS", "V", None, "the triode block")
+        zero = [index for index, node in enumerate(nodes) if abs(node) <= EDGE]
+        offset, side = 0, nodes
+        if zero and nodes[0] < 0 < nodes[-1]:
+            offset = 0 if VDS < 0 else zero[0]
+            side = nodes[:zero[0] + 1] if VDS < 0 else nodes[zero[0]:]
+        point = min(max(VDS, side[0]), side[-1])
+        first, weights = _stencil(side, point, self.label, "VDS", "V", None, "the triode block")
+        return offset + first, weights, _slopes(side, first, point)
+
+    def _current(self, L, W, VGS, VDS, VSB):
+        """id and its slopes along VGS, VDS and VSB at each VGS point, per finger."""
+        triode, where = self.grid.triode, "the triode block"
+        width = self._width(W)
+        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", _inverse, where)
+        s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
+        d0, dw, ds = self._vds(VDS)
+        ss = _slopes(triode.vsb.nodes, s0, min(max(VSB, triode.vsb.nodes[0]), triode.vsb.nodes[-1]))
+        ratio = self._conductance()[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw)]
+        ratio = ratio.transpose(3, 0, 1, 2)
+
+        nodes = triode.vgs.nodes
+        points = np.clip(np.atleast_1d(np.asarray(VGS, float)), nodes[0], nodes[-1])
+        results = []
+        for point, (first, gw) in zip(points, self._vgs(VGS, triode.vgs, where=where)):
+            block = ratio[first:first + len(gw)]
+            gs = _slopes(nodes, first, point)
+            positive = np.all(block > 0)
+            values = np.log(block) if positive else block
+
+            def weighted(vgs, vsb, vds):
+                return float(np.einsum("v,i,j,k,vijk->", vgs, lw, vsb, vds, values))
+            level = weighted(gw, sw, dw)
+            slopes = np.array([weighted(gs, sw, dw), weighted(gw, sw, ds), weighted(gw, ss, dw)])
+            conductance = np.exp(level) if positive else level
+            slopes = conductance * slopes if positive else slopes
+
+            # id = VDS r, so its VDS slope gains r itself
+            results.append((VDS * conductance, VDS * slopes[0], conductance + VDS * slopes[1], VDS * slopes[2]))
+        return np.array(results)
+
+    def _triode_cap(self, quantity, L, W, VDS, VSB, columns):
+        """One finger's cap over the block's VGS nodes in columns."""
+        triode, where = self.grid.triode, "the triode block"
+        width = self._width(W)
+        l0, lw = _stencil(triode.lengths, _scalar(L, "L"), self.label, "L", "um", None, where)
+        s0, sw = _stencil(triode.vsb.nodes, VSB, self.label, "VSB", "V", None, where)
+        d0, dw, _ = self._vds(VDS)
+        block = self.array(f"triode_{quantity}")[width, l0:l0 + len(lw), s0:s0 + len(sw), d0:d0 + len(dw), columns]
+        return np.einsum("i,j,k,ijkv->v", lw, sw, dw, block.astype(float))
+
+    def triode(self, expression, *, L, VGS, VDS, VSB, W=2.0, NF=1):
+        """A quantity or ratio of the pfet triode block at VGS, with VDS and VSB of either sign.
+
+        ID is positive for current from source to drain. GM, GDS and GMB are
+        the slopes of the interpolated ID along VGS, VDS and VBS (= -VSB),
+        so they hold at the terminals and at both signs of VDS. Extensive
+        quantities are per finger times NF.
+        """
+        if not self.has_triode:
+            raise MillraceError(f"{self.label}: only the pfet tables hold a triode block")
+        NF = self._fingers(NF)
+        VDS, VSB = _scalar(VDS, "VDS"), _scalar(VSB, "VSB")
+        parts = expression.upper().split("_")
+        if len(parts) not in (1, 2) or not all(parts):
+            raise MillraceError(f"triode expression '{expression}' must be a quantity or a ratio such as GM_ID")
+        unknown = [part for part in parts if part not in TRIODE_NAMES]
+        if unknown:
+            raise MillraceError(f"unknown triode quantity '{unknown[0]}' (known: {', '.join(TRIODE_NAMES)})")
+
+        values = []
+        for part in parts:
+            key = TRIODE_NAMES[part]
+            if key in ("id", "gm", "gds", "gmb"):
+                current = self._current(L, W, VGS, VDS, VSB)
+                column = {"id": 0, "gm": 1, "gds": 2, "gmb": 3}[key]
+                value = current[:, column] * (-1 if key == "gmb" else 1)
+            else:
+                stencils = self._vgs(VGS, self.grid.triode.vgs, where="the triode block")
+                low = min(first for first, _ in stencils)
+                high = max(first + len(weights) for first, weights in stencils)
+                curve = self._triode_cap(key, L, W, VDS, VSB, slice(low, high))
+                value = np.array([weights @ curve[first - low:first - low + len(weights)]
+                                  for first, weights in stencils])
+            values.append(value * NF)
+
+        if len(values) == 2:
+            numerator, denominator = values
+            if np.any(denominator == 0):
+                raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
+                                    f"(VDS = {VDS:g} V)")
+            result = numerator / denominator
+        else:
+            result = values[0]
+        return float(result[0]) if np.ndim(VGS) == 0 else result
 
     # -- noise ----------------------------------------------------------------
 
