@@ -24,6 +24,15 @@ def _annotate(args):
     annotate.run(check=args.check)
 
 
+def _size(args):
+    from . import optimize
+    paths = dict(config=args.config, settings_path=args.settings, sizes_path=args.sizes, folder=args.tables)
+    if args.check:
+        optimize.check(**paths)
+    else:
+        optimize.size(generations=args.generations, report_path=args.report, **paths)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="millrace", description="Sizing tool for the SKY130 receiver front end")
     commands = top.add_subparsers(dest="command", required=True)
@@ -40,6 +49,20 @@ def parser():
     annotate.add_argument("--check", action="store_true", help="leave the schematics as they are and fail where one differs from the sizes file")
     annotate.set_defaults(run=_annotate)
 
+    size = commands.add_parser("size", help="size the front end for least area and write the sizes file")
+    size.add_argument("--check", action="store_true",
+                      help="evaluate the committed sizes at every corner and compare their recorded predictions")
+    size.add_argument("--generations", type=int, default=None,
+                      help="generations of the search (default: design/sizing.toml)")
+    size.add_argument("--config", default="signoff/rx_frontend.toml",
+                      help="sign-off configuration that includes the limits (default signoff/rx_frontend.toml)")
+    size.add_argument("--settings", default="design/sizing.toml", help="sizing settings (default design/sizing.toml)")
+    size.add_argument("--sizes", default="design/rx_frontend.sizes.toml",
+                      help="sizes file, read for the fixed devices and written (default design/rx_frontend.sizes.toml)")
+    size.add_argument("--tables", default="build/gmid", help="table folder (default build/gmid)")
+    size.add_argument("--report", default="build/size/report.md", help="report (default build/size/report.md)")
+    size.set_defaults(run=_size)
+
     return top
 
 
@@ -49,7 +72,8 @@ def main(argv=None):
         args.run(args)
     except MillraceError as error:
         print(f"millrace: {error}", file=sys.stderr)
-        return 2
+        from .optimize import CheckFailed
+        return 1 if isinstance(error, CheckFailed) else 2
     return 0
 
 

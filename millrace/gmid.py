@@ -60,7 +60,11 @@ TRIODE_NAMES = {"ID": "id", "GM": "gm", "GDS": "gds", "GMB": "gmb",
 # ID, so lengths are best taken from the grid.
 STENCIL     = 4
 LOGARITHMIC = {"id", "gm", "gds", "gmb"}
-INVERSE_L   = {"id", "gm", "gds", "gmb", "vth", "vdsat", "noise_lo", "noise_hi"}
+INVERSE_L   = {"id", "gm", "gds", "gmb", "vth", "vdsat", "noise_lo", "noise_hi", "noise_top"}
+
+# noise densities stored, one for each noise frequency of the grid
+NOISE_KEYS  = ("noise_lo", "noise_hi", "noise_top")
+NOISE_ENDS  = ("lo", "hi", "top")
 
 
 # -----------------------------------------------------------------------------
@@ -111,7 +115,7 @@ class Grid:
     noise_vgs:  Sweep
     noise_vds:  float
     noise_vsb:  float
-    noise_freq: tuple                    # Hz, low and high
+    noise_freq: tuple                    # Hz, whole decades apart
     triode:     Triode = None            # pfet tables only
 
     def axes(self):
@@ -137,7 +141,7 @@ GRID = Grid(lengths    = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0),
             noise_vgs  = Sweep(0.0, 2.0, 0.1),
             noise_vds  = 0.9,
             noise_vsb  = 0.0,
-            noise_freq = (1e3, 1e6),
+            noise_freq = (1e3, 1e6, 1e9),
             triode     = Triode(lengths = (0.15, 0.18, 0.25, 0.35, 0.5),
                                 vgs     = Sweep(0.0, 2.0, 0.025),
                                 vds     = Sweep(-0.2, 0.2, 0.01),
@@ -240,20 +244,19 @@ def deck(device, process, temp, grid=GRID, library=None):
                       "destroy all"]
 
     # noise, the save list must go or the spectra are not kept
-    low, high = grid.noise_freq
+    low, high = grid.noise_freq[0], grid.noise_freq[-1]
+    points = [int(round(np.log10(value / low))) for value in grid.noise_freq]
+    ends = NOISE_ENDS[:len(grid.noise_freq)]
     lines += ["delete all",
               f"alter vds dc = {grid.noise_vds:.6g}",
               f"alter vsb dc = {grid.noise_vsb:.6g}"]
     for step, value in enumerate(grid.noise_vgs.values):
         lines.append(f"alter vgs dc = {value:.6g}")
         for index in range(len(geometries)):
-            lo, hi = _noise_name(index, step, "lo"), _noise_name(index, step, "hi")
-            lines += [f"noise v(n{index}) vgs lin 2 {low:.6g} {high:.6g}",
-                      "setplot noise1",
-                      f"let {lo} = inoise_spectrum[0]",
-                      f"let {hi} = inoise_spectrum[1]",
-                      f"print {lo} {hi}",
-                      "destroy all"]
+            names = [_noise_name(index, step, end) for end in ends]
+            lines += [f"noise v(n{index}) vgs dec 1 {low:.6g} {high:.6g}", "setplot noise1"]
+            lines += [f"let {name} = inoise_spectrum[{point}]" for name, point in zip(names, points)]
+            lines += ["print " + " ".join(names), "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -263,7 +266,7 @@ def noise_names(grid=GRID):
     return tuple(_noise_name(index, step, end)
                  for index in range(count)
                  for step in range(len(grid.noise_vgs.values))
-                 for end in ("lo", "hi"))
+                 for end in NOISE_ENDS[:len(grid.noise_freq)])
 
 
 # -----------------------------------------------------------------------------
@@ -394,7 +397,7 @@ def convert(job, result):
                                 f"VGS and VDS grid (see {spice.where(result.log)})")
 
     noise = {}
-    for end, key in (("lo", "noise_lo"), ("hi", "noise_hi")):
+    for end, key in zip(NOISE_ENDS, NOISE_KEYS[:len(grid.noise_freq)]):
         density = np.empty(grid.noise_shape())
         for index in range(count_w * count_l):
             iw, il = divmod(index, count_l)
@@ -418,7 +421,7 @@ def write_table(path, grid, device, process, temp, arrays, noise, triode=None):
               "process": np.array(process), "temp": np.array(float(temp))}
     fields.update({f"grid_{name}": values for name, values in grid.axes().items()})
     fields.update({name: np.asarray(arrays[name], np.float32) for name in QUANTITIES})
-    fields.update({name: np.asarray(noise[name], np.float32) for name in ("noise_lo", "noise_hi")})
+    fields.update({name: np.asarray(noise[name], np.float32) for name in NOISE_KEYS[:len(grid.noise_freq)]})
     if triode is not None:
         fields.update({f"triode_grid_{name}": values for name, values in grid.triode.axes().items()})
         fields.update({f"triode_{name}": np.asarray(triode[name], np.float32) for name in TRIODE})
@@ -589,7 +592,7 @@ class Table:
 
         axes = {f"grid_{name}": values for name, values in self.grid.axes().items()}
         expected = {name: self.grid.shape() for name in QUANTITIES}
-        expected.update({name: self.grid.noise_shape() for name in ("noise_lo", "noise_hi")})
+        expected.update({name: self.grid.noise_shape() for name in NOISE_KEYS[:len(self.grid.noise_freq)]})
         if "format" not in members:
             raise _rebuild(path, "has no 'format'")
         if int(self._read("format")) != FORMAT:
@@ -927,7 +930,7 @@ class Table:
     # -- noise ----------------------------------------------------------------
 
     def noise(self, *, L, VGS, W=2.0, NF=1):
-        """Gate-referred noise densities (V^2/Hz) at the two noise frequencies.
+        """Gate-referred noise densities (V^2/Hz) at each noise frequency of the grid.
 
         The noise grid holds VDS and VSB at one bias each (grid.noise_vds and
         grid.noise_vsb). NF fingers in parallel divide the density by NF.
@@ -937,7 +940,7 @@ class Table:
         first, weights = self._length(L, "noise_lo")
         stencils = self._vgs(VGS, self.grid.noise_vgs, "VGS of the noise grid")
         densities = []
-        for key in ("noise_lo", "noise_hi"):
+        for key in NOISE_KEYS[:len(self.grid.noise_freq)]:
             block = self.array(key)[width, first:first + len(weights)].astype(float)
             curve = _combine(block, weights, True)
             value = np.array([_combine(curve[start:start + len(vw)], vw, True) for start, vw in stencils]) / NF
@@ -945,9 +948,14 @@ class Table:
         return tuple(densities)
 
     def noise_terms(self, *, L, VGS, W=2.0, NF=1):
-        """Thermal density (V^2/Hz) and flicker coefficient (V^2) with S(f) = thermal + flicker / f."""
-        low, high = self.grid.noise_freq
-        s_low, s_high = self.noise(L=L, VGS=VGS, W=W, NF=NF)
+        """Thermal density (V^2/Hz) and flicker coefficient (V^2) with S(f) = thermal + flicker / f.
+
+        Only the two lowest noise frequencies are used. A short device's
+        flicker falls more slowly than 1/f, so this overstates its thermal
+        term, and the noise fit of millrace.lookup uses every frequency.
+        """
+        low, high = self.grid.noise_freq[:2]
+        s_low, s_high = self.noise(L=L, VGS=VGS, W=W, NF=NF)[:2]
         flicker = (np.asarray(s_low) - np.asarray(s_high)) / (1 / low - 1 / high)
         thermal = np.asarray(s_high) - flicker / high
         if np.ndim(VGS) == 0:

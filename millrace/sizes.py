@@ -28,6 +28,7 @@ CAPACITOR_MIN, CAPACITOR_MAX = 1.0, 30.0
 
 # gain code law, idac(k) = i_bleed + (CODES - 1 - k) * i_unit
 GAIN_CODE = "gain_code"
+PREDICTED = "predicted"
 GAIN_KEYS = ("i_bleed", "i_unit")
 CODES     = 16
 
@@ -128,6 +129,7 @@ def _read(path):
         raise MillraceError(f"{path}: not valid TOML ({error})") from None
 
     law_table = data.pop(GAIN_CODE, None)
+    predicted = check_predicted(f"{path}: {PREDICTED}", data.pop(PREDICTED, {}))
     if not data:
         raise MillraceError(f"{path}: no cells in the sizes file")
     if law_table is None:
@@ -140,7 +142,25 @@ def _read(path):
             raise MillraceError(f"{path}: cell '{cell}' has no devices")
         sizes[cell] = {name: check_device(f"{path}: {cell}.{name}", entry)
                        for name, entry in devices.items()}
-    return sizes, law
+    return sizes, law, predicted
+
+
+def check_predicted(where, table):
+    """Predicted figures, {corner: {figure: value}} with one area_um2 beside them."""
+    if not isinstance(table, dict):
+        raise MillraceError(f"{where}: expected a table")
+    predicted = {}
+    for key, value in table.items():
+        if isinstance(value, dict):
+            for figure, number in value.items():
+                if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                    raise MillraceError(f"{where}.{key}.{figure} must be a finite number, got {number!r}")
+            predicted[key] = {figure: float(number) for figure, number in value.items()}
+        elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MillraceError(f"{where}.{key} must be a finite number or a table, got {value!r}")
+        else:
+            predicted[key] = float(value)
+    return predicted
 
 
 def load(path=SIZES_FILE):
@@ -151,6 +171,11 @@ def load(path=SIZES_FILE):
 def gain_code(path=SIZES_FILE):
     """Read the gain code law of the sizes file as {i_bleed, i_unit}."""
     return _read(path)[1]
+
+
+def predicted(path=SIZES_FILE):
+    """Read the figures that millrace size recorded, {} for a file written by hand."""
+    return _read(path)[2]
 
 
 def idac(law, code):
@@ -164,3 +189,58 @@ def device(sizes, cell, name):
         return sizes[cell][name]
     except KeyError:
         raise MillraceError(f"sizes file has no device {cell}.{name}") from None
+
+
+# =============================================================================
+# Writer
+# =============================================================================
+
+SECTIONS = (
+    ("Core gain stages",                 ("tia_stage1", "tia_stage2", "tia_stage3")),
+    ("Common-mode control",              ("tia_cmfb",)),
+    ("Bias reference and vcm buffer",    ("tia_bias",)),
+    ("Feedback legs and replica",        ("tia_feedback",)),
+    ("Dummy input capacitor",            ("input_dummy_cap",)),
+)
+RULE = "# " + "=" * 76
+
+
+def _value(value):
+    if isinstance(value, int):
+        return str(value)
+    text = f"{value:.6g}"
+    return text if any(mark in text for mark in ".e") else text + ".0"
+
+
+def dumps(sizes, law, predicted, header):
+    """Text of a sizes file, with the header lines first and the predictions last."""
+    lines = list(header)
+    placed = set()
+    for title, cells in SECTIONS:
+        lines += ["", RULE, f"# {title}", RULE]
+        for cell in cells:
+            for name, entry in sizes.get(cell, {}).items():
+                lines += ["", f"[{cell}.{name}]"]
+                lines += [f"{key:<5} = " + (f'"{entry[key]}"' if key == "model" else _value(entry[key]))
+                          for key in ("model", "w", "l", "nf") if key in entry]
+            placed.add(cell)
+    missing = sorted(set(sizes) - placed)
+    if missing:
+        raise MillraceError(f"sizes writer has no section for cell {missing[0]}")
+
+    lines += ["", RULE, "# Gain code law", RULE, "# idac(k) = i_bleed + (15 - k) * i_unit for code k = 0 to 15, in A",
+              "", f"[{GAIN_CODE}]"]
+    lines += [f"{key:<7} = {law[key]:.4g}" for key in GAIN_KEYS]
+
+    if predicted:
+        lines += ["", RULE, "# Predicted figures", RULE,
+                  "# Worst of codes 0 to 15, without and with the mean photocurrent, at each corner"]
+        scalars = {key: value for key, value in predicted.items() if not isinstance(value, dict)}
+        if scalars:
+            lines += ["", f"[{PREDICTED}]"] + [f"{key} = {value:.6g}" for key, value in scalars.items()]
+        for corner, figures in predicted.items():
+            if isinstance(figures, dict):
+                lines += ["", f"[{PREDICTED}.{corner}]"]
+                width = max(len(name) for name in figures)
+                lines += [f"{name:<{width}} = {value:.6g}" for name, value in figures.items()]
+    return "\n".join(lines) + "\n"

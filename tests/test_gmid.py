@@ -556,7 +556,7 @@ def test_deck_sweeps_every_geometry_in_one_run():
     assert [line for line in lines if line.startswith("alter vsb")][:7] == \
         [f"alter vsb dc = {value:g}" for value in (0, 0.2, 0.4, 0.6, 0.8, 1, 1.2)]
     assert sum(line.startswith("noise v(n") for line in lines) == 24 * 21
-    assert len(gmid.noise_names()) == 24 * 21 * 2
+    assert len(gmid.noise_names()) == 24 * 21 * 3
 
 
 def test_nfet_deck_keeps_the_sources_upright():
@@ -814,7 +814,7 @@ def test_noise_between_vgs_nodes_matches_ngspice(direct):
     # Measured within 2.1%, at VGS halfway between the 0.1 V noise nodes.
     require_tables()
     for index, (device, l, w, vgs) in enumerate(NOISE):
-        low, high = gmid.load(device, "tt", 27).noise(L=l, VGS=vgs, W=w)
+        low, high = gmid.load(device, "tt", 27).noise(L=l, VGS=vgs, W=w)[:2]
         assert low == pytest.approx(direct[f"n{index}_lo"] ** 2, rel=0.05)
         assert high == pytest.approx(direct[f"n{index}_hi"] ** 2, rel=0.05)
 

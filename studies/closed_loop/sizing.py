@@ -257,7 +257,7 @@ def main(out):
     pair = device(sizes, "tia_stage1", "pair")
     first = models["tt"][0]
     vgs = first["vgs"]
-    low, high = nfet.noise(L=pair["L"], VGS=vgs, W=pair["W"], NF=pair["NF"])
+    low, high = nfet.noise(L=pair["L"], VGS=vgs, W=pair["W"], NF=pair["NF"])[:2]
     lines += ["", "First-stage pair noise from the table at tt (noise grid at VDS 0.9 V, VSB 0)",
               f"  pair VGS at the stage current      {vgs:.3f} V",
               f"  one device at 1 kHz, 1 MHz         {np.sqrt(low) * 1e9:.0f}, {np.sqrt(high) * 1e9:.1f} nV/rtHz",

@@ -1,0 +1,862 @@
+# -----------------------------------------------------------------------------
+# core.py                        TIA model from table lookups
+# -----------------------------------------------------------------------------
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, MillraceError, gmid, passives, tia
+from . import sizes as sizes_file
+from .lookup import Device
+
+LIMITS_FILE = ROOT / "signoff" / "rx_frontend.limits.toml"
+BOLTZMANN   = 1.380649e-23
+KELVIN      = 273.15
+CODES       = sizes_file.CODES
+CASE_CODES  = (0, 7, 8, 15)
+STEP_CODES  = (0, 1, 7, 8, 14, 15)        # the optimiser's gain steps; a check takes all
+
+# 20 points a decade from 1 MHz up, 10 below, where only noise is read
+FREQUENCY = np.concatenate((10 ** np.arange(3.0, 6.0, 0.1), 10 ** np.arange(6.0, 10.3001, 0.05)))
+
+# fixed iteration counts of the operating point
+OUTER_STEPS = 5
+INNER_STEPS = 2
+
+COMMON_VOLTAGE = 1.2                       # V, where the resistors are read
+
+# the bench's DAC stand-in, one 8 um finger read as two of 4 um
+SINK = {"w": 4.0, "l": 0.5, "nf": 2}
+BENCH_SINK = "kit nfet mirror of 8 um by 0.5 um"
+
+
+# =============================================================================
+# Corners
+# =============================================================================
+
+@dataclass(frozen=True)
+class Corner:
+    name:    str
+    process: str
+    vdd:     float
+    temp:    float
+    res:     str
+    cap:     str
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = {None: "typical", "high": "high", "low": "low"}
+
+
+def read_limits(path=LIMITS_FILE):
+    """Corners and rows of the limits file."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise MillraceError(f"{path}: limits file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MillraceError(f"{path}: not valid TOML ({error})") from None
+    return read_limits_text(data, path)
+
+
+def read_limits_text(data, path, need_corners=True):
+    """Corners and rows of a limits table already read from path."""
+    corners = []
+    for entry in data.get("corner", []):
+        if not isinstance(entry, dict):
+            raise MillraceError(f"{path}: a [[corner]] entry is not a table")
+        name = entry.get("name")
+        where = f"{path}: corner {name!r}"
+        if not isinstance(name, str) or not name:
+            raise MillraceError(f"{path}: a corner has no name")
+        if entry.get("process") not in PROCESSES:
+            raise MillraceError(f"{where}: process {entry.get('process')!r} is not one of {PROCESSES}")
+        for key in ("vdd", "temp"):
+            value = entry.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise MillraceError(f"{where}: '{key}' must be a number, got {value!r}")
+        for key in ("res", "cap"):
+            if entry.get(key) not in PASSIVE_CORNERS:
+                raise MillraceError(f"{where}: '{key}' must be 'high' or 'low' when given, got {entry.get(key)!r}")
+        corners.append(Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                              PASSIVE_CORNERS[entry.get("res")], PASSIVE_CORNERS[entry.get("cap")]))
+    if need_corners and not corners:
+        raise MillraceError(f"{path}: no [[corner]] entries")
+    if len({corner.name for corner in corners}) != len(corners):
+        raise MillraceError(f"{path}: a corner name is used twice")
+
+    rows = {}
+    for entry in data.get("spec", []):
+        if not isinstance(entry, dict) or not isinstance(entry.get("name"), str):
+            raise MillraceError(f"{path}: a [[spec]] entry has no name")
+        name = entry["name"]
+        if not isinstance(entry.get("figure"), str):
+            raise MillraceError(f"{path}: row {name} has no figure")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in entry:
+                value = entry[key]
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise MillraceError(f"{path}: row {name}: '{key}' must be a number, got {value!r}")
+                bounds[key] = float(value)
+        if not bounds:
+            raise MillraceError(f"{path}: row {name} has neither min nor max")
+        rows[name] = {"figure": entry["figure"], "stretch": bool(entry.get("stretch", False)), **bounds}
+    if not rows:
+        raise MillraceError(f"{path}: no [[spec]] rows")
+    return corners, rows
+
+
+# =============================================================================
+# Tables of the corners
+# =============================================================================
+
+class Tables:
+    """Device tables and passives of a list of corners, stacked for lookups."""
+
+    def __init__(self, corners, folder=None):
+        self.corners = list(corners)
+        self.devices = {}
+        self.index = {}
+        for device in gmid.DEVICES:
+            tables, index = [], []
+            for corner in self.corners:
+                table = gmid.corner(device, corner.process, corner.temp, folder=folder)
+                if table not in tables:
+                    tables.append(table)
+                index.append(tables.index(table))
+            self.devices[device] = Device(tables)
+            self.index[device] = np.array(index)[:, None]
+        self.passives = passives.load(folder)
+
+        column = lambda values: np.array(values, float)[:, None]
+        self.vdd = column([corner.vdd for corner in self.corners])
+        self.temp = column([corner.temp for corner in self.corners])
+        self.kt = BOLTZMANN * (self.temp + KELVIN)
+
+    @property
+    def nfet(self):
+        return self.devices["nfet_01v8"]
+
+    @property
+    def pfet(self):
+        return self.devices["pfet_01v8"]
+
+    def resistance(self, w, l):
+        """Resistance of res_high_po bodies at each corner, (corners, candidates).
+
+        The kit's res_high_po has no voltage coefficient, so every resistor
+        is read at one common voltage.
+        """
+        widths = np.unique(np.asarray(w, float))
+        if widths.size != 1:
+            raise MillraceError("candidates of one evaluation must share each resistor width")
+        return np.stack([np.atleast_1d(self.passives.resistance(
+            float(widths[0]), np.asarray(l, float), process=corner.process, res=corner.res, temp=corner.temp,
+            v=COMMON_VOLTAGE)) for corner in self.corners])
+
+    def capacitance(self, w, l):
+        """Capacitance of cap_mim_m3_1 plates at each corner, (corners, candidates)."""
+        return np.stack([np.atleast_1d(self.passives.capacitance(
+            np.asarray(w, float), np.asarray(l, float), process=corner.process, cap=corner.cap, temp=corner.temp))
+            for corner in self.corners])
+
+
+# =============================================================================
+# Designs
+# =============================================================================
+
+# (cell, device) the model reads, and whether it is a MOS device
+DEVICES = (
+    [(f"tia_stage{k}", part, part != "sense") for k in (1, 2, 3) for part in ("pair", "tail", "load", "sense")]
+    + [("tia_cmfb", part, True) for part in ("pair", "tail", "diode")]
+    + [("tia_bias", "reference", True), ("tia_bias", "sink", True), ("tia_bias", "resistor", False),
+       ("tia_bias", "level", True), ("tia_bias", "pass", True), ("tia_bias", "compensation", False)]
+    + [("tia_feedback", "resistor", False), ("tia_feedback", "leg", True), ("tia_feedback", "replica", True),
+       ("tia_feedback", "capacitor", False)]
+    + [("input_dummy_cap", "unit", False)]
+)
+LAW = ("i_bleed", "i_unit")
+
+
+def design_from_sizes(sizes, law):
+    """A design of one candidate, {'cell.device.key': array}, from a sizes dictionary."""
+    design = {}
+    for cell, part, mos in DEVICES:
+        entry = sizes_file.device(sizes, cell, part)
+        for key in ("w", "l", "nf") if mos else ("w", "l"):
+            design[f"{cell}.{part}.{key}"] = np.array([float(entry[key])])
+    for key in LAW:
+        design[f"gain_code.{key}"] = np.array([float(law[key])])
+    return design
+
+
+def _get(design, cell, part):
+    return {key: design[f"{cell}.{part}.{key}"] for key in ("w", "l", "nf") if f"{cell}.{part}.{key}" in design}
+
+
+def idac(design, codes=range(CODES)):
+    """DAC current of each code, (candidates, codes)."""
+    codes = np.asarray(list(codes), float)
+    return design["gain_code.i_bleed"][:, None] + (CODES - 1 - codes) * design["gain_code.i_unit"][:, None]
+
+
+# =============================================================================
+# Operating point
+# =============================================================================
+
+def _floor(current):
+    """Currents of a candidate that starves a branch, kept above zero for the solves.
+
+    Such a candidate fails its saturation margins, so the floor never
+    reaches a result.
+    """
+    return np.maximum(current, 1e-12)
+
+
+def operating_point(design, tables, conditions):
+    """DC operating point of the core at every corner, arrays of (corners, candidates)."""
+    nfet, pfet = tables.nfet, tables.pfet
+    n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
+    vdd = tables.vdd
+    count = len(next(iter(design.values())))
+    shape = (len(tables.corners), count)
+    full = lambda value: np.broadcast_to(np.asarray(value, float), shape).copy()
+    op = {}
+
+    # bias reference
+    reference = _get(design, "tia_bias", "reference")
+    ibias = conditions["ibias"]
+    vgs_bias = nfet.vgs_for(full(ibias), w=reference["w"], l=reference["l"], nf=reference["nf"],
+                            diode=True, table=n_index)
+    op["vgs_bias"] = vgs_bias
+
+    def mirror(entry, vds):
+        return nfet.at(("ID",), w=entry["w"], l=entry["l"], nf=entry["nf"], vgs=vgs_bias,
+                       vds=np.maximum(vds, 0.0), vsb=0.0, table=n_index)["ID"]
+
+    # vref, the reference resistor from vdd with its mirror sink
+    sink = _get(design, "tia_bias", "sink")
+    resistor = _get(design, "tia_bias", "resistor")
+    vref = vdd - ibias * tables.resistance(resistor["w"], resistor["l"])
+    for _ in range(OUTER_STEPS):
+        i_ref = mirror(sink, vref)
+        r_ref = tables.resistance(resistor["w"], resistor["l"])
+        vref = vdd - i_ref * r_ref
+    op.update(vref=vref, i_vref=i_ref)
+
+    # stages and their common-mode amplifiers
+    cmfb_pair, cmfb_tail, cmfb_diode = (_get(design, "tia_cmfb", part) for part in ("pair", "tail", "diode"))
+    level = _get(design, "tia_bias", "level")
+    stages = [{"pair": _get(design, f"tia_stage{k}", "pair"), "tail": _get(design, f"tia_stage{k}", "tail"),
+               "load": _get(design, f"tia_stage{k}", "load"), "sense": _get(design, f"tia_stage{k}", "sense")}
+              for k in (1, 2, 3)]
+    for stage in stages:
+        stage.update(in_cm=vref.copy(), out_cm=vref.copy(), tail_v=full(0.3), vgs=None, vsg_load=None,
+                     vgs1=None, vgs2=None, src=vref - 1.0)
+    i_level = full(ibias)
+    level_vin = vref - 0.6
+
+    def gate(device, current, entry, vds, vsb, index, previous):
+        """A full solve the first time, then Newton steps from the last value."""
+        vds, vsb = np.clip(vds, 0.0, 2.0), np.clip(vsb, 0.0, 1.2)
+        if previous is None:
+            return device.vgs_for(_floor(current), w=entry["w"], l=entry["l"], nf=entry["nf"], vds=vds, vsb=vsb, table=index)
+        return device.refine(previous, _floor(current), w=entry["w"], l=entry["l"], nf=entry["nf"], vds=vds, vsb=vsb,
+                             table=index)
+
+    for _ in range(OUTER_STEPS):
+        for number, stage in enumerate(stages):
+            pair, tail, load = stage["pair"], stage["tail"], stage["load"]
+            for _ in range(INNER_STEPS):
+                i_tail = mirror(tail, stage["tail_v"])
+                stage["vgs"] = gate(nfet, i_tail / 2, pair, stage["out_cm"] - stage["tail_v"], stage["tail_v"],
+                                    n_index, stage["vgs"])
+                stage["tail_v"] = np.maximum(stage["in_cm"] - stage["vgs"], 0.0)
+            stage["i_tail"] = i_tail
+
+            # load current, and the level-shift current through the stage 3 sense resistors
+            sense = stage["sense"]
+            r_sense = tables.resistance(sense["w"], sense["l"])
+            stage["r_sense"] = r_sense
+            i_load = i_tail / 2 + (i_level / 2 if number == 2 else 0.0)
+            stage["i_load"] = i_load
+            stage["vsg_load"] = gate(pfet, i_load, load, vdd - stage["out_cm"], 0.0, p_index, stage["vsg_load"])
+            vload = vdd - stage["vsg_load"]
+            i_diode = pfet.at(("ID",), w=cmfb_diode["w"], l=cmfb_diode["l"], nf=cmfb_diode["nf"],
+                              vgs=stage["vsg_load"], vds=stage["vsg_load"], vsb=0.0, table=p_index)["ID"]
+            i_cmfb = mirror(cmfb_tail, stage["src"])
+            i_other = np.maximum(i_cmfb - i_diode, 0.02 * i_cmfb)
+            stage.update(vload=vload, i_diode=i_diode, i_cmfb=i_cmfb, i_other=i_other)
+            for _ in range(INNER_STEPS):
+                src = np.clip(stage["src"], 0.0, 1.2)
+                stage["vgs2"] = gate(nfet, np.minimum(i_diode, 0.98 * i_cmfb), cmfb_pair, vload - src, src, n_index,
+                                     stage["vgs2"])
+                stage["src"] = vref - stage["vgs2"]
+            src = np.clip(stage["src"], 0.0, 1.2)
+            stage["vgs1"] = gate(nfet, i_other, cmfb_pair, vdd - src, src, n_index, stage["vgs1"])
+            stage["cm"] = stage["src"] + stage["vgs1"]
+            found = stage["cm"] + (i_level / 2 * r_sense if number == 2 else 0.0)
+
+            # The load, amplifier and output level form a loop whose gain
+            # approaches one at the cold corners, so plain substitution
+            # converges slowly. Secant steps on found - out_cm close it.
+            residual = found - stage["out_cm"]
+            if "residual" in stage:
+                change = residual - stage["residual"]
+                usable = np.abs(change) > 1e-12
+                slope = np.where(usable, (stage["out_cm"] - stage["last"]) / np.where(usable, change, 1.0), -0.5)
+                guess = stage["out_cm"] - np.clip(slope, -5.0, 0.0) * residual
+            else:
+                guess = stage["out_cm"] + 0.5 * residual
+            stage["last"], stage["residual"] = stage["out_cm"], residual
+            stage["out_cm"] = np.clip(guess, 0.3, vdd - 0.05)
+            if number < 2:
+                stages[number + 1]["in_cm"] = stage["out_cm"]
+        stages[0]["in_cm"] = stages[2]["out_cm"]
+
+        # vcm follower, its level-shift sink drawing on cm3
+        cm3 = stages[2]["cm"]
+        i_level = mirror(sink, level_vin)
+        vsg_level = pfet.vgs_for(_floor(i_level), w=level["w"], l=level["l"], nf=level["nf"], diode=True, table=p_index)
+        level_vin = cm3 - vsg_level
+    op["stages"] = stages
+    op["i_level"] = i_level
+    op["level_vin"] = level_vin
+    return op
+
+
+def follower(design, tables, op, currents):
+    """vcm and the pass gate for DAC currents of shape (corners, candidates, codes)."""
+    nfet, pfet = tables.nfet, tables.pfet
+    n_index, p_index = tables.index["nfet_01v8"][..., None], tables.index["pfet_01v8"][..., None]
+    vdd = tables.vdd[..., None]
+    level, sink, pass_device = (_get(design, "tia_bias", part) for part in ("level", "sink", "pass"))
+    expand = lambda entry: {key: value[:, None] for key, value in entry.items()}
+    level, sink, pass_device = expand(level), expand(sink), expand(pass_device)
+    cm3 = op["stages"][2]["cm"][..., None]
+    vin = op["level_vin"][..., None]
+    vgs_bias = op["vgs_bias"][..., None]
+
+    vcm = np.broadcast_to(cm3, currents.shape).copy()
+    x = vdd - 0.8 + 0 * vcm
+    vsg_follow = vsg_pass = None
+    for _ in range(OUTER_STEPS):
+        i_follow = nfet.at(("ID",), w=sink["w"], l=sink["l"], nf=sink["nf"], vgs=vgs_bias,
+                           vds=np.clip(x, 0.0, 2.0), vsb=0.0, table=n_index)["ID"]
+        bias = dict(w=level["w"], l=level["l"], nf=level["nf"], vds=np.clip(vcm - x, 0.0, 2.0), vsb=0.0, table=p_index)
+        vsg_follow = pfet.vgs_for(_floor(i_follow), **bias) if vsg_follow is None \
+            else pfet.refine(vsg_follow, _floor(i_follow), **bias)
+        vcm = vin + vsg_follow
+        bias = dict(w=pass_device["w"], l=pass_device["l"], nf=pass_device["nf"], vds=np.clip(vdd - vcm, 0.0, 2.0),
+                    vsb=0.0, table=p_index)
+        vsg_pass = pfet.vgs_for(_floor(i_follow + currents), **bias) if vsg_pass is None \
+            else pfet.refine(vsg_pass, _floor(i_follow + currents), **bias)
+        x = vdd - vsg_pass
+    return {"vcm": vcm, "x": x, "i_follow": i_follow, "i_pass": i_follow + currents}
+
+
+def leg_point(design, tables, op, currents, photocurrent, junction=0.0):
+    """Replica, vctrl and the leg of each code, with and without the mean photocurrent.
+
+    currents and photocurrent are (corners, candidates, codes). The leg is
+    returned as the nodal entries of the current from outn into inp,
+    i = a v(outn) - b v(inp), averaged over the two legs of the pair.
+    """
+    pfet, nfet = tables.pfet, tables.nfet
+    p_index = tables.index["pfet_01v8"][..., None, None]
+    n_index = tables.index["nfet_01v8"][..., None]
+    expand = lambda entry, extra: {key: value.reshape(value.shape + (1,) * extra) for key, value in entry.items()}
+    replica = expand(_get(design, "tia_feedback", "replica"), 1)
+    leg = expand(_get(design, "tia_feedback", "leg"), 2)
+    resistor = _get(design, "tia_feedback", "resistor")
+    out_cm = op["stages"][2]["out_cm"][..., None]
+
+    found = follower(design, tables, op, currents)
+    vsg_replica = pfet.vgs_for(currents, w=replica["w"], l=replica["l"], nf=replica["nf"], diode=True,
+                               table=tables.index["pfet_01v8"][..., None], start=0.8)
+    vctrl = found["vcm"] - vsg_replica
+    r_poly = tables.resistance(resistor["w"], resistor["l"])[..., None]
+
+    # sink of the bench stand-in at each code
+    vgs_sink = nfet.vgs_for(currents, **SINK, diode=True, table=n_index)
+    vdsat = nfet.at(("VDSAT",), **SINK, vgs=vgs_sink, vds=np.clip(vctrl, 0.0, 2.0), vsb=0.0, table=n_index)["VDSAT"]
+
+    # Leg drop under the mean photocurrent, from Newton steps on the leg
+    # current. The pfet is read from the triode block with its source at the
+    # input end, where its well is, so VSB is zero and VDS is the negative
+    # drop. The current flows from outn into inp.
+    ipd = photocurrent[..., None] * np.array([0.0, 1.0])
+    vctrl2, out2 = vctrl[..., None], out_cm[..., None]
+    geometry = dict(w=leg["w"], l=leg["l"], nf=leg["nf"], vsb=0.0, table=p_index)
+    conductance = 1 / r_poly[..., None]
+    drop = ipd / conductance * 0.5
+    for _ in range(INNER_STEPS + 3):
+        current, gm, gds = pfet.triode_current(vgs=np.clip(out2 - drop / 2 - vctrl2, 0.0, 2.0),
+                                               vds=np.clip(-drop, -0.2, 0.0), **geometry)
+        error = drop * conductance - current - ipd
+        drop = np.clip(drop - error / (conductance + gm / 2 + gds), 0.0, 0.2)
+    current, gm, gds = pfet.triode_current(vgs=np.clip(out2 - drop / 2 - vctrl2, 0.0, 2.0),
+                                           vds=np.clip(-drop, -0.2, 0.0), **geometry)
+    caps = pfet.at(("CGG", "CGD", "CJD"), w=leg["w"], l=leg["l"], nf=leg["nf"],
+                   vgs=np.clip(out2 - vctrl2, 0.0, 2.0), vds=0.0, vsb=0.0, table=p_index)
+
+    # Noise of the DAC sink (the bench's mirror, output and reference) and of
+    # the replica moves vctrl. Only the leg that carries the mean current
+    # has a gate transconductance, so only that leg turns it into a
+    # differential noise current.
+    noise_bias = dict(vds=nfet.grid.noise_vds, vsb=nfet.grid.noise_vsb)
+    terms = []
+    for device, geometry, index, count in ((nfet, SINK, n_index, 2.0),
+                                           (pfet, {key: replica[key] for key in ("w", "l", "nf")},
+                                            tables.index["pfet_01v8"][..., None], 1.0)):
+        vgs_noise = device.vgs_for(currents, **geometry, **noise_bias, table=index)
+        gm_noise = device.at(("GM",), vgs=vgs_noise, **geometry, **noise_bias, table=index)["GM"]
+        thermal, flicker, exponent = device.noise_terms(vgs=vgs_noise, **geometry, table=index)
+        terms.append((count * gm_noise ** 2 * thermal, count * gm_noise ** 2 * flicker, exponent))
+    replica_diode = pfet.at(("GM", "GDS"), w=replica["w"], l=replica["l"], nf=replica["nf"], vgs=vsg_replica,
+                            vds=vsg_replica, vsb=0.0, table=tables.index["pfet_01v8"][..., None])
+    transfer = (gm[..., :] / (replica_diode["GM"] + replica_diode["GDS"])[..., None]) ** 2
+    gate_noise = [tuple(np.broadcast_to(value[..., None], transfer.shape) * (transfer if k < 2 else 1)
+                        for k, value in enumerate(term)) for term in terms]
+
+    # The photocurrent enters inp, so its signal crosses only the leg that
+    # carries the mean current. That leg conducts gds from outn and gm + gds
+    # from inp, and inp follows outp, so the two ends swing equally and
+    # oppositely and the leg acts as the mean of the two.
+    a = b = conductance + gds + gm / 2
+    return {"vcm": found["vcm"], "x": found["x"], "i_pass": found["i_pass"], "vctrl": vctrl, "vsg_replica": vsg_replica,
+            "sink_margin": vctrl - vdsat, "r_poly": np.broadcast_to(r_poly[..., None], a.shape), "drop": drop,
+            "a": a, "b": b,
+            "g_channel": gds + gm / 2, "gate_noise": gate_noise,
+            "c_gate_in": caps["CGG"] - caps["CGD"],
+            "c_gate_out": caps["CGD"],
+            "c_junction": caps["CJD"] * junction}
+
+
+# =============================================================================
+# Small-signal parameters
+# =============================================================================
+
+def small_signal(design, tables, op, junction=0.0):
+    """Conductances, capacitances and noise of every stage, (corners, candidates)."""
+    nfet, pfet = tables.nfet, tables.pfet
+    n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
+    vdd = tables.vdd
+    result = []
+    for stage in op["stages"]:
+        pair, load = stage["pair"], stage["load"]
+        vds = np.clip(stage["out_cm"] - stage["tail_v"], 0.0, 2.0)
+        vsb = np.clip(stage["tail_v"], 0.0, 1.2)
+        n = nfet.at(("GM", "GDS", "GMB", "CGG", "CGD", "CGS", "CDD", "CJD", "CSS", "VDSAT"), w=pair["w"],
+                    l=pair["l"], nf=pair["nf"], vgs=stage["vgs"], vds=vds, vsb=vsb, table=n_index)
+        vsd = np.clip(vdd - stage["out_cm"], 0.0, 2.0)
+        p = pfet.at(("GM", "GDS", "CGG", "CGD", "CDD", "CJD", "VDSAT"), w=load["w"], l=load["l"], nf=load["nf"],
+                    vgs=stage["vsg_load"], vds=vsd, vsb=0.0, table=p_index)
+
+        # noise at the bias of the noise grid, at the device's own current
+        i_pair = stage["i_tail"] / 2
+        noise = {}
+        for name, device, entry, current, index in (("pair", nfet, pair, i_pair, n_index),
+                                                    ("load", pfet, load, stage["i_load"], p_index)):
+            vgs = device.vgs_for(_floor(current), w=entry["w"], l=entry["l"], nf=entry["nf"],
+                                 vds=tables.nfet.grid.noise_vds, vsb=tables.nfet.grid.noise_vsb,
+                                 table=index, start=0.9)
+            gm = device.at(("GM",), w=entry["w"], l=entry["l"], nf=entry["nf"], vgs=vgs,
+                           vds=tables.nfet.grid.noise_vds, vsb=tables.nfet.grid.noise_vsb, table=index)["GM"]
+            thermal, flicker, exponent = device.noise_terms(w=entry["w"], l=entry["l"], nf=entry["nf"], vgs=vgs,
+                                                            table=index)
+            noise[name] = (gm ** 2 * thermal, gm ** 2 * flicker, exponent)
+
+        without = 1.0 - junction
+        result.append({
+            "gm": n["GM"], "gds": n["GDS"], "gmb": n["GMB"], "cgd": n["CGD"],
+            "c_gate": n["CGG"] - n["CGD"], "cgs": n["CGS"],
+            "c_drain": n["CDD"] - n["CGD"] - without * n["CJD"],
+            "gds_load": p["GDS"], "gm_load": p["GM"], "cgd_load": p["CGD"], "cgg_load": p["CGG"],
+            "c_load": p["CDD"] - without * p["CJD"],
+            "g_out": n["GDS"] + p["GDS"] + 1 / stage["r_sense"], "r_sense": stage["r_sense"],
+            "noise_pair": noise["pair"], "noise_load": noise["load"],
+            "sat_pair": vds - n["VDSAT"], "sat_load": vsd - p["VDSAT"]})
+    return result
+
+
+# =============================================================================
+# Linear solves
+# =============================================================================
+
+def solve(matrix, vector):
+    """Solve a small nodal system given as nested lists of arrays (None for zero).
+
+    Gaussian elimination without pivoting, in the node order given. Every
+    diagonal entry holds a conductance or capacitance to ground, so no pivot
+    is zero on the frequency grid.
+    """
+    size = len(matrix)
+    a = [list(row) for row in matrix]
+    b = list(vector)
+    for k in range(size):
+        pivot = a[k][k]
+        for i in range(k + 1, size):
+            if a[i][k] is None:
+                continue
+            factor = a[i][k] / pivot
+            for j in range(k + 1, size):
+                if a[k][j] is not None:
+                    a[i][j] = -factor * a[k][j] if a[i][j] is None else a[i][j] - factor * a[k][j]
+            if b[k] is not None:
+                b[i] = -factor * b[k] if b[i] is None else b[i] - factor * b[k]
+            a[i][k] = None
+    x = [None] * size
+    for i in reversed(range(size)):
+        total = b[i] if b[i] is not None else 0.0
+        for j in range(i + 1, size):
+            if a[i][j] is not None:
+                total = total - a[i][j] * x[j]
+        x[i] = total / a[i][i]
+    return x
+
+
+def transpose(matrix):
+    return [list(column) for column in zip(*matrix)]
+
+
+# =============================================================================
+# Vectorised measurements on the frequency grid (last axis)
+# =============================================================================
+
+def magnitude_at(f, response, at_hz):
+    level = np.log10(np.abs(response))
+    position = np.interp(np.log10(at_hz), np.log10(f), np.arange(f.size))
+    low = int(np.floor(position))
+    high = min(low + 1, f.size - 1)
+    fraction = position - low
+    return 10 ** (level[..., low] * (1 - fraction) + level[..., high] * fraction)
+
+
+def bandwidth(f, response, reference_hz):
+    """Lowest frequency above the reference where the response is 3 dB down, NaN where none."""
+    level = 20 * np.log10(np.abs(response))
+    target = 20 * np.log10(magnitude_at(f, response, reference_hz)) - tia.BANDWIDTH_DROP
+    later = f > reference_hz
+    below = (level <= target[..., None]) & later
+    found = below.any(axis=-1)
+    i = np.argmax(below, axis=-1)
+    first = np.argmax(later)
+    previous = np.maximum(i - 1, 0)
+    take = lambda values, index: np.take_along_axis(values, index[..., None], axis=-1)[..., 0]
+    f_start = np.where(i == first, reference_hz, f[previous])
+    level_start = np.where(i == first, target + tia.BANDWIDTH_DROP, take(level, previous))
+    level_end = take(level, i)
+    fraction = (level_start - target) / np.where(level_start == level_end, 1, level_start - level_end)
+    result = 10 ** (np.log10(f_start) + fraction * (np.log10(f[i]) - np.log10(f_start)))
+    return np.where(found, result, np.nan)
+
+
+def phase_margin(f, loop):
+    """Least margin over every unity crossing, NaN where none can be read.
+
+    The phase is unwrapped from the grid start, which must lie within
+    +-90 deg as in millrace.tia. A loop that starts outside that (an
+    inverted loop), never reaches unity or is still above it at the grid
+    end has no margin.
+    """
+    level = np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop), axis=-1))
+    inverted = np.abs(phase[..., 0]) >= tia.START_PHASE
+    above = level >= 0
+    change = above[..., :-1] != above[..., 1:]
+    fraction = level[..., :-1] / np.where(change, level[..., :-1] - level[..., 1:], 1)
+    crossing = 180 + phase[..., :-1] + fraction * (phase[..., 1:] - phase[..., :-1])
+    margin = np.where(change, crossing, np.inf).min(axis=-1)
+    still_above = above[..., -1]
+    return np.where(np.isfinite(margin) & ~still_above & ~inverted, margin, np.nan)
+
+
+def noise_rms(f, power, band):
+    """rms of a power density on the grid over a band, power-law segments."""
+    low, high = band
+    log_f = np.log10(f)
+    edges = np.log10([low, high])
+    inside = (f > low) & (f < high)
+    f_band = np.concatenate(([low], f[inside], [high]))
+    log_power = np.log10(power)
+
+    def at(edge):
+        position = np.interp(edge, log_f, np.arange(f.size))
+        k = min(int(np.floor(position)), f.size - 2)
+        fraction = position - k
+        return 10 ** (log_power[..., k] * (1 - fraction) + log_power[..., k + 1] * fraction)
+    power_band = np.concatenate((at(edges[0])[..., None], power[..., inside], at(edges[1])[..., None]), axis=-1)
+    ratio = np.log(f_band[1:] / f_band[:-1])
+    exponent = np.log(power_band[..., 1:] / power_band[..., :-1]) / ratio + 1
+    flat = np.abs(exponent) < 1e-12
+    growth = np.where(flat, ratio, np.expm1(exponent * ratio) / np.where(flat, 1, exponent))
+    return np.sqrt(np.sum(power_band[..., :-1] * f_band[:-1] * growth, axis=-1))
+
+
+# =============================================================================
+# Differential half circuit
+# =============================================================================
+
+def _network(stages, leg, capacitor, conditions, f):
+    """Nodal matrix of the differential half circuit: inp, o1, o2, out.
+
+    Stage values are (corners, candidates), leg values (corners,
+    candidates, codes, cases); every entry gains the frequency axis last.
+    """
+    s = 2j * np.pi * f
+    expand = lambda value: (tuple(expand(part) for part in value) if isinstance(value, tuple)
+                            else np.asarray(value)[..., None, None, None])
+    st = [{key: expand(value) for key, value in stage.items()} for stage in stages]
+    lg = {key: value[..., None] for key, value in leg.items() if key != "gate_noise"}
+    if "gate_noise" in leg:
+        lg["gate_noise"] = [tuple(part[..., None] for part in term) for term in leg["gate_noise"]]
+    cf = capacitor[..., None, None, None] + lg["c_junction"]
+
+    c = [conditions["cpd"] + st[0]["c_gate"] + lg["c_gate_in"],
+         st[0]["c_drain"] + st[0]["c_load"] + st[1]["c_gate"],
+         st[1]["c_drain"] + st[1]["c_load"] + st[2]["c_gate"],
+         st[2]["c_drain"] + st[2]["c_load"] + conditions["cload"] + lg["c_gate_out"]]
+    cgd = [stage["cgd"] for stage in st]
+    y = [[s * c[0] + lg["b"] + s * cf + s * cgd[0], -s * cgd[0], None, -lg["a"] - s * cf],
+         [st[0]["gm"] - s * cgd[0], st[0]["g_out"] + s * (c[1] + cgd[0] + cgd[1]), -s * cgd[1], None],
+         [None, st[1]["gm"] - s * cgd[1], st[1]["g_out"] + s * (c[2] + cgd[1] + cgd[2]), -s * cgd[2]],
+         [-lg["b"] - s * cf, None, st[2]["gm"] - s * cgd[2], st[2]["g_out"] + s * (c[3] + cgd[2]) + lg["a"] + s * cf]]
+    return y, st, lg
+
+
+def closed_loop(stages, leg, capacitor, conditions, f, kt, loop=True, noise=True):
+    """Transimpedance, loop gain and output noise density of the half circuit."""
+    y, st, lg = _network(stages, leg, capacitor, conditions, f)
+    one = np.ones(np.broadcast_shapes(*(np.shape(entry) for row in y for entry in row if entry is not None)))
+    h = solve(transpose(y), [None, None, None, one])
+    result = {"zt": h[0]}
+    if loop:
+        opened = [row[:] for row in y]
+        opened[1][0] = opened[1][0] - st[0]["gm"]
+        v = solve(opened, [None, -st[0]["gm"] * one, None, None])
+        result["loop"] = -v[0]
+    if noise:
+        kt = kt[..., None, None, None]
+        power = 0.0
+        for k, stage in enumerate(st):
+            source = 4 * kt / stage["r_sense"]
+            for thermal, flicker, exponent in (stage["noise_pair"], stage["noise_load"]):
+                source = source + thermal + flicker / f ** exponent
+            power = power + np.abs(h[k + 1]) ** 2 * source
+        # both legs' thermal noise, and the vctrl noise of the one leg
+        leg_source = 4 * kt * (1 / lg["r_poly"] + lg["g_channel"])
+        for thermal, flicker, exponent in lg["gate_noise"]:
+            leg_source = leg_source + (thermal + flicker / f ** exponent) / 2
+        power = power + np.abs(h[0] - h[3]) ** 2 * leg_source
+        result["noise_power"] = 2 * power
+    return result
+
+
+
+# =============================================================================
+# Common-mode loops
+# =============================================================================
+
+def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction=0.0):
+    """Loop gain of each stage's common-mode loop, opened at the load gates.
+
+    Nodes: load gate line, output common mode, sensed common mode, the
+    amplifier's source node and, for the last stage, the core input common
+    mode behind the feedback legs. leg is taken at code 0 without the mean
+    photocurrent, (corners, candidates).
+    """
+    nfet, pfet = tables.nfet, tables.pfet
+    n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
+    vdd = tables.vdd
+    pair, tail, diode = (_get(design, "tia_cmfb", part) for part in ("pair", "tail", "diode"))
+    level = _get(design, "tia_bias", "level")
+    without = 1.0 - junction
+    s = 2j * np.pi * f
+    column = lambda value: np.asarray(value)[..., None]
+    loops = []
+    for number, (stage, small) in enumerate(zip(op["stages"], stages)):
+        src = np.clip(stage["src"], 0.0, 1.2)
+        m1 = nfet.at(("GM", "GMB", "GDS", "CGG", "CGS", "CSS", "CJS"), **pair, vgs=stage["vgs1"],
+                     vds=np.clip(vdd - src, 0.0, 2.0), vsb=src, table=n_index)
+        m2 = nfet.at(("GM", "GMB", "GDS", "CSS", "CDD", "CJS", "CJD"), **pair, vgs=stage["vgs2"],
+                     vds=np.clip(stage["vload"] - src, 0.0, 2.0), vsb=src, table=n_index)
+        m3 = nfet.at(("GDS", "CDD", "CJD"), **tail, vgs=op["vgs_bias"], vds=src, vsb=0.0, table=n_index)
+        m4 = pfet.at(("GM", "GDS", "CGG", "CDD", "CGD", "CJD"), **diode, vgs=stage["vsg_load"],
+                     vds=stage["vsg_load"], vsb=0.0, table=p_index)
+        stage_tail = stage["tail"]
+        t = nfet.at(("GDS",), **stage_tail, vgs=op["vgs_bias"], vds=stage["tail_v"], vsb=0.0, table=n_index)
+
+        g_pair = small["gds"] * t["GDS"] / (t["GDS"] + 2 * (small["gm"] + small["gmb"] + small["gds"]))
+        if number < 2:
+            following = stages[number + 1]
+            c_next = following["c_gate"] + following["cgd"]
+        else:
+            c_next = conditions["cload"] + leg["c_gate_out"]
+        c_a = m4["CGG"] + m4["CDD"] - 2 * m4["CGD"] - without * m4["CJD"] + m2["CDD"] - without * m2["CJD"]
+        c_gates = 2 * (small["cgg_load"] - small["cgd_load"])
+        c_b = 2 * (small["c_load"] - small["cgd_load"] + small["c_drain"] + small["cgd"] + c_next)
+        c_c = m1["CGG"] - m1["CGS"]
+        if number == 2:
+            # the vcm follower's level-shift diode hangs on cm3 through its
+            # own 1/gm, with the gates of vin behind it
+            vsg = np.clip(stage["cm"] - op["level_vin"], 0.0, 2.0)
+            diode = pfet.at(("GM", "CGG", "CDD"), **level, vgs=vsg, vds=vsg, vsb=0.0, table=p_index)
+            follower_gate = pfet.at(("CGG",), **level, vgs=vsg, vds=np.clip(vsg, 0.0, 2.0), vsb=0.0,
+                                    table=p_index)["CGG"]
+            c_vin = diode["CGG"] + diode["CDD"] + follower_gate
+            level_gm = diode["GM"]
+        else:
+            c_vin, level_gm = 0.0 * c_c, 1.0 + 0.0 * c_c
+        c_s = m1["CSS"] - without * m1["CJS"] - m1["CGS"] + m2["CSS"] - without * m2["CJS"] + m3["CDD"] - without * m3["CJD"]
+
+        g_sense = 2 / small["r_sense"]
+        g_leg = 2 * leg["b"] if number == 2 else 0 * leg["b"]
+        c_in = 2 * (conditions["cpd"] + stages[0]["c_gate"] + leg["c_gate_in"]) if number == 2 else 1.0 + 0 * leg["b"]
+        cf = 2 * capacitor if number == 2 else 0 * capacitor
+        e = {key: column(value) for key, value in dict(
+            gm1=m1["GM"], gmb1=m1["GMB"], gds1=m1["GDS"], gm2=m2["GM"], gmb2=m2["GMB"], gds2=m2["GDS"],
+            gds3=m3["GDS"], gm4=m4["GM"], gds4=m4["GDS"], gm_load=2 * small["gm_load"],
+            gds_load=2 * small["gds_load"], cgd_load=2 * small["cgd_load"], g_pair=2 * g_pair,
+            c_a=c_a, c_gates=c_gates, c_b=c_b, c_vin=c_vin, level_gm=level_gm, c_c=c_c, c_s=c_s, cgs1=m1["CGS"], g_sense=g_sense, g_leg=g_leg, c_in=c_in,
+            cf=cf).items()}
+        # The settle bench breaks the load gate line with a double-injection
+        # probe, the amplifier's diode and M2 drain (x) on one side and the
+        # load gates (y) on the other. Both injections are solved with x
+        # tied to y plus the probe voltage, and the loop gain follows from
+        # them as in its measure file.
+        y_leg = e["g_leg"] + s * e["cf"]
+        y_level = s * e["c_vin"] * e["level_gm"] / (e["level_gm"] + s * e["c_vin"])
+        x_self = e["gds2"] + e["gm4"] + e["gds4"] + s * e["c_a"]
+        x_s = -(e["gm2"] + e["gmb2"] + e["gds2"])
+        y_self = s * (e["c_gates"] + e["cgd_load"])
+        matrix = [[x_self + y_self, -s * e["cgd_load"], None, x_s, None],
+                  [e["gm_load"] - s * e["cgd_load"],
+                   e["gds_load"] + e["g_pair"] + e["g_sense"] + s * (e["c_b"] + e["cgd_load"]) + y_leg,
+                   -e["g_sense"], None, -y_leg],
+                  [None, -e["g_sense"], e["g_sense"] + s * (e["c_c"] + e["cgs1"]) + y_level, -s * e["cgs1"], None],
+                  [-e["gds2"], None, -e["gm1"] - s * e["cgs1"],
+                   e["gm1"] + e["gmb1"] + e["gds1"] + e["gm2"] + e["gmb2"] + e["gds2"] + e["gds3"]
+                   + s * (e["c_s"] + e["cgs1"]), None],
+                  [None, -y_leg, None, None, s * e["c_in"] + y_leg + (0 if number == 2 else 1.0)]]
+        one = np.ones(np.broadcast_shapes(*(np.shape(entry) for row in matrix for entry in row if entry is not None)))
+        runs = []
+        for probe, injected in ((1.0, 0.0), (0.0, 1.0)):
+            # x = y + probe, so x's own terms at the probe voltage move to the right side
+            v = solve(matrix, [(injected - x_self * probe) * one, None, None, e["gds2"] * probe * one, None])
+            v_x = v[0] + probe
+            current = injected - (x_self * v_x + x_s * v[3])
+            runs.append((v_x, current))
+        (v1, i1), (v2, i2) = runs
+        k = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+        loops.append(k / (1 - k))
+    return loops
+
+
+# =============================================================================
+# Evaluation
+# =============================================================================
+
+def evaluate(design, tables, conditions, codes=CASE_CODES, step_codes=range(CODES), junction=0.0, f=FREQUENCY):
+    """Every figure of the model at every corner, arrays led by (corners, candidates).
+
+    Code figures are (corners, candidates, codes, cases), where the cases
+    are no mean photocurrent and the code's greatest.
+    """
+    op = operating_point(design, tables, conditions)
+    stages = small_signal(design, tables, op, junction)
+    count = len(next(iter(design.values())))
+    shape = (len(tables.corners), count)
+    every_code = sorted(set(codes) | set(step_codes))
+    currents = np.broadcast_to(idac(design, every_code)[None], shape + (len(every_code),))
+    photocurrent = np.broadcast_to(np.asarray(conditions["ipd_max"], float)[every_code], currents.shape)
+    leg = leg_point(design, tables, op, currents, photocurrent, junction)
+    capacitor_entry = _get(design, "tia_feedback", "capacitor")
+    capacitor = tables.capacitance(capacitor_entry["w"], capacitor_entry["l"])
+    leg4 = {key: value for key, value in leg.items() if key == "gate_noise" or np.ndim(value) == 4}
+    chosen = [every_code.index(code) for code in codes]
+    stepped = [every_code.index(code) for code in step_codes]
+
+    # transimpedance of every code at the reference frequency, for the steps
+    reference = np.array([conditions["f_zt"] / 1.0001, conditions["f_zt"] * 1.0001])
+    at_steps = {key: _codes(value, stepped) for key, value in leg4.items()}
+    every = closed_loop(stages, at_steps, capacitor, conditions, reference, tables.kt, loop=False, noise=False)
+    zt_every = 20 * np.log10(np.abs(every["zt"]).mean(axis=-1))
+    step_pairs = [k for k in range(len(step_codes) - 1) if list(step_codes)[k + 1] == list(step_codes)[k] + 1]
+
+    # whole response at the chosen codes
+    picked = {key: _codes(value, chosen) for key, value in leg4.items()}
+    response = closed_loop(stages, picked, capacitor, conditions, f, tables.kt)
+    zt = magnitude_at(f, response["zt"], conditions["f_zt"])
+    noise_power = response["noise_power"] / zt[..., None] ** 2
+    figures = {
+        "zt_dbohm":  20 * np.log10(zt),
+        "bw_mhz":    bandwidth(f, response["zt"], conditions["f_zt"]) / 1e6,
+        "pm_deg":    phase_margin(f, response["loop"]),
+        "noise_ua":  noise_rms(f, noise_power, (conditions["f_low"], conditions["f_high"])) * 1e6,
+        "zt_every_dbohm": zt_every,
+        "gain_step_db": np.diff(zt_every, axis=2)[:, :, step_pairs],
+    }
+
+    # supply current, every code without the mean photocurrent
+    idd = (conditions["ibias"] + op["i_vref"] + op["i_level"]
+           + sum(stage["i_tail"] + stage["i_cmfb"] for stage in op["stages"]))
+    figures["idd_ma"] = (idd[..., None] + leg["i_pass"][:, :, chosen]) * 1e3
+    figures["vctrl_margin_v"] = leg["sink_margin"][:, :, every_code.index(0)]
+
+    # common-mode loops at code 0
+    leg0 = {key: value[:, :, every_code.index(0), 0] for key, value in leg4.items() if key != "gate_noise"}
+    loops = cm_loops(design, tables, op, stages, leg0, capacitor, conditions, f, junction)
+    figures["cm_pm_deg"] = np.stack([phase_margin(f, loop) for loop in loops], axis=-1)
+
+    # saturation and the common-mode window
+    figures["dc"] = dc_margins(design, tables, op, stages, leg)
+    figures["op"] = op
+    figures["leg"] = leg
+    figures["stages"] = stages
+    return figures
+
+
+def _codes(value, picked):
+    if isinstance(value, list):
+        return [tuple(part[:, :, picked] for part in term) for term in value]
+    return value[:, :, picked]
+
+
+def dc_margins(design, tables, op, stages, leg):
+    """Drain-source voltage less saturation voltage of every saturated device, (corners, candidates)."""
+    nfet, pfet = tables.nfet, tables.pfet
+    n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
+    vdd = tables.vdd
+    pair, tail = _get(design, "tia_cmfb", "pair"), _get(design, "tia_cmfb", "tail")
+    margins = {}
+    for number, (stage, small) in enumerate(zip(op["stages"], stages)):
+        k = number + 1
+        t = nfet.at(("VDSAT",), **stage["tail"], vgs=op["vgs_bias"], vds=stage["tail_v"], vsb=0.0, table=n_index)
+        src = np.clip(stage["src"], 0.0, 1.2)
+        m2 = nfet.at(("VDSAT",), **pair, vgs=stage["vgs2"], vds=np.clip(stage["vload"] - src, 0.0, 2.0), vsb=src,
+                     table=n_index)
+        m3 = nfet.at(("VDSAT",), **tail, vgs=op["vgs_bias"], vds=src, vsb=0.0, table=n_index)
+        margins[f"stage{k}_tail"] = stage["tail_v"] - t["VDSAT"]
+        margins[f"stage{k}_pair"] = small["sat_pair"]
+        margins[f"stage{k}_load"] = small["sat_load"]
+        margins[f"cmfb{k}_pair"] = stage["vload"] - stage["src"] - m2["VDSAT"]
+        margins[f"cmfb{k}_tail"] = stage["src"] - m3["VDSAT"]
+        # share of the amplifier's tail that the diode side takes, within 10% to 90%
+        share = stage["i_diode"] / stage["i_cmfb"]
+        margins[f"cmfb{k}_share"] = np.minimum(share - 0.1, 0.9 - share)
+    sink = _get(design, "tia_bias", "sink")
+    for name, vds in (("vref_sink", op["vref"]), ("level_sink", op["level_vin"])):
+        found = nfet.at(("VDSAT",), **sink, vgs=op["vgs_bias"], vds=np.clip(vds, 0.0, 2.0), vsb=0.0, table=n_index)
+        margins[f"bias_{name}"] = vds - found["VDSAT"]
+    x = leg["x"]
+    found = nfet.at(("VDSAT",), **{key: value[:, None] for key, value in sink.items()},
+                    vgs=op["vgs_bias"][..., None], vds=np.clip(x, 0.0, 2.0), vsb=0.0, table=n_index[..., None])
+    margins["bias_follower_sink"] = (x - found["VDSAT"]).min(axis=-1)
+    return margins

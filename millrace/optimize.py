@@ -1,0 +1,604 @@
+# -----------------------------------------------------------------------------
+# optimize.py                    Least-area sizing under every row
+# -----------------------------------------------------------------------------
+
+import math
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import differential_evolution
+
+from . import ROOT, MillraceError, area, core
+
+SETTINGS_FILE = ROOT / "design" / "sizing.toml"
+
+# area given to a candidate that misses a constraint, above any real design
+INFEASIBLE = 1e6
+
+
+# =============================================================================
+# Variables
+# =============================================================================
+
+@dataclass(frozen=True)
+class Variable:
+    name:    str
+    keys:    tuple               # design keys that take the value
+    values:  tuple = ()          # a choice of values
+    low:     float = 0.0         # or a grid from low to high
+    high:    float = 0.0
+    step:    float = 1.0
+
+    @property
+    def count(self):
+        if self.values:
+            return len(self.values)
+        return int(round((self.high - self.low) / self.step)) + 1
+
+    def value(self, code):
+        code = np.clip(np.rint(code).astype(int), 0, self.count - 1)
+        if self.values:
+            return np.asarray(self.values, float)[code]
+        return np.round(self.low + code * self.step, 9)
+
+    def code(self, value):
+        if self.values:
+            matches = [k for k, choice in enumerate(self.values) if abs(choice - value) < 1e-9]
+            return float(matches[0]) if matches else None
+        code = (value - self.low) / self.step
+        return float(round(code)) if abs(code - round(code)) < 1e-6 and 0 <= round(code) < self.count else None
+
+
+GRID = 0.005
+UA = 1e-6
+
+
+def _variables():
+    found = []
+    for k in (1, 2, 3):
+        cell = f"tia_stage{k}"
+        found += [
+            Variable(f"{cell}.pair.l",  (f"{cell}.pair.l",),  values=(0.15, 0.18, 0.25)),
+            Variable(f"{cell}.pair.nf", (f"{cell}.pair.nf",), low=4, high=24),
+            Variable(f"{cell}.tail.nf", (f"{cell}.tail.nf",), low=4, high=16),
+            Variable(f"{cell}.load.nf", (f"{cell}.load.nf",), low=4, high=24),
+            Variable(f"{cell}.sense.l", (f"{cell}.sense.l",), low=0.8, high=4.0, step=GRID),
+        ]
+    found += [
+        Variable("tia_feedback.leg.l",      ("tia_feedback.leg.l", "tia_feedback.replica.l"),
+                 values=(0.18, 0.25, 0.35)),
+        Variable("tia_feedback.leg.nf",     ("tia_feedback.leg.nf",), low=2, high=16),
+        Variable("tia_feedback.replica.nf", ("tia_feedback.replica.nf",), low=2, high=24),
+        Variable("tia_feedback.resistor.l", ("tia_feedback.resistor.l",), low=2.0, high=12.0, step=GRID),
+        Variable("tia_feedback.capacitor",  ("tia_feedback.capacitor.w", "tia_feedback.capacitor.l"),
+                 low=2.0, high=5.0, step=GRID),
+        Variable("tia_bias.resistor.l",     ("tia_bias.resistor.l",), low=8.0, high=25.0, step=GRID),
+        Variable("gain_code.i_bleed",       ("gain_code.i_bleed",), low=0.5 * UA, high=4.0 * UA, step=0.01 * UA),
+        Variable("gain_code.i_unit",        ("gain_code.i_unit",), low=0.2 * UA, high=1.5 * UA, step=0.01 * UA),
+    ]
+    return tuple(found)
+
+
+VARIABLES = _variables()
+
+
+def design_from_codes(codes, base, variables=VARIABLES):
+    """A design of one candidate a column of codes, (variables, candidates)."""
+    codes = np.atleast_2d(np.asarray(codes, float))
+    if codes.shape[0] != len(variables):
+        raise MillraceError(f"{codes.shape[0]} variable codes where the problem has {len(variables)}")
+    count = codes.shape[1]
+    design = {key: np.repeat(value[:1], count) for key, value in base.items()}
+    for variable, row in zip(variables, codes):
+        value = variable.value(row)
+        for key in variable.keys:
+            design[key] = value.astype(float)
+    return design
+
+
+def codes_from_design(design, variables=VARIABLES):
+    """Codes of a one-candidate design, or an error naming a value off its variable's grid."""
+    codes = []
+    for variable in variables:
+        value = float(design[variable.keys[0]][0])
+        code = variable.code(value)
+        if code is None:
+            raise MillraceError(f"{variable.name} = {value:g} is not on the tool's grid for it")
+        codes.append(code)
+    return np.array(codes)
+
+
+# =============================================================================
+# Settings
+# =============================================================================
+
+GUARDS = ("zt_min_code", "bandwidth", "phase_margin", "input_noise", "supply_current", "gain_monotonic",
+          "vctrl_headroom", "cm_loop_margin", "saturation")
+SEARCH = ("seed", "generations", "population", "polish_rounds", "chunk")
+MODEL  = ("junction",)
+TABLES = (("guard", GUARDS), ("model", MODEL), ("search", SEARCH))
+
+
+def read_settings(path=SETTINGS_FILE):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise MillraceError(f"{path}: sizing settings file is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MillraceError(f"{path}: not valid TOML ({error})") from None
+    for table, _ in TABLES:
+        if not isinstance(data.get(table), dict):
+            raise MillraceError(f"{path}: no [{table}] table")
+    unknown = sorted(set(data) - {table for table, _ in TABLES})
+    if unknown:
+        raise MillraceError(f"{path}: unknown table [{unknown[0]}]")
+    settings = {}
+    for table, keys in TABLES:
+        section = data[table]
+        unknown = sorted(set(section) - set(keys))
+        if unknown:
+            raise MillraceError(f"{path}: unknown key {table}.{unknown[0]}")
+        for key in keys:
+            value = section.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value < 0:
+                raise MillraceError(f"{path}: {table}.{key} must be a number of at least zero, got {value!r}")
+            if table == "search" and not float(value).is_integer():
+                raise MillraceError(f"{path}: search.{key} must be a whole number, got {value!r}")
+        settings[table] = {key: section[key] for key in keys}
+    return settings
+
+
+# =============================================================================
+# Rows
+# =============================================================================
+
+# specification row: model figure, bound, how the candidate's worst is taken
+ROWS = {
+    "zt_min_code":      ("zt_dbohm",       "min"),
+    "bandwidth":        ("bw_mhz",         "min"),
+    "phase_margin":     ("pm_deg",         "min"),
+    "input_noise":      ("noise_ua",       "max"),
+    "supply_current":   ("idd_ma",         "max"),
+    "gain_monotonic":   ("gain_step_db",   "min"),
+    "vctrl_headroom":   ("vctrl_margin_v", "min"),
+    "cm_loop_margin":   ("cm_pm_deg",      "min"),
+}
+
+# rows the tool knows but does not hold, with the reason the report gives
+REPORTED = {
+    "zt_max_code":      "stretch row, reported at code 15",
+    "area":             "stretch row, reported as the estimated area",
+    "dac_dnl":          "held by the DAC sizing, which is not part of the tool yet",
+    "startup_settling": "a transient of the settle bench, not modelled; held by sign-off only",
+    "kick_settling":    "a transient of the settle bench, not modelled; held by sign-off only",
+}
+
+# least gain step the tool holds between neighbouring codes, dB
+LEAST_STEP = 0.1
+
+# scale that turns each margin into a comparable number
+SCALE = {"zt_dbohm": 1.0, "bw_mhz": 100.0, "pm_deg": 10.0, "noise_ua": 0.1, "idd_ma": 1.0,
+         "gain_step_db": 0.1, "vctrl_margin_v": 0.1, "cm_pm_deg": 10.0, "dc": 0.1}
+
+
+def constraints(rows, guard):
+    """Bounds the tool holds, {figure: (kind, bound)}, from the rows and the guards."""
+    known = set(ROWS) | set(REPORTED)
+    unknown = sorted(set(rows) - known)
+    if unknown:
+        raise MillraceError(f"the specification has a row the tool does not know: {unknown[0]}")
+    held = {}
+    for name, (figure, kind) in ROWS.items():
+        if name not in rows:
+            raise MillraceError(f"the specification has no row {name}, which the tool holds")
+        row = rows[name]
+        if kind not in row:
+            raise MillraceError(f"row {name} has no {kind} bound")
+        bound = row[kind]
+        margin = guard[name]
+        if name == "bandwidth":
+            bound = bound * (1 + margin)
+        elif name == "gain_monotonic":
+            bound = max(bound + margin, LEAST_STEP)
+        elif kind == "min":
+            bound = bound + margin
+        else:
+            bound = bound - margin
+        held[figure] = (kind, bound)
+    held["dc"] = ("min", guard["saturation"])
+    return held
+
+
+def margins(figures, held):
+    """Least normalised margin of each constraint, {figure: (candidates,)}, negative where missed."""
+    found = {}
+    for figure, (kind, bound) in held.items():
+        if figure == "dc":
+            values = np.stack([np.min(value, axis=0) for value in figures["dc"].values()])
+            least = np.min(values, axis=0)
+            found[figure] = (least - bound) / SCALE[figure]
+            continue
+        values = np.asarray(figures[figure], float)
+        values = values.reshape(values.shape[0], values.shape[1], -1)
+        # a figure that could not be read is a miss
+        values = np.where(np.isnan(values), -np.inf if kind == "min" else np.inf, values)
+        if kind == "min":
+            found[figure] = (np.min(values, axis=(0, 2)) - bound) / SCALE[figure]
+        else:
+            found[figure] = (bound - np.max(values, axis=(0, 2))) / SCALE[figure]
+    return found
+
+
+# =============================================================================
+# Area
+# =============================================================================
+
+def design_area(design):
+    """Estimated layout area of the front end in um2 for every candidate."""
+    total = 0.0
+    cells = {"tia_stage1": 1, "tia_stage2": 1, "tia_stage3": 1, "tia_cmfb": 3, "tia_bias": 1,
+             "tia_feedback": 1, "input_dummy_cap": 1}
+    for cell, instances in cells.items():
+        for part, count in area.DEVICE_COUNT[cell].items():
+            model = next(mos for c, p, mos in core.DEVICES if c == cell and p == part)
+            w, l = design[f"{cell}.{part}.w"], design[f"{cell}.{part}.l"]
+            if model:
+                kind = "pfet_01v8" if (cell, part) in PFETS else "nfet_01v8"
+                footprint = area.mos_area(kind, w, l, design[f"{cell}.{part}.nf"])
+            elif (cell, part) in CAPACITORS:
+                footprint = area.capacitor_area(w, l)
+            else:
+                footprint = area.resistor_area(w, l)
+            total = total + instances * count * footprint
+    return area.CELL_FACTOR * total
+
+
+PFETS = {(f"tia_stage{k}", "load") for k in (1, 2, 3)} | {
+    ("tia_cmfb", "diode"), ("tia_bias", "level"), ("tia_bias", "pass"),
+    ("tia_feedback", "leg"), ("tia_feedback", "replica")}
+CAPACITORS = {("tia_bias", "compensation"), ("tia_feedback", "capacitor"), ("input_dummy_cap", "unit")}
+
+
+# =============================================================================
+# Problem
+# =============================================================================
+
+class Problem:
+    """The model, the constraints and the area of candidates given as variable codes."""
+
+    def __init__(self, base, tables, conditions, held, settings, variables=VARIABLES,
+                 step_codes=core.STEP_CODES):
+        self.base = base
+        self.tables = tables
+        self.conditions = conditions
+        self.held = held
+        self.settings = settings
+        self.variables = variables
+        self.step_codes = step_codes
+        self.evaluations = 0
+
+    def assess(self, codes):
+        """Area, total violation and the margins of candidates, (variables, candidates) codes."""
+        codes = np.atleast_2d(codes)
+        chunk = max(int(self.settings["search"]["chunk"]), 1)
+        areas, violations, found = [], [], []
+        for start in range(0, codes.shape[1], chunk):
+            design = design_from_codes(codes[:, start:start + chunk], self.base, self.variables)
+            figures = core.evaluate(design, self.tables, self.conditions, step_codes=self.step_codes,
+                                    junction=self.settings["model"]["junction"])
+            margin = margins(figures, self.held)
+            areas.append(design_area(design))
+            violations.append(sum(np.maximum(-value, 0.0) for value in margin.values()))
+            found.append(margin)
+        self.evaluations += codes.shape[1]
+        margin = {key: np.concatenate([part[key] for part in found]) for key in found[0]}
+        return np.concatenate(areas), np.concatenate(violations), margin
+
+    def objective(self, codes):
+        """Area where every constraint holds, else a value above any area that grows with the misses."""
+        areas, violations, _ = self.assess(codes)
+        return np.where(violations > 0, INFEASIBLE * (1 + violations), areas)
+
+    def bounds(self):
+        return [(0, variable.count - 1) for variable in self.variables]
+
+
+# =============================================================================
+# Search
+# =============================================================================
+
+def search(problem, generations, population, seed, polish_rounds, progress=None):
+    """Differential evolution with a fixed seed and generation count, then a greedy polish.
+
+    Every variable is a whole-number code, so the result lies on the layout
+    grid and in whole fingers. The polish steps each code down and up by one
+    and keeps the feasible candidate of least area, all neighbours of a round
+    evaluated at once.
+    """
+    start = time.monotonic()
+    generation = [0]
+
+    def callback(intermediate_result):
+        generation[0] += 1
+        if progress:
+            progress(generation[0], generations, float(intermediate_result.fun), time.monotonic() - start)
+
+    result = differential_evolution(
+        problem.objective, problem.bounds(), seed=seed, maxiter=generations, popsize=population,
+        integrality=np.ones(len(problem.variables), bool), vectorized=True, updating="deferred",
+        polish=False, tol=0, atol=0, init="latinhypercube", callback=callback)
+    best = np.rint(result.x)
+
+    for _ in range(polish_rounds):
+        neighbours = [best]
+        for index, variable in enumerate(problem.variables):
+            for change in (-1, 1):
+                candidate = best.copy()
+                candidate[index] += change
+                if 0 <= candidate[index] < variable.count:
+                    neighbours.append(candidate)
+        codes = np.stack(neighbours, axis=1)
+        values = problem.objective(codes)
+        pick = int(np.argmin(values))
+        if pick == 0 or values[pick] >= values[0]:
+            break
+        best = codes[:, pick]
+    return best
+
+
+# =============================================================================
+# Command
+# =============================================================================
+
+CONFIG_FILE = ROOT / "signoff" / "rx_frontend.toml"
+REPORT_FILE = ROOT / "build" / "size" / "report.md"
+GENERATOR   = "millrace size"
+
+
+class CheckFailed(MillraceError):
+    """The committed sizes miss a constraint or disagree with their recorded predictions."""
+
+
+def read_spec(config=CONFIG_FILE):
+    """Corners and rows of the specification: the locked limits and the configuration's own rows."""
+    config = Path(config)
+    try:
+        data = tomllib.loads(config.read_text())
+    except FileNotFoundError:
+        raise MillraceError(f"{config}: sign-off configuration is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise MillraceError(f"{config}: not valid TOML ({error})") from None
+    include = data.get("include", [])
+    include = [include] if isinstance(include, str) else include
+    if not include:
+        raise MillraceError(f"{config}: names no limits file to include")
+    corners, rows = [], {}
+    for name in include:
+        found_corners, found_rows = core.read_limits(ROOT / name if not Path(name).is_absolute() else name)
+        corners += found_corners
+        rows.update(found_rows)
+    own = {"spec": data.get("spec", [])}
+    if own["spec"]:
+        _, own_rows = core.read_limits_text(own, config, need_corners=False)
+        rows.update(own_rows)
+    return corners, rows
+
+
+# figures recorded for each corner, with the worst taken over codes and cases
+RECORDED = (("zt_dbohm", "min"), ("bw_mhz", "min"), ("pm_deg", "min"), ("noise_ua", "max"), ("idd_ma", "max"),
+            ("gain_step_db", "min"), ("vctrl_margin_v", "min"), ("cm_pm_deg", "min"), ("zt_top_dbohm", "min"),
+            ("dc_margin_v", "min"))
+
+
+def corner_figures(figures, candidate=0):
+    """Worst of each recorded figure at each corner, {corner index: {figure: value}}."""
+    worst = {}
+    zt = np.asarray(figures["zt_every_dbohm"])
+    for name, kind in RECORDED:
+        if name == "zt_top_dbohm":
+            values = zt[:, candidate, -1, :]
+        elif name == "dc_margin_v":
+            values = np.stack([value[:, candidate] for value in figures["dc"].values()], axis=-1)
+        else:
+            values = np.asarray(figures[name])[:, candidate]
+        values = values.reshape(values.shape[0], -1)
+        worst[name] = np.nanmin(values, axis=1) if kind == "min" else np.nanmax(values, axis=1)
+    return worst
+
+
+def predictions(figures, corners, design):
+    recorded = {"area_um2": round(float(design_area(design)[0]), 1)}
+    worst = corner_figures(figures)
+    for index, corner in enumerate(corners):
+        recorded[corner.name] = {name: round(float(worst[name][index]), 4) for name, _ in RECORDED}
+    return recorded
+
+
+def _atomic_write(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.new")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+def _setup(config, settings_path, sizes_path, conditions_path, folder):
+    from . import bench, sizes
+    settings = read_settings(settings_path)
+    corners, rows = read_spec(config)
+    held = constraints(rows, settings["guard"])
+    conditions = bench.load_conditions(conditions_path)
+    committed = sizes.load(sizes_path)
+    law = sizes.gain_code(sizes_path)
+    tables = core.Tables(corners, folder=folder)
+    return settings, corners, rows, held, conditions, committed, law, tables
+
+
+def _where(figures, figure, kind, corners):
+    """Corner, and for the DC margins the device, of a candidate's worst figure."""
+    if figure == "dc":
+        name, values = min(figures["dc"].items(), key=lambda item: np.nanmin(item[1][:, 0]))
+        return f"{name} at {corners[int(np.nanargmin(values[:, 0]))].name}"
+    values = np.asarray(figures[figure], float)[:, 0].reshape(len(corners), -1)
+    values = np.where(np.isnan(values), -np.inf if kind == "min" else np.inf, values)
+    worst = np.min(values, axis=1) if kind == "min" else np.max(values, axis=1)
+    return corners[int(np.argmin(worst) if kind == "min" else np.argmax(worst))].name
+
+
+def _misses(margin, held, figures=None, corners=None):
+    found = []
+    for figure, value in margin.items():
+        if value[0] >= 0:
+            continue
+        where = f" at {_where(figures, figure, held[figure][0], corners)}" if figures is not None else ""
+        found.append(f"{figure} ({held[figure][0]} {held[figure][1]:g}, short by "
+                     f"{-value[0] * SCALE[figure]:.4g}{where})")
+    return found
+
+
+def figure_table(corners, worst):
+    lines = ["| corner | " + " | ".join(name for name, _ in RECORDED) + " |",
+             "|---|" + "---|" * len(RECORDED)]
+    for index, corner in enumerate(corners):
+        lines.append(f"| {corner.name} | " + " | ".join(f"{worst[name][index]:.4g}" for name, _ in RECORDED) + " |")
+    return lines
+
+
+def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None,
+         report_path=REPORT_FILE, folder=None, generations=None, out=print):
+    """Size the front end for least area and write the sizes file and the report."""
+    from . import bench, sizes
+    sizes_path = Path(sizes_path or sizes.SIZES_FILE)
+    conditions_path = Path(conditions_path or bench.CONDITIONS_FILE)
+    settings, corners, rows, held, conditions, committed, law, tables = _setup(
+        config, settings_path, sizes_path, conditions_path, folder)
+    search_settings = settings["search"]
+    generations = int(search_settings["generations"] if generations is None else generations)
+    base = core.design_from_sizes(committed, law)
+    problem = Problem(base, tables, conditions, held, settings)
+
+    # one model evaluation, timed for the generation count
+    start = time.monotonic()
+    problem.assess(codes_from_design(base)[:, None])
+    single = time.monotonic() - start
+    population = int(search_settings["population"]) * len(VARIABLES)
+    start = time.monotonic()
+    problem.assess(np.tile(codes_from_design(base)[:, None], (1, population)))
+    whole = time.monotonic() - start
+    out(f"size: one model evaluation {single * 1e3:.0f} ms, a population of {population} {whole:.1f} s, "
+        f"{generations} generations")
+
+    def progress(done, total, best, elapsed):
+        state = f"least area {best:.0f} um2" if best < INFEASIBLE else "no candidate meets every constraint yet"
+        out(f"size: generation {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
+
+    start = time.monotonic()
+    best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
+                  int(search_settings["polish_rounds"]), progress)
+    elapsed = time.monotonic() - start
+
+    # the result at every code, as --check will see it
+    design = design_from_codes(best[:, None], base)
+    figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
+    margin = margins(figures, held)
+    misses = _misses(margin, held, figures, corners)
+    if misses:
+        raise MillraceError("the specification is infeasible for the tool: the best candidate misses "
+                            + "; ".join(misses) + ". Nothing was written.")
+
+    sized = {cell: {name: dict(entry) for name, entry in devices.items()} for cell, devices in committed.items()}
+    for key, values in design.items():
+        cell, name, field = key.split(".")
+        if cell == "gain_code":
+            continue
+        sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
+    sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
+    recorded = predictions(figures, corners, design)
+    header = [
+        "# " + "-" * 76,
+        "# rx_frontend.sizes.toml         Device sizes of the receiver front end",
+        "# " + "-" * 76,
+        f"# Generated by {GENERATOR} from the specification, design/conditions.toml and",
+        "# design/sizing.toml; edit those and run make size, not this file. Widths and",
+        "# lengths are in um. For a MOS device w is the width of one finger and nf the",
+        "# finger count. Resistors and capacitors have the w and l of their body only.",
+    ]
+    text = sizes.dumps(sized, sized_law, recorded, header)
+    worst = corner_figures(figures)
+    report = report_text(corners, worst, recorded, held, margin, problem, single, whole, generations,
+                         elapsed, rows, base, design)
+    _atomic_write(report_path, report)
+    _atomic_write(sizes_path, text)
+    out("\n".join(figure_table(corners, worst)))
+    out(f"size: area {recorded['area_um2']:.0f} um2 against {float(design_area(base)[0]):.0f} um2 before, "
+        f"{problem.evaluations} candidates in {elapsed:.0f} s, sizes written to {sizes_path}, "
+        f"report to {report_path}")
+
+
+def report_text(corners, worst, recorded, held, margin, problem, single, whole, generations, elapsed, rows,
+                base, design):
+    lines = ["# Sizing report", "",
+             f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 "
+             f"(the sizes it started from: {float(design_area(base)[0]):.1f} um2).", "",
+             "## Search", "",
+             f"- one model evaluation: {single * 1e3:.0f} ms; a population of "
+             f"{int(problem.settings['search']['population']) * len(problem.variables)}: {whole:.1f} s",
+             f"- generations: {generations}, candidates evaluated: {problem.evaluations}, time: {elapsed:.0f} s",
+             "", "## Constraints", "",
+             "| figure | bound held | least margin |", "|---|---|---|"]
+    for figure, (kind, bound) in held.items():
+        lines.append(f"| {figure} | {kind} {bound:.4g} | {margin[figure][0] * SCALE[figure]:.4g} |")
+    lines += ["", "## Rows the tool does not hold", ""]
+    lines += [f"- {name}: {reason}" for name, reason in REPORTED.items() if name in rows]
+    lines += ["", "## Worst figure at each corner", "",
+              "Worst of codes 0 to 15, without and with the mean photocurrent.", ""]
+    lines += figure_table(corners, worst)
+    lines += ["", "## Variables", "", "| variable | value |", "|---|---|"]
+    for variable in problem.variables:
+        lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
+    return "\n".join(lines) + "\n"
+
+
+def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None, folder=None,
+          out=print, tolerance=1e-3):
+    """Evaluate the committed sizes at every corner and code against the constraints and their predictions."""
+    from . import bench, sizes
+    sizes_path = Path(sizes_path or sizes.SIZES_FILE)
+    conditions_path = Path(conditions_path or bench.CONDITIONS_FILE)
+    settings, corners, rows, held, conditions, committed, law, tables = _setup(
+        config, settings_path, sizes_path, conditions_path, folder)
+    design = core.design_from_sizes(committed, law)
+    figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
+    margin = margins(figures, held)
+    problems = [f"constraint missed: {miss}" for miss in _misses(margin, held, figures, corners)]
+
+    recorded = sizes.predicted(sizes_path)
+    expected = predictions(figures, corners, design)
+    if not recorded:
+        problems.append(f"{sizes_path} records no predicted figures, so it was not written by {GENERATOR}")
+    for key, value in expected.items():
+        if isinstance(value, dict):
+            for name, number in value.items():
+                got = recorded.get(key, {}).get(name) if isinstance(recorded.get(key), dict) else None
+                if got is None:
+                    problems.append(f"prediction {key}.{name} is not recorded")
+                elif abs(got - number) > tolerance * max(1.0, abs(number)):
+                    problems.append(f"prediction {key}.{name}: recorded {got:g}, model {number:g}")
+        else:
+            got = recorded.get(key)
+            if got is None or abs(got - value) > tolerance * max(1.0, abs(value)):
+                problems.append(f"prediction {key}: recorded {got}, model {value:g}")
+    extra = sorted(set(recorded) - set(expected))
+    if extra:
+        problems.append(f"prediction {extra[0]} is recorded but not a corner of the specification")
+
+    out("\n".join(figure_table(corners, corner_figures(figures))))
+    if problems:
+        raise CheckFailed(f"{sizes_path}: " + "; ".join(problems))
+    out(f"size --check: {sizes_path} meets every constraint at {len(corners)} corners and its "
+        f"{sum(isinstance(value, dict) for value in recorded.values())} recorded corners agree with the model")

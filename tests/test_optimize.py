@@ -1,0 +1,226 @@
+# -----------------------------------------------------------------------------
+# test_optimize.py               Tests of the least-area search and its inputs
+# -----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from millrace import MillraceError, core, optimize
+from millrace.optimize import Variable
+
+SETTINGS = optimize.read_settings()
+
+
+# =============================================================================
+# Search on a reduced problem
+# =============================================================================
+
+class Reduced:
+    """Least 3x + 2y with xy >= 24 over whole numbers 0 to 20; the optimum is x = 4, y = 6."""
+
+    variables = (Variable("x", ("x",), low=0, high=20), Variable("y", ("y",), low=0, high=20))
+
+    def bounds(self):
+        return [(0, variable.count - 1) for variable in self.variables]
+
+    def objective(self, codes):
+        x, y = np.atleast_2d(codes)
+        missing = np.maximum(24 - x * y, 0)
+        return np.where(missing > 0, optimize.INFEASIBLE * (1 + missing), 3 * x + 2 * y)
+
+
+def test_search_finds_the_known_optimum_twice_alike():
+    first = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_rounds=5)
+    second = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_rounds=5)
+    assert list(first) == [4, 6]
+    assert np.array_equal(first, second)
+
+
+def test_polish_only_moves_to_less_area():
+    problem = Reduced()
+    start = optimize.search(problem, generations=1, population=3, seed=11, polish_rounds=0)
+    polished = optimize.search(problem, generations=1, population=3, seed=11, polish_rounds=40)
+    before, after = problem.objective(start[:, None])[0], problem.objective(polished[:, None])[0]
+    assert after <= before and after < optimize.INFEASIBLE
+
+
+# =============================================================================
+# Variables
+# =============================================================================
+
+def test_variable_grid_and_choices_round_trip():
+    length = Variable("l", ("a.b.l",), low=0.8, high=4.0, step=0.005)
+    assert length.count == 641
+    assert length.value(np.array([0, 640]))[1] == pytest.approx(4.0)
+    assert length.code(1.605) == 161
+    assert length.code(1.6025) is None
+    choice = Variable("c", ("a.b.c",), values=(0.15, 0.18, 0.25))
+    assert choice.value(np.array([2.0]))[0] == 0.25 and choice.code(0.18) == 1 and choice.code(0.2) is None
+
+
+def test_every_design_key_of_a_variable_exists():
+    from millrace import sizes
+    base = core.design_from_sizes(sizes.load(), sizes.gain_code())
+    for variable in optimize.VARIABLES:
+        for key in variable.keys:
+            assert key in base, key
+
+
+def test_design_off_the_grid_is_refused():
+    from millrace import sizes
+    base = core.design_from_sizes(sizes.load(), sizes.gain_code())
+    base["tia_stage1.sense.l"] = np.array([1.6031])
+    with pytest.raises(MillraceError, match="tia_stage1.sense.l = 1.6031 is not on the tool's grid"):
+        optimize.codes_from_design(base)
+
+
+# =============================================================================
+# Constraints and margins
+# =============================================================================
+
+def test_unknown_row_fails():
+    _, rows = optimize.read_spec()
+    rows = dict(rows, nokit_gain={"figure": "frontend.nokit", "min": 1.0, "stretch": False})
+    with pytest.raises(MillraceError, match="row the tool does not know: nokit_gain"):
+        optimize.constraints(rows, SETTINGS["guard"])
+
+
+def test_missing_held_row_fails():
+    _, rows = optimize.read_spec()
+    rows = {name: row for name, row in rows.items() if name != "input_noise"}
+    with pytest.raises(MillraceError, match="no row input_noise"):
+        optimize.constraints(rows, SETTINGS["guard"])
+
+
+def test_guards_tighten_every_limit():
+    _, rows = optimize.read_spec()
+    held = optimize.constraints(rows, SETTINGS["guard"])
+    assert held["zt_dbohm"] == ("min", 66 + SETTINGS["guard"]["zt_min_code"])
+    assert held["noise_ua"] == ("max", 0.3 - SETTINGS["guard"]["input_noise"])
+    assert held["bw_mhz"][1] == pytest.approx(200 * (1 + SETTINGS["guard"]["bandwidth"]))
+    assert held["gain_step_db"][1] >= optimize.LEAST_STEP
+
+
+def figures_of(zt, noise):
+    """Figures of two candidates at two corners, one code and two cases."""
+    shape = (2, 2, 1, 2)
+    base = {"bw_mhz": np.full(shape, 900.0), "pm_deg": np.full(shape, 70.0), "idd_ma": np.full((2, 2, 1), 1.5),
+            "gain_step_db": np.full((2, 2, 3, 2), 0.3), "vctrl_margin_v": np.full((2, 2), 0.4),
+            "cm_pm_deg": np.full((2, 2, 3), 70.0), "dc": {"a": np.full((2, 2), 0.3)}}
+    return dict(base, zt_dbohm=np.asarray(zt, float).reshape(shape), noise_ua=np.asarray(noise, float).reshape(shape))
+
+
+def test_margins_take_the_worst_in_either_order():
+    held = {"zt_dbohm": ("min", 67.0), "noise_ua": ("max", 0.25)}
+    # candidate 0 is worst at the first corner, candidate 1 at the second
+    zt = [[[[68, 69]], [[70, 70]]], [[[70, 70]], [[69, 66.5]]]]
+    noise = [[[[0.2, 0.26]], [[0.1, 0.1]]], [[[0.1, 0.1]], [[0.24, 0.2]]]]
+    found = optimize.margins(figures_of(zt, noise), held)
+    assert found["zt_dbohm"] == pytest.approx([1.0, -0.5])
+    assert found["noise_ua"] * optimize.SCALE["noise_ua"] == pytest.approx([-0.01, 0.01])
+
+
+def test_a_figure_that_could_not_be_read_is_a_miss():
+    held = {"zt_dbohm": ("min", 67.0)}
+    zt = np.full((2, 2, 1, 2), 70.0)
+    zt[1, 0, 0, 1] = np.nan
+    found = optimize.margins(figures_of(zt, np.full((2, 2, 1, 2), 0.1)), held)
+    assert found["zt_dbohm"][0] < 0 and found["zt_dbohm"][1] > 0
+
+
+# =============================================================================
+# Settings
+# =============================================================================
+
+@pytest.mark.parametrize("text, message", [
+    ("[guard]\n[model]\n", "no \\[search\\] table"),
+    ("[search]\nseed = 1\n", "no \\[guard\\] table"),
+    ("[guard]\nnokit = 1\n[model]\n[search]\n", "unknown key guard.nokit"),
+    ("[guard]\n[model]\n[search]\n[nokit]\n", "unknown table \\[nokit\\]"),
+    ("[guard\n", "not valid TOML"),
+])
+def test_garbled_settings_fail(tmp_path, text, message):
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(MillraceError, match=message):
+        optimize.read_settings(path)
+
+
+def test_negative_guard_fails(tmp_path):
+    text = optimize.SETTINGS_FILE.read_text().replace("zt_min_code    =", "zt_min_code    = -1 #")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(MillraceError, match="guard.zt_min_code must be a number of at least zero"):
+        optimize.read_settings(path)
+
+
+# =============================================================================
+# The size command and its failures
+# =============================================================================
+
+from millrace import ROOT, cli                                          # noqa: E402
+from test_gmid import require_tables                                    # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "size"
+
+
+@pytest.fixture
+def sizes_copy(tmp_path):
+    path = tmp_path / "sizes.toml"
+    path.write_text((ROOT / "design" / "rx_frontend.sizes.toml").read_text())
+    return path
+
+
+def size_command(*options, sizes, report):
+    return cli.main(["size", "--sizes", str(sizes), "--report", str(report), *options])
+
+
+@pytest.mark.parametrize("config, message", [
+    ("missing.toml", "limits file is missing"),
+    ("garbled.toml", "not valid TOML"),
+    ("unknown_row.toml", "row the tool does not know: nokit_gain"),
+])
+def test_bad_specification_stops_the_size_command(config, message, sizes_copy, tmp_path, capsys):
+    before = sizes_copy.read_text()
+    report = tmp_path / "report.md"
+    assert size_command("--config", str(CASES / config), sizes=sizes_copy, report=report) == 2
+    assert message in capsys.readouterr().err
+    assert sizes_copy.read_text() == before and not report.exists()
+
+
+def test_missing_tables_stop_the_size_command(sizes_copy, tmp_path, capsys):
+    before = sizes_copy.read_text()
+    report = tmp_path / "report.md"
+    assert size_command("--tables", str(tmp_path / "empty"), sizes=sizes_copy, report=report) == 2
+    assert "is missing; rebuild it with `make tables`" in capsys.readouterr().err
+    assert sizes_copy.read_text() == before and not report.exists()
+
+
+def test_failed_ngspice_run_stops_the_table_build(tmp_path, monkeypatch, capsys):
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\necho 'fake ngspice that fails' >&2\nexit 1\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:{__import__('os').environ['PATH']}")
+    out = tmp_path / "tables"
+    assert cli.main(["tables", "--out", str(out), "--jobs", "1"]) == 2
+    assert "ngspice exited with status 1" in capsys.readouterr().err
+    assert not list(out.glob("*.npz"))
+
+
+def test_infeasible_specification_stops_the_size_command(sizes_copy, tmp_path, capsys):
+    require_tables()
+    before = sizes_copy.read_text()
+    report = tmp_path / "report.md"
+    assert size_command("--config", str(CASES / "infeasible.toml"), "--generations", "1",
+                        sizes=sizes_copy, report=report) == 2
+    error = capsys.readouterr().err
+    assert "specification is infeasible" in error and "zt_dbohm (min 91" in error
+    assert sizes_copy.read_text() == before and not report.exists()
+
+
+def test_check_of_a_hand_written_file_fails(sizes_copy, capsys):
+    require_tables()
+    (sizes_copy.parent / "sizes.toml").write_text(sizes_copy.read_text())
+    assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
+    assert "records no predicted figures" in capsys.readouterr().err
