@@ -20,11 +20,17 @@ BENCH_FILES  := build/bench/params.spice build/bench/codes.inc
 XSCHEM       := xschem -n -s -q -x -r --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'
 
-.PHONY: views netlists layouts bench tables test check signoff annotate clean
+.PHONY: size size-check views netlists layouts bench tables test check signoff annotate clean
 
 #==============================================================================
 # Main job
 #==============================================================================
+
+# Sizes the front end for least area, rewrites the sizes file and writes the
+# sizes into the schematics.
+size: $(VENV)/installed tables
+	$(MILLRACE) size
+	$(MILLRACE) annotate
 
 views: netlists layouts bench
 
@@ -98,6 +104,10 @@ tables: $(VENV)/installed
 # Tests and sign-off
 #==============================================================================
 
+# The committed sizes against the model at every corner, in seconds.
+size-check: $(VENV)/installed tables
+	$(MILLRACE) size --check
+
 test: $(VENV)/installed tables views
 	$(PY) -m pytest -q
 
@@ -106,7 +116,7 @@ signoff: views
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-check: test signoff
+check: size-check test signoff
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

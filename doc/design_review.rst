@@ -49,8 +49,11 @@ exists now and the cover still to come.
        ``settle`` bench gives the margin of each stage's common-mode loop,
        gated by the own row ``cm_loop_margin`` at tt, ss_hot and ff_cold.
        Both benches were also run at the six crossing corners (Closed-Loop
-       Sizing of the TIA Core). Not yet: the tool's window tests
-       (``millrace size``).
+       Sizing of the TIA Core). The tool holds the saturation of every tail,
+       pair, load, amplifier device and bias sink at all nine corners, and
+       ``tests/test_optimize.py::test_window_constraint_catches_a_tail_out_of_saturation``
+       checks the constraint on a stage whose pair takes the tail's
+       headroom.
    * - 2
      - high
      - With its body at ``vdd`` and a fixed ``vctrl`` the feedback pfet's
@@ -62,9 +65,11 @@ exists now and the cover still to come.
      - The legs and the replica are built this way in ``tia_feedback``, and
        ``zt_min_code/schematic`` holds at tt, ss_hot and ff_cold with 20
        samples. ``frontend`` was run at ff_hot and ss_cold among the six
-       crossing corners (Closed-Loop Sizing of the TIA Core). Not yet: the
-       tool's evaluation at all nine corners (``millrace size``),
-       ``zt_min_code`` after extraction (steps 6 and 7).
+       crossing corners (Closed-Loop Sizing of the TIA Core).
+       ``millrace size --check`` evaluates the committed sizes at all nine
+       corners in CI, every code with and without the mean photocurrent
+       (Least-Area Sizing of the TIA). Not yet: ``zt_min_code`` after
+       extraction (steps 6 and 7).
    * - 3
      - high
      - A table grid ending at 0.6 V of VSB and 1.8 V of VGS and VDS stops
@@ -93,10 +98,13 @@ exists now and the cover still to come.
        the output noise of the whole TIA, flicker noise and both legs
        included, through ``benches/measure/noise.inc``, which
        ``tests/test_measure.py`` checks against 4kT/R of a lone resistor,
-       and ``input_noise/schematic`` is gated. Not yet: the tool's noise of
-       one stage against ``.noise`` at 10 kHz and 100 MHz
-       (``millrace size``), ``input_noise`` after extraction (steps 6
-       and 7).
+       and ``input_noise/schematic`` is gated. The noise grid now also holds
+       1 GHz, and
+       ``tests/test_core.py::test_noise_fit_between_its_frequencies_matches_ngspice``
+       checks the tool's fitted device noise against ``.noise`` at 10 kHz
+       and 100 MHz. The tool's input noise of the whole TIA lies within 13%
+       of ``frontend`` (Least-Area Sizing of the TIA, section 2). Not yet:
+       ``input_noise`` after extraction (steps 6 and 7).
    * - 5
      - high
      - ss_hot and ff_cold pair passives the benign way for phase margin and
@@ -108,8 +116,8 @@ exists now and the cover still to come.
        every resistor of the cells is ``res_high_po``. ``frontend``,
        ``loop`` and ``settle`` were run on the schematic at the six crossing
        corners with ``signoff sim`` (Closed-Loop Sizing of the TIA Core).
-       Not yet: the tool's evaluation at all nine corners
-       (``millrace size``), the crossing study after extraction (step 9).
+       ``millrace size --check`` holds every row at all nine corners in CI.
+       Not yet: the crossing study after extraction (step 9).
    * - 6
      - medium
      - A phase read within +-180 deg turns a -10 deg margin into 350 deg,
@@ -137,17 +145,20 @@ exists now and the cover still to come.
        step of at least 0.1 dB, and the benches run at ``reltol=1e-5``.
      - The replica keeps the legs conducting at every code, and the
        sign-off configuration runs every bench at ``reltol=1e-5``.
-       ``gain_monotonic/schematic`` is gated. Not yet: the tool's step
-       constraint test (``millrace size``), ``gain_monotonic`` after
-       extraction (step 7).
+       ``gain_monotonic/schematic`` is gated. The tool holds a step of at
+       least 0.1 dB between neighbouring codes at all nine corners, which
+       ``tests/test_optimize.py::test_step_constraint_catches_steps_below_a_tenth_of_a_db``
+       checks. Not yet: ``gain_monotonic`` after extraction (step 7).
    * - 8
      - medium
      - A full differential evolution in CI takes 10 to 28 minutes and
        pushes CI past 60 minutes.
      - CI checks the committed sizes with ``millrace size --check``. The
        full optimisation is the main job.
-     - CI runs no optimiser. Not yet: ``millrace size --check`` and the
-       determinism test of the optimiser (``millrace size``).
+     - CI runs ``millrace size --check`` (``make size-check``) and no
+       optimiser. ``tests/test_optimize.py::test_search_finds_the_known_optimum_twice_alike``
+       runs the search twice on a reduced problem with a known optimum.
+       The closing note of each step gives the CI step times.
 
 3. Second Review
 ================
@@ -215,9 +226,8 @@ rule stands in the description of the open item that will carry it, in
        benches and in the tool's constraints.
      - ``frontend`` and ``loop`` step every code twice, with no mean
        photocurrent and with the code's greatest drawn out of ``inp``, so
-       every TIA row holds in both cases. Not yet: the tool's constraints
-       (``millrace size``). The rule stands in the open item
-       ``millrace:tool:sizing``.
+       every TIA row holds in both cases. The tool evaluates codes 0, 7, 8
+       and 15 (every code in ``--check``) in both cases at all nine corners.
 
 4. Third Review
 ===============
@@ -243,15 +253,20 @@ listed below with their cover.
        current density, a kit nfet mirror as the sink.
      - Own row ``vctrl_headroom`` (``frontend`` prints ``vctrl`` less the
        sink's saturation voltage at code 0) at tt, ss_hot and ff_cold with
-       20 samples. The sink is a kit nfet mirror in every bench. Not yet:
-       the tool's headroom constraint tests (``millrace size``).
+       20 samples. The sink is a kit nfet mirror in every bench. The tool
+       holds the margin at all nine corners, and
+       ``tests/test_optimize.py::test_headroom_constraint_catches_a_starved_replica``
+       checks it on a replica too small for the code 0 current.
    * - 10
      - high
      - The leg under mean photocurrent sees VDS and VSB of either sign, off
        the table grid.
      - A fine triode block in the pfet tables.
-     - Not yet: the block and its check against the mean-photocurrent study
-       (``millrace size``).
+     - The pfet tables carry the block (gm/ID Tables of the 1.8 V Devices,
+       section 5), checked against ngspice in reverse mode by
+       ``tests/test_gmid.py`` and against the leg resistance of the
+       mean-photocurrent study at tt in that note's section 5.1. The tool
+       reads the leg from it.
    * - 11
      - high
      - Own rows could not be listed, so the common-mode loops had no gated
@@ -259,7 +274,9 @@ listed below with their cover.
      - Own rows under ``rx_frontend:spec:*``, and tool constraints.
      - Own rows ``cm_loop_margin``, ``startup_settling`` and
        ``kick_settling`` of the ``settle`` bench, gated on the schematic.
-       Not yet: the tool's constraints (``millrace size``).
+       The tool holds each stage's common-mode margin at all nine corners.
+       It does not model the two transients, which sign-off alone holds
+       (open item ``millrace:tool:sizing``).
    * - 12
      - high
      - Sixteen free DAC currents let the optimiser choose a code map that
@@ -267,7 +284,8 @@ listed below with their cover.
      - idac(k) = I_bleed + (15 - k) I_unit, with both in the sizes file.
      - ``millrace annotate`` writes the code currents of the law from the
        ``[gain_code]`` table of the sizes file, and the benches step them.
-       Not yet: ``dac_dnl`` (step 4) and ``make size`` (``millrace size``).
+       ``millrace size`` sizes I_bleed and I_unit with the TIA. Not yet:
+       ``dac_dnl`` and the DAC unit sizing in ``make size`` (step 4).
    * - 13
      - medium
      - Two photocurrent cases and two probe injections per code push a
@@ -294,4 +312,7 @@ listed below with their cover.
      - A guard margin below the model error plus the Monte Carlo spread
        lets least-area sizes miss rows.
      - The guard is at least that sum, measured.
-     - Not yet: the model-against-bench table (``millrace size``).
+     - The model-against-bench table and the measured guard pieces are in
+       Least-Area Sizing of the TIA, section 2, and
+       ``tests/test_optimize.py::test_guards_cover_the_measured_pieces``
+       checks every guard of ``design/sizing.toml`` against them.

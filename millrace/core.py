@@ -24,10 +24,24 @@ STEP_CODES  = (0, 1, 7, 8, 14, 15)        # the optimiser's gain steps; a check 
 FREQUENCY = np.concatenate((10 ** np.arange(3.0, 6.0, 0.1), 10 ** np.arange(6.0, 10.3001, 0.05)))
 
 # fixed iteration counts of the operating point
-OUTER_STEPS = 5
+OUTER_STEPS = 6
 INNER_STEPS = 2
+SETTLED     = 2e-3                         # V, output level change of the last pass
 
 COMMON_VOLTAGE = 1.2                       # V, where the resistors are read
+
+# Share of the tables' junction capacitance (one finger with drain and
+# source areas) that a device drawn without areas still has, from its
+# gate-edge sidewall. The schematics pass no areas, and these shares were
+# read from ngspice at tt (note Least-Area Sizing of the TIA, section 2).
+SCHEMATIC_JUNCTION = {"nfet_01v8": 0.32, "pfet_01v8": 0.38}
+
+
+def _without(junction, device):
+    """The part of the tables' junction capacitance to take out, for a share kept."""
+    kept = junction[device] if isinstance(junction, dict) else junction
+    return 1.0 - kept
+
 
 # the bench's DAC stand-in, one 8 um finger read as two of 4 um
 SINK = {"w": 4.0, "l": 0.5, "nf": 2}
@@ -306,14 +320,16 @@ def operating_point(design, tables, conditions):
             # The load, amplifier and output level form a loop whose gain
             # approaches one at the cold corners, so plain substitution
             # converges slowly. Secant steps on found - out_cm close it.
+            # A secant slope outside -5 to -0.05 comes from a step too small
+            # to read, and a damped plain step replaces it.
             residual = found - stage["out_cm"]
+            slope = np.full(residual.shape, -0.7)
             if "residual" in stage:
                 change = residual - stage["residual"]
-                usable = np.abs(change) > 1e-12
-                slope = np.where(usable, (stage["out_cm"] - stage["last"]) / np.where(usable, change, 1.0), -0.5)
-                guess = stage["out_cm"] - np.clip(slope, -5.0, 0.0) * residual
-            else:
-                guess = stage["out_cm"] + 0.5 * residual
+                usable = np.abs(change) > 1e-9
+                secant = (stage["out_cm"] - stage["last"]) / np.where(usable, change, 1.0)
+                slope = np.where(usable & (secant > -5.0) & (secant < -0.05), secant, slope)
+            guess = stage["out_cm"] - slope * residual
             stage["last"], stage["residual"] = stage["out_cm"], residual
             stage["out_cm"] = np.clip(guess, 0.3, vdd - 0.05)
             if number < 2:
@@ -325,6 +341,7 @@ def operating_point(design, tables, conditions):
         i_level = mirror(sink, level_vin)
         vsg_level = pfet.vgs_for(_floor(i_level), w=level["w"], l=level["l"], nf=level["nf"], diode=True, table=p_index)
         level_vin = cm3 - vsg_level
+    op["settled"] = np.max([np.abs(stage["residual"]) for stage in stages], axis=0)
     op["stages"] = stages
     op["i_level"] = i_level
     op["level_vin"] = level_vin
@@ -361,7 +378,7 @@ def follower(design, tables, op, currents):
     return {"vcm": vcm, "x": x, "i_follow": i_follow, "i_pass": i_follow + currents}
 
 
-def leg_point(design, tables, op, currents, photocurrent, junction=0.0):
+def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUNCTION):
     """Replica, vctrl and the leg of each code, with and without the mean photocurrent.
 
     currents and photocurrent are (corners, candidates, codes). The leg is
@@ -436,14 +453,14 @@ def leg_point(design, tables, op, currents, photocurrent, junction=0.0):
             "g_channel": gds + gm / 2, "gate_noise": gate_noise,
             "c_gate_in": caps["CGG"] - caps["CGD"],
             "c_gate_out": caps["CGD"],
-            "c_junction": caps["CJD"] * junction}
+            "c_junction": caps["CJD"] * (1.0 - _without(junction, "pfet_01v8"))}
 
 
 # =============================================================================
 # Small-signal parameters
 # =============================================================================
 
-def small_signal(design, tables, op, junction=0.0):
+def small_signal(design, tables, op, junction=SCHEMATIC_JUNCTION):
     """Conductances, capacitances and noise of every stage, (corners, candidates)."""
     nfet, pfet = tables.nfet, tables.pfet
     n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
@@ -473,13 +490,13 @@ def small_signal(design, tables, op, junction=0.0):
                                                             table=index)
             noise[name] = (gm ** 2 * thermal, gm ** 2 * flicker, exponent)
 
-        without = 1.0 - junction
+        without_n, without_p = _without(junction, "nfet_01v8"), _without(junction, "pfet_01v8")
         result.append({
             "gm": n["GM"], "gds": n["GDS"], "gmb": n["GMB"], "cgd": n["CGD"],
             "c_gate": n["CGG"] - n["CGD"], "cgs": n["CGS"],
-            "c_drain": n["CDD"] - n["CGD"] - without * n["CJD"],
+            "c_drain": n["CDD"] - n["CGD"] - without_n * n["CJD"],
             "gds_load": p["GDS"], "gm_load": p["GM"], "cgd_load": p["CGD"], "cgg_load": p["CGG"],
-            "c_load": p["CDD"] - without * p["CJD"],
+            "c_load": p["CDD"] - without_p * p["CJD"],
             "g_out": n["GDS"] + p["GDS"] + 1 / stage["r_sense"], "r_sense": stage["r_sense"],
             "noise_pair": noise["pair"], "noise_load": noise["load"],
             "sat_pair": vds - n["VDSAT"], "sat_load": vsd - p["VDSAT"]})
@@ -619,29 +636,40 @@ def _network(stages, leg, capacitor, conditions, f):
         lg["gate_noise"] = [tuple(part[..., None] for part in term) for term in leg["gate_noise"]]
     cf = capacitor[..., None, None, None] + lg["c_junction"]
 
-    c = [conditions["cpd"] + st[0]["c_gate"] + lg["c_gate_in"],
+    c = [None,
          st[0]["c_drain"] + st[0]["c_load"] + st[1]["c_gate"],
          st[1]["c_drain"] + st[1]["c_load"] + st[2]["c_gate"],
          st[2]["c_drain"] + st[2]["c_load"] + conditions["cload"] + lg["c_gate_out"]]
     cgd = [stage["cgd"] for stage in st]
-    y = [[s * c[0] + lg["b"] + s * cf + s * cgd[0], -s * cgd[0], None, -lg["a"] - s * cf],
+    # the input node splits into its feedback side and the first gate
+    feedback_side = s * (conditions["cpd"] + lg["c_gate_in"]) + lg["b"] + s * cf
+    gate_side = s * (st[0]["c_gate"] + cgd[0])
+    y = [[feedback_side + gate_side, -s * cgd[0], None, -lg["a"] - s * cf],
          [st[0]["gm"] - s * cgd[0], st[0]["g_out"] + s * (c[1] + cgd[0] + cgd[1]), -s * cgd[1], None],
          [None, st[1]["gm"] - s * cgd[1], st[1]["g_out"] + s * (c[2] + cgd[1] + cgd[2]), -s * cgd[2]],
          [-lg["b"] - s * cf, None, st[2]["gm"] - s * cgd[2], st[2]["g_out"] + s * (c[3] + cgd[2]) + lg["a"] + s * cf]]
-    return y, st, lg
+    return y, st, lg, feedback_side
 
 
 def closed_loop(stages, leg, capacitor, conditions, f, kt, loop=True, noise=True):
     """Transimpedance, loop gain and output noise density of the half circuit."""
-    y, st, lg = _network(stages, leg, capacitor, conditions, f)
+    y, st, lg, feedback_side = _network(stages, leg, capacitor, conditions, f)
     one = np.ones(np.broadcast_shapes(*(np.shape(entry) for row in y for entry in row if entry is not None)))
     h = solve(transpose(y), [None, None, None, one])
     result = {"zt": h[0]}
     if loop:
-        opened = [row[:] for row in y]
-        opened[1][0] = opened[1][0] - st[0]["gm"]
-        v = solve(opened, [None, -st[0]["gm"] * one, None, None])
-        result["loop"] = -v[0]
+        # The loop bench breaks the input between the feedback side (x) and
+        # the first gate (y) with a double-injection probe. Both injections
+        # are solved with x at y plus the probe voltage, and the loop gain
+        # follows as in its measure file.
+        runs = []
+        for probe, injected in ((1.0, 0.0), (0.0, 1.0)):
+            v = solve(y, [(injected - feedback_side * probe) * one, None, None, -y[3][0] * probe * one])
+            v_x = v[0] + probe
+            runs.append((v_x, injected - (feedback_side * v_x + y[0][3] * v[3])))
+        (v1, i1), (v2, i2) = runs
+        k = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+        result["loop"] = k / (1 - k)
     if noise:
         kt = kt[..., None, None, None]
         power = 0.0
@@ -664,7 +692,7 @@ def closed_loop(stages, leg, capacitor, conditions, f, kt, loop=True, noise=True
 # Common-mode loops
 # =============================================================================
 
-def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction=0.0):
+def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction=SCHEMATIC_JUNCTION):
     """Loop gain of each stage's common-mode loop, opened at the load gates.
 
     Nodes: load gate line, output common mode, sensed common mode, the
@@ -677,7 +705,7 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
     vdd = tables.vdd
     pair, tail, diode = (_get(design, "tia_cmfb", part) for part in ("pair", "tail", "diode"))
     level = _get(design, "tia_bias", "level")
-    without = 1.0 - junction
+    without_n, without_p = _without(junction, "nfet_01v8"), _without(junction, "pfet_01v8")
     s = 2j * np.pi * f
     column = lambda value: np.asarray(value)[..., None]
     loops = []
@@ -699,7 +727,7 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
             c_next = following["c_gate"] + following["cgd"]
         else:
             c_next = conditions["cload"] + leg["c_gate_out"]
-        c_a = m4["CGG"] + m4["CDD"] - 2 * m4["CGD"] - without * m4["CJD"] + m2["CDD"] - without * m2["CJD"]
+        c_a = m4["CGG"] + m4["CDD"] - 2 * m4["CGD"] - without_p * m4["CJD"] + m2["CDD"] - without_n * m2["CJD"]
         c_gates = 2 * (small["cgg_load"] - small["cgd_load"])
         c_b = 2 * (small["c_load"] - small["cgd_load"] + small["c_drain"] + small["cgd"] + c_next)
         c_c = m1["CGG"] - m1["CGS"]
@@ -714,7 +742,8 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
             level_gm = diode["GM"]
         else:
             c_vin, level_gm = 0.0 * c_c, 1.0 + 0.0 * c_c
-        c_s = m1["CSS"] - without * m1["CJS"] - m1["CGS"] + m2["CSS"] - without * m2["CJS"] + m3["CDD"] - without * m3["CJD"]
+        c_s = (m1["CSS"] - without_n * m1["CJS"] - m1["CGS"] + m2["CSS"] - without_n * m2["CJS"]
+               + m3["CDD"] - without_n * m3["CJD"])
 
         g_sense = 2 / small["r_sense"]
         g_leg = 2 * leg["b"] if number == 2 else 0 * leg["b"]
@@ -763,12 +792,20 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
 # Evaluation
 # =============================================================================
 
-def evaluate(design, tables, conditions, codes=CASE_CODES, step_codes=range(CODES), junction=0.0, f=FREQUENCY):
+def evaluate(design, tables, conditions, codes=CASE_CODES, step_codes=range(CODES), junction=SCHEMATIC_JUNCTION,
+             f=FREQUENCY):
     """Every figure of the model at every corner, arrays led by (corners, candidates).
 
     Code figures are (corners, candidates, codes, cases), where the cases
-    are no mean photocurrent and the code's greatest.
+    are no mean photocurrent and the code's greatest. A candidate that
+    starves a branch gives NaN or infinite figures, which the constraints
+    count as misses, so numpy's warnings about them are silenced.
     """
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        return _evaluate(design, tables, conditions, codes, step_codes, junction, f)
+
+
+def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
     op = operating_point(design, tables, conditions)
     stages = small_signal(design, tables, op, junction)
     count = len(next(iter(design.values())))
@@ -855,6 +892,8 @@ def dc_margins(design, tables, op, stages, leg):
     for name, vds in (("vref_sink", op["vref"]), ("level_sink", op["level_vin"])):
         found = nfet.at(("VDSAT",), **sink, vgs=op["vgs_bias"], vds=np.clip(vds, 0.0, 2.0), vsb=0.0, table=n_index)
         margins[f"bias_{name}"] = vds - found["VDSAT"]
+    # an operating point left unsettled after its fixed passes fails
+    margins["operating_point"] = np.where(op["settled"] < SETTLED, 1.0, -1.0)
     x = leg["x"]
     found = nfet.at(("VDSAT",), **{key: value[:, None] for key, value in sink.items()},
                     vgs=op["vgs_bias"][..., None], vds=np.clip(x, 0.0, 2.0), vsb=0.0, table=n_index[..., None])

@@ -68,6 +68,10 @@ def _variables():
             Variable(f"{cell}.sense.l", (f"{cell}.sense.l",), low=0.8, high=4.0, step=GRID),
         ]
     found += [
+        Variable("tia_cmfb.pair.l",         ("tia_cmfb.pair.l",), values=(0.5, 0.75, 1.0, 2.0)),
+        Variable("tia_cmfb.pair.nf",        ("tia_cmfb.pair.nf",), low=1, high=8),
+        Variable("tia_cmfb.tail.nf",        ("tia_cmfb.tail.nf",), low=1, high=8),
+        Variable("tia_cmfb.diode.nf",       ("tia_cmfb.diode.nf",), low=1, high=4),
         Variable("tia_feedback.leg.l",      ("tia_feedback.leg.l", "tia_feedback.replica.l"),
                  values=(0.18, 0.25, 0.35)),
         Variable("tia_feedback.leg.nf",     ("tia_feedback.leg.nf",), low=2, high=16),
@@ -214,24 +218,34 @@ def constraints(rows, guard):
     return held
 
 
-def margins(figures, held):
-    """Least normalised margin of each constraint, {figure: (candidates,)}, negative where missed."""
+def corner_margins(figures, held):
+    """Normalised margin of each constraint at each corner, {figure: (corners, candidates)}.
+
+    The DC margins keep one row for each device and corner. A figure that
+    could not be read counts as a miss of one unit.
+    """
     found = {}
     for figure, (kind, bound) in held.items():
         if figure == "dc":
-            values = np.stack([np.min(value, axis=0) for value in figures["dc"].values()])
-            least = np.min(values, axis=0)
-            found[figure] = (least - bound) / SCALE[figure]
-            continue
-        values = np.asarray(figures[figure], float)
-        values = values.reshape(values.shape[0], values.shape[1], -1)
-        # a figure that could not be read is a miss
-        values = np.where(np.isnan(values), -np.inf if kind == "min" else np.inf, values)
-        if kind == "min":
-            found[figure] = (np.min(values, axis=(0, 2)) - bound) / SCALE[figure]
+            values = np.concatenate([np.asarray(value, float) for value in figures["dc"].values()])
+            found[figure] = (values - bound) / SCALE[figure]
         else:
-            found[figure] = (bound - np.max(values, axis=(0, 2))) / SCALE[figure]
+            values = np.asarray(figures[figure], float)
+            values = values.reshape(values.shape[0], values.shape[1], -1)
+            worst = np.min(values, axis=2) if kind == "min" else np.max(values, axis=2)
+            found[figure] = ((worst - bound) if kind == "min" else (bound - worst)) / SCALE[figure]
+        found[figure] = np.where(np.isnan(found[figure]), -1.0, found[figure])
     return found
+
+
+def margins(figures, held):
+    """Least normalised margin of each constraint, {figure: (candidates,)}, negative where missed."""
+    return {figure: np.min(values, axis=0) for figure, values in corner_margins(figures, held).items()}
+
+
+def shortfall(figures, held):
+    """Sum of every miss over constraints, corners and devices, so that the search sees each one."""
+    return sum(np.sum(np.maximum(-values, 0.0), axis=0) for values in corner_margins(figures, held).values())
 
 
 # =============================================================================
@@ -293,7 +307,7 @@ class Problem:
                                     junction=self.settings["model"]["junction"])
             margin = margins(figures, self.held)
             areas.append(design_area(design))
-            violations.append(sum(np.maximum(-value, 0.0) for value in margin.values()))
+            violations.append(shortfall(figures, self.held))
             found.append(margin)
         self.evaluations += codes.shape[1]
         margin = {key: np.concatenate([part[key] for part in found]) for key in found[0]}
@@ -316,9 +330,9 @@ def search(problem, generations, population, seed, polish_rounds, progress=None)
     """Differential evolution with a fixed seed and generation count, then a greedy polish.
 
     Every variable is a whole-number code, so the result lies on the layout
-    grid and in whole fingers. The polish steps each code down and up by one
-    and keeps the feasible candidate of least area, all neighbours of a round
-    evaluated at once.
+    grid and in whole fingers. The polish steps each code by 1, 4 and 16 both
+    ways and keeps the best neighbour, all neighbours of a round evaluated at
+    once, until no neighbour improves.
     """
     start = time.monotonic()
     generation = [0]
@@ -326,7 +340,8 @@ def search(problem, generations, population, seed, polish_rounds, progress=None)
     def callback(intermediate_result):
         generation[0] += 1
         if progress:
-            progress(generation[0], generations, float(intermediate_result.fun), time.monotonic() - start)
+            progress(f"generation {generation[0]}", generations, float(intermediate_result.fun),
+                     time.monotonic() - start)
 
     result = differential_evolution(
         problem.objective, problem.bounds(), seed=seed, maxiter=generations, popsize=population,
@@ -334,10 +349,10 @@ def search(problem, generations, population, seed, polish_rounds, progress=None)
         polish=False, tol=0, atol=0, init="latinhypercube", callback=callback)
     best = np.rint(result.x)
 
-    for _ in range(polish_rounds):
+    for round_number in range(polish_rounds):
         neighbours = [best]
         for index, variable in enumerate(problem.variables):
-            for change in (-1, 1):
+            for change in (-16, -4, -1, 1, 4, 16):
                 candidate = best.copy()
                 candidate[index] += change
                 if 0 <= candidate[index] < variable.count:
@@ -348,6 +363,8 @@ def search(problem, generations, population, seed, polish_rounds, progress=None)
         if pick == 0 or values[pick] >= values[0]:
             break
         best = codes[:, pick]
+        if progress:
+            progress(f"polish {round_number + 1}", polish_rounds, float(values[pick]), time.monotonic() - start)
     return best
 
 
@@ -494,8 +511,9 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         f"{generations} generations")
 
     def progress(done, total, best, elapsed):
-        state = f"least area {best:.0f} um2" if best < INFEASIBLE else "no candidate meets every constraint yet"
-        out(f"size: generation {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
+        state = f"least area {best:.0f} um2" if best < INFEASIBLE else \
+            f"no candidate meets every constraint yet, least shortfall {best / INFEASIBLE - 1:.4f}"
+        out(f"size: {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
 
     start = time.monotonic()
     best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
@@ -513,9 +531,9 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
 
     sized = {cell: {name: dict(entry) for name, entry in devices.items()} for cell, devices in committed.items()}
     for key, values in design.items():
-        cell, name, field = key.split(".")
-        if cell == "gain_code":
+        if key.startswith("gain_code."):
             continue
+        cell, name, field = key.split(".")
         sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
     sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
     recorded = predictions(figures, corners, design)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from millrace import MillraceError, core, gmid, tia
+from millrace import MillraceError, core, gmid, spice, tia
 from millrace.lookup import Device
 
 from test_gmid import require_tables
@@ -179,3 +179,61 @@ def test_population_lookup_refuses_a_length_off_the_grid():
         device.at(("ID",), w=2.0, l=0.3, vgs=0.8, vds=0.8, vsb=0.0)
     with pytest.raises(MillraceError, match="VDS = 2.1 V is outside"):
         device.at(("ID",), w=2.0, l=0.15, vgs=0.8, vds=2.1, vsb=0.0)
+
+
+def test_population_triode_matches_the_table_triode():
+    require_tables()
+    table = gmid.corner("pfet_01v8", "tt", 27)
+    device = Device([table])
+    for vgs, vds, vsb in ((0.83, -0.063, 0.0), (0.91, 0.031, 0.0), (1.21, -0.047, 0.05), (0.86, 0.0, 0.0)):
+        current, gm, gds = device.triode_current(w=4.0, l=0.25, vgs=vgs, vds=vds, vsb=vsb, nf=7)
+        leg = dict(L=0.25, W=4.0, NF=7, VSB=vsb, VGS=vgs, VDS=vds)
+        assert current == pytest.approx(table.triode("ID", **leg), rel=1e-9, abs=1e-15)
+        assert gm == pytest.approx(table.triode("GM", **leg), rel=1e-9, abs=1e-15)
+        assert gds == pytest.approx(table.triode("GDS", **leg), rel=1e-9)
+
+
+def test_triode_block_refuses_an_nfet_and_a_length_off_the_block():
+    require_tables()
+    with pytest.raises(MillraceError, match="only the pfet tables"):
+        Device([gmid.corner("nfet_01v8", "tt", 27)]).triode_current(w=4.0, l=0.25, vgs=0.9, vds=-0.05)
+    with pytest.raises(MillraceError, match="not a length of the triode block"):
+        Device([gmid.corner("pfet_01v8", "tt", 27)]).triode_current(w=4.0, l=0.75, vgs=0.9, vds=-0.05)
+    with pytest.raises(MillraceError, match="outside the triode block"):
+        Device([gmid.corner("pfet_01v8", "tt", 27)]).triode_current(w=4.0, l=0.25, vgs=0.9, vds=-0.25)
+
+
+def noise_deck(points):
+    lines = ["* gate-referred noise of single devices", f'.lib "{spice.kit_library()}" tt', ".temp 27"]
+    for index, (device, l, w, vgs) in enumerate(points):
+        sign = -1 if device.startswith("pfet") else 1
+        lines += [f"vg{index} g{index} 0 dc {sign * vgs:g} ac 1", f"vd{index} d{index} 0 {sign * 0.9:g}",
+                  f"x{index} e{index} g{index} 0 0 sky130_fd_pr__{device} w={w:g} l={l:g} nf=1 "
+                  f"ad={w * 0.29:g} as={w * 0.29:g} pd={2 * (w + 0.29):g} ps={2 * (w + 0.29):g}",
+                  f"vs{index} d{index} e{index} 0", f"h{index} out{index} 0 vs{index} 1"]
+    lines += [".control"]
+    names = []
+    for index in range(len(points)):
+        lines += [f"noise v(out{index}) vg{index} dec 1 1e4 1e8", "setplot noise1",
+                  f"let a{index} = inoise_spectrum[0]", f"let b{index} = inoise_spectrum[4]",
+                  f"print a{index} b{index}", "destroy all"]
+        names += [f"a{index}", f"b{index}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), tuple(names)
+
+
+def test_noise_fit_between_its_frequencies_matches_ngspice(tmp_path):
+    # The fit uses 1 kHz, 1 MHz and 1 GHz, and is checked here at 10 kHz and
+    # 100 MHz, where a 1/f slope with the two-point thermal term is off by
+    # a factor of several for the short pair device.
+    require_tables()
+    points = [("nfet_01v8", 0.15, 2.0, 0.75), ("pfet_01v8", 0.25, 4.0, 0.95)]
+    deck, names = noise_deck(points)
+    values = spice.run(spice.Job("noise", deck, values=names), folder=tmp_path).values
+    for index, (device, l, w, vgs) in enumerate(points):
+        thermal, flicker, exponent = Device([gmid.load(device, "tt", 27)]).noise_terms(w=w, l=l, vgs=vgs)
+        for name, frequency in ((f"a{index}", 1e4), (f"b{index}", 1e8)):
+            fitted = thermal + flicker / frequency ** exponent
+            assert fitted == pytest.approx(values[name] ** 2, rel=0.1), (device, frequency)
+    two_point_thermal, _ = gmid.load("nfet_01v8", "tt", 27).noise_terms(L=0.15, VGS=0.75, W=2.0)
+    assert two_point_thermal > 2 * values["b0"] ** 2

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from millrace import MillraceError, core, optimize
+from millrace import MillraceError, core, optimize, tia
 from millrace.optimize import Variable
 
 SETTINGS = optimize.read_settings()
@@ -219,8 +219,136 @@ def test_infeasible_specification_stops_the_size_command(sizes_copy, tmp_path, c
     assert sizes_copy.read_text() == before and not report.exists()
 
 
-def test_check_of_a_hand_written_file_fails(sizes_copy, capsys):
+def without_predictions(text):
+    return text[:text.index("# ============================================================================\n# Predicted")]
+
+
+def test_check_of_a_file_without_predictions_fails(sizes_copy, capsys):
     require_tables()
-    (sizes_copy.parent / "sizes.toml").write_text(sizes_copy.read_text())
+    sizes_copy.write_text(without_predictions(sizes_copy.read_text()))
     assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
     assert "records no predicted figures" in capsys.readouterr().err
+
+
+def test_check_of_a_changed_prediction_fails(sizes_copy, capsys):
+    require_tables()
+    text = sizes_copy.read_text()
+    start = text.index("[predicted.ss_hot]")
+    line = text.index("bw_mhz", start)
+    end = text.index("\n", line)
+    sizes_copy.write_text(text[:line] + "bw_mhz         = 9999.0" + text[end:])
+    assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
+    assert "prediction ss_hot.bw_mhz: recorded 9999" in capsys.readouterr().err
+
+
+def test_check_of_sizes_that_miss_a_constraint_fails(sizes_copy, capsys):
+    # a sense resistor at the bottom of its range takes the stage gain, and
+    # with it the bandwidth, below the guarded limit
+    require_tables()
+    text = sizes_copy.read_text()
+    start = text.index("[tia_stage2.sense]")
+    line = text.index("l     =", start)
+    end = text.index("\n", line)
+    sizes_copy.write_text(text[:line] + "l     = 0.8" + text[end:])
+    assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
+    assert "constraint missed" in capsys.readouterr().err
+
+
+# =============================================================================
+# Constraints of the model on changed designs
+# =============================================================================
+
+@pytest.fixture(scope="module")
+def model():
+    require_tables()
+    from millrace import bench, sizes
+    settings = optimize.read_settings()
+    corners, rows = optimize.read_spec()
+    return {"held": optimize.constraints(rows, settings["guard"]), "tables": core.Tables(corners),
+            "conditions": bench.load_conditions(), "junction": settings["model"]["junction"],
+            "base": core.design_from_sizes(sizes.load(), sizes.gain_code())}
+
+
+def changed(model, **values):
+    design = {key: value.copy() for key, value in model["base"].items()}
+    for key, value in values.items():
+        design[key.replace("__", ".")] = np.array([value])
+    figures = core.evaluate(design, model["tables"], model["conditions"], junction=model["junction"])
+    return figures, optimize.margins(figures, model["held"])
+
+
+def test_window_constraint_catches_a_tail_out_of_saturation(model):
+    # a longer, narrower second-stage pair needs more gate voltage, which
+    # the tail loses
+    figures, found = changed(model, tia_stage2__pair__l=0.25, tia_stage2__pair__nf=4)
+    assert np.min(figures["dc"]["stage2_tail"]) < model["held"]["dc"][1]
+    assert found["dc"][0] < 0
+
+
+def test_headroom_constraint_catches_a_starved_replica(model):
+    figures, found = changed(model, tia_feedback__replica__nf=2)
+    assert found["vctrl_margin_v"][0] < 0
+    assert np.argmin(figures["vctrl_margin_v"][:, 0]) == 3       # ss_cold, the lowest vcm and highest threshold
+
+
+def test_step_constraint_catches_steps_below_a_tenth_of_a_db(model):
+    figures, found = changed(model, gain_code__i_unit=0.2e-6, gain_code__i_bleed=4e-6)
+    assert np.min(figures["gain_step_db"]) < optimize.LEAST_STEP
+    assert found["gain_step_db"][0] < 0
+
+
+# =============================================================================
+# The half circuit against millrace.tia
+# =============================================================================
+
+def test_half_circuit_agrees_with_the_loop_equations(model):
+    # With the core taken as the product of its stage gains and the leg as
+    # its admittance, millrace.tia and Rf A / (1 + A) give the transimpedance
+    # of the whole network at 1 MHz.
+    design = model["base"]
+    tables, conditions = model["tables"], model["conditions"]
+    op = core.operating_point(design, tables, conditions)
+    stages = core.small_signal(design, tables, op)
+    figures = core.evaluate(design, tables, conditions, codes=(15,))
+    leg = figures["leg"]
+    f = core.FREQUENCY
+    s = 2j * np.pi * f
+    # the last stage also drives the leg into the virtual ground at the input
+    gain = np.ones_like(s)
+    for number, stage in enumerate(stages):
+        load = stage["g_out"][0, 0] + (leg["a"][0, 0, -1, 0] if number == 2 else 0.0)
+        gain = gain * stage["gm"][0, 0] / load
+    capacitor = tables.capacitance(design["tia_feedback.capacitor.w"], design["tia_feedback.capacitor.l"])[0, 0]
+    z_leg = 1 / (leg["a"][0, 0, -1, 0] + s * capacitor)
+    z_in = 1 / (s * conditions["cpd"])
+    closed = tia.closed_loop_transimpedance(f, gain, z_in, z_leg)
+    expected = 20 * np.log10(tia.magnitude_at(f, closed))
+    assert figures["zt_dbohm"][0, 0, 0, 0] == pytest.approx(expected, abs=0.05)
+    rf = 1 / leg["a"][0, 0, -1, 0]
+    first_order = 20 * np.log10(rf * gain[0].real / (1 + gain[0].real))
+    assert figures["zt_dbohm"][0, 0, 0, 0] == pytest.approx(first_order, abs=0.05)
+
+
+# =============================================================================
+# Guards against the measured model error and sample spread
+# =============================================================================
+
+def test_guards_cover_the_measured_pieces():
+    # each file holds, for every row, the largest model-to-bench difference
+    # over the nine corners and the largest spread over 20 samples at the
+    # binding corners, of one sizing
+    guard = SETTINGS["guard"]
+    files = sorted((ROOT / "studies" / "tool_sizing").glob("guard_pieces_*.csv"))
+    assert len(files) >= 2
+    for path in files:
+        lines = [line for line in path.read_text().splitlines() if line and not line.startswith("#")]
+        assert lines[0] == "row,error,spread"
+        for line in lines[1:]:
+            row, error, spread = line.split(",")
+            error, spread = float(error), float(spread)
+            if row == "bandwidth":
+                assert guard[row] >= (1 + error) / (1 - spread) - 1, (path.name, row)
+            elif row == "gain_monotonic":
+                assert optimize.LEAST_STEP + guard[row] >= error + spread, (path.name, row)
+            else:
+                assert guard[row] >= error + spread, (path.name, row)

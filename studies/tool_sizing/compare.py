@@ -84,13 +84,14 @@ def worst(values, kind):
 
 def guard_table(folder, where, figures):
     """Model error and sample spread of each row's worst figure at the binding corners."""
-    lines = ["", "Guard pieces at the binding corners: worst of the codes and cases",
+    lines = ["", "Guard pieces: worst of the codes and cases, with samples at the binding corners",
              f"{'row':16} {'corner':8} {'model':>9} {'nominal':>9} {'error':>9} {'sampled':>9} {'spread':>9}"]
     for row, name, bench_name, kind in ROWS:
-        for corner in BINDING:
+        for corner in CORNERS:
             nominal = worst(bench_values(folder, bench_name, corner)[name], kind)
             sampled = worst([worst(values[name], kind) for values in
-                             bench_values(folder, bench_name, corner, 20).values()], kind)
+                             bench_values(folder, bench_name, corner, 20).values()], kind) \
+                if corner in BINDING else float("nan")
             index = where[corner]
             if name in ("gain_step_db", "cm_pm_deg"):
                 model = float(np.min(figures[name][index, 0]))
@@ -121,13 +122,43 @@ def cm_table(folder, where, figures):
     return lines
 
 
-def main(folder, sizes_path):
+def pieces(folder, where, figures):
+    """Largest model difference over the nine corners and largest spread over the samples, for each row."""
+    found = {}
+    for row, name, bench_name, kind in ROWS:
+        errors, spreads = [], []
+        for corner in CORNERS:
+            nominal = worst(bench_values(folder, bench_name, corner)[name], kind)
+            index = where[corner]
+            if name in ("gain_step_db", "cm_pm_deg"):
+                model = float(np.min(figures[name][index, 0]))
+            elif name == "vctrl_margin_v":
+                model = float(figures[name][index, 0])
+            else:
+                values = np.asarray(figures[name][index, 0]).ravel()
+                model = float(values.min() if kind == "min" else values.max())
+            relative = name == "bw_mhz"
+            errors.append(abs(model / nominal - 1) if relative else abs(model - nominal))
+            if corner in BINDING:
+                sampled = worst([worst(values[name], kind) for values in
+                                 bench_values(folder, bench_name, corner, 20).values()], kind)
+                spreads.append(abs(sampled / nominal - 1) if relative else abs(sampled - nominal))
+        found[row] = (max(errors), max(spreads))
+    return found
+
+
+def main(folder, sizes_path, pieces_path=None):
     folder = Path(folder)
     lines, where, figures = comparison(folder, sizes_path)
     lines += cm_table(folder, where, figures)
     lines += guard_table(folder, where, figures)
     print("\n".join(lines))
+    if pieces_path:
+        rows = pieces(folder, where, figures)
+        text = [f"# written by studies/tool_sizing/compare.py from the bench runs in {folder.name} and {Path(sizes_path).name}",
+                "row,error,spread"] + [f"{row},{error:.4g},{spread:.4g}" for row, (error, spread) in rows.items()]
+        Path(pieces_path).write_text("\n".join(text) + "\n")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else sizes.SIZES_FILE)
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) > 2 else sizes.SIZES_FILE, sys.argv[3] if len(sys.argv) > 3 else None)

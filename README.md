@@ -4,7 +4,7 @@ millrace-sizer is the analog front end of an integrated optical receiver on the 
 
 ## 1. Status
 
-The TIA is drawn and sized on the schematic: the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback` and the dummy input capacitor `input_dummy_cap`. The benches `frontend`, `loop` and `settle` hold every TIA row and the project's own rows on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The gain DAC is not drawn yet, so the benches sink the DAC current through a kit nfet mirror fed from its own supply. The sizing tool, `gain_dac` and the whole `rx_frontend` are not built yet. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The sizing and the bench results are in the note Closed-Loop Sizing of the TIA Core.
+The TIA is drawn on the schematic and sized by the tool: the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback` and the dummy input capacitor `input_dummy_cap`. `millrace size` sizes them for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins, and writes `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop` and `settle` hold every TIA row and the own rows on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The gain DAC is not drawn yet, so the benches sink the DAC current through a kit nfet mirror fed from its own supply, and `gain_dac` and the whole `rx_frontend` are not built yet. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches and the sizing results are in the note Least-Area Sizing of the TIA.
 
 ## 2. Tools
 
@@ -23,19 +23,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job builds every netlist and layout from source:
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, prints the predicted figures at every corner and writes the sizes into the schematics. It takes about 8 minutes once the tables exist, and the same inputs give the same sizes.
 
 ```
-make views
+make size
 ```
 
-The test command sets up the venv, builds the gm/ID tables and the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a test or sign-off fails.
+The test command sets up the venv, builds the gm/ID tables, checks the committed sizes against the model at every corner (`millrace size --check`), builds the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a check, a test or sign-off fails.
 
 ```
 make check
 ```
 
-The other targets are `make netlists`, `make layouts`, `make bench`, `make tables`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`.
+The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model and search), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was.
 
 The views include two parameter files for the benches, which `millrace annotate` writes from `design/conditions.toml` and the gain code law of the sizes file. They are listed below.
 
@@ -62,12 +62,12 @@ The folders below hold one view each.
 
 | Folder | Contents |
 |---|---|
-| `design/` | Sizes and bench conditions |
+| `design/` | Sizes, bench conditions and the sizing settings |
 | `xschem/` | Schematics and symbols |
 | `layout/` | Magic Tcl layout generators |
 | `millrace/` | The sizing tool |
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Design notes, the gm/ID tables and the design review table |
 | `benches/` | Sign-off testbenches, and in `measure/` their shared measurement files |
-| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison and the review cases, each with its run script |
+| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison, the review cases, the area model and the tool's comparison with the benches, each with its run script |
 | `tests/` | Tests, their inputs (`cases/`) and planted faults (`faults/`) |
