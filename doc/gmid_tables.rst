@@ -36,7 +36,8 @@ Finger width         1, 2, 4 um, one finger
 VGS                  0 to 2.0 V in 25 mV steps
 VDS                  0 to 2.0 V in 50 mV steps
 VSB                  0 to 1.2 V in 0.2 V steps
-Noise grid           VGS 0 to 2.0 V in 0.1 V steps, VDS 0.9 V, VSB 0
+Noise grid           VGS 0 to 2.0 V in 0.1 V steps, VDS 0.9 V, VSB 0,
+                     1 kHz, 1 MHz and 1 GHz
 ===================  ==================================================
 
 Each point stores id, gm, gds, gmb, vth, vdsat, cgg, cgs, cgd, cdd, css, cjd
@@ -44,11 +45,15 @@ and cjs as float32. The capacitances include the overlap and junction terms of
 one finger with the diffusion of the kit's schematic symbol (AD = AS = 0.29 W).
 cjd and cjs are the drain and source junction terms alone (``capbd`` and
 ``capbs``), which are already part of cdd and css. The schematic netlists pass
-no diffusion areas, so the schematic benches see no junction capacitance. A
-model of a schematic takes cdd - cjd and css - cjs, and a layout estimate adds
-the junctions back scaled to the drawn diffusion. The noise grid
-stores the gate-referred density at 1 kHz and 1 MHz from ``.noise``, from
-which the flicker and thermal terms are split on a 1/f slope.
+no diffusion areas, and a device without them keeps only its gate-edge
+sidewall junction, about 0.32 of cjd for the nfet and 0.38 for the pfet at tt
+(Least-Area Sizing of the TIA, section 1.3). A model scales cjd and cjs by the
+share that its netlist has. The noise grid stores the gate-referred density
+at 1 kHz, 1 MHz and 1 GHz from ``.noise``. ``Table.noise_terms`` splits the
+first two on a 1/f slope, as before. The short devices' flicker falls more
+slowly than that (f^-0.84 for a 2 um by 0.15 um nfet at tt), which makes the
+two-point thermal term several times too high, so the sizing model fits a
+thermal term and a flicker slope to all three (``millrace.lookup``).
 
 The crossed corners take the ss and ff tables crosswise. The kit's library
 header describes sf as a slow nfet with a fast pfet, but its sf section

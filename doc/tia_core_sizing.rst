@@ -136,9 +136,12 @@ Net                       Description
 2. Sizes
 ========
 
-The sizes below are those of ``design/rx_frontend.sizes.toml``, from which
-the schematics are annotated. ``w`` is the width of one finger and the total
-width is ``w`` times ``nf``. The three stages carry the same sizes.
+The sizes below are the hand sizes of this step, which were
+``design/rx_frontend.sizes.toml`` until ``millrace size`` wrote that file
+(Least-Area Sizing of the TIA) and are kept as
+``studies/tool_sizing/hand.sizes.toml``. Every figure of this note is of
+these sizes. ``w`` is the width of one finger and the total width is ``w``
+times ``nf``. The three stages carry the same sizes.
 
 ===================  ============  =============  ============  ======  ======  ==  ======
 Cell                 Device        Instances      Model         w (um)  l (um)  nf  W (um)

@@ -110,3 +110,244 @@ the saturation voltage of every tail, pair, load, common-mode amplifier
 device and bias sink, and the share of the amplifier's tail that its diode
 side takes (10% to 90%). The supply current counts every branch from
 ``vdd`` and leaves the DAC out, as the benches do now.
+
+2. Model Against the Benches
+============================
+
+The model was compared with the ``frontend``, ``loop`` and ``settle``
+benches on the schematic, run nominal at all nine corners and with 20
+samples at tt, ss_hot and ff_cold by ``studies/tool_sizing/benches.sh``,
+and read by ``studies/tool_sizing/compare.py``. The model takes the
+schematic junction shares of section 1.3 for this comparison. Both the
+tool's sizes (the committed sizes file) and the hand sizes of the note
+Closed-Loop Sizing of the TIA Core (kept as
+``studies/tool_sizing/hand.sizes.toml``, benched on the schematics of that
+step) were compared. The figures of the tool's sizes at the points of the
+plan are listed below. Case 0 has no mean photocurrent and case 1 the
+code's greatest, and the differences are model less bench, in dB for the
+transimpedance, in deg for the phase margin and in percent for the rest.
+
+==========  ====  ====  ===============  ===============  ===============  ===============  ==============
+Corner      Code  Case  Zt (dBOhm)       BW (MHz)         PM (deg)         Noise (uA)       IDD (mA)
+                        model, diff      model, diff      model, diff      model, diff      model, diff
+==========  ====  ====  ===============  ===============  ===============  ===============  ==============
+tt          0     0     69.68, -0.01     634, +3.3%       73.3, -0.9       0.155, -1.3%     1.387, +0.0%
+tt          0     1     68.89, -0.25     694, +5.0%       71.7, -0.6       0.162, -2.1%
+tt          7     0     70.63, +0.02     565, +3.7%       75.4, -1.0       0.151, -1.4%     1.383, +0.0%
+tt          7     1     70.37, -0.11     581, +3.4%       74.9, -0.3       0.153, -0.9%
+tt          15    0     72.04, +0.04     469, +4.0%       78.5, -1.2       0.145, -1.4%     1.379, -0.0%
+tt          15    1     72.04, +0.02     470, +3.1%       78.5, -0.7       0.146, -1.3%
+ss_hot      0     0     70.53, -0.06     581, +2.4%       72.1, -1.8       0.169, -6.5%     1.340, -1.2%
+ss_hot      0     1     69.69, -0.29     641, +5.7%       70.2, -1.8       0.176, -8.9%
+ss_hot      15    0     73.06, +0.01     422, -0.1%       78.1, -1.4       0.158, -6.2%     1.332, -1.2%
+ss_hot      15    1     73.00, -0.01     425, -0.9%       78.0, -1.1       0.158, -6.5%
+ff_cold     0     0     68.78, +0.02     716, +10.9%      74.1, +0.0       0.145, +0.1%     1.419, +1.5%
+ff_cold     0     1     67.91, -0.23     794, +10.9%      72.4, +0.1       0.151, +2.7%
+ff_cold     15    0     70.90, +0.05     547, +12.1%      78.6, -0.2       0.136, +0.4%     1.411, +1.5%
+ff_cold     15    1     70.91, +0.03     546, +10.3%      78.7, +0.3       0.136, +1.0%
+==========  ====  ====  ===============  ===============  ===============  ===============  ==============
+
+The transimpedance comes within 0.3 dB (3.4%) and the phase margin within
+1.8 deg at every point. The bandwidth lies within 6% at tt and ss_hot, and
+10% to 12% high at ff_cold, above the 10% aimed at but inside the 25% of
+the specification. At the same points the hand sizes come within 0.43 dB,
+-2.8% to +11.2%, 2.7 deg, -12.1% to +2.0% and 1.5%. The largest noise
+difference, 12% low at ss_hot with the mean photocurrent, grows with the
+leg's gate noise, which the model takes from the bench's DAC stand-in and
+the replica alone. No figure differs by more than 25%, so none is a listed
+miss.
+
+The margin of each stage's common-mode loop, the least of codes 0 and 15,
+is listed below for the tool's sizes at every corner.
+
+==========  ===============  ===============  ===============
+Corner      Stage 1 (deg)    Stage 2 (deg)    Stage 3 (deg)
+            model, bench     model, bench     model, bench
+==========  ===============  ===============  ===============
+tt          64.7, 65.9       62.3, 63.2       89.2, 76.3
+ss_hot      65.5, 67.2       63.3, 64.5       91.8, 77.7
+ff_cold     64.6, 66.9       62.1, 64.1       87.2, 76.5
+ss_cold     60.6, 64.0       58.2, 60.6       83.4, 75.1
+ff_hot      70.1, 68.2       67.8, 65.7       96.1, 82.9
+ss_rc_low   70.8, 68.7       68.8, 66.5       99.9, 87.6
+ff_rc_high  61.3, 65.6       58.6, 62.3       77.2, 66.4
+sf          61.9, 65.7       59.6, 63.1       87.8, 78.6
+fs          67.7, 66.6       65.3, 63.9       90.8, 75.9
+==========  ===============  ===============  ===============
+
+Stages 1 and 2 come within 4.4 deg. The model reads stage 3 8 deg to 15 deg
+high, most likely because it leaves out the ``vcm`` follower's loop behind
+the sensed common mode of that stage. Stage 3 is not the least of the three
+on either sizing, but on an intermediate sizing of the search (not kept,
+benched by the same script) it was at ff_rc_high, 51.2 deg on the bench
+against 57.4 deg in the model for stage 2. The least margin of the three
+can therefore read up to 6.1 deg high.
+
+3. Guards
+=========
+
+Every limit is tightened by a guard of ``design/sizing.toml`` before the
+tool holds it. A guard is at least the largest difference between the model
+and the nominal bench over the nine corners, plus the largest spread of the
+row's worst figure over 20 samples at tt, ss_hot and ff_cold, both taken
+from the two sizings of section 2 (``studies/tool_sizing/guard_pieces_hand.csv``
+and ``guard_pieces_tool.csv``, written by ``compare.py``). For the bandwidth
+the two combine as ratios. The guards and their pieces are listed below,
+and ``test_guards_cover_the_measured_pieces`` checks every guard against
+both files.
+
+================  ========  =====================  =====================  ==============
+Row               Guard     Difference (hand,      Spread (hand, tool)    Bound held
+                            tool)
+================  ========  =====================  =====================  ==============
+zt_min_code       1.2 dB    0.60, 0.54 dB          0.52, 0.52 dB          67.2 dBOhm
+bandwidth         42%       15.6%, 16.6%           18.4%, 14.8%           284 MHz
+phase_margin      11 deg    3.9, 2.7 deg           5.7, 4.8 deg           56 deg
+input_noise       0.05 uA   0.025, 0.023 uA        0.009, 0.011 uA        0.25 uA
+supply_current    0.25 mA   0.054, 0.051 mA        0.171, 0.157 mA        2.25 mA
+gain_monotonic    0.1 dB    0.006, 0.010 dB        0.024, 0.017 dB        0.1 dB
+vctrl_headroom    0.12 V    0.044, 0.031 V         0.065, 0.060 V         0.12 V
+cm_loop_margin    11 deg    4.1, 3.7 deg           2.2, 1.1 deg           56 deg
+================  ========  =====================  =====================  ==============
+
+The gain step is held at 0.1 dB or more at every corner, which covers its
+pieces with no guard of its own. The common-mode guard also covers the
+6.1 deg of section 2. Every saturated device keeps 50 mV of drain-source
+voltage over its saturation voltage, and the operating point must settle to
+2 mV within its fixed passes.
+
+4. Search
+=========
+
+The tool varies the 27 quantities listed below. Lengths of MOS devices are
+nodes of the table grid, finger widths stay as drawn, resistor and
+capacitor lengths move on the 5 nm grid and the currents in 10 nA steps,
+so every candidate is already snapped.
+
+========================================  ================================
+Variable                                  Range
+========================================  ================================
+Pair length of each stage                 0.15, 0.18, 0.25 um
+Pair, load fingers of each stage          4 to 24 (2 um, 4 um)
+Tail fingers of each stage                4 to 16 (4 um, 0.5 um)
+Sense resistor length of each stage       0.8 to 4.0 um (0.69 um wide)
+Amplifier pair length and fingers         0.5 to 2.0 um, 1 to 8
+Amplifier tail and diode fingers          1 to 8, 1 to 4
+Leg and replica length                    0.18, 0.25, 0.35 um
+Leg and replica fingers                   2 to 16, 2 to 24 (4 um)
+Leg resistor length                       2.0 to 12.0 um (0.35 um wide)
+Feedback capacitor side                   2.0 to 5.0 um
+Reference resistor length (``vcm``)       8.0 to 25.0 um (0.35 um wide)
+I_bleed, I_unit                           0.5 to 4.0 uA, 0.2 to 1.5 uA
+========================================  ================================
+
+The common-mode amplifier is a variable although the plan leaves it out,
+because with its hand sizes the tool found no point where both its pair and
+its tail stay saturated at ss_hot. The objective is the area model of the
+note Layout Area Estimate of the Front End, calibrated on the drawn ``tia_stage1``. A
+candidate that misses a constraint scores above any area, ranked by the sum
+of its misses over every constraint, corner and device, so that the search
+sees each one. scipy's ``differential_evolution`` runs 100 generations of
+135 candidates (5 a variable) with seed 8, whole populations at once, and a
+polish then steps each variable by 1, 4 and 16 both ways until no neighbour
+improves. The optimiser evaluates codes 0, 1, 7, 8, 14 and 15, and the
+result and ``--check`` every code.
+
+One model evaluation of one candidate at the nine corners takes 0.25 s, and
+a population of 135 takes 3.2 s (24 ms a candidate), measured on this
+machine with nothing else running. The search found its first candidate
+that meets every constraint in the polish, after 100 generations, and took
+440 s in all on one core of this machine. The determinism test runs the
+search twice on a reduced problem with a known optimum.
+
+5. Result
+=========
+
+The tool's sizes against the hand sizes are listed below, for the devices
+that changed.
+
+==============================  ===================  ===================
+Device                          Hand                 Tool
+==============================  ===================  ===================
+Stage 1 pair, tail, load        10, 10, 12 fingers   7, 10, 19 fingers
+Stage 1 sense resistor          1.6 um               1.435 um
+Stage 2 pair, tail, load        10, 10, 12 fingers   5, 10, 19 fingers
+Stage 2 sense resistor          1.6 um               2.565 um
+Stage 3 pair, tail, load        10, 10, 12 fingers   8, 8, 16 fingers
+Stage 3 sense resistor          1.6 um               2.115 um
+Amplifier pair                  2 x 1 um, 1.0 um     3 x 1 um, 1.0 um
+Leg and replica                 7 and 12 x 4 um      5 and 11 x 4 um
+                                at 0.25 um           at 0.25 um
+Leg resistor                    5.0 um               3.75 um
+Feedback capacitor              2.2 um square        2.775 um square
+Reference resistor              15.0 um              21.085 um
+I_bleed, I_unit                 1.5 uA, 0.72 uA      1.92 uA, 0.55 uA
+==============================  ===================  ===================
+
+The estimated area rises from 3340 um2 to 3463 um2 (3.7%), and the drawn
+``tia_stage1`` from 320 um2 to 461 um2. The hand sizes meet the guarded
+constraints at the binding corners but miss four of them at the crossing
+corners (model with the sizing junction share): bandwidth 275 MHz at ff_hot
+against 284 MHz, phase margin 47.6 deg at ff_rc_high against 56 deg,
+``vctrl`` margin 0.107 V at ss_cold against 0.12 V, and an operating point
+that does not settle within the fixed passes at ss_cold and ff_cold. The
+tool's sizes pay for the margins with longer sense resistors in stages 2
+and 3, wider loads, a lower ``vcm`` and a larger feedback capacitor, and
+save on the pairs, the tails and the legs.
+
+The worst figure of every row is listed below for both sizings: the model
+over the nine corners with the sizing junction share, and the benches over
+20 samples at the binding corners (the ``settle`` rows nominal).
+
+==================  ==============  ==============  ==============  ==============
+Row                 Hand, model     Hand, bench     Tool, model     Tool, bench
+==================  ==============  ==============  ==============  ==============
+zt_min_code         67.85 dBOhm     67.74 dBOhm     67.60 dBOhm     67.63 dBOhm
+bandwidth           275 MHz         375 MHz         284 MHz         377 MHz
+phase_margin        47.6 deg        59.7 deg        56.0 deg        67.5 deg
+input_noise         0.161 uA        0.188 uA        0.186 uA        0.204 uA
+supply_current      1.51 mA         1.68 mA         1.42 mA         1.57 mA
+gain_monotonic      0.178 dB        0.160 dB        0.111 dB        0.096 dB
+vctrl_headroom      0.107 V         0.268 V         0.121 V         0.300 V
+cm_loop_margin      61.7 deg        67.8 deg        56.1 deg        63.2 deg
+startup_settling    not modelled    0.995 us        not modelled    0.993 us
+kick_settling       not modelled    29.5 ns         not modelled    24.5 ns
+zt_max_code         72.3 dBOhm      72.5 dBOhm      70.2 dBOhm      70.4 dBOhm
+==================  ==============  ==============  ==============  ==============
+
+The model's worst lies at a crossing corner for most rows, where the
+benches ran nominal only, so the two columns of a sizing do not compare
+point by point. Every binding row and own row passes on the schematic with
+the tool's sizes (``signoff run`` whole, SIGNOFF OPEN with only the
+extracted items open). The stretch row ``zt_max_code`` falls from 72.5 to
+70.4 dBOhm, because nothing holds it and the leg resistor shrank.
+
+6. Not Run and Open Points
+==========================
+
+The points below were not run or stay open.
+
+- The transients of the ``settle`` bench (start-up and common-mode kick)
+  are not modelled. Sign-off alone holds ``startup_settling`` and
+  ``kick_settling``, and the open item ``millrace:tool:sizing`` carries it.
+- The model was compared with the benches on the schematic only. The
+  extracted netlists, and with them the sizing junction share of one half,
+  wait for the layouts of every cell but ``tia_stage1``.
+- The gain DAC is not in the model. The supply current leaves it out, the
+  sink is the benches' kit nfet mirror, and ``vctrl`` noise takes that
+  mirror and the replica.
+- ``vcm`` is not a variable of its own. The reference resistor sets it, with
+  the follower's offset.
+- The 20-sample spreads were measured at the binding corners and applied at
+  all nine. The crossing corners ran nominal only.
+- The operating point settles slowly at the cold corners for some sizings
+  (the hand sizes leave 3.3 mV after the fixed passes at ss_cold), and such
+  a candidate counts as a miss.
+- The area model applies the cell factor of ``tia_stage1`` to every cell,
+  which overstates the capacitor cells (Layout Area Estimate of the Front
+  End). It reads the redrawn ``tia_stage1`` of the tool's sizes at 367 um2
+  against 461 um2 drawn, 20% low, because the generator stacks the rows
+  and the widest row, now the loads, sets the cell width, which a sum of
+  footprints does not see. The factor was calibrated on the hand sizes.
+- One seed and one generation count were run. A second seed was not tried,
+  so the least area is that of this search, not a proven optimum.

@@ -33,7 +33,7 @@ COMMON_VOLTAGE = 1.2                       # V, where the resistors are read
 # Share of the tables' junction capacitance (one finger with drain and
 # source areas) that a device drawn without areas still has, from its
 # gate-edge sidewall. The schematics pass no areas, and these shares were
-# read from ngspice at tt (note Least-Area Sizing of the TIA, section 2).
+# read from ngspice at tt (note Least-Area Sizing of the TIA, section 1.3).
 SCHEMATIC_JUNCTION = {"nfet_01v8": 0.32, "pfet_01v8": 0.38}
 
 
@@ -45,7 +45,6 @@ def _without(junction, device):
 
 # the bench's DAC stand-in, one 8 um finger read as two of 4 um
 SINK = {"w": 4.0, "l": 0.5, "nf": 2}
-BENCH_SINK = "kit nfet mirror of 8 um by 0.5 um"
 
 
 # =============================================================================
