@@ -257,8 +257,12 @@ One model evaluation of one candidate at the nine corners takes 0.25 s, and
 a population of 135 takes 3.2 s (24 ms a candidate), measured on this
 machine with nothing else running. The search found its first candidate
 that meets every constraint in the polish, after 100 generations, and took
-440 s in all on one core of this machine. The determinism test runs the
-search twice on a reduced problem with a known optimum.
+440 s in all on one core of this machine. The polish was still gaining
+area when it reached its limit of 60 rounds. ``make size`` on a clean clone
+pinned to two cores took 10 min 44 s, of which the tables took 174 s and
+the search 439 s, and it wrote the committed sizes file again exactly. The
+determinism test runs the search twice on a reduced problem with a known
+optimum.
 
 5. Result
 =========

@@ -753,17 +753,20 @@ class Table:
                                 for first, weights in stencils])
                       for curve, key in terms]
 
-        if len(values) == 2:
-            numerator, denominator = values
-            if np.any(denominator == 0):
-                raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
-                                    f"(VDS = {VDS:g} V)")
-            result = numerator / denominator
-        else:
-            result = values[0]
+        result = self._ratio(expression, parts, values, VDS)
         if VGS is not None and np.ndim(VGS) == 0:
             return float(result[0])
         return result
+
+    def _ratio(self, expression, parts, values, VDS):
+        """One looked-up quantity, or the ratio of two."""
+        if len(values) == 1:
+            return values[0]
+        numerator, denominator = values
+        if np.any(denominator == 0):
+            raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
+                                f"(VDS = {VDS:g} V)")
+        return numerator / denominator
 
     def lookup_vgs(self, *, GM_ID, L, VDS, VSB, W=2.0):
         """The highest VGS at which gm/ID takes the given value.
@@ -917,14 +920,7 @@ class Table:
                                   for first, weights in stencils])
             values.append(value * NF)
 
-        if len(values) == 2:
-            numerator, denominator = values
-            if np.any(denominator == 0):
-                raise MillraceError(f"{self.label}: {expression} is undefined where {parts[1]} is zero "
-                                    f"(VDS = {VDS:g} V)")
-            result = numerator / denominator
-        else:
-            result = values[0]
+        result = self._ratio(expression, parts, values, VDS)
         return float(result[0]) if np.ndim(VGS) == 0 else result
 
     # -- noise ----------------------------------------------------------------

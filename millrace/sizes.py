@@ -174,7 +174,7 @@ def gain_code(path=SIZES_FILE):
 
 
 def predicted(path=SIZES_FILE):
-    """Read the figures that millrace size recorded, {} for a file written by hand."""
+    """Read the figures that millrace size recorded, {} for a file it did not write."""
     return _read(path)[2]
 
 

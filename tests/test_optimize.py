@@ -230,13 +230,17 @@ def test_check_of_a_file_without_predictions_fails(sizes_copy, capsys):
     assert "records no predicted figures" in capsys.readouterr().err
 
 
+def set_line(path, table, key, value):
+    """Set one key of one table of a TOML file, keeping the rest of the text."""
+    text = path.read_text()
+    line = text.index(f"\n{key} ", text.index(f"[{table}]")) + 1
+    end = text.index("\n", line)
+    path.write_text(text[:line] + f"{key} = {value}" + text[end:])
+
+
 def test_check_of_a_changed_prediction_fails(sizes_copy, capsys):
     require_tables()
-    text = sizes_copy.read_text()
-    start = text.index("[predicted.ss_hot]")
-    line = text.index("bw_mhz", start)
-    end = text.index("\n", line)
-    sizes_copy.write_text(text[:line] + "bw_mhz         = 9999.0" + text[end:])
+    set_line(sizes_copy, "predicted.ss_hot", "bw_mhz", 9999.0)
     assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
     assert "prediction ss_hot.bw_mhz: recorded 9999" in capsys.readouterr().err
 
@@ -245,11 +249,7 @@ def test_check_of_sizes_that_miss_a_constraint_fails(sizes_copy, capsys):
     # a sense resistor at the bottom of its range takes the stage gain, and
     # with it the bandwidth, below the guarded limit
     require_tables()
-    text = sizes_copy.read_text()
-    start = text.index("[tia_stage2.sense]")
-    line = text.index("l     =", start)
-    end = text.index("\n", line)
-    sizes_copy.write_text(text[:line] + "l     = 0.8" + text[end:])
+    set_line(sizes_copy, "tia_stage2.sense", "l", 0.8)
     assert cli.main(["size", "--check", "--sizes", str(sizes_copy)]) == 1
     assert "constraint missed" in capsys.readouterr().err
 

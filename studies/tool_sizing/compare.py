@@ -82,10 +82,12 @@ def worst(values, kind):
     return min(values) if kind == "min" else max(values)
 
 
-def guard_table(folder, where, figures):
-    """Model error and sample spread of each row's worst figure at the binding corners."""
-    lines = ["", "Guard pieces: worst of the codes and cases, with samples at the binding corners",
-             f"{'row':16} {'corner':8} {'model':>9} {'nominal':>9} {'error':>9} {'sampled':>9} {'spread':>9}"]
+def guard_points(folder, where, figures):
+    """(row, corner, model, nominal, sampled or NaN, error, spread) for every row and corner.
+
+    Error and spread are fractions for the bandwidth and in the row's unit
+    for the others, each taken on the worst of the codes and cases.
+    """
     for row, name, bench_name, kind in ROWS:
         for corner in CORNERS:
             nominal = worst(bench_values(folder, bench_name, corner)[name], kind)
@@ -100,10 +102,17 @@ def guard_table(folder, where, figures):
             else:
                 values = np.asarray(figures[name][index, 0]).ravel()
                 model = float(values.min() if kind == "min" else values.max())
-            relative = name in ("bw_mhz",)
+            relative = name == "bw_mhz"
             error = (model / nominal - 1) if relative else model - nominal
             spread = (sampled / nominal - 1) if relative else sampled - nominal
-            lines.append(f"{row:16} {corner:8} {model:9.4g} {nominal:9.4g} {error:+9.3g} {sampled:9.4g} {spread:+9.3g}")
+            yield row, corner, model, nominal, sampled, error, spread
+
+
+def guard_table(folder, where, figures):
+    lines = ["", "Guard pieces: worst of the codes and cases, with samples at the binding corners",
+             f"{'row':16} {'corner':8} {'model':>9} {'nominal':>9} {'error':>9} {'sampled':>9} {'spread':>9}"]
+    for row, corner, model, nominal, sampled, error, spread in guard_points(folder, where, figures):
+        lines.append(f"{row:16} {corner:8} {model:9.4g} {nominal:9.4g} {error:+9.3g} {sampled:9.4g} {spread:+9.3g}")
     lines.append("error and spread are fractions for bandwidth, the row's unit for the others")
     return lines
 
@@ -125,26 +134,12 @@ def cm_table(folder, where, figures):
 def pieces(folder, where, figures):
     """Largest model difference over the nine corners and largest spread over the samples, for each row."""
     found = {}
-    for row, name, bench_name, kind in ROWS:
-        errors, spreads = [], []
-        for corner in CORNERS:
-            nominal = worst(bench_values(folder, bench_name, corner)[name], kind)
-            index = where[corner]
-            if name in ("gain_step_db", "cm_pm_deg"):
-                model = float(np.min(figures[name][index, 0]))
-            elif name == "vctrl_margin_v":
-                model = float(figures[name][index, 0])
-            else:
-                values = np.asarray(figures[name][index, 0]).ravel()
-                model = float(values.min() if kind == "min" else values.max())
-            relative = name == "bw_mhz"
-            errors.append(abs(model / nominal - 1) if relative else abs(model - nominal))
-            if corner in BINDING:
-                sampled = worst([worst(values[name], kind) for values in
-                                 bench_values(folder, bench_name, corner, 20).values()], kind)
-                spreads.append(abs(sampled / nominal - 1) if relative else abs(sampled - nominal))
-        found[row] = (max(errors), max(spreads))
-    return found
+    for row, corner, model, nominal, sampled, error, spread in guard_points(folder, where, figures):
+        errors, spreads = found.setdefault(row, ([], []))
+        errors.append(abs(error))
+        if corner in BINDING:
+            spreads.append(abs(spread))
+    return {row: (max(errors), max(spreads)) for row, (errors, spreads) in found.items()}
 
 
 def main(folder, sizes_path, pieces_path=None):
