@@ -382,7 +382,7 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
 
     currents and photocurrent are (corners, candidates, codes). The leg is
     returned as the nodal entries of the current from outn into inp,
-    i = a v(outn) - b v(inp), averaged over the two legs of the pair.
+    i = a v(outn) - b v(inp), of the leg that carries the mean current.
     """
     pfet, nfet = tables.pfet, tables.nfet
     p_index = tables.index["pfet_01v8"][..., None, None]
