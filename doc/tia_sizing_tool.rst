@@ -255,14 +255,20 @@ result and ``--check`` every code.
 
 One model evaluation of one candidate at the nine corners takes 0.25 s, and
 a population of 135 takes 3.2 s (24 ms a candidate), measured on this
-machine with nothing else running. The search found its first candidate
-that meets every constraint in the polish, after 100 generations, and took
-440 s in all on one core of this machine. The polish was still gaining
-area when it reached its limit of 60 rounds. ``make size`` on a clean clone
-pinned to two cores took 10 min 44 s, of which the tables took 174 s and
-the search 439 s, and it wrote the committed sizes file again exactly. The
-determinism test runs the search twice on a reduced problem with a known
-optimum.
+machine with nothing else running. Each population is cut into one part
+a core, evaluated by forked workers that share the loaded tables, and every
+candidate is evaluated on its own, so the result does not depend on the
+number of cores. The search found its first candidate that meets every
+constraint in the polish, after 100 generations, and the polish was still
+gaining area when it reached its limit of 60 rounds.
+
+``make size`` on a clean clone pinned to two cores took 10 min 44 s with
+one worker, of which the tables took 174 s and the search 439 s, and it
+wrote the committed sizes file again exactly. With the two workers,
+``millrace size`` alone took 4 min 41 s on two cores (276 s of search) and
+wrote the same file. The determinism test runs the search twice on a
+reduced problem with a known optimum, and another test checks that a pool
+of two workers gives the serial results bit for bit.
 
 5. Result
 =========

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from . import ROOT, MillraceError, area, core
+from . import ROOT, MillraceError, area, core, spice
 
 SETTINGS_FILE = ROOT / "design" / "sizing.toml"
 
@@ -296,30 +296,62 @@ class Problem:
         self.step_codes = step_codes
         self.evaluations = 0
 
-    def assess(self, codes):
-        """Area, total violation and the margins of candidates, (variables, candidates) codes."""
+    def assess_part(self, codes):
+        """Area, total violation and the margins of one part of a population."""
+        design = design_from_codes(codes, self.base, self.variables)
+        figures = core.evaluate(design, self.tables, self.conditions, step_codes=self.step_codes,
+                                junction=self.settings["model"]["junction"])
+        return design_area(design), shortfall(figures, self.held), margins(figures, self.held)
+
+    def assess(self, codes, pool=None):
+        """Area, total violation and the margins of candidates, (variables, candidates) codes.
+
+        The population is cut into parts of at most the chunk size, and at
+        least one a worker of the pool. Each candidate is evaluated on its
+        own, so the cut never changes a result.
+        """
         codes = np.atleast_2d(codes)
+        count = codes.shape[1]
         chunk = max(int(self.settings["search"]["chunk"]), 1)
-        areas, violations, found = [], [], []
-        for start in range(0, codes.shape[1], chunk):
-            design = design_from_codes(codes[:, start:start + chunk], self.base, self.variables)
-            figures = core.evaluate(design, self.tables, self.conditions, step_codes=self.step_codes,
-                                    junction=self.settings["model"]["junction"])
-            margin = margins(figures, self.held)
-            areas.append(design_area(design))
-            violations.append(shortfall(figures, self.held))
-            found.append(margin)
-        self.evaluations += codes.shape[1]
-        margin = {key: np.concatenate([part[key] for part in found]) for key in found[0]}
-        return np.concatenate(areas), np.concatenate(violations), margin
+        workers = pool._processes if pool is not None else 1
+        parts = max(-(-count // chunk), min(workers, count))
+        edges = np.linspace(0, count, parts + 1).round().astype(int)
+        pieces = [codes[:, low:high] for low, high in zip(edges[:-1], edges[1:])]
+        if pool is not None and len(pieces) > 1:
+            found = pool.map(_assess_part, pieces)
+        else:
+            found = [self.assess_part(piece) for piece in pieces]
+        self.evaluations += count
+        margin = {key: np.concatenate([part[2][key] for part in found]) for key in found[0][2]}
+        return (np.concatenate([part[0] for part in found]), np.concatenate([part[1] for part in found]),
+                margin)
 
     def objective(self, codes):
         """Area where every constraint holds, else a value above any area that grows with the misses."""
-        areas, violations, _ = self.assess(codes)
+        areas, violations, _ = self.assess(codes, self.pool)
         return np.where(violations > 0, INFEASIBLE * (1 + violations), areas)
 
     def bounds(self):
         return [(0, variable.count - 1) for variable in self.variables]
+
+    pool = None
+
+
+# the problem that a forked worker of the pool evaluates
+_problem = {}
+
+
+def _assess_part(codes):
+    return _problem["current"].assess_part(codes)
+
+
+def worker_pool(problem, jobs):
+    """A pool of forked workers that share the problem and its loaded tables, or None for one job."""
+    import multiprocessing
+    if jobs < 2:
+        return None
+    _problem["current"] = problem
+    return multiprocessing.get_context("fork").Pool(jobs)
 
 
 # =============================================================================
@@ -499,7 +531,8 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     base = core.design_from_sizes(committed, law)
     problem = Problem(base, tables, conditions, held, settings)
 
-    # one model evaluation, timed for the generation count
+    # one model evaluation, timed for the generation count once the tables are loaded
+    problem.assess(codes_from_design(base)[:, None])
     start = time.monotonic()
     problem.assess(codes_from_design(base)[:, None])
     single = time.monotonic() - start
@@ -507,17 +540,27 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     start = time.monotonic()
     problem.assess(np.tile(codes_from_design(base)[:, None], (1, population)))
     whole = time.monotonic() - start
-    out(f"size: one model evaluation {single * 1e3:.0f} ms, a population of {population} {whole:.1f} s, "
-        f"{generations} generations")
+    out(f"size: one model evaluation {single * 1e3:.0f} ms, a population of {population} {whole:.1f} s on one "
+        f"core, {generations} generations on {spice.cores()} cores")
 
     def progress(done, total, best, elapsed):
         state = f"least area {best:.0f} um2" if best < INFEASIBLE else \
             f"no candidate meets every constraint yet, least shortfall {best / INFEASIBLE - 1:.4f}"
         out(f"size: {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
 
+    # The tables are loaded by now, so forked workers share them.
+    jobs = spice.cores()
+    pool = worker_pool(problem, jobs)
+    problem.pool = pool
     start = time.monotonic()
-    best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
-                  int(search_settings["polish_rounds"]), progress)
+    try:
+        best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
+                      int(search_settings["polish_rounds"]), progress)
+    finally:
+        problem.pool = None
+        if pool is not None:
+            pool.close()
+            pool.join()
     elapsed = time.monotonic() - start
 
     # the result at every code, as --check will see it

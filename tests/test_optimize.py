@@ -352,3 +352,19 @@ def test_guards_cover_the_measured_pieces():
                 assert optimize.LEAST_STEP + guard[row] >= error + spread, (path.name, row)
             else:
                 assert guard[row] >= error + spread, (path.name, row)
+
+
+def test_a_pool_of_workers_gives_the_serial_results_exactly(model):
+    problem = optimize.Problem(model["base"], model["tables"], model["conditions"], model["held"], SETTINGS)
+    generator = np.random.default_rng(3)
+    codes = np.stack([generator.integers(0, variable.count, 7) for variable in optimize.VARIABLES]).astype(float)
+    serial = problem.objective(codes)
+    pool = optimize.worker_pool(problem, 2)
+    problem.pool = pool
+    try:
+        shared = problem.objective(codes)
+    finally:
+        problem.pool = None
+        pool.close()
+        pool.join()
+    assert np.array_equal(serial, shared)
