@@ -1,7 +1,8 @@
 # -----------------------------------------------------------------------------
 # corner.sh                      Run folders and runs for study decks
 # -----------------------------------------------------------------------------
-# Sourced by the study scripts, which set 'here' (the deck folder) and 'out'.
+# Sourced by the study scripts, which set 'here' (the deck folder) and 'out',
+# and for sim_bench also 'root' and 'config'.
 
 : "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
 library=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
@@ -34,4 +35,24 @@ run_deck() {
         echo "ngspice reported errors, see $folder/$deck.log" >&2
         exit 1
     fi
+}
+
+# sim_bench BENCH CORNER SAMPLES: one signoff sim run, copied out to $out.
+# signoff sim reuses one folder a bench, so each run is copied out before the
+# next one overwrites it. A missed row also exits non-zero, so only a run
+# that did not finish stops the script.
+sim_bench() {
+    local bench=$1 corner=$2 samples=$3
+    local name=${bench}_${corner}_${samples}
+    local start end
+    start=$(date +%s.%N)
+    (cd "$root" && signoff sim "$config" "$bench" --corner "$corner" --schematic --samples "$samples") \
+        > "$out/$name.log" 2>&1 || grep -q '^Not a sign-off' "$out/$name.log" || {
+        echo "signoff sim $bench at $corner failed, see $out/$name.log" >&2
+        exit 1
+    }
+    end=$(date +%s.%N)
+    rm -rf "${out:?}/$name"
+    cp -r "$root/build/signoff/rx_frontend.sim.$bench" "$out/$name"
+    printf '%-24s %6.1f s\n' "$name" "$(echo "$end - $start" | bc)" | tee -a "$out/times.txt"
 }
