@@ -454,3 +454,116 @@ def test_settle_of_ringing_step(tmp_path):
 
     assert settle_time == pytest.approx(exit_time, abs=2e-9)
     assert settle_time > 10 * first_in
+
+
+# =============================================================================
+# DNL
+# =============================================================================
+
+def unit_bit(unit):
+    """Bit of the code that switches unit 1 to 15 of current_dac.sp."""
+    return unit.bit_length() - 1
+
+
+def dac_currents(weights=None, falling=True, unary=False, ibleed=2e-6, iunit=1e-6):
+    """Current of current_dac.sp at codes 0 to 15, from the unit weights {unit: weight}."""
+    weights = {unit: 1.0 for unit in range(1, 16)} | (weights or {})
+    currents = []
+    for code in range(16):
+        lit = {unit: (unit <= code) if unary else bool(code >> unit_bit(unit) & 1) for unit in weights}
+        currents.append(ibleed + iunit * sum(weight for unit, weight in weights.items()
+                                             if lit[unit] != falling))
+    return currents
+
+
+def hand_dnl(currents):
+    lsb = (currents[15] - currents[0]) / 15
+    return [(after - before) / lsb - 1 for before, after in zip(currents, currents[1:])]
+
+
+def dac_values(weights, **values):
+    return {f"w{unit}": weight for unit, weight in weights.items()} | values
+
+
+def test_dnl_of_matched_dac(tmp_path):
+    found = run(tmp_path, "current_dac")
+    assert found["dnl_lsb"] == pytest.approx([0] * 15, abs=1e-9)
+    assert found["dnl_points"] == [15]
+
+
+@pytest.mark.parametrize("unit", [8, 1], ids=["bit3", "bit0"])
+def test_dnl_of_wide_unit(tmp_path, unit):
+    weights = {unit: 1.6}
+    found = run(tmp_path, "current_dac", **dac_values(weights))
+
+    currents = dac_currents(weights)
+    assert currents[15] < currents[0]
+    expected = hand_dnl(currents)
+    assert found["dnl_lsb"] == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+    # full scale of 15.6 units, so the LSB is -1.04 units
+    if unit == 8:
+        # code 7 to 8 trades the 8.6 units of bit 3 for the 7 below it
+        assert found["dnl_lsb"][7] == pytest.approx(1.6 / 1.04 - 1, rel=1e-6)
+        others = found["dnl_lsb"][:7] + found["dnl_lsb"][8:]
+        assert others == pytest.approx([1 / 1.04 - 1] * 14, rel=1e-6)
+    else:
+        assert found["dnl_lsb"][0::2] == pytest.approx([1.6 / 1.04 - 1] * 8, rel=1e-6)
+        assert found["dnl_lsb"][3] == pytest.approx((4 - 3.6) / 1.04 - 1, rel=1e-6)
+
+
+@pytest.mark.parametrize("unit", [8, 1], ids=["bit3", "bit0"])
+def test_dnl_of_rising_dac(tmp_path, unit):
+    weights = {unit: 1.6}
+    falling = run(tmp_path, "current_dac", **dac_values(weights))["dnl_lsb"]
+    rising = run(tmp_path, "current_dac", **dac_values(weights, falling=0))["dnl_lsb"]
+
+    currents = dac_currents(weights, falling=False)
+    assert currents[15] > currents[0]
+    assert rising == pytest.approx(hand_dnl(currents), rel=1e-6, abs=1e-9)
+    assert rising == pytest.approx(falling, rel=1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("target", [0.51, 0.49, -0.49, -0.51])
+def test_dnl_reads_the_side_of_a_limit(tmp_path, target):
+    # one unit of bit 3 of weight w makes the code 7 to 8 step 15 w/(14 + w) - 1
+    weight = 14 * (1 + target) / (14 - target)
+    found = run(tmp_path, "current_dac", w8=weight)["dnl_lsb"]
+
+    assert found[7] == pytest.approx(target, rel=1e-6)
+    assert (abs(found[7]) > 0.5) == (abs(target) > 0.5)
+    assert (found[7] > 0) == (target > 0)
+    assert max(abs(value) for value in found[:7] + found[8:]) < 0.05
+
+
+@pytest.mark.parametrize("weights", [{3: 1.3, 11: 0.8}, {3: 0.8, 11: 1.3}], ids=["wide_first", "narrow_first"])
+def test_dnl_keeps_the_order_of_unequal_steps(tmp_path, weights):
+    # thermometer units, so unit n alone sets the step from code n - 1 to n
+    found = run(tmp_path, "current_dac", unary=1, **dac_values(weights))["dnl_lsb"]
+
+    wide, narrow = 15 * 1.3 / 15.1 - 1, 15 * 0.8 / 15.1 - 1
+    first, second = (wide, narrow) if weights[3] > 1 else (narrow, wide)
+    assert found[2] == pytest.approx(first, rel=1e-6)
+    assert found[10] == pytest.approx(second, rel=1e-6)
+    assert found == pytest.approx(hand_dnl(dac_currents(weights, unary=True)), rel=1e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", [1, 2, 3, 4], ids=["missing", "short", "infinite", "nan"])
+def test_dnl_bad_input_fails(tmp_path, garble):
+    run_fails(tmp_path, "current_dac", "dnl: dac_i is missing, not 16 codes long, NaN or infinite",
+              "dnl_not_measured", ["dnl_lsb"], garble=garble)
+
+
+def test_dnl_of_zero_lsb_fails(tmp_path):
+    run_fails(tmp_path, "current_dac", "same current at codes 0 and 15, so the LSB is zero",
+              "dnl_not_measured", ["dnl_lsb"], iunit=0)
+
+
+@pytest.mark.parametrize("falling", [1, 0], ids=["falling", "rising"])
+def test_dnl_of_backward_step(tmp_path, falling):
+    # bit 3 at 6.4 units against 7 below it, so code 7 to 8 steps backward
+    weights = {unit: 0.8 for unit in range(8, 16)}
+    found = run(tmp_path, "current_dac", **dac_values(weights, falling=falling))["dnl_lsb"]
+
+    assert found[7] == pytest.approx(-0.6 * 15 / 13.4 - 1, rel=1e-6)
+    assert found == pytest.approx(hand_dnl(dac_currents(weights, falling=bool(falling))), rel=1e-6, abs=1e-9)

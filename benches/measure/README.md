@@ -1,10 +1,10 @@
 # Measure files
 
-The sign-off benches take their measurements from the ngspice control-language files in this folder, so that every bench measures bandwidth, phase margin, noise, gain steps and settling the same way. A bench sets the agreed inputs in its `.control` section and then pulls a file in with `.include $ROOT/benches/measure/NAME.inc`. Both signoff and plain ngspice expand such a line in place, also inside a `while` loop, so a file can be included once per gain code.
+The sign-off benches take their measurements from the ngspice control-language files in this folder, so that every bench measures bandwidth, phase margin, noise, gain steps, settling and DAC linearity the same way. A bench sets the agreed inputs in its `.control` section and then pulls a file in with `.include $ROOT/benches/measure/NAME.inc`. Both signoff and plain ngspice expand such a line in place, also inside a `while` loop, so a file can be included once per gain code.
 
 ## 1. Operation
 
-Each file reads vectors of the current plot, sets its outputs there and removes its own working vectors, whose names start with the prefix of the file (`bw_`, `pm_`, `peak_`, `tian_`, `noise_`, `settle_`). It removes its outputs before it starts, so an output never survives from an earlier include. A file prints nothing when it succeeds, and the bench prints the figures itself (`print bw` or `echo "bw = $&bw"`). Every value is in SI units.
+Each file reads vectors of the current plot, sets its outputs there and removes its own working vectors, whose names start with the prefix of the file (`bw_`, `pm_`, `peak_`, `tian_`, `noise_`, `settle_`, `dnl_`). It removes its outputs before it starts, so an output never survives from an earlier include. A file prints nothing when it succeeds, and the bench prints the figures itself (`print bw` or `echo "bw = $&bw"`). `dnl.inc` is the exception and prints its own figures (section 6). Every value is in SI units.
 
 The files and their contracts are listed below. Inputs are vectors of the current plot unless the table says otherwise.
 
@@ -17,6 +17,7 @@ The files and their contracts are listed below. Inputs are vectors of the curren
 | `noise.inc` | noise, and ac with `bandwidth.inc` | variable `noise_plot`, `zt_ref` | `noise_in` (A rms) |
 | `gain_step.inc` | `bandwidth.inc` for two codes | `zt_db`, `step_prev_db` | `step_db` (dB) |
 | `settle.inc` | tran | `meas_v`, `settle_from` (s), `settle_tol` (fraction) | `settle_time` (s) |
+| `dnl.inc` | op for each of the 16 codes | `dac_i`, current of codes 0 to 15 (A) | `dnl_lsb`, 15 steps (LSB) |
 
 The loop gain T is positive at DC, and the closed loop divides by 1 + T.
 
@@ -36,6 +37,8 @@ The rules below hold in every file that takes the measurement. The rules of band
 | `step_db` | `zt_db` - `step_prev_db` |
 | Final value | `meas_v` at the last time point |
 | `settle_time` | Time from `settle_from` to the last instant at which \|meas_v - final\| exceeds `settle_tol` times \|final\|, interpolated, or 0 if it never does |
+| LSB | (`dac_i[15]` - `dac_i[0]`)/15, signed |
+| `dnl_lsb[k]` | (`dac_i[k+1]` - `dac_i[k]`)/LSB - 1, for k = 0 to 14 |
 
 A margin below zero is read as it is, so a loop with -10 deg reads -10 and never 350. `phase_margin.inc` fails for a loop that never reaches unity or is still at or above unity at the grid end. The common-mode loop of the signal path may never reach unity, so its peak is taken with `loop_peak.inc`, which judges no level.
 
@@ -58,6 +61,7 @@ Each file fails with the vector below.
 | `noise.inc` | `noise_not_measured` |
 | `gain_step.inc` | `gain_step_not_measured` |
 | `settle.inc` | `settle_not_measured` |
+| `dnl.inc` | `dnl_not_measured` |
 
 ngspice takes the `else` branch of an `if` whose condition names a missing vector, so every check in these files is written as the condition that passes.
 
@@ -137,6 +141,28 @@ noise v(outp,outn) iin dec 100 1k 200meg
 set noise_plot = $curplot
 ```
 
-## 6. Tests
+## 6. DAC linearity
 
-`tests/test_measure.py` runs each file on small circuits of R, L, C and controlled sources with known answers, from the decks in `tests/cases/measure/`. Among them are single-pole and real-pole loops, a loop of -10 deg, loops drawn straight in log f, a loop broken by a large L and C, the probe against the loop gain computed from the circuit values, also across a break bridged so that signal crosses it both ways, a lone resistor for noise, a resistor ladder stepped both ways and RC and RLC steps. Every failure message of every file is run at least once and must void the run.
+`dnl.inc` takes the differential nonlinearity of the 4-bit gain DAC from its output current at every code. The LSB is the endpoint step, taken with its sign, so a DAC whose current falls as the code rises (I_bleed + (15 - k) I_unit) reads the same DNL as one whose current rises. A step of exactly one LSB reads 0, and a step that is 1.5 LSB or 0.5 LSB reads +0.5 or -0.5.
+
+The bench steps the code inside one `.control` run with `op` for each code and collects the currents in `dac_i`, with the index equal to the code. Each op run makes a new plot, so `dac_i` is made while const is still the current plot, before the first analysis. ngspice finds it there from every later plot and writes each code into it. The bench then includes the file once.
+
+```
+let dac_i = vector(16)
+let code  = 0
+while code lt 16
+  * DAC inputs set to code
+  op
+  let dac_i[code] = i(vsense)
+  let code = code + 1
+end
+.include $ROOT/benches/measure/dnl.inc
+```
+
+The file prints the 15 steps itself, as `dnl_lsb = value` lines in the order of the codes, and leaves the 15-point vector `dnl_lsb` in the current plot. The bench must not print `dnl_lsb[k]` itself, because ngspice names such a line `dnl_lsb[k]` and not `dnl_lsb`. The digits follow the `numdgt` of the bench.
+
+The file fails if `dac_i` is missing, does not hold exactly 16 values, holds a NaN or infinite value, or has the same current at codes 0 and 15. A NaN or infinite value is caught because it fails the test \|I\| < 1e300.
+
+## 7. Tests
+
+`tests/test_measure.py` runs each file on small circuits of R, L, C and controlled sources with known answers, from the decks in `tests/cases/measure/`. Among them are single-pole and real-pole loops, a loop of -10 deg, loops drawn straight in log f, a loop broken by a large L and C, the probe against the loop gain computed from the circuit values, also across a break bridged so that signal crosses it both ways, a lone resistor for noise, a resistor ladder stepped both ways, RC and RLC steps, and an ideal current DAC of unit sources, binary or thermometer coded, with mismatched units. Every failure message of every file is run at least once and must void the run.
