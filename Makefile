@@ -12,7 +12,7 @@ MILLRACE     := $(PY) -m millrace
 CONFIG       := signoff/rx_frontend.toml
 
 CELLS        := tia_stage1 tia_stage2 tia_stage3 tia_cmfb tia_bias tia_core \
-                tia_feedback input_dummy_cap
+                tia_feedback input_dummy_cap gain_dac rx_frontend
 CORE_CELLS   := tia_stage1 tia_stage2 tia_stage3 tia_cmfb tia_bias
 LAYOUT_CELLS := tia_stage1
 BENCH_FILES  := build/bench/params.spice build/bench/codes.inc
@@ -68,6 +68,10 @@ netlists: $(CELLS:%=build/netlist/%.spice)
 
 # tia_core is netlisted hierarchically, with the subcircuits of its cells
 build/netlist/tia_core.spice: $(CORE_CELLS:%=xschem/%.sch) $(CORE_CELLS:%=xschem/%.sym)
+
+# rx_frontend likewise, with every cell below it
+TOP_CELLS := $(CORE_CELLS) tia_core tia_feedback input_dummy_cap gain_dac
+build/netlist/rx_frontend.spice: $(TOP_CELLS:%=xschem/%.sch) $(TOP_CELLS:%=xschem/%.sym)
 
 # xschem exits 0 with a missing symbol, so its netlist and log are read too.
 # It also writes an empty subcircuit for a symbol that has no schematic, so

@@ -8,9 +8,7 @@
 *=============================================================================
 * Front end
 *=============================================================================
-xcore   inp   inn   outp  outn  vcm  ibias  vdd  0  tia_core
-xfb     inp   inn   outp  outn  vcm  idac   0       tia_feedback
-xdummy  inn   0                                     input_dummy_cap
+xfe     inp   inn   outp  outn  b0  b1  b2  b3  ibias  vdd  0  rx_frontend
 
 *=============================================================================
 * Supply, bias and load
@@ -28,15 +26,13 @@ cpd     inp   0      {cpd}
 ipd     inp   0      dc 0  ac 1
 
 *=============================================================================
-* DAC stand-in
+* Gain code
 *=============================================================================
-* A kit nfet mirror sinks idac, so that the sink has real compliance. Its
-* reference comes from its own supply, so the supply current leaves the DAC
-* out.
-vdac    vdac  0      {vdd}
-idacref vdac  sinkg  {idac_0}
-xsinkd  sinkg sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
-xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
+* The bit sources are set for each code in the control block.
+vb0     b0    0      dc 0
+vb1     b1    0      dc 0
+vb2     b2    0      dc 0
+vb3     b3    0      dc 0
 
 .options reltol=1e-5
 
@@ -49,12 +45,16 @@ xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 * Vectors made before the first analysis live in the constants plot, so the
 * previous code's transimpedance survives the plots of later analyses.
 let step_prev_db = 0
+let level = @vdd[dc]
 
 * each pass steps all 16 codes, without and with the mean photocurrent
 foreach mean 0 1
   let code = 0
   while code < 16
-    alter idacref dc = idac_code[code]
+    alter vb0 dc = level * bit0_code[code]
+    alter vb1 dc = level * bit1_code[code]
+    alter vb2 dc = level * bit2_code[code]
+    alter vb3 dc = level * bit3_code[code]
     if $mean eq 1
       alter ipd dc = ipd_code[code]
     else
@@ -67,7 +67,7 @@ foreach mean 0 1
     let out_cm_v  = (v(outp) + v(outn)) / 2
     print idd_ma out_cm_v
     if code eq 0
-      let vctrl_margin_v = v(idac) - @m.xsink.msky130_fd_pr__nfet_01v8[vdsat]
+      let vctrl_margin_v = v(xfe.idac) - @m.xfe.xdac.xm4.msky130_fd_pr__nfet_01v8[vdsat]
       print vctrl_margin_v
     end
 

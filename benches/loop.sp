@@ -10,7 +10,7 @@
 *=============================================================================
 * The feedback side of the inputs (legs, photodiode, dummy capacitor) is
 * inpf and innf. The probe sits between them and the core gates inp and inn.
-xcore   inp   inn   outp  outn  vcm  ibias  vdd  0  tia_core
+xcore   inp   inn   outp  outn  vcm  ibias  ref_dac  vdd  0  tia_core
 xfb     inpf  innf  outp  outn  vcm  idac   0       tia_feedback
 xdummy  innf  0                                     input_dummy_cap
 
@@ -33,12 +33,14 @@ cpd     inpf  0      {cpd}
 ipd     inpf  0      dc 0
 
 *=============================================================================
-* DAC stand-in
+* Gain DAC and code
 *=============================================================================
-vdac    vdac  0      {vdd}
-idacref vdac  sinkg  {idac_0}
-xsinkd  sinkg sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
-xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
+* The bit sources are set for each code in the control block.
+xdac    b0    b1    b2    b3    ref_dac  idac  vdd  0   gain_dac
+vb0     b0    0      dc 0
+vb1     b1    0      dc 0
+vb2     b2    0      dc 0
+vb3     b3    0      dc 0
 
 .options reltol=1e-5
 
@@ -47,11 +49,15 @@ xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 *=============================================================================
 .control
 .include $ROOT/build/bench/codes.inc
+let level = @vdd[dc]
 
 foreach mean 0 1
   let code = 0
   while code < 16
-    alter idacref dc = idac_code[code]
+    alter vb0 dc = level * bit0_code[code]
+    alter vb1 dc = level * bit1_code[code]
+    alter vb2 dc = level * bit2_code[code]
+    alter vb3 dc = level * bit3_code[code]
     if $mean eq 1
       alter ipd dc = ipd_code[code]
     else
@@ -90,7 +96,10 @@ end
 * common-mode loop of the signal path, at the ends of the code range
 alter ipd dc = 0
 foreach code 0 15
-  alter idacref dc = idac_code[$code]
+  alter vb0 dc = level * bit0_code[$code]
+  alter vb1 dc = level * bit1_code[$code]
+  alter vb2 dc = level * bit2_code[$code]
+  alter vb3 dc = level * bit3_code[$code]
   alter vtianp acmag = 0.5
   alter vtiann acmag = 0.5
   alter itianp acmag = 0

@@ -16,7 +16,7 @@ x3      o2p   o2n   outp  outn  cm3  vl3  ibias  vdd  0  tia_stage3
 xc1     cm1   vref  vl1a  ibias vdd  0                   tia_cmfb
 xc2     cm2   vref  vl2a  ibias vdd  0                   tia_cmfb
 xc3     cm3   vref  vl3a  ibias vdd  0                   tia_cmfb
-xb      ibias cm3   vref  vcm   vdd  0                   tia_bias
+xb      ibias cm3   vref  vcm   ref_dac  vdd  0          tia_bias
 xfb     inp   inn   outp  outn  vcm  idac  0             tia_feedback
 xdummy  inn   0                                          input_dummy_cap
 
@@ -33,10 +33,11 @@ cloadp  outp  0      {cload}
 cloadn  outn  0      {cload}
 cpd     inp   0      {cpd}
 
-vdac    vdac  0      {vdd}
-idacref vdac  sinkg  {idac_0}
-xsinkd  sinkg sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
-xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
+xdac    b0    b1    b2    b3    ref_dac  idac  vdd  0   gain_dac
+vb0     b0    0      dc 0
+vb1     b1    0      dc 0
+vb2     b2    0      dc 0
+vb3     b3    0      dc 0
 
 *=============================================================================
 * Whole front end for the start-up transient
@@ -44,7 +45,7 @@ xsink   idac  sinkg  0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 * The supply and the bias current ramp up together in 1 us. At 4 us both
 * inputs take an equal 20 uA pulse of 20 ns, a kick of about 0.27 V on the
 * photodiode capacitance.
-xcoret  inpt  innt  outpt outnt vcmt ibiast vddt 0  tia_core
+xcoret  inpt  innt  outpt outnt vcmt ibiast ref_dact vddt 0  tia_core
 xfbt    inpt  innt  outpt outnt vcmt idact  0       tia_feedback
 xdummyt innt  0                                     input_dummy_cap
 
@@ -56,10 +57,8 @@ cpdt    inpt  0      {cpd}
 ikickp  0     inpt   pulse(0 20u 4u 1n 1n 20n 1)
 ikickn  0     innt   pulse(0 20u 4u 1n 1n 20n 1)
 
-vdact   vdact 0      pwl(0 0 1u {vdd})
-idacrt  vdact sinkgt pwl(0 0 1u {idac_0})
-xsinkdt sinkgt sinkgt 0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
-xsinkt  idact  sinkgt 0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
+* code 0, every bit low
+xdact   0     0     0     0     ref_dact idact vddt 0   gain_dac
 
 .options reltol=1e-5
 
@@ -68,10 +67,14 @@ xsinkt  idact  sinkgt 0  0  sky130_fd_pr__nfet_01v8 L=0.5 W=8 nf=1
 *=============================================================================
 .control
 .include $ROOT/build/bench/codes.inc
+let level = @vdd[dc]
 
 * common-mode loop of each stage, at the ends of the code range
 foreach code 0 15
-  alter idacref dc = idac_code[$code]
+  alter vb0 dc = level * bit0_code[$code]
+  alter vb1 dc = level * bit1_code[$code]
+  alter vb2 dc = level * bit2_code[$code]
+  alter vb3 dc = level * bit3_code[$code]
   foreach loop 1 2 3
     alter vtian{$loop} acmag = 1
     alter itian{$loop} acmag = 0

@@ -191,9 +191,11 @@ rule stands in the description of the open item that will carry it, in
        replica sinking 20 uA puts ``vctrl`` below ``vss`` at tt and
        ff_cold, so the replica and the code 0 current must be sized for
        that headroom.
-     - Not yet: the DAC sizing constraint and the ``frontend`` bench with
-       the real DAC (step 4). The rule stands in the open items
-       ``millrace:cell:gain_dac`` and ``millrace:tool:dac_sizing``.
+     - ``gain_dac`` steers pfet units into an nfet output mirror that sinks
+       ``idac`` out of the replica. ``frontend`` now drives ``rx_frontend``
+       with the real DAC and prints ``vctrl`` less the saturation voltage of
+       that mirror at code 0 (own row ``vctrl_headroom``). Not yet: the
+       DAC in the tool's sizing (open item ``millrace:tool:dac_sizing``).
    * - R2
      - A common-mode loop with a DC gain of 100 and poles at 100 MHz,
        100 MHz and 1 GHz crosses unity near 864 MHz with -27.6 deg of
@@ -299,7 +301,9 @@ listed below with their cover.
      - A fault naming ``spec:dac_dnl`` cannot be caught before the DAC is
        laid out.
      - ``fails = "spec:dac_dnl/schematic"`` until then.
-     - Not yet: the ``shorted_dac_unit`` fault entry (step 4).
+     - The ``shorted_dac_unit`` fault names ``spec:dac_dnl/schematic``. Its
+       patch joins the bit 3 unit node to ``vdd``, the netlist of a short
+       across one unit, and the sign-off faults check runs it in CI.
    * - 15
      - low
      - An ideal ``idac`` sink in a transient with a supply ramp drives

@@ -22,12 +22,18 @@ DEVICES = {
     "tia_stage3":      STAGE,
     "tia_cmfb":        {"M1": "pair", "M2": "pair", "M3": "tail", "M4": "diode"},
     "tia_bias":        {"M1": "reference", "R1": "resistor", "M2": "level", "M4": "level",
-                        "M3": "sink", "M5": "sink", "M7": "sink", "M6": "pass",
+                        "M3": "sink", "M5": "sink", "M7": "sink", "M8": "sink", "M6": "pass",
                         "C1": "compensation"},
     "tia_core":        {},
     "tia_feedback":    {"R1": "resistor", "R2": "resistor", "M1": "leg", "M2": "leg",
                         "M3": "replica", "C1": "capacitor", "C2": "capacitor"},
     "input_dummy_cap": {"C1": "unit", "C2": "unit", "C3": "unit", "C4": "unit"},
+    "gain_dac":        {"M1": "reference", "M2": "bleed", "M3": "mirror", "M4": "mirror",
+                        **{f"MU{unit}": "unit" for unit in range(1, 16)},
+                        **{f"{kind}{bit}": part for bit in range(4)
+                           for kind, part in (("MS", "switch"), ("MD", "switch"), ("MIP", "logic_p"),
+                                              ("MIN", "logic_n"))}},
+    "rx_frontend":     {},
 }
 
 # attribute that multiplies an instance of each kit symbol

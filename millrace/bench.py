@@ -13,6 +13,7 @@ CONDITIONS_FILE = ROOT / "design" / "conditions.toml"
 BENCH_FOLDER    = ROOT / "build" / "bench"
 PARAMS_FILE     = "params.spice"
 CODES_FILE      = "codes.inc"
+BITS            = 4                    # gain code bits b0 to b3
 
 # bench parameter, conditions table, key
 SCALARS = (
@@ -110,6 +111,9 @@ def codes_text(conditions, law, title):
     lines = [title,
              "compose idac_code values " + " ".join(spice_number(value) for value in idac),
              "compose ipd_code values " + " ".join(spice_number(value) for value in conditions["ipd_max"])]
+    for bit in range(BITS):
+        lines.append(f"compose bit{bit}_code values "
+                     + " ".join(str(code >> bit & 1) for code in range(sizes_file.CODES)))
     return "\n".join(lines) + "\n"
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {tia_bias: common-mode reference, and vcm as a buffered copy of the stage 3 common mode} 160 -620 0 0 0.4 0.4 {}
+T {tia_bias: common-mode reference, vcm as a buffered copy of the stage 3 common mode, and the DAC reference sink} 160 -620 0 0 0.4 0.4 {}
 N 380 -470 380 -490 {lab=vdd}
 N 380 -410 380 -390 {lab=vref}
 N 380 -330 380 -350 {lab=cm}
@@ -164,9 +164,28 @@ C {devices/lab_pin.sym} 1080 -170 0 1 {name=l30 lab=vref}
 C {devices/lab_pin.sym} 1040 -140 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 1080 -140 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 1080 -110 0 1 {name=l33 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 -140 0 0 {name=M8
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1280 -170 0 1 {name=l34 lab=ref_dac}
+C {devices/lab_pin.sym} 1240 -140 0 0 {name=l35 lab=ibias}
+C {devices/lab_pin.sym} 1280 -140 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1280 -110 0 1 {name=l37 lab=vss}
 C {devices/ipin.sym} 120 -580 0 0 {name=p1 lab=ibias}
 C {devices/ipin.sym} 120 -550 0 0 {name=p2 lab=cm}
 C {devices/opin.sym} 120 -520 0 0 {name=p3 lab=vref}
 C {devices/opin.sym} 120 -490 0 0 {name=p4 lab=vcm}
 C {devices/iopin.sym} 120 -460 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 120 -430 0 0 {name=p6 lab=vss}
+C {devices/opin.sym} 120 -400 0 0 {name=p7 lab=ref_dac}

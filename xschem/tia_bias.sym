@@ -23,6 +23,9 @@ T {@@vref} 75 -24 0 1 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=vcm dir=out}
 L 7 100 -40 80 -40 {}
 T {@@vcm} 75 -44 0 1 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=ref_dac dir=out}
+L 7 100 0 80 0 {}
+T {@@ref_dac} 75 -4 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 7 0 -80 0 -60 {}
 T {@@vdd} 4 -76 0 0 0.2 0.2 {}

@@ -61,6 +61,7 @@ C {devices/lab_pin.sym} 320 40 0 0 {name=l46 lab=ibias}
 C {devices/lab_pin.sym} 520 40 0 1 {name=l47 lab=vcm}
 C {devices/lab_pin.sym} 320 60 0 0 {name=l50 lab=cm3}
 C {devices/lab_pin.sym} 520 60 0 1 {name=l51 lab=vref}
+C {devices/lab_pin.sym} 520 80 0 1 {name=l52 lab=ref_dac}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 420 160 0 0 {name=l49 lab=vss}
 C {devices/ipin.sym} 80 -580 0 0 {name=p1 lab=inp}
@@ -69,5 +70,6 @@ C {devices/opin.sym} 80 -520 0 0 {name=p3 lab=outp}
 C {devices/opin.sym} 80 -490 0 0 {name=p4 lab=outn}
 C {devices/opin.sym} 80 -460 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} 80 -430 0 0 {name=p6 lab=ibias}
+C {devices/opin.sym} 80 -340 0 0 {name=p9 lab=ref_dac}
 C {devices/iopin.sym} 80 -400 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} 80 -370 0 0 {name=p8 lab=vss}

@@ -29,6 +29,9 @@ T {@@vcm} 75 16 0 1 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ibias dir=in}
 L 7 -100 20 -80 20 {}
 T {@@ibias} -75 16 0 0 0.2 0.2 {}
+B 5 97.5 37.5 102.5 42.5 {name=ref_dac dir=out}
+L 7 100 40 80 40 {}
+T {@@ref_dac} 75 36 0 1 0.2 0.2 {}
 B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
 L 7 0 -80 0 -60 {}
 T {@@vdd} 4 -76 0 0 0.2 0.2 {}

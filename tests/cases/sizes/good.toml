@@ -148,6 +148,48 @@ model = "cap_mim_m3_1"
 w     = 10.0
 l     = 12.5
 
+[gain_dac.reference]
+model = "pfet_01v8"
+w     = 0.6
+l     = 4.0
+nf    = 36
+
+[gain_dac.unit]
+model = "pfet_01v8"
+w     = 0.6
+l     = 4.0
+nf    = 1
+
+[gain_dac.bleed]
+model = "pfet_01v8"
+w     = 2.095
+l     = 4.0
+nf    = 1
+
+[gain_dac.switch]
+model = "nfet_01v8"
+w     = 1.0
+l     = 0.15
+nf    = 1
+
+[gain_dac.logic_n]
+model = "nfet_01v8"
+w     = 0.42
+l     = 0.15
+nf    = 1
+
+[gain_dac.logic_p]
+model = "pfet_01v8"
+w     = 0.84
+l     = 0.15
+nf    = 1
+
+[gain_dac.mirror]
+model = "nfet_01v8"
+w     = 4.0
+l     = 0.5
+nf    = 2
+
 [gain_code]
 i_bleed = 2.0e-6
 i_unit  = 0.5e-6

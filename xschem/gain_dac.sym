@@ -1,0 +1,39 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=b0 dir=in}
+L 7 -100 -40 -80 -40 {}
+T {@@b0} -75 -44 0 0 0.2 0.2 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=b1 dir=in}
+L 7 -100 -20 -80 -20 {}
+T {@@b1} -75 -24 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=b2 dir=in}
+L 7 -100 0 -80 0 {}
+T {@@b2} -75 -4 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=b3 dir=in}
+L 7 -100 20 -80 20 {}
+T {@@b3} -75 16 0 0 0.2 0.2 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=ref_dac dir=inout}
+L 7 100 -40 80 -40 {}
+T {@@ref_dac} 75 -44 0 1 0.2 0.2 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=idac dir=inout}
+L 7 100 -20 80 -20 {}
+T {@@idac} 75 -24 0 1 0.2 0.2 {}
+B 5 -2.5 -82.5 2.5 -77.5 {name=vdd dir=inout}
+L 7 0 -80 0 -60 {}
+T {@@vdd} 4 -76 0 0 0.2 0.2 {}
+B 5 -2.5 77.5 2.5 82.5 {name=vss dir=inout}
+L 7 0 80 0 60 {}
+T {@@vss} 4 64 0 0 0.2 0.2 {}
+T {@symname} -40 -5 0 0 0.25 0.25 {}
+T {@name} 85 -75 0 0 0.2 0.2 {}
