@@ -40,8 +40,8 @@ CELL_FACTOR       = 1.612
 # Instance counts
 # =============================================================================
 # Devices of each sizes entry in a cell's schematic, and cells of each
-# hierarchical cell. The front end is tia_core with the feedback and the
-# dummy input capacitor beside it.
+# hierarchical cell. The front end is tia_core with the feedback, the dummy
+# input capacitor and the gain DAC beside it.
 STAGE = {"pair": 2, "tail": 1, "load": 2, "sense": 2}
 
 DEVICE_COUNT = {
@@ -49,10 +49,12 @@ DEVICE_COUNT = {
     "tia_stage2":      STAGE,
     "tia_stage3":      STAGE,
     "tia_cmfb":        {"pair": 2, "tail": 1, "diode": 1},
-    "tia_bias":        {"reference": 1, "sink": 3, "resistor": 1, "level": 2, "pass": 1,
+    "tia_bias":        {"reference": 1, "sink": 4, "resistor": 1, "level": 2, "pass": 1,
                         "compensation": 1},
     "tia_feedback":    {"resistor": 2, "leg": 2, "replica": 1, "capacitor": 2},
     "input_dummy_cap": {"unit": 4},
+    "gain_dac":        {"reference": 1, "unit": 15, "bleed": 1, "switch": 8, "logic_n": 4, "logic_p": 4,
+                        "mirror": 2},
 }
 
 CELL_COUNT = {
@@ -60,7 +62,7 @@ CELL_COUNT = {
                         "tia_bias": 1},
 }
 
-FRONT_END = {"tia_core": 1, "tia_feedback": 1, "input_dummy_cap": 1}
+FRONT_END = {"tia_core": 1, "tia_feedback": 1, "input_dummy_cap": 1, "gain_dac": 1}
 
 
 # =============================================================================

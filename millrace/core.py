@@ -43,8 +43,17 @@ def _without(junction, device):
     return 1.0 - kept
 
 
-# the bench's DAC stand-in, one 8 um finger read as two of 4 um
+# The output nfet of the DAC's mirror, which sinks idac out of the replica.
+# The sizing keeps it fixed, and the tool stops where the sizes file's
+# gain_dac.mirror differs.
 SINK = {"w": 4.0, "l": 0.5, "nf": 2}
+
+# Source-gate voltage of the DAC's reference pfet diode, V, which sets the
+# drain of its nfet copy in tia_bias. The pfet tables end at 2 um, shorter
+# than the DAC's devices, and give 1.03 V to 1.23 V over the nine corners
+# for 20 uA in 36 fingers of 1 um by 2 um. The copy's current moves with it
+# only through the nfet's output conductance.
+DAC_REFERENCE_VSG = 1.1
 
 
 # =============================================================================
@@ -340,6 +349,9 @@ def operating_point(design, tables, conditions):
         i_level = mirror(sink, level_vin)
         vsg_level = pfet.vgs_for(_floor(i_level), w=level["w"], l=level["l"], nf=level["nf"], diode=True, table=p_index)
         level_vin = cm3 - vsg_level
+    # copy of the bias current into the DAC's reference diode, whose drain
+    # sits about DAC_REFERENCE_VSG below vdd
+    op["i_dac_ref"] = mirror(sink, vdd - DAC_REFERENCE_VSG)
     op["settled"] = np.max([np.abs(stage["residual"]) for stage in stages], axis=0)
     op["stages"] = stages
     op["i_level"] = i_level
@@ -399,7 +411,7 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
     vctrl = found["vcm"] - vsg_replica
     r_poly = tables.resistance(resistor["w"], resistor["l"])[..., None]
 
-    # sink of the bench stand-in at each code
+    # the DAC's output nfet at each code
     vgs_sink = nfet.vgs_for(currents, **SINK, diode=True, table=n_index)
     vdsat = nfet.at(("VDSAT",), **SINK, vgs=vgs_sink, vds=np.clip(vctrl, 0.0, 2.0), vsb=0.0, table=n_index)["VDSAT"]
 
@@ -422,7 +434,7 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
     caps = pfet.at(("CGG", "CGD", "CJD"), w=leg["w"], l=leg["l"], nf=leg["nf"],
                    vgs=np.clip(out2 - vctrl2, 0.0, 2.0), vds=0.0, vsb=0.0, table=p_index)
 
-    # Noise of the DAC sink (the bench's mirror, output and reference) and of
+    # Noise of the DAC's nfet mirror (diode and output) and of
     # the replica moves vctrl. Only the leg that carries the mean current
     # has a gate transconductance, so only that leg turns it into a
     # differential noise current.
@@ -840,8 +852,10 @@ def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
         "gain_step_db": np.diff(zt_every, axis=2)[:, :, step_pairs],
     }
 
-    # supply current, every code without the mean photocurrent
-    idd = (conditions["ibias"] + op["i_vref"] + op["i_level"]
+    # Supply current, every code without the mean photocurrent. The DAC
+    # draws its reference and all 15 units and the bleed at every code.
+    i_dac = op["i_dac_ref"] + design["gain_code.i_bleed"] + (CODES - 1) * design["gain_code.i_unit"]
+    idd = (conditions["ibias"] + op["i_vref"] + op["i_level"] + i_dac
            + sum(stage["i_tail"] + stage["i_cmfb"] for stage in op["stages"]))
     figures["idd_ma"] = (idd[..., None] + leg["i_pass"][:, :, chosen]) * 1e3
     figures["vctrl_margin_v"] = leg["sink_margin"][:, :, every_code.index(0)]

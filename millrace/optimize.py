@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import differential_evolution
 
-from . import ROOT, MillraceError, area, core, spice
+from . import ROOT, MillraceError, area, core, dac, spice
 
 SETTINGS_FILE = ROOT / "design" / "sizing.toml"
 
@@ -124,6 +124,7 @@ GUARDS = ("zt_min_code", "bandwidth", "phase_margin", "input_noise", "supply_cur
 SEARCH = ("seed", "generations", "population", "polish_rounds", "chunk")
 MODEL  = ("junction",)
 TABLES = (("guard", GUARDS), ("model", MODEL), ("search", SEARCH))
+OTHER  = ("dac",)                        # tables with their own reader
 
 
 def read_settings(path=SETTINGS_FILE):
@@ -137,7 +138,7 @@ def read_settings(path=SETTINGS_FILE):
     for table, _ in TABLES:
         if not isinstance(data.get(table), dict):
             raise MillraceError(f"{path}: no [{table}] table")
-    unknown = sorted(set(data) - {table for table, _ in TABLES})
+    unknown = sorted(set(data) - {table for table, _ in TABLES} - set(OTHER))
     if unknown:
         raise MillraceError(f"{path}: unknown table [{unknown[0]}]")
     settings = {}
@@ -154,6 +155,9 @@ def read_settings(path=SETTINGS_FILE):
             if table == "search" and not float(value).is_integer():
                 raise MillraceError(f"{path}: search.{key} must be a whole number, got {value!r}")
         settings[table] = {key: section[key] for key in keys}
+    if not isinstance(data.get("dac"), dict):
+        raise MillraceError(f"{path}: no [dac] table")
+    settings["dac"] = dac.read_settings(data["dac"], path)
     return settings
 
 
@@ -177,7 +181,7 @@ ROWS = {
 REPORTED = {
     "zt_max_code":      "stretch row, reported at code 15",
     "area":             "stretch row, reported as the estimated area",
-    "dac_dnl":          "held by the DAC sizing, which is not part of the tool yet",
+    "dac_dnl":          "held by the DAC sizing after the search, as the 3-sigma DNL of the worst step",
     "startup_settling": "a transient of the settle bench, not modelled; held by sign-off only",
     "kick_settling":    "a transient of the settle bench, not modelled; held by sign-off only",
 }
@@ -460,8 +464,75 @@ def corner_figures(figures, candidate=0):
     return worst
 
 
-def predictions(figures, corners, design):
-    recorded = {"area_um2": round(float(design_area(design)[0]), 1)}
+# =============================================================================
+# Gain DAC
+# =============================================================================
+
+def dac_reference(conditions, sizes):
+    """Current in A of the copy of the bias current that tia_bias sends to the DAC's reference."""
+    reference = sizes["tia_bias"]["reference"]
+    sink = sizes["tia_bias"]["sink"]
+    return conditions["ibias"] * (sink["w"] * sink["nf"] / sink["l"]) / (reference["w"] * reference["nf"]
+                                                                         / reference["l"])
+
+
+def _dac_fixed(sizes):
+    fixed = sizes.get(dac.CELL)
+    if not isinstance(fixed, dict):
+        raise MillraceError(f"sizes have no {dac.CELL} cell")
+    mirror = fixed.get("mirror", {})
+    if any(mirror.get(key) != value for key, value in core.SINK.items()):
+        raise MillraceError(f"{dac.CELL}.mirror is not the {core.SINK['w']:g} um by {core.SINK['l']:g} um, "
+                            f"{core.SINK['nf']}-finger nfet that the model reads as the DAC's sink")
+    return fixed
+
+
+def size_dac(law, conditions, sizes, settings, out=print, jobs=None, folder=None):
+    """Least-area DAC for a gain law: a Monte Carlo run of every unit candidate, then the choice.
+
+    Returns the gain_dac entries, the chosen candidate's row and the rows
+    of every candidate.
+    """
+    fixed = _dac_fixed(sizes)
+    found = settings["dac"]
+    grid = dac.candidates(found)
+    i_ref = dac_reference(conditions, sizes)
+    start = time.monotonic()
+    spreads = dac.sweep(grid, law["i_unit"], i_ref, found, jobs=jobs, folder=folder)
+    _, entries, rows = dac.choose(dict(zip(grid, spreads)), law, i_ref, fixed, found["dnl_3sigma"])
+    chosen = next(row for row in rows if row["w"] == entries["unit"]["w"] and row["l"] == entries["unit"]["l"])
+    out(f"size: DAC unit {chosen['w']:g} um by {chosen['l']:g} um of {len(grid)} candidates, 3-sigma DNL "
+        f"{chosen['dnl_3sigma']:.3f} LSB, {found['samples']} units a candidate, {time.monotonic() - start:.0f} s")
+    return entries, chosen, rows
+
+
+def check_dac(law, conditions, sizes, settings, jobs=None, folder=None):
+    """The committed DAC's problems against the law, and its unit's 3-sigma DNL from one Monte Carlo run."""
+    fixed = _dac_fixed(sizes)
+    found = settings["dac"]
+    unit = fixed.get("unit")
+    if not isinstance(unit, dict):
+        raise MillraceError(f"sizes have no {dac.CELL}.unit")
+    i_ref = dac_reference(conditions, sizes)
+    expected = dac.devices(float(unit["w"]), float(unit["l"]), law, i_ref, fixed)
+    problems = []
+    for name, entry in expected.items():
+        for key, value in entry.items():
+            got = fixed.get(name, {}).get(key)
+            if got is None or (got != value if isinstance(value, str) else abs(got - value) > 1e-9):
+                problems.append(f"{dac.CELL}.{name}.{key} is {got!r} where the unit and the law give {value!r}")
+    spread = dac.sweep([(float(unit["w"]), float(unit["l"]))], law["i_unit"], i_ref, found, jobs=jobs,
+                       folder=folder)[0]
+    dnl = dac.dnl_3sigma(spread)
+    if dnl > found["dnl_3sigma"]:
+        problems.append(f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the {found['dnl_3sigma']:g} LSB "
+                        f"that the sizing holds")
+    return problems, dnl
+
+
+def predictions(figures, corners, design, dac_entries, dnl):
+    total = design_area(design)[0] + dac.dac_area(dac_entries)
+    recorded = {"area_um2": round(float(total), 1), "dac_dnl_3sigma_lsb": round(float(dnl), 4)}
     worst = corner_figures(figures)
     for index, corner in enumerate(corners):
         recorded[corner.name] = {name: round(float(worst[name][index]), 4) for name, _ in RECORDED}
@@ -579,7 +650,9 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         cell, name, field = key.split(".")
         sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
     sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
-    recorded = predictions(figures, corners, design)
+    dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings, out)
+    sized[dac.CELL] = dac_entries
+    recorded = predictions(figures, corners, design, dac_entries, dac_chosen["dnl_3sigma"])
     header = [
         "# " + "-" * 76,
         "# rx_frontend.sizes.toml         Device sizes of the receiver front end",
@@ -592,7 +665,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     text = sizes.dumps(sized, sized_law, recorded, header)
     worst = corner_figures(figures)
     report = report_text(corners, worst, recorded, held, margin, problem, single, whole, generations,
-                         elapsed, rows, base, design)
+                         elapsed, rows, base, design, dac_rows, settings)
     _atomic_write(report_path, report)
     _atomic_write(sizes_path, text)
     out("\n".join(figure_table(corners, worst)))
@@ -602,9 +675,10 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
 
 
 def report_text(corners, worst, recorded, held, margin, problem, single, whole, generations, elapsed, rows,
-                base, design):
+                base, design, dac_rows, settings):
     lines = ["# Sizing report", "",
-             f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 "
+             f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 with the gain DAC. The "
+             f"search minimised the area without the DAC: {float(design_area(design)[0]):.1f} um2 "
              f"(the sizes it started from: {float(design_area(base)[0]):.1f} um2).", "",
              "## Search", "",
              f"- one model evaluation: {single * 1e3:.0f} ms; a population of "
@@ -622,6 +696,15 @@ def report_text(corners, worst, recorded, held, margin, problem, single, whole, 
     lines += ["", "## Variables", "", "| variable | value |", "|---|---|"]
     for variable in problem.variables:
         lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
+    found = settings["dac"]
+    lines += ["", "## Gain DAC unit", "",
+              f"Relative current spread of {found['samples']} units of each size at tt and {found['temp']:g} C "
+              f"with the kit's mismatch (seed {found['seed']}), and the 3-sigma DNL of the worst code step "
+              f"that follows. The least area within {found['dnl_3sigma']:g} LSB is chosen.", "",
+              "| w um | l um | unit spread % | 3-sigma DNL LSB | DAC area um2 | within |", "|---|---|---|---|---|---|"]
+    for row in dac_rows:
+        lines.append(f"| {row['w']:g} | {row['l']:g} | {100 * row['sigma_unit']:.2f} | {row['dnl_3sigma']:.3f} "
+                     f"| {row['area_um2']:.0f} | {'yes' if row['meets'] else 'no'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -637,9 +720,11 @@ def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, cond
     figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
     margin = margins(figures, held)
     problems = [f"constraint missed: {miss}" for miss in _misses(margin, held, figures, corners)]
+    dac_problems, dnl = check_dac(law, conditions, committed, settings)
+    problems += dac_problems
 
     recorded = sizes.predicted(sizes_path)
-    expected = predictions(figures, corners, design)
+    expected = predictions(figures, corners, design, committed[dac.CELL], dnl)
     if not recorded:
         problems.append(f"{sizes_path} records no predicted figures, so it was not written by {GENERATOR}")
     for key, value in expected.items():

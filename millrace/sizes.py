@@ -201,6 +201,7 @@ SECTIONS = (
     ("Bias reference and vcm buffer",    ("tia_bias",)),
     ("Feedback legs and replica",        ("tia_feedback",)),
     ("Dummy input capacitor",            ("input_dummy_cap",)),
+    ("Gain DAC",                         ("gain_dac",)),
 )
 RULE = "# " + "=" * 76
 

@@ -189,8 +189,8 @@ def test_missing_schematic_fails(tmp_path, cases):
 def test_cell_without_schematic_fails(work, cases):
     tmp_path, schematics = work
     path = edited_sizes(tmp_path, cases, "[gain_code]",
-                        '[gain_dac.unit]\nmodel = "pfet_01v8"\nw = 1.0\nl = 1.0\nnf = 1\n\n[gain_code]')
-    with pytest.raises(MillraceError, match="cells without a schematic: gain_dac"):
+                        '[tia_spare.unit]\nmodel = "pfet_01v8"\nw = 1.0\nl = 1.0\nnf = 1\n\n[gain_code]')
+    with pytest.raises(MillraceError, match="cells without a schematic: tia_spare"):
         run(tmp_path, schematics, path)
 
 

@@ -316,7 +316,8 @@ def test_every_sized_cell_is_counted():
 def test_total_adds_up_the_cells():
     design = sizes.load()
     core = sum(count * area.cell_area(design, cell) for cell, count in area.CELL_COUNT["tia_core"].items())
-    expected = core + area.cell_area(design, "tia_feedback") + area.cell_area(design, "input_dummy_cap")
+    expected = (core + area.cell_area(design, "tia_feedback") + area.cell_area(design, "input_dummy_cap")
+                + area.cell_area(design, "gain_dac"))
     assert area.total_area(design) == pytest.approx(expected)
     assert area.cell_area(design, "tia_cmfb") == pytest.approx(
         area.CELL_FACTOR * sum(count * area.device_area(design["tia_cmfb"][name])

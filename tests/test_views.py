@@ -25,7 +25,7 @@ CORE = {
     "xc1": ("tia_cmfb",   "cm1 vref vl1 ibias vdd vss"),
     "xc2": ("tia_cmfb",   "cm2 vref vl2 ibias vdd vss"),
     "xc3": ("tia_cmfb",   "cm3 vref vl3 ibias vdd vss"),
-    "xb":  ("tia_bias",   "ibias cm3 vref vcm vdd vss"),
+    "xb":  ("tia_bias",   "ibias cm3 vref vcm ref_dac vdd vss"),
 }
 
 

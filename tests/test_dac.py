@@ -1,0 +1,236 @@
+# -----------------------------------------------------------------------------
+# test_dac.py                    Gain DAC unit sizing
+# -----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from millrace import MillraceError, area, dac, optimize, sizes
+
+SETTINGS = optimize.read_settings()
+LAW = {"i_bleed": 1.92e-6, "i_unit": 0.55e-6}
+I_REF = 20e-6
+
+
+@pytest.fixture(scope="module")
+def fixed():
+    return sizes.load()["gain_dac"]
+
+
+# ============================================================================
+# DNL spread of each code step
+# ============================================================================
+
+def test_units_follow_the_bit_weights():
+    assert np.bincount(dac.unit_bits()).tolist() == [1, 2, 4, 8]
+
+
+def test_worst_step_spread_against_a_hand_calculation():
+    # Step 7 to 8: the 8 units of b3 leave (+1 each), the 7 of b0 to b2
+    # return (-1 each), and the endpoint LSB takes 1/15 off every weight:
+    # 8 (14/15)^2 + 7 (16/15)^2 = 3360/225.
+    spread = dac.dnl_sigma(0.02)
+    assert spread[7] == pytest.approx(0.02 * math.sqrt(3360 / 225), rel=1e-12)
+    assert int(np.argmax(spread)) == 7
+    # Step 0 to 1: the b0 unit leaves alone, 14/15 and fourteen of -1/15.
+    assert spread[0] == pytest.approx(0.02 * math.sqrt((14 / 15) ** 2 + 14 / 225), rel=1e-12)
+    assert dac.dnl_3sigma(0.02) == pytest.approx(3 * 0.02 * math.sqrt(3360 / 225), rel=1e-12)
+
+
+def test_propagation_against_sampled_dacs():
+    # Second calculation: DACs drawn with independent unit errors, their DNL
+    # taken with the endpoint LSB as the dac bench takes it.
+    rng = np.random.default_rng(5)
+    sigma = 0.03
+    units = 1 + sigma * rng.standard_normal((20000, dac.UNITS))
+    owner = dac.unit_bits()
+    codes = np.arange(16)
+    steered = np.stack([((codes >> bit) & 1) == 0 for bit in owner], axis=1)   # (codes, units)
+    current = units @ steered.T.astype(float)                                   # (samples, codes)
+    lsb = (current[:, 0] - current[:, 15]) / 15
+    dnl = (current[:, :-1] - current[:, 1:]) / lsb[:, None] - 1
+    assert np.std(dnl, axis=0) == pytest.approx(dac.dnl_sigma(sigma), rel=0.03)
+
+
+def test_negative_or_missing_spread_fails():
+    for bad in (-0.01, float("nan")):
+        with pytest.raises(MillraceError, match="unit current spread"):
+            dac.dnl_sigma(bad)
+
+
+def test_relative_spread_of_known_currents():
+    currents = np.array([0.9, 1.0, 1.1]) * 1e-6
+    assert dac.relative_spread(currents) == pytest.approx(0.1, rel=1e-9)
+    # a pfet row read as currents into the drains is negative, and alike
+    assert dac.relative_spread(-currents) == pytest.approx(0.1, rel=1e-9)
+
+
+@pytest.mark.parametrize("currents, message", [
+    ([1e-6], "at least two samples"),
+    ([], "at least two samples"),
+    ([1e-6, float("nan")], "not a finite number"),
+    ([1e-6, -1e-6], "do not all flow one way"),
+    ([1e-6, 0.0], "do not all flow one way"),
+])
+def test_garbled_currents_fail(currents, message):
+    with pytest.raises(MillraceError, match=message):
+        dac.relative_spread(currents)
+
+
+# ============================================================================
+# Devices for a unit and a law
+# ============================================================================
+
+def test_reference_and_bleed_against_hand_values():
+    # 20 uA / 0.55 uA = 36.4 units; 0.6 um x 1.92 / 0.55 = 2.0945 um, 2.095 on the grid
+    assert dac.reference_fingers(I_REF, LAW["i_unit"]) == 36
+    assert dac.bleed_width(0.6, LAW["i_bleed"], LAW["i_unit"]) == pytest.approx(2.095)
+    assert dac.reference_fingers(I_REF, 30e-6) == 1
+
+
+def test_bad_currents_fail():
+    with pytest.raises(MillraceError):
+        dac.reference_fingers(I_REF, 0.0)
+    with pytest.raises(MillraceError):
+        dac.bleed_width(0.6, -1e-6, LAW["i_unit"])
+
+
+def test_devices_keep_the_fixed_parts(fixed):
+    entries = dac.devices(0.5, 5.0, LAW, I_REF, fixed)
+    assert entries["unit"] == {"model": "pfet_01v8", "w": 0.5, "l": 5.0, "nf": 1}
+    assert entries["reference"]["nf"] == 36 and entries["reference"]["l"] == 5.0
+    for name in ("switch", "logic_n", "logic_p", "mirror"):
+        assert entries[name] == fixed[name]
+    assert dac.dac_area(entries) == pytest.approx(area.cell_area({"gain_dac": entries}, "gain_dac"))
+
+
+def test_devices_without_a_fixed_part_fail(fixed):
+    partial = {name: entry for name, entry in fixed.items() if name != "mirror"}
+    with pytest.raises(MillraceError, match="gain_dac.mirror"):
+        dac.devices(0.5, 5.0, LAW, I_REF, partial)
+
+
+def test_supply_current_against_a_hand_sum():
+    assert dac.supply_current(LAW, I_REF) == pytest.approx(20e-6 + 1.92e-6 + 15 * 0.55e-6)
+
+
+# ============================================================================
+# Least-area choice
+# ============================================================================
+
+def spread_for(dnl):
+    return dnl / dac.dnl_3sigma(1.0)
+
+
+def test_a_candidate_just_past_the_target_is_refused(fixed):
+    spreads = {(0.42, 2.0): spread_for(0.2501), (0.42, 4.0): spread_for(0.2499)}
+    chosen, _, rows = dac.choose(spreads, LAW, I_REF, fixed, 0.25)
+    assert chosen == (0.42, 4.0)
+    assert [row["meets"] for row in rows] == [False, True]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_area_wins_in_either_order(fixed, order):
+    # both meet the target, and the shorter unit is smaller
+    spreads = dict(list({(0.42, 4.0): spread_for(0.1), (0.42, 6.0): spread_for(0.05)}.items())[::order])
+    chosen, entries, _ = dac.choose(spreads, LAW, I_REF, fixed, 0.25)
+    assert chosen == (0.42, 4.0)
+    assert entries["unit"]["l"] == 4.0
+
+
+def test_no_candidate_within_the_target_fails(fixed):
+    spreads = {(0.42, 2.0): spread_for(0.6), (0.6, 2.0): spread_for(0.4)}
+    with pytest.raises(MillraceError, match="least is 0.400 LSB at w = 0.6 um"):
+        dac.choose(spreads, LAW, I_REF, fixed, 0.25)
+
+
+# ============================================================================
+# Settings
+# ============================================================================
+
+def test_committed_settings_read():
+    found = SETTINGS["dac"]
+    assert found["dnl_3sigma"] < 0.5
+    assert len(dac.candidates(found)) == len(found["widths"]) * len(found["lengths"])
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"dnl_3sigma": 0.5}, "below the 0.5 LSB limit"),
+    ({"dnl_3sigma": "x"}, "must be a number"),
+    ({"samples": 1}, "at least 2"),
+    ({"seed": 1.5}, "whole number"),
+    ({"widths": [0.6, 0.601]}, "not a size on the"),
+    ({"lengths": []}, "must be a list"),
+    ({"colour": 1}, "unknown key dac.colour"),
+])
+def test_garbled_dac_settings_fail(change, message):
+    section = dict(SETTINGS["dac"], **change)
+    with pytest.raises(MillraceError, match=message):
+        dac.read_settings(section, "sizing.toml")
+
+
+def test_missing_dac_setting_fails():
+    section = {key: value for key, value in SETTINGS["dac"].items() if key != "seed"}
+    with pytest.raises(MillraceError, match="dac.seed is missing"):
+        dac.read_settings(section, "sizing.toml")
+
+
+def test_settings_without_a_dac_table_fail(tmp_path):
+    text = optimize.SETTINGS_FILE.read_text().replace("[dac]", "[dac_off]")
+    path = tmp_path / "sizing.toml"
+    path.write_text(text)
+    with pytest.raises(MillraceError, match=r"no \[dac\] table"):
+        optimize.read_settings(path)
+
+
+# ============================================================================
+# Monte Carlo runs
+# ============================================================================
+
+def test_deck_gives_every_unit_its_own_instance():
+    text = dac.mismatch_deck(0.6, 4.0, 36, I_REF, dict(SETTINGS["dac"], samples=3, seed=7), "kit.lib")
+    assert '.lib "kit.lib" tt_mm' in text
+    assert ".option seed=7" in text
+    assert text.count("sky130_fd_pr__pfet_01v8 w=0.6 l=4.0 nf=1") == 3
+    # the kit's w is the width of all the reference's fingers
+    assert "w=21.6 l=4.0 nf=36" in text
+
+
+def test_same_seed_gives_the_same_spread_and_another_seed_another(tmp_path):
+    found = dict(SETTINGS["dac"], samples=40)
+    first = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, jobs=1, folder=tmp_path)[0]
+    again = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, jobs=1, folder=tmp_path)[0]
+    other = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, dict(found, seed=found["seed"] + 1), jobs=1,
+                      folder=tmp_path)[0]
+    assert first == again
+    assert first != other
+    # a 0.6 um by 4 um unit near half a microamp spreads by a few percent
+    assert 0.005 < first < 0.1
+
+
+def test_committed_dac_agrees_with_its_law(tmp_path):
+    from millrace import bench
+    committed = sizes.load()
+    problems, dnl = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS,
+                                       jobs=1, folder=tmp_path)
+    assert problems == []
+    assert dnl <= SETTINGS["dac"]["dnl_3sigma"]
+
+
+def test_a_bleed_off_its_law_is_found(tmp_path):
+    from millrace import bench
+    committed = sizes.load()
+    committed["gain_dac"]["bleed"] = dict(committed["gain_dac"]["bleed"], w=3.0)
+    problems, _ = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS,
+                                     jobs=1, folder=tmp_path)
+    assert any("gain_dac.bleed.w is 3.0" in problem for problem in problems)
+
+
+def test_a_mirror_other_than_the_models_sink_fails():
+    from millrace import bench
+    committed = sizes.load()
+    committed["gain_dac"]["mirror"] = dict(committed["gain_dac"]["mirror"], nf=3)
+    with pytest.raises(MillraceError, match="model reads as the DAC's sink"):
+        optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS)
