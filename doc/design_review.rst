@@ -144,9 +144,13 @@ exists now and the cover still to come.
      - The replica keeps the pfet on at every code, the tool requires a
        step of at least 0.1 dB, and the benches run at ``reltol=1e-5``.
      - The replica keeps the legs conducting at every code, and the
-       sign-off configuration runs every bench at ``reltol=1e-5``.
-       ``gain_monotonic/schematic`` is gated. The tool holds a step of at
-       least 0.1 dB between neighbouring codes at all nine corners, which
+       sign-off configuration runs every bench at ``reltol=1e-5``. The
+       ``gain_dac`` bleed pfet keeps ``idac`` above zero at code 15, so
+       the replica conducts with the real DAC too. ``gain_monotonic/schematic``
+       is gated and now steps the four code bits of ``gain_dac`` inside
+       ``rx_frontend`` in the ``frontend`` bench, 20 samples at tt, ss_hot
+       and ff_cold. The tool holds a step of at least 0.1 dB between
+       neighbouring codes at all nine corners, which
        ``tests/test_optimize.py::test_step_constraint_catches_steps_below_a_tenth_of_a_db``
        checks. Not yet: ``gain_monotonic`` after extraction (step 7).
    * - 8
@@ -166,9 +170,9 @@ exists now and the cover still to come.
 The three cases of the second review are listed below. Each held for the
 plan. R1 and R3 were run on single devices in ``studies/review/run.sh``,
 whose figures are in the note Review Cases R1 and R3 in Simulation, and R2
-is a loop-measure test. None of the parts they concern is built yet, so each
-rule stands in the description of the open item that will carry it, in
-``signoff/pending``, and in the bench conditions where it is a condition.
+is a loop-measure test. Each rule is carried by the drawn cells, the benches
+and the tool as listed, and the items after extraction stay open in
+``signoff/pending`` until the layouts exist.
 
 .. list-table::
    :header-rows: 1
@@ -192,10 +196,15 @@ rule stands in the description of the open item that will carry it, in
        ff_cold, so the replica and the code 0 current must be sized for
        that headroom.
      - ``gain_dac`` steers pfet units into an nfet output mirror that sinks
-       ``idac`` out of the replica. ``frontend`` now drives ``rx_frontend``
+       ``idac`` out of the replica. ``frontend`` drives ``rx_frontend``
        with the real DAC and prints ``vctrl`` less the saturation voltage of
-       that mirror at code 0 (own row ``vctrl_headroom``). Not yet: the
-       DAC in the tool's sizing (open item ``millrace:tool:dac_sizing``).
+       that mirror's output nfet at code 0 (own row ``vctrl_headroom``,
+       gated on the schematic with 20 samples at tt, ss_hot and ff_cold).
+       The tool holds the same margin at all nine corners with the mirror's
+       own size, and ``millrace size`` stops where the sizes file's mirror
+       is not the one the model reads
+       (``tests/test_dac.py::test_a_mirror_other_than_the_models_sink_fails``).
+       Not yet: ``vctrl_headroom`` after extraction.
    * - R2
      - A common-mode loop with a DC gain of 100 and poles at 100 MHz,
        100 MHz and 1 GHz crosses unity near 864 MHz with -27.6 deg of
@@ -285,9 +294,19 @@ listed below with their cover.
        no binary-weighted DAC makes.
      - idac(k) = I_bleed + (15 - k) I_unit, with both in the sizes file.
      - ``millrace annotate`` writes the code currents of the law from the
-       ``[gain_code]`` table of the sizes file, and the benches step them.
-       ``millrace size`` sizes I_bleed and I_unit with the TIA. Not yet:
-       ``dac_dnl`` and the DAC unit sizing in ``make size`` (step 4).
+       ``[gain_code]`` table of the sizes file. ``millrace size`` sizes
+       I_bleed and I_unit with the TIA, then sizes the DAC unit at that law
+       from Monte Carlo runs of the kit's mismatch sections, and writes the
+       reference, unit and bleed pfets of ``gain_dac`` into the same sizes
+       file (``millrace.dac``, tested in ``tests/test_dac.py``).
+       ``millrace size --check`` in CI fails where the committed DAC
+       differs from its law or its unit misses the DNL it is sized for
+       (``test_a_bleed_off_its_law_is_found``,
+       ``test_a_unit_over_the_target_is_found``). ``make size`` on a clean
+       clone reproduced the committed sizes with the DAC. ``dac_dnl/schematic``
+       is gated with 20 samples at tt, ss_hot and ff_cold. Not yet: the
+       search weighs no DAC area against I_bleed and I_unit (open item
+       ``millrace:tool:dac_sizing``), and ``dac_dnl`` after extraction.
    * - 13
      - medium
      - Two photocurrent cases and two probe injections per code push a
@@ -302,8 +321,10 @@ listed below with their cover.
        laid out.
      - ``fails = "spec:dac_dnl/schematic"`` until then.
      - The ``shorted_dac_unit`` fault names ``spec:dac_dnl/schematic``. Its
-       patch joins the bit 3 unit node to ``vdd``, the netlist of a short
-       across one unit, and the sign-off faults check runs it in CI.
+       patch joins the bit 3 unit node to ``vdd``, the netlist of a
+       drain-source short in one unit, and the sign-off faults check runs
+       it in CI, where it is caught. It moves to ``spec:dac_dnl`` and to
+       the layout generator when the DAC is laid out (step 7).
    * - 15
      - low
      - An ideal ``idac`` sink in a transient with a supply ramp drives

@@ -128,7 +128,11 @@ def read_limits_text(data, path, need_corners=True):
                 bounds[key] = float(value)
         if not bounds:
             raise MillraceError(f"{path}: row {name} has neither min nor max")
-        rows[name] = {"figure": entry["figure"], "stretch": bool(entry.get("stretch", False)), **bounds}
+        named = entry.get("corners", [])
+        if not isinstance(named, list) or not all(isinstance(corner, str) for corner in named):
+            raise MillraceError(f"{path}: row {name}: 'corners' must be a list of corner names")
+        rows[name] = {"figure": entry["figure"], "stretch": bool(entry.get("stretch", False)),
+                      "corners": tuple(named), **bounds}
     if not rows:
         raise MillraceError(f"{path}: no [[spec]] rows")
     return corners, rows

@@ -23,7 +23,7 @@ MODEL = "pfet_01v8"
 KIT_NAME = "sky130_fd_pr__pfet_01v8"
 
 # settings of the [dac] table of the sizing settings
-KEYS = ("dnl_3sigma", "samples", "seed", "drain_v", "temp", "widths", "lengths")
+KEYS = ("dnl_3sigma", "samples", "seed", "drain_v", "widths", "lengths")
 
 
 # =============================================================================
@@ -132,7 +132,7 @@ def supply_current(law, i_ref):
 # Monte Carlo run of the unit
 # =============================================================================
 
-def mismatch_deck(unit_w, unit_l, fingers, i_ref, settings, library, process="tt", vdd=1.8):
+def mismatch_deck(unit_w, unit_l, fingers, i_ref, settings, library, process="tt", vdd=1.8, temp=27.0):
     """Deck of one mismatch run: the reference diode at i_ref and a row of units at its gate.
 
     Every unit is its own instance, so the kit's mismatch section gives
@@ -144,7 +144,7 @@ def mismatch_deck(unit_w, unit_l, fingers, i_ref, settings, library, process="tt
         f"* gain DAC unit mismatch, w = {unit_w} um, l = {unit_l} um, {samples} units",
         f'.lib "{library}" {process}_mm',
         f".option seed={int(settings['seed'])}",
-        f".temp {settings['temp']}",
+        f".temp {temp:g}",
         f"vdd vdd 0 {vdd}",
         f"vdrain drain 0 {settings['drain_v']}",
         f"iref ref 0 {i_ref:.6g}",
@@ -168,16 +168,25 @@ def _spread(job, result):
     return relative_spread(currents)
 
 
-def sweep(candidates, i_unit, i_ref, settings, jobs=None, folder=None, progress=None):
-    """Relative unit current spread of each (w, l) candidate, one Monte Carlo run each."""
+def sweep(candidates, i_unit, i_ref, settings, corners, jobs=None, folder=None, progress=None):
+    """Relative unit current spread of each (w, l) candidate at each corner, (candidates, corners).
+
+    One Monte Carlo run a candidate and corner, each with the same seed.
+    """
+    if not corners:
+        raise MillraceError("dac: the unit spread needs at least one corner")
     library = spice.kit_library()
+    fingers = reference_fingers(i_ref, i_unit)
     job_list = []
     for unit_w, unit_l in candidates:
-        fingers = reference_fingers(i_ref, i_unit)
-        job_list.append(spice.Job(name=f"dac_w{unit_w:g}_l{unit_l:g}",
-                                  deck=mismatch_deck(unit_w, unit_l, fingers, i_ref, settings, library),
-                                  values=unit_names(settings)))
-    return spice.run_all(job_list, jobs=jobs, folder=folder, convert=_spread, progress=progress)
+        for corner in corners:
+            job_list.append(spice.Job(
+                name=f"dac_w{unit_w:g}_l{unit_l:g}_{corner.name}",
+                deck=mismatch_deck(unit_w, unit_l, fingers, i_ref, settings, library, corner.process, corner.vdd,
+                                   corner.temp),
+                values=unit_names(settings)))
+    found = spice.run_all(job_list, jobs=jobs, folder=folder, convert=_spread, progress=progress)
+    return np.array(found, float).reshape(len(candidates), len(corners))
 
 
 # =============================================================================
@@ -192,9 +201,10 @@ def candidates(settings):
 def choose(spreads, law, i_ref, fixed, target):
     """Least-area candidate whose worst step has a 3-sigma DNL within the target.
 
-    spreads maps (w, l) to the relative unit current spread. Equal areas
-    keep the candidate listed first. Returns the chosen (w, l), its
-    entries and a row of figures for every candidate.
+    spreads maps (w, l) to the relative unit current spread, the greatest
+    over the corners. Equal areas keep the candidate listed first. Returns
+    the chosen (w, l), its entries and a row of figures for every
+    candidate.
     """
     rows = []
     best = None
@@ -222,7 +232,7 @@ def read_settings(section, path):
     for key in KEYS:
         if key not in section:
             raise MillraceError(f"{path}: dac.{key} is missing")
-    for key in ("dnl_3sigma", "drain_v", "temp"):
+    for key in ("dnl_3sigma", "drain_v"):
         value = section[key]
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise MillraceError(f"{path}: dac.{key} must be a number, got {value!r}")

@@ -487,26 +487,42 @@ def _dac_fixed(sizes):
     return fixed
 
 
-def size_dac(law, conditions, sizes, settings, out=print, jobs=None, folder=None):
-    """Least-area DAC for a gain law: a Monte Carlo run of every unit candidate, then the choice.
+def dac_corners(corners, rows):
+    """Corners of the specification's dac_dnl row, where the unit spread is taken."""
+    row = rows.get("dac_dnl")
+    if row is None or not row.get("corners"):
+        raise MillraceError("the specification's dac_dnl row names no corners for the DAC sizing")
+    named = {corner.name: corner for corner in corners}
+    missing = [name for name in row["corners"] if name not in named]
+    if missing:
+        raise MillraceError(f"the dac_dnl row names corner {missing[0]}, which the specification does not define")
+    return [named[name] for name in row["corners"]]
+
+
+def size_dac(law, conditions, sizes, settings, corners, out=print, jobs=None, folder=None):
+    """Least-area DAC for a gain law: Monte Carlo runs of every unit candidate, then the choice.
 
     Returns the gain_dac entries, the chosen candidate's row and the rows
-    of every candidate.
+    of every candidate, each with the corner of its greatest spread.
     """
     fixed = _dac_fixed(sizes)
     found = settings["dac"]
     grid = dac.candidates(found)
     i_ref = dac_reference(conditions, sizes)
     start = time.monotonic()
-    spreads = dac.sweep(grid, law["i_unit"], i_ref, found, jobs=jobs, folder=folder)
-    _, entries, rows = dac.choose(dict(zip(grid, spreads)), law, i_ref, fixed, found["dnl_3sigma"])
+    spreads = dac.sweep(grid, law["i_unit"], i_ref, found, corners, jobs=jobs, folder=folder)
+    worst = np.argmax(spreads, axis=1)
+    _, entries, rows = dac.choose(dict(zip(grid, spreads.max(axis=1))), law, i_ref, fixed, found["dnl_3sigma"])
+    for row, index in zip(rows, worst):
+        row["corner"] = corners[int(index)].name
     chosen = next(row for row in rows if row["w"] == entries["unit"]["w"] and row["l"] == entries["unit"]["l"])
     out(f"size: DAC unit {chosen['w']:g} um by {chosen['l']:g} um of {len(grid)} candidates, 3-sigma DNL "
-        f"{chosen['dnl_3sigma']:.3f} LSB, {found['samples']} units a candidate, {time.monotonic() - start:.0f} s")
+        f"{chosen['dnl_3sigma']:.3f} LSB at {chosen['corner']}, {found['samples']} units a run, "
+        f"{time.monotonic() - start:.0f} s")
     return entries, chosen, rows
 
 
-def check_dac(law, conditions, sizes, settings, jobs=None, folder=None):
+def check_dac(law, conditions, sizes, settings, corners, jobs=None, folder=None):
     """The committed DAC's problems against the law, and its unit's 3-sigma DNL from one Monte Carlo run."""
     fixed = _dac_fixed(sizes)
     found = settings["dac"]
@@ -521,8 +537,8 @@ def check_dac(law, conditions, sizes, settings, jobs=None, folder=None):
             got = fixed.get(name, {}).get(key)
             if got is None or (got != value if isinstance(value, str) else abs(got - value) > 1e-9):
                 problems.append(f"{dac.CELL}.{name}.{key} is {got!r} where the unit and the law give {value!r}")
-    spread = dac.sweep([(float(unit["w"]), float(unit["l"]))], law["i_unit"], i_ref, found, jobs=jobs,
-                       folder=folder)[0]
+    spread = float(np.max(dac.sweep([(float(unit["w"]), float(unit["l"]))], law["i_unit"], i_ref, found, corners,
+                                    jobs=jobs, folder=folder)))
     dnl = dac.dnl_3sigma(spread)
     if dnl > found["dnl_3sigma"]:
         problems.append(f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the {found['dnl_3sigma']:g} LSB "
@@ -650,7 +666,8 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         cell, name, field = key.split(".")
         sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
     sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
-    dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings, out)
+    dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings,
+                                                 dac_corners(corners, rows), out)
     sized[dac.CELL] = dac_entries
     recorded = predictions(figures, corners, design, dac_entries, dac_chosen["dnl_3sigma"])
     header = [
@@ -698,13 +715,15 @@ def report_text(corners, worst, recorded, held, margin, problem, single, whole, 
         lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
     found = settings["dac"]
     lines += ["", "## Gain DAC unit", "",
-              f"Relative current spread of {found['samples']} units of each size at tt and {found['temp']:g} C "
-              f"with the kit's mismatch (seed {found['seed']}), and the 3-sigma DNL of the worst code step "
-              f"that follows. The least area within {found['dnl_3sigma']:g} LSB is chosen.", "",
-              "| w um | l um | unit spread % | 3-sigma DNL LSB | DAC area um2 | within |", "|---|---|---|---|---|---|"]
+              f"Relative current spread of {found['samples']} units of each size with the kit's mismatch "
+              f"(seed {found['seed']}), the greatest over the corners of the dac_dnl row, and the 3-sigma DNL "
+              f"of the worst code step that follows. The least area within {found['dnl_3sigma']:g} LSB is "
+              "chosen.", "",
+              "| w um | l um | unit spread % | at | 3-sigma DNL LSB | DAC area um2 | within |",
+              "|---|---|---|---|---|---|---|"]
     for row in dac_rows:
-        lines.append(f"| {row['w']:g} | {row['l']:g} | {100 * row['sigma_unit']:.2f} | {row['dnl_3sigma']:.3f} "
-                     f"| {row['area_um2']:.0f} | {'yes' if row['meets'] else 'no'} |")
+        lines.append(f"| {row['w']:g} | {row['l']:g} | {100 * row['sigma_unit']:.2f} | {row['corner']} "
+                     f"| {row['dnl_3sigma']:.3f} | {row['area_um2']:.0f} | {'yes' if row['meets'] else 'no'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -720,7 +739,7 @@ def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, cond
     figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
     margin = margins(figures, held)
     problems = [f"constraint missed: {miss}" for miss in _misses(margin, held, figures, corners)]
-    dac_problems, dnl = check_dac(law, conditions, committed, settings)
+    dac_problems, dnl = check_dac(law, conditions, committed, settings, dac_corners(corners, rows))
     problems += dac_problems
 
     recorded = sizes.predicted(sizes_path)

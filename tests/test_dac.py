@@ -7,9 +7,11 @@ import math
 import numpy as np
 import pytest
 
-from millrace import MillraceError, area, dac, optimize, sizes
+from millrace import MillraceError, area, bench, core, dac, optimize, sizes
 
 SETTINGS = optimize.read_settings()
+TT = core.Corner("tt", "tt", 1.8, 27.0, "typical", "typical")
+FF_COLD = core.Corner("ff_cold", "ff", 1.98, -40.0, "low", "low")
 LAW = {"i_bleed": 1.92e-6, "i_unit": 0.55e-6}
 I_REF = 20e-6
 
@@ -178,7 +180,7 @@ def test_missing_dac_setting_fails():
 
 
 def test_settings_without_a_dac_table_fail(tmp_path):
-    text = optimize.SETTINGS_FILE.read_text().replace("[dac]", "[dac_off]")
+    text = optimize.SETTINGS_FILE.read_text().split("[dac]")[0]
     path = tmp_path / "sizing.toml"
     path.write_text(text)
     with pytest.raises(MillraceError, match=r"no \[dac\] table"):
@@ -190,9 +192,11 @@ def test_settings_without_a_dac_table_fail(tmp_path):
 # ============================================================================
 
 def test_deck_gives_every_unit_its_own_instance():
-    text = dac.mismatch_deck(0.6, 4.0, 36, I_REF, dict(SETTINGS["dac"], samples=3, seed=7), "kit.lib")
-    assert '.lib "kit.lib" tt_mm' in text
+    text = dac.mismatch_deck(0.6, 4.0, 36, I_REF, dict(SETTINGS["dac"], samples=3, seed=7), "kit.lib",
+                             "ff", 1.98, -40.0)
+    assert '.lib "kit.lib" ff_mm' in text
     assert ".option seed=7" in text
+    assert ".temp -40" in text and "vdd vdd 0 1.98" in text
     assert text.count("sky130_fd_pr__pfet_01v8 w=0.6 l=4.0 nf=1") == 3
     # the kit's w is the width of all the reference's fingers
     assert "w=21.6 l=4.0 nf=36" in text
@@ -200,37 +204,76 @@ def test_deck_gives_every_unit_its_own_instance():
 
 def test_same_seed_gives_the_same_spread_and_another_seed_another(tmp_path):
     found = dict(SETTINGS["dac"], samples=40)
-    first = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, jobs=1, folder=tmp_path)[0]
-    again = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, jobs=1, folder=tmp_path)[0]
-    other = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, dict(found, seed=found["seed"] + 1), jobs=1,
-                      folder=tmp_path)[0]
+    first = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, [TT], jobs=1, folder=tmp_path)[0, 0]
+    again = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, found, [TT], jobs=1, folder=tmp_path)[0, 0]
+    other = dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, dict(found, seed=found["seed"] + 1), [TT], jobs=1,
+                      folder=tmp_path)[0, 0]
     assert first == again
     assert first != other
     # a 0.6 um by 4 um unit near half a microamp spreads by a few percent
     assert 0.005 < first < 0.1
 
 
+def test_sweep_keeps_candidates_and_corners_apart(tmp_path):
+    found = dict(SETTINGS["dac"], samples=40)
+    both = dac.sweep([(0.6, 2.0), (0.6, 8.0)], LAW["i_unit"], I_REF, found, [TT, FF_COLD], jobs=2,
+                     folder=tmp_path)
+    assert both.shape == (2, 2)
+    # the longer unit spreads less at both corners
+    assert np.all(both[1] < both[0])
+    alone = dac.sweep([(0.6, 8.0)], LAW["i_unit"], I_REF, found, [FF_COLD], jobs=1, folder=tmp_path)
+    assert alone[0, 0] == both[1, 1]
+
+
+def test_sweep_without_corners_fails():
+    with pytest.raises(MillraceError, match="at least one corner"):
+        dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, SETTINGS["dac"], [])
+
+
+def test_dac_corners_follow_the_row():
+    corners, rows = optimize.read_spec()
+    assert [corner.name for corner in optimize.dac_corners(corners, rows)] == ["tt", "ss_hot", "ff_cold"]
+
+
+@pytest.mark.parametrize("row, message", [
+    ({"figure": "dac.dnl_lsb", "min": -0.5, "corners": ()}, "names no corners"),
+    ({"figure": "dac.dnl_lsb", "min": -0.5, "corners": ("tt", "nokit_corner")}, "corner nokit_corner"),
+])
+def test_dac_corners_of_a_bad_row_fail(row, message):
+    corners, rows = optimize.read_spec()
+    with pytest.raises(MillraceError, match=message):
+        optimize.dac_corners(corners, dict(rows, dac_dnl=row))
+
+
 def test_committed_dac_agrees_with_its_law(tmp_path):
-    from millrace import bench
     committed = sizes.load()
-    problems, dnl = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS,
+    problems, dnl = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS, [TT],
                                        jobs=1, folder=tmp_path)
     assert problems == []
     assert dnl <= SETTINGS["dac"]["dnl_3sigma"]
 
 
 def test_a_bleed_off_its_law_is_found(tmp_path):
-    from millrace import bench
     committed = sizes.load()
     committed["gain_dac"]["bleed"] = dict(committed["gain_dac"]["bleed"], w=3.0)
-    problems, _ = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS,
+    problems, _ = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS, [TT],
                                      jobs=1, folder=tmp_path)
     assert any("gain_dac.bleed.w is 3.0" in problem for problem in problems)
 
 
 def test_a_mirror_other_than_the_models_sink_fails():
-    from millrace import bench
     committed = sizes.load()
     committed["gain_dac"]["mirror"] = dict(committed["gain_dac"]["mirror"], nf=3)
     with pytest.raises(MillraceError, match="model reads as the DAC's sink"):
-        optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS)
+        optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS, [TT])
+
+
+def test_a_unit_over_the_target_is_found(tmp_path):
+    committed = sizes.load()
+    law = sizes.gain_code()
+    i_ref = optimize.dac_reference(bench.load_conditions(), committed)
+    committed["gain_dac"] = dac.devices(0.42, 2.0, law, i_ref, committed["gain_dac"])
+    problems, dnl = optimize.check_dac(law, bench.load_conditions(), committed, SETTINGS, [TT], jobs=1,
+                                       folder=tmp_path)
+    assert dnl > SETTINGS["dac"]["dnl_3sigma"]
+    assert problems == [f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the 0.25 LSB that the sizing holds"]
