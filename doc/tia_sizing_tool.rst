@@ -17,7 +17,9 @@ a whole population of candidates at once (``millrace.core``, with the
 population lookups of ``millrace.lookup``). Each corner takes the tables of
 its process and temperature, with sf and fs taking the ss and ff tables
 crosswise, and the ``res_high_po`` and ``cap_mim_m3_1`` values of its
-``res`` and ``cap`` corner from the passive table.
+``res`` and ``cap`` corner from the passive table. Of ``gain_dac`` the model
+reads the output nfet of the mirror, which sinks ``idac``, and the current
+that the DAC draws; the DAC's units are sized apart (section 6).
 
 1.1 Operating point
 -------------------
@@ -332,7 +334,91 @@ the tool's sizes (``signoff run`` whole, SIGNOFF OPEN with only the
 extracted items open). The stretch row ``zt_max_code`` falls from 72.5 to
 70.4 dBOhm, because nothing holds it and the leg resistor shrank.
 
-6. Not Run and Open Points
+6. Gain DAC
+===========
+
+6.1 Unit sizing
+---------------
+
+``millrace size`` sizes the DAC after the search, at the gain law that the
+search chose (``millrace.dac``). The DAC mirrors the copy of the bias
+current that ``tia_bias`` sends out on ``ref_dac`` (20 uA) into a pfet
+diode of whole unit fingers, and from it into 15 one-finger unit pfets,
+bit i owning 2^i of them, and a bleed pfet of unit length. The reference
+has round(20 uA / I_unit) fingers, 36 at the committed 0.55 uA, and the
+bleed is one finger of the unit's width times I_bleed / I_unit. The nfet
+switches, inverters and the output mirror keep their sizes. The mirror is
+the 4 um by 0.5 um, two-finger nfet that the model reads as the sink, and
+the tool stops where the sizes file holds another.
+
+A common error of the reference or of the nfet mirror scales every code
+alike and leaves the endpoint DNL as it is, so only the spread of the units
+matters. The tool takes it from Monte Carlo runs of the kit's mismatch
+sections: one run for each candidate unit and each corner of the
+``dac_dnl`` row (tt, ss_hot and ff_cold), with the reference diode at
+20 uA and 300 unit instances at its gate, their drains at 0.6 V, and one
+fixed seed. The relative spread of the 300 currents, the greatest over the
+three corners, gives the spread of each code step by linear propagation:
+the step from code k to k + 1 adds the units whose bit sets, takes away
+those whose bit clears, and every unit also loses 1/15 through the
+endpoint LSB. The step from 7 to 8 is the worst, with a spread of
+sqrt(3360/225) = 3.86 times that of one unit. The tool picks the least DAC
+area whose 3-sigma DNL at that step is within 0.25 LSB, half the
+specification's 0.5 LSB, over a grid of widths 0.42 um to 1 um and lengths
+2 um to 8 um.
+
+The spreads of the ``make size`` run that wrote the committed sizes (its
+report, ``build/size/report.md``, lists every candidate) are listed below
+for the 0.42 um width. Every width gave the same spread within 10% at each
+length, because a wider unit at the same current sits deeper in weak
+inversion and its higher gm/ID undoes its larger gate. So the narrowest
+unit wins at every length, and the length alone sets the DNL. ff_cold
+spread most at every size, by about 15% over tt.
+
+========  ==============  ===============  ============
+Length    Unit spread     3-sigma DNL      DAC area
+========  ==============  ===============  ============
+2 um      5.56%           0.645 LSB        638 um2
+4 um      2.63%           0.305 LSB        989 um2
+5 um      2.16%           0.250 LSB        1164 um2
+6 um      1.83%           0.212 LSB        1340 um2
+8 um      1.41%           0.163 LSB        1691 um2
+========  ==============  ===============  ============
+
+The 5 um unit lies a hair above 0.25 LSB at ff_cold, so the tool took
+0.42 um by 6 um. The area of the DAC is 28% of the front end's 4819 um2,
+and the 36-finger reference is the largest part of it (section 7).
+
+6.2 Against the dac bench
+-------------------------
+
+The ``dac`` bench measures the DNL of the current into ``idac`` with the
+replica as its load, and sign-off runs it with 20 mismatch samples at each
+binding corner. In the run of ``signoff run`` on these sizes, the step from
+7 to 8 had the greatest spread at every corner, as the propagation says:
+a sample standard deviation of 0.064 LSB at tt, 0.058 LSB at ss_hot and
+0.074 LSB at ff_cold, against 0.071 LSB (0.212 / 3) from the tool at
+ff_cold. Twenty samples leave about 16% of uncertainty on a standard
+deviation, so the two agree. The bench also shows a mean of -0.03 LSB at
+that step, which the propagation leaves out; it comes from the units' finite
+output conductance, since the steered units sit at the mirror's input and
+the dumped ones near ``vss``. The worst DNL of all 60 samples was -0.19 LSB
+at ff_cold.
+
+6.3 Supply current
+------------------
+
+The DAC draws its reference, its bleed and all 15 units from ``vdd`` at
+every code, since a set bit dumps its units to ``vss`` and does not turn
+them off. The model adds I_ref + I_bleed + 15 I_unit, with I_ref the
+``tia_bias`` copy at its drain voltage, to the supply current of every
+code: 0.030 mA at tt with the committed law. The ``frontend`` bench, now on
+the whole ``rx_frontend``, reads 1.609 mA at worst (ff_cold) against the
+model's 1.449 mA at ff_cold; before the DAC the two were 1.57 mA and
+1.42 mA (section 5), so the gap that the guard of 0.25 mA covers is about
+as it was.
+
+7. Not Run and Open Points
 ==========================
 
 The points below were not run or stay open.
@@ -343,9 +429,17 @@ The points below were not run or stay open.
 - The model was compared with the benches on the schematic only. The
   extracted netlists, and with them the sizing junction share of one half,
   wait for the layouts of every cell but ``tia_stage1``.
-- The gain DAC is not in the model. The supply current leaves it out, the
-  sink is the benches' kit nfet mirror, and ``vctrl`` noise takes that
-  mirror and the replica.
+- The search leaves the DAC's area out of its objective, so I_bleed and
+  I_unit are not traded against the reference and bleed fingers that they
+  cost. The DAC is sized after the search, at the law it chose (open item
+  ``millrace:tool:dac_sizing``). A smaller copy of the bias current into
+  the DAC's reference would shrink its 36 fingers, and was not tried.
+- The DAC's pfets are longer than the 2 um that the tables hold, so the
+  model reads the reference diode's source-gate voltage as a fixed 1.1 V
+  when it takes the current of the ``tia_bias`` copy. ``vctrl`` noise takes
+  the DAC's nfet mirror and the replica, not the unit array.
+- The DAC's unit spread comes from the Monte Carlo runs at the three
+  binding corners only, not at the six crossing corners.
 - ``vcm`` is not a variable of its own. The reference resistor sets it, with
   the follower's offset.
 - The 20-sample spreads were measured at the binding corners and applied at

@@ -189,6 +189,15 @@ def sweep(candidates, i_unit, i_ref, settings, corners, jobs=None, folder=None, 
     return np.array(found, float).reshape(len(candidates), len(corners))
 
 
+def greatest_spread(spreads, corners):
+    """Greatest spread of each candidate over the corners, and the corner name where it lies."""
+    spreads = np.asarray(spreads, float)
+    if spreads.ndim != 2 or spreads.shape[1] != len(corners) or not np.all(np.isfinite(spreads)):
+        raise MillraceError(f"dac: spreads of shape {spreads.shape} do not match {len(corners)} corners")
+    where = np.argmax(spreads, axis=1)
+    return spreads.max(axis=1), [corners[int(index)].name for index in where]
+
+
 # =============================================================================
 # Least-area unit
 # =============================================================================

@@ -511,10 +511,10 @@ def size_dac(law, conditions, sizes, settings, corners, out=print, jobs=None, fo
     i_ref = dac_reference(conditions, sizes)
     start = time.monotonic()
     spreads = dac.sweep(grid, law["i_unit"], i_ref, found, corners, jobs=jobs, folder=folder)
-    worst = np.argmax(spreads, axis=1)
-    _, entries, rows = dac.choose(dict(zip(grid, spreads.max(axis=1))), law, i_ref, fixed, found["dnl_3sigma"])
-    for row, index in zip(rows, worst):
-        row["corner"] = corners[int(index)].name
+    greatest, where = dac.greatest_spread(spreads, corners)
+    _, entries, rows = dac.choose(dict(zip(grid, greatest)), law, i_ref, fixed, found["dnl_3sigma"])
+    for row, name in zip(rows, where):
+        row["corner"] = name
     chosen = next(row for row in rows if row["w"] == entries["unit"]["w"] and row["l"] == entries["unit"]["l"])
     out(f"size: DAC unit {chosen['w']:g} um by {chosen['l']:g} um of {len(grid)} candidates, 3-sigma DNL "
         f"{chosen['dnl_3sigma']:.3f} LSB at {chosen['corner']}, {found['samples']} units a run, "
@@ -537,8 +537,9 @@ def check_dac(law, conditions, sizes, settings, corners, jobs=None, folder=None)
             got = fixed.get(name, {}).get(key)
             if got is None or (got != value if isinstance(value, str) else abs(got - value) > 1e-9):
                 problems.append(f"{dac.CELL}.{name}.{key} is {got!r} where the unit and the law give {value!r}")
-    spread = float(np.max(dac.sweep([(float(unit["w"]), float(unit["l"]))], law["i_unit"], i_ref, found, corners,
-                                    jobs=jobs, folder=folder)))
+    spreads = dac.sweep([(float(unit["w"]), float(unit["l"]))], law["i_unit"], i_ref, found, corners, jobs=jobs,
+                        folder=folder)
+    spread = float(dac.greatest_spread(spreads, corners)[0][0])
     dnl = dac.dnl_3sigma(spread)
     if dnl > found["dnl_3sigma"]:
         problems.append(f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the {found['dnl_3sigma']:g} LSB "
@@ -686,7 +687,8 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     _atomic_write(report_path, report)
     _atomic_write(sizes_path, text)
     out("\n".join(figure_table(corners, worst)))
-    out(f"size: area {recorded['area_um2']:.0f} um2 against {float(design_area(base)[0]):.0f} um2 before, "
+    out(f"size: area {recorded['area_um2']:.0f} um2 with the DAC; the search's {float(design_area(design)[0]):.0f} um2 "
+        f"without it against {float(design_area(base)[0]):.0f} um2 before, "
         f"{problem.evaluations} candidates in {elapsed:.0f} s, sizes written to {sizes_path}, "
         f"report to {report_path}")
 

@@ -225,6 +225,22 @@ def test_sweep_keeps_candidates_and_corners_apart(tmp_path):
     assert alone[0, 0] == both[1, 1]
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_greatest_spread_in_either_order(order):
+    corners = [TT, FF_COLD][::order]
+    spreads = np.array([[0.02, 0.03][::order], [0.05, 0.04][::order]])
+    greatest, where = dac.greatest_spread(spreads, corners)
+    assert greatest.tolist() == [0.03, 0.05]
+    assert where == ["ff_cold", "tt"]
+
+
+def test_spreads_that_miss_a_corner_fail():
+    with pytest.raises(MillraceError, match="do not match 2 corners"):
+        dac.greatest_spread(np.array([[0.02]]), [TT, FF_COLD])
+    with pytest.raises(MillraceError, match="do not match"):
+        dac.greatest_spread(np.array([[0.02, float("nan")]]), [TT, FF_COLD])
+
+
 def test_sweep_without_corners_fails():
     with pytest.raises(MillraceError, match="at least one corner"):
         dac.sweep([(0.6, 4.0)], LAW["i_unit"], I_REF, SETTINGS["dac"], [])

@@ -291,6 +291,22 @@ def test_headroom_constraint_catches_a_starved_replica(model):
     assert np.argmin(figures["vctrl_margin_v"][:, 0]) == 3       # ss_cold, the lowest vcm and highest threshold
 
 
+def test_supply_current_holds_the_dac_against_a_hand_sum(model):
+    # Hand sum of the DAC's draw at the committed law: the 1:1 copy of the
+    # 20 uA bias into its reference, 1.92 uA of bleed and 15 units of
+    # 0.55 uA, 30.17 uA at every code.
+    figures, _ = changed(model)
+    op = figures["op"]
+    assert np.all(np.abs(op["i_dac_ref"][:, 0] / 20e-6 - 1) < 0.05)
+    rest = (model["conditions"]["ibias"] + op["i_vref"] + op["i_level"]
+            + sum(stage["i_tail"] + stage["i_cmfb"] for stage in op["stages"]))[:, 0]
+    idd = np.asarray(figures["idd_ma"])[:, 0] * 1e-3
+    leg = np.asarray(figures["leg"]["i_pass"])[:, 0][:, list(core.CASE_CODES)]
+    dac = idd - rest[:, None] - leg
+    hand = 20e-6 + 1.92e-6 + 15 * 0.55e-6
+    assert np.allclose(dac, hand, rtol=0.05)
+
+
 def test_step_constraint_catches_steps_below_a_tenth_of_a_db(model):
     figures, found = changed(model, gain_code__i_unit=0.2e-6, gain_code__i_bleed=4e-6)
     assert np.min(figures["gain_step_db"]) < optimize.LEAST_STEP

@@ -1,10 +1,10 @@
 # millrace-sizer
 
-millrace-sizer is the analog front end of an integrated optical receiver on the SKY130 1.8 V devices, together with the Python tool that sizes it. The front end, `rx_frontend`, is a differential shunt-feedback transimpedance amplifier with a three-stage core, two pfet-triode and poly feedback legs, an on-chip dummy input capacitor and a 4-bit gain DAC. The tool builds gm/ID tables from ngspice, encodes the shunt-feedback equations of the thesis "Equalizer for an Integrated Optical Receiver in 65nm CMOS" (section 2.2.1), and sizes the block for least area against the locked specification. Each cell has an xschem schematic and a Magic Tcl layout generator, and the block is signed off with the machine's `signoff` command.
+millrace-sizer is the analog front end of an integrated optical receiver on the SKY130 1.8 V devices, together with the Python tool that sizes it. The front end, `rx_frontend`, is a differential shunt-feedback transimpedance amplifier with a three-stage core, two pfet-triode and poly feedback legs, an on-chip dummy input capacitor and a 4-bit gain DAC. The tool builds gm/ID tables from ngspice, encodes the shunt-feedback equations of the thesis "Equalizer for an Integrated Optical Receiver in 65nm CMOS" (section 2.2.1), and sizes the block for least area against the locked specification. Each cell has an xschem schematic, `tia_stage1` has a Magic Tcl layout generator so far, and the block is signed off with the machine's `signoff` command.
 
 ## 1. Status
 
-The TIA is drawn on the schematic and sized by the tool: the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback` and the dummy input capacitor `input_dummy_cap`. `millrace size` sizes them for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins, and writes `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop` and `settle` hold every TIA row and the own rows on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The gain DAC is not drawn yet, so the benches sink the DAC current through a kit nfet mirror fed from its own supply, and `gain_dac` and the whole `rx_frontend` are not built yet. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches and the sizing results are in the note Least-Area Sizing of the TIA.
+The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the TIA for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. It then sizes the DAC's unit pfet at the gain law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within half the limit, and writes both into `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
 
 ## 2. Tools
 
@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, prints the predicted figures at every corner and writes the sizes into the schematics. The search evaluates each population on every core, and takes under 5 minutes on two cores once the tables exist. The same inputs give the same sizes on any number of cores.
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. The search evaluates each population on every core, and takes under 5 minutes on two cores once the tables exist. The same inputs give the same sizes on any number of cores.
 
 ```
 make size
@@ -42,17 +42,18 @@ The views include two parameter files for the benches, which `millrace annotate`
 | File | Contents |
 |---|---|
 | `build/bench/params.spice` | `.param` lines of `cpd`, `cload`, `ibias`, `idac_K` and `ipd_K` for each code K from 0 to 15, `f_low`, `f_high` and `f_zt`, for `.include` in a deck |
-| `build/bench/codes.inc` | ngspice control lines that compose the vectors `idac_code` and `ipd_code`, code 0 first, for `.include` inside `.control` |
+| `build/bench/codes.inc` | ngspice control lines that compose the vectors `idac_code`, `ipd_code` and `bit0_code` to `bit3_code`, code 0 first, for `.include` inside `.control` |
 
 The DAC current of code K is i_bleed + (15 - K) i_unit, and `ipd_K` is the greatest mean photocurrent of the code.
 
-The sign-off benches are plain ngspice decks in `benches/`. Each steps all 16 codes in one run, with no mean photocurrent and with the code's greatest, so that one run is one mismatch sample. They are listed below.
+The sign-off benches are plain ngspice decks in `benches/`. Each steps all 16 codes in one run by altering the four bit sources of `gain_dac`, with no mean photocurrent and with the code's greatest, so that one run is one mismatch sample. They are listed below.
 
 | Bench | Cells | Prints |
 |---|---|---|
-| `frontend` | `tia_core`, `tia_feedback`, `input_dummy_cap` | `zt_dbohm`, `bw_mhz`, `noise_ua`, `idd_ma` and `out_cm_v` at every code, `gain_step_db` for every step, `zt_top_dbohm` at code 15, `vctrl_margin_v` at code 0 |
-| `loop` | the same, opened at the core gates by a probe | `pm_deg` at every code, `cm_loop_peak_db` at codes 0 and 15 |
-| `settle` | the core's cells wired as in `tia_core`, and the whole front end | `cm_pm_deg` of each stage's common-mode loop, `startup_settle_us` and `kick_settle_ns` |
+| `frontend` | `rx_frontend` | `zt_dbohm`, `bw_mhz`, `noise_ua`, `idd_ma` and `out_cm_v` at every code, `gain_step_db` for every step, `zt_top_dbohm` at code 15, `vctrl_margin_v` at code 0 |
+| `loop` | `tia_core`, `tia_feedback`, `input_dummy_cap` and `gain_dac`, opened at the core gates by a probe | `pm_deg` at every code, `cm_loop_peak_db` at codes 0 and 15 |
+| `settle` | the core's cells wired as in `tia_core` with the DAC, and the front end's four cells | `cm_pm_deg` of each stage's common-mode loop, `startup_settle_us` and `kick_settle_ns` |
+| `dac` | the front end's four cells, the DAC's output through a 0 V source into the replica | `dnl_lsb` of every code step, with the endpoint LSB (I15 - I0)/15 |
 
 A bench runs alone with `signoff sim signoff/rx_frontend.toml BENCH --corner CORNER --schematic`.
 
