@@ -369,11 +369,12 @@ specification's 0.5 LSB, over a grid of widths 0.42 um to 1 um and lengths
 
 The spreads of the ``make size`` run that wrote the committed sizes (its
 report, ``build/size/report.md``, lists every candidate) are listed below
-for the 0.42 um width. Every width gave the same spread within 10% at each
-length, because a wider unit at the same current sits deeper in weak
-inversion and its higher gm/ID undoes its larger gate. So the narrowest
-unit wins at every length, and the length alone sets the DNL. ff_cold
-spread most at every size, by about 15% over tt.
+for the 0.42 um width. Every width from 0.42 um to 1 um gave the same
+spread within about 10% at each length, because a wider unit at the same
+current sits deeper in weak inversion and its higher gm/ID undoes its
+larger gate. So the narrowest unit wins at every length, and the length
+alone sets the DNL. ff_cold spread most at every size: an earlier run of
+the same sweep at tt alone gave 13% to 22% less at 0.42 um.
 
 ========  ==============  ===============  ============
 Length    Unit spread     3-sigma DNL      DAC area
@@ -386,8 +387,9 @@ Length    Unit spread     3-sigma DNL      DAC area
 ========  ==============  ===============  ============
 
 The 5 um unit lies a hair above 0.25 LSB at ff_cold, so the tool took
-0.42 um by 6 um. The area of the DAC is 28% of the front end's 4819 um2,
-and the 36-finger reference is the largest part of it (section 7).
+0.42 um by 6 um. The area of the DAC is 28% of the front end's 4819 um2.
+Of its footprint before the cell factor, the 15 units take 46% and the
+36-finger reference 36% (section 7).
 
 6.2 Against the dac bench
 -------------------------
@@ -400,10 +402,10 @@ a sample standard deviation of 0.064 LSB at tt, 0.058 LSB at ss_hot and
 0.074 LSB at ff_cold, against 0.071 LSB (0.212 / 3) from the tool at
 ff_cold. Twenty samples leave about 16% of uncertainty on a standard
 deviation, so the two agree. The bench also shows a mean of -0.03 LSB at
-that step, which the propagation leaves out; it comes from the units' finite
-output conductance, since the steered units sit at the mirror's input and
-the dumped ones near ``vss``. The worst DNL of all 60 samples was -0.19 LSB
-at ff_cold.
+that step, which the propagation leaves out. The steered units sit at the
+mirror's input and the dumped ones near ``vss``, so their output
+conductance is a likely cause; no run has separated it. The worst DNL of
+all 60 samples was -0.19 LSB at ff_cold.
 
 6.3 Supply current
 ------------------
