@@ -18,6 +18,9 @@ SETTINGS_FILE = ROOT / "design" / "sizing.toml"
 # area given to a candidate that misses a constraint, above any real design
 INFEASIBLE = 1e6
 
+# searches at most, each with the DAC unit that the one before chose
+DAC_PASSES = 3
+
 
 # =============================================================================
 # Variables
@@ -287,11 +290,16 @@ CAPACITORS = {("tia_bias", "compensation"), ("tia_feedback", "capacitor"), ("inp
 # =============================================================================
 
 class Problem:
-    """The model, the constraints and the area of candidates given as variable codes."""
+    """The model, the constraints and the area of candidates given as variable codes.
+
+    With dac = (unit, fixed entries, reference current) the area adds the
+    DAC's at each candidate's law, with that unit.
+    """
 
     def __init__(self, base, tables, conditions, held, settings, variables=VARIABLES,
-                 step_codes=core.STEP_CODES):
+                 step_codes=core.STEP_CODES, dac=None):
         self.base = base
+        self.dac = dac
         self.tables = tables
         self.conditions = conditions
         self.held = held
@@ -305,7 +313,14 @@ class Problem:
         design = design_from_codes(codes, self.base, self.variables)
         figures = core.evaluate(design, self.tables, self.conditions, step_codes=self.step_codes,
                                 junction=self.settings["model"]["junction"])
-        return design_area(design), shortfall(figures, self.held), margins(figures, self.held)
+        return self.area(design), shortfall(figures, self.held), margins(figures, self.held)
+
+    def area(self, design):
+        found = design_area(design)
+        if self.dac is not None:
+            unit, fixed, i_ref = self.dac
+            found = found + dac.law_area(design["gain_code.i_bleed"], design["gain_code.i_unit"], unit, fixed, i_ref)
+        return found
 
     def assess(self, codes, pool=None):
         """Area, total violation and the margins of candidates, (variables, candidates) codes.
@@ -617,7 +632,10 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     search_settings = settings["search"]
     generations = int(search_settings["generations"] if generations is None else generations)
     base = core.design_from_sizes(committed, law)
-    problem = Problem(base, tables, conditions, held, settings)
+    fixed = _dac_fixed(committed)
+    i_ref = dac_reference(conditions, committed)
+    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
+    problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
 
     # one model evaluation, timed for the generation count once the tables are loaded
     problem.assess(codes_from_design(base)[:, None])
@@ -636,29 +654,46 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
             f"no candidate meets every constraint yet, least shortfall {best / INFEASIBLE - 1:.4f}"
         out(f"size: {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
 
-    # The tables are loaded by now, so forked workers share them.
-    jobs = spice.cores()
-    pool = worker_pool(problem, jobs)
-    problem.pool = pool
-    start = time.monotonic()
-    try:
-        best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
-                      int(search_settings["polish_rounds"]), progress)
-    finally:
-        problem.pool = None
-        if pool is not None:
-            pool.close()
-            pool.join()
-    elapsed = time.monotonic() - start
+    # The search weighs the DAC's area with the unit of the sizes file, and
+    # the unit is sized after it at the law it chose. Where that unit
+    # differs, the search runs again with it, so that one run ends where a
+    # second would start.
+    for search_pass in range(1, DAC_PASSES + 1):
+        problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
+        # The tables are loaded by now, so forked workers share them.
+        jobs = spice.cores()
+        pool = worker_pool(problem, jobs)
+        problem.pool = pool
+        start = time.monotonic()
+        try:
+            best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
+                          int(search_settings["polish_rounds"]), progress)
+        finally:
+            problem.pool = None
+            if pool is not None:
+                pool.close()
+                pool.join()
+        elapsed = time.monotonic() - start
 
-    # the result at every code, as --check will see it
-    design = design_from_codes(best[:, None], base)
-    figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
-    margin = margins(figures, held)
-    misses = _misses(margin, held, figures, corners)
-    if misses:
-        raise MillraceError("the specification is infeasible for the tool: the best candidate misses "
-                            + "; ".join(misses) + ". Nothing was written.")
+        # the result at every code, as --check will see it
+        design = design_from_codes(best[:, None], base)
+        figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
+        margin = margins(figures, held)
+        misses = _misses(margin, held, figures, corners)
+        if misses:
+            raise MillraceError("the specification is infeasible for the tool: the best candidate misses "
+                                + "; ".join(misses) + ". Nothing was written.")
+        sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
+        dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings,
+                                                     dac_corners(corners, rows), out)
+        chosen_unit = {key: float(dac_entries["unit"][key]) for key in ("w", "l")}
+        if chosen_unit == unit:
+            break
+        out(f"size: pass {search_pass} searched with a DAC unit of {unit['w']:g} um by {unit['l']:g} um and "
+            f"chose {chosen_unit['w']:g} um by {chosen_unit['l']:g} um at its law, so the search runs again")
+        unit = chosen_unit
+    else:
+        raise MillraceError(f"the DAC unit still changed after {DAC_PASSES} searches. Nothing was written.")
 
     sized = {cell: {name: dict(entry) for name, entry in devices.items()} for cell, devices in committed.items()}
     for key, values in design.items():
@@ -666,9 +701,6 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
             continue
         cell, name, field = key.split(".")
         sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
-    sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
-    dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings,
-                                                 dac_corners(corners, rows), out)
     sized[dac.CELL] = dac_entries
     recorded = predictions(figures, corners, design, dac_entries, dac_chosen["dnl_3sigma"])
     header = [
@@ -683,26 +715,29 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     text = sizes.dumps(sized, sized_law, recorded, header)
     worst = corner_figures(figures)
     report = report_text(corners, worst, recorded, held, margin, problem, single, whole, generations,
-                         elapsed, rows, base, design, dac_rows, settings)
+                         elapsed, rows, base, design, dac_rows, settings, search_pass)
     _atomic_write(report_path, report)
     _atomic_write(sizes_path, text)
     out("\n".join(figure_table(corners, worst)))
-    out(f"size: area {recorded['area_um2']:.0f} um2 with the DAC; the search's {float(design_area(design)[0]):.0f} um2 "
-        f"without it against {float(design_area(base)[0]):.0f} um2 before, "
-        f"{problem.evaluations} candidates in {elapsed:.0f} s, sizes written to {sizes_path}, "
+    before = float(design_area(base)[0]) + dac.dac_area(committed[dac.CELL])
+    out(f"size: area {recorded['area_um2']:.0f} um2 with the DAC against {before:.0f} um2 before, "
+        f"{problem.evaluations} candidates in {elapsed:.0f} s of the last search, sizes written to {sizes_path}, "
         f"report to {report_path}")
 
 
 def report_text(corners, worst, recorded, held, margin, problem, single, whole, generations, elapsed, rows,
-                base, design, dac_rows, settings):
+                base, design, dac_rows, settings, passes=1):
     lines = ["# Sizing report", "",
-             f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 with the gain DAC. The "
-             f"search minimised the area without the DAC: {float(design_area(design)[0]):.1f} um2 "
-             f"(the sizes it started from: {float(design_area(base)[0]):.1f} um2).", "",
+             f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 with the gain DAC, of which "
+             f"the DAC {recorded['area_um2'] - float(design_area(design)[0]):.1f} um2 (the sizes it started "
+             f"from: {float(design_area(base)[0]):.1f} um2 without the DAC).", "",
              "## Search", "",
              f"- one model evaluation: {single * 1e3:.0f} ms; a population of "
              f"{int(problem.settings['search']['population']) * len(problem.variables)}: {whole:.1f} s",
-             f"- generations: {generations}, candidates evaluated: {problem.evaluations}, time: {elapsed:.0f} s",
+             f"- generations: {generations}, candidates evaluated: {problem.evaluations}, time: {elapsed:.0f} s "
+             "(the last search)",
+             f"- searches: {passes}, each weighing the DAC with the unit that the one before chose, the first "
+             "with the unit of the sizes file",
              "", "## Constraints", "",
              "| figure | bound held | least margin |", "|---|---|---|"]
     for figure, (kind, bound) in held.items():

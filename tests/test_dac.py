@@ -88,15 +88,23 @@ def test_garbled_currents_fail(currents, message):
 def test_reference_and_bleed_against_hand_values():
     # 20 uA / 0.55 uA = 36.4 units; 0.6 um x 1.92 / 0.55 = 2.0945 um, 2.095 on the grid
     assert dac.reference_fingers(I_REF, LAW["i_unit"]) == 36
-    assert dac.bleed_width(0.6, LAW["i_bleed"], LAW["i_unit"]) == pytest.approx(2.095)
+    assert dac.bleed_size(0.6, 4.0, LAW["i_bleed"], LAW["i_unit"]) == pytest.approx((2.095, 4.0))
     assert dac.reference_fingers(I_REF, 30e-6) == 1
+
+
+def test_a_bleed_below_the_least_width_grows_longer():
+    # 0.42 um x 0.64 / 0.68 = 0.395 um, below 0.42 um, so the bleed keeps
+    # 0.42 um and takes 5 um x 0.68 / 0.64 = 5.3125 um, 5.31 um on the grid
+    assert dac.bleed_size(0.42, 5.0, 0.64e-6, 0.68e-6) == pytest.approx((0.42, 5.31))
+    # just at the least width the length stays the unit's
+    assert dac.bleed_size(0.42, 5.0, 0.68e-6, 0.68e-6) == pytest.approx((0.42, 5.0))
 
 
 def test_bad_currents_fail():
     with pytest.raises(MillraceError):
         dac.reference_fingers(I_REF, 0.0)
     with pytest.raises(MillraceError):
-        dac.bleed_width(0.6, -1e-6, LAW["i_unit"])
+        dac.bleed_size(0.6, 4.0, -1e-6, LAW["i_unit"])
 
 
 def test_devices_keep_the_fixed_parts(fixed):
@@ -112,6 +120,26 @@ def test_devices_without_a_fixed_part_fail(fixed):
     partial = {name: entry for name, entry in fixed.items() if name != "mirror"}
     with pytest.raises(MillraceError, match="gain_dac.mirror"):
         dac.devices(0.5, 5.0, LAW, I_REF, partial)
+
+
+@pytest.mark.parametrize("law", [LAW, {"i_bleed": 3.1e-6, "i_unit": 1.2e-6}, {"i_bleed": 0.5e-6, "i_unit": 0.21e-6},
+                                 {"i_bleed": 0.64e-6, "i_unit": 0.68e-6}])
+def test_law_area_matches_the_devices(fixed, law):
+    unit = {"w": 0.42, "l": 6.0}
+    entries = dac.devices(unit["w"], unit["l"], law, I_REF, fixed)
+    found = dac.law_area(np.array([law["i_bleed"]]), np.array([law["i_unit"]]), unit, fixed, I_REF)
+    assert found[0] == pytest.approx(dac.dac_area(entries), rel=1e-12)
+
+
+def test_law_area_falls_with_fewer_reference_fingers(fixed):
+    unit = {"w": 0.42, "l": 6.0}
+    found = dac.law_area(np.array([1.92e-6, 1.92e-6]), np.array([0.55e-6, 1.1e-6]), unit, fixed, I_REF)
+    assert found[1] < found[0]
+
+
+def test_law_area_of_a_zero_current_fails(fixed):
+    with pytest.raises(MillraceError, match="above zero"):
+        dac.law_area(np.array([1e-6]), np.array([0.0]), {"w": 0.42, "l": 6.0}, fixed, I_REF)
 
 
 def test_supply_current_against_a_hand_sum():

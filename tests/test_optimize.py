@@ -370,6 +370,23 @@ def test_guards_cover_the_measured_pieces():
                 assert guard[row] >= error + spread, (path.name, row)
 
 
+def test_problem_with_the_dac_adds_its_area_at_each_law(model):
+    from millrace import dac, sizes
+    committed = sizes.load()
+    fixed = committed["gain_dac"]
+    unit = {key: fixed["unit"][key] for key in ("w", "l")}
+    i_ref = optimize.dac_reference(model["conditions"], committed)
+    plain = optimize.Problem(model["base"], model["tables"], model["conditions"], model["held"], SETTINGS)
+    joined = optimize.Problem(model["base"], model["tables"], model["conditions"], model["held"], SETTINGS,
+                              dac=(unit, fixed, i_ref))
+    design = {key: np.repeat(value, 2) for key, value in model["base"].items()}
+    design["gain_code.i_unit"] = np.array([0.55e-6, 1.0e-6])
+    extra = joined.area(design) - plain.area(design)
+    for index in range(2):
+        law = {"i_bleed": design["gain_code.i_bleed"][index], "i_unit": design["gain_code.i_unit"][index]}
+        assert extra[index] == pytest.approx(dac.dac_area(dac.devices(unit["w"], unit["l"], law, i_ref, fixed)))
+
+
 def test_a_pool_of_workers_gives_the_serial_results_exactly(model):
     problem = optimize.Problem(model["base"], model["tables"], model["conditions"], model["held"], SETTINGS)
     generator = np.random.default_rng(3)

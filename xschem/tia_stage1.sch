@@ -94,14 +94,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 660 -300 0 0 {name=R1
 W=0.69
-L=1.435
+L=1.385
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 780 -300 0 0 {name=R2
 W=0.69
-L=1.435
+L=1.385
 model=res_high_po
 spiceprefix=X
 mult=1
