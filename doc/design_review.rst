@@ -295,18 +295,18 @@ listed below with their cover.
      - idac(k) = I_bleed + (15 - k) I_unit, with both in the sizes file.
      - ``millrace annotate`` writes the code currents of the law from the
        ``[gain_code]`` table of the sizes file. ``millrace size`` sizes
-       I_bleed and I_unit with the TIA, then sizes the DAC unit at that law
-       from Monte Carlo runs of the kit's mismatch sections, and writes the
-       reference, unit and bleed pfets of ``gain_dac`` into the same sizes
-       file (``millrace.dac``, tested in ``tests/test_dac.py``).
-       ``millrace size --check`` in CI fails where the committed DAC
-       differs from its law or its unit misses the DNL it is sized for
-       (``test_a_bleed_off_its_law_is_found``,
+       I_bleed and I_unit with the TIA, weighing the DAC's area at each law,
+       then sizes the DAC unit at that law from Monte Carlo runs of the
+       kit's mismatch sections, and searches again where the unit changed.
+       It writes the reference, unit and bleed pfets of ``gain_dac`` into
+       the same sizes file (``millrace.dac``, tested in
+       ``tests/test_dac.py``). ``millrace size --check`` in CI fails where
+       the committed DAC differs from its law or its unit misses the DNL it
+       is sized for (``test_a_bleed_off_its_law_is_found``,
        ``test_a_unit_over_the_target_is_found``). ``make size`` on a clean
-       clone reproduced the committed sizes with the DAC. ``dac_dnl/schematic``
-       is gated with 20 samples at tt, ss_hot and ff_cold. Not yet: the
-       search weighs no DAC area against I_bleed and I_unit (open item
-       ``millrace:tool:dac_sizing``), and ``dac_dnl`` after extraction.
+       clone reproduced the committed sizes with the DAC.
+       ``dac_dnl/schematic`` is gated with 20 samples at tt, ss_hot and
+       ff_cold. Not yet: ``dac_dnl`` after extraction.
    * - 13
      - medium
      - Two photocurrent cases and two probe injections per code push a

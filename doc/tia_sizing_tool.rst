@@ -340,13 +340,13 @@ extracted items open). The stretch row ``zt_max_code`` falls from 72.5 to
 6.1 Unit sizing
 ---------------
 
-``millrace size`` sizes the DAC after the search, at the gain law that the
-search chose (``millrace.dac``). The DAC mirrors the copy of the bias
-current that ``tia_bias`` sends out on ``ref_dac`` (20 uA) into a pfet
-diode of whole unit fingers, and from it into 15 one-finger unit pfets,
-bit i owning 2^i of them, and a bleed pfet of unit length. The reference
-has round(20 uA / I_unit) fingers, 36 at the committed 0.55 uA, and the
-bleed is one finger of the unit's width times I_bleed / I_unit. The nfet
+The DAC mirrors the copy of the bias current that ``tia_bias`` sends out on
+``ref_dac`` (20 uA) into a pfet diode of whole unit fingers, and from it
+into 15 one-finger unit pfets, bit i owning 2^i of them, and a bleed pfet
+(``millrace.dac``). The reference has round(20 uA / I_unit) fingers, and
+the bleed has the unit's width over length times I_bleed / I_unit: the
+unit's length and a width in proportion, or the kit's least width of
+0.42 um and a longer length where that width would be below it. The pfet
 switches, inverters and the output mirror keep their sizes. The mirror is
 the 4 um by 0.5 um, two-finger nfet that the model reads as the sink, and
 the tool stops where the sizes file holds another.
@@ -367,58 +367,97 @@ area whose 3-sigma DNL at that step is within 0.25 LSB, half the
 specification's 0.5 LSB, over a grid of widths 0.42 um to 1 um and lengths
 2 um to 8 um.
 
+The search adds the DAC's area at each candidate's I_bleed and I_unit,
+with the unit of the sizes file, so that it trades the reference fingers
+and the bleed against the TIA. The unit is then sized at the law that the
+search chose, and where it differs from the one the search used, the
+search runs again with it, up to three times. The first run of this step
+started from a 0.42 um by 6 um unit, moved the law from 1.92 uA and
+0.55 uA to 0.64 uA and 0.68 uA, and found 0.42 um by 5 um enough at that
+law, so it searched again. With the bleed then grown longer below the
+least width, the next ``make size`` kept that unit in one search, with
+I_bleed and I_unit both 0.68 uA: 29 reference fingers and a bleed equal to
+one unit.
+
 The spreads of the ``make size`` run that wrote the committed sizes (its
 report, ``build/size/report.md``, lists every candidate) are listed below
 for the 0.42 um width. Every width from 0.42 um to 1 um gave the same
 spread within about 10% at each length, because a wider unit at the same
 current sits deeper in weak inversion and its higher gm/ID undoes its
 larger gate. So the narrowest unit wins at every length, and the length
-alone sets the DNL. ff_cold spread most at every size: an earlier run of
-the same sweep at tt alone gave 13% to 22% less at 0.42 um.
+alone sets the DNL. ff_cold spread most at every size.
 
 ========  ==============  ===============  ============
 Length    Unit spread     3-sigma DNL      DAC area
 ========  ==============  ===============  ============
-2 um      5.56%           0.645 LSB        638 um2
-4 um      2.63%           0.305 LSB        989 um2
-5 um      2.16%           0.250 LSB        1164 um2
-6 um      1.83%           0.212 LSB        1340 um2
-8 um      1.41%           0.163 LSB        1691 um2
+2 um      5.03%           0.584 LSB        591 um2
+3 um      3.24%           0.375 LSB        748 um2
+4 um      2.37%           0.275 LSB        905 um2
+5 um      1.95%           0.226 LSB        1061 um2
+6 um      1.65%           0.191 LSB        1218 um2
+8 um      1.27%           0.147 LSB        1531 um2
 ========  ==============  ===============  ============
 
-The 5 um unit lies a hair above 0.25 LSB at ff_cold, so the tool took
-0.42 um by 6 um. The area of the DAC is 28% of the front end's 4819 um2.
-Of its footprint before the cell factor, the 15 units take 46% and the
-36-finger reference 36% (section 7).
+The DAC takes 1078 um2 of the front end's 4572 um2. Of its footprint before
+the cell factor, the 15 units take 49% and the 29-finger reference 31%.
+Against the DAC sized after a search that left its area out (0.42 um by
+6 um at 1.92 uA and 0.55 uA, 1340 um2 of 4819 um2, with the nfet switches
+of section 6.3), the front end is 247 um2 smaller, while the TIA's own
+area rose by 15 um2.
 
 6.2 Against the dac bench
 -------------------------
 
 The ``dac`` bench measures the DNL of the current into ``idac`` with the
 replica as its load, and sign-off runs it with 20 mismatch samples at each
-binding corner. In the run of ``signoff run`` on these sizes, the step from
-7 to 8 had the greatest spread at every corner, as the propagation says:
-a sample standard deviation of 0.064 LSB at tt, 0.058 LSB at ss_hot and
-0.074 LSB at ff_cold, against 0.071 LSB (0.212 / 3) from the tool at
+binding corner. In the ``signoff run`` on the committed sizes, the step
+from 7 to 8 had the greatest spread at every corner, as the propagation
+says: a sample standard deviation of 0.069 LSB at tt, 0.064 LSB at ss_hot
+and 0.079 LSB at ff_cold, against 0.075 LSB (0.226 / 3) from the tool at
 ff_cold. Twenty samples leave about 16% of uncertainty on a standard
-deviation, so the two agree. The bench also shows a mean of -0.03 LSB at
-that step, which the propagation leaves out. The steered units sit at the
-mirror's input and the dumped ones near ``vss``, so their output
-conductance is a likely cause; no run has separated it. The worst DNL of
-all 60 samples was -0.19 LSB at ff_cold.
+deviation, so the two agree. The samples also have a mean of -0.04 LSB to
+-0.05 LSB at that step, which the propagation leaves out, while the
+nominal runs of every corner stay within -0.024 LSB to +0.036 LSB at every
+step. Its cause was not looked into. The worst DNL of all 60 samples was
+-0.21 LSB at ff_cold.
 
-6.3 Supply current
+6.3 Switches at the crossing corners
+------------------------------------
+
+The first drawing steered each bit's units with nfet switches, gates at
+``vdd`` or ``vss``. The comparison of section 2, run again on the sizes
+with the DAC and now with the ``dac`` bench at all nine corners, found the
+gain step from code 7 to 8 at ss_cold down to 0.017 dB against about
+0.09 dB for its neighbours, and ``signoff sim ... dac --corner ss_cold``
+read a DNL of -5.0 LSB in one of 20 samples, with 24 of the 300 steps
+outside 0.5 LSB. The nfet that passes a bit's units into the mirror's
+input has its source at that input, about 0.8 V, and its gate at 1.62 V,
+so at ss and -40 C it sits near its threshold, raised by the body effect,
+and cannot carry the eight units of bit 3. Their drain node rises until the
+units leave saturation, and the current of codes 0 to 7 falls short. The
+binding corners hide it, because ss_hot is hot and ff_cold fast.
+
+The switches are now pfets with their bodies at ``vdd``, each with its
+source at its unit node: the one into the mirror is on with its gate at
+``vss`` (bit clear), the one to ``vss`` with its gate at ``vdd`` (bit
+set). Its source-gate voltage is then the unit node's voltage itself,
+which may rise to ``vdd`` less the unit's saturation voltage. With the
+same 1 um by 0.15 um size, the nominal DNL lies within -0.024 LSB to
++0.036 LSB at all nine corners, and ss_cold with 20 samples reads
+-0.23 LSB to +0.08 LSB. Neither the tool nor ``dac_dnl`` (tt, ss_hot and
+ff_cold) sees the switches' headroom. The nominal ``dac`` runs at every
+corner are now part of ``studies/tool_sizing/benches.sh``.
+
+6.4 Supply current
 ------------------
 
 The DAC draws its reference, its bleed and all 15 units from ``vdd`` at
 every code, since a set bit dumps its units to ``vss`` and does not turn
 them off. The model adds I_ref + I_bleed + 15 I_unit, with I_ref the
 ``tia_bias`` copy at its drain voltage, to the supply current of every
-code: 0.030 mA at tt with the committed law. The ``frontend`` bench, now on
-the whole ``rx_frontend``, reads 1.609 mA at worst (ff_cold) against the
-model's 1.449 mA at ff_cold; before the DAC the two were 1.57 mA and
-1.42 mA (section 5), so the gap that the guard of 0.25 mA covers is about
-as it was.
+code: about 0.030 mA with the law of 1.92 uA and 0.55 uA, and 0.031 mA with
+the committed 0.68 uA and 0.68 uA. ``tests/test_optimize.py::test_supply_current_holds_the_dac_against_a_hand_sum``
+compares it with the hand sum.
 
 7. Not Run and Open Points
 ==========================
@@ -431,11 +470,10 @@ The points below were not run or stay open.
 - The model was compared with the benches on the schematic only. The
   extracted netlists, and with them the sizing junction share of one half,
   wait for the layouts of every cell but ``tia_stage1``.
-- The search leaves the DAC's area out of its objective, so I_bleed and
-  I_unit are not traded against the reference and bleed fingers that they
-  cost. The DAC is sized after the search, at the law it chose (open item
-  ``millrace:tool:dac_sizing``). A smaller copy of the bias current into
-  the DAC's reference would shrink its 36 fingers, and was not tried.
+- The DAC unit is not a variable of the search itself: searches and the
+  unit sizing take turns until the unit repeats. A smaller copy of the bias
+  current into the DAC's reference would shrink its 29 fingers, and was not
+  tried.
 - The DAC's pfets are longer than the 2 um that the tables hold, so the
   model reads the reference diode's source-gate voltage as a fixed 1.1 V
   when it takes the current of the ``tia_bias`` copy. ``vctrl`` noise takes

@@ -293,8 +293,8 @@ def test_headroom_constraint_catches_a_starved_replica(model):
 
 def test_supply_current_holds_the_dac_against_a_hand_sum(model):
     # Hand sum of the DAC's draw at the committed law: the 1:1 copy of the
-    # 20 uA bias into its reference, 1.92 uA of bleed and 15 units of
-    # 0.55 uA, 30.17 uA at every code.
+    # 20 uA bias into its reference, the bleed and 15 units (0.68 uA each
+    # at the time of writing, 30.9 uA in all) at every code.
     figures, _ = changed(model)
     op = figures["op"]
     assert np.all(np.abs(op["i_dac_ref"][:, 0] / 20e-6 - 1) < 0.05)
@@ -303,7 +303,7 @@ def test_supply_current_holds_the_dac_against_a_hand_sum(model):
     idd = np.asarray(figures["idd_ma"])[:, 0] * 1e-3
     leg = np.asarray(figures["leg"]["i_pass"])[:, 0][:, list(core.CASE_CODES)]
     dac = idd - rest[:, None] - leg
-    hand = 20e-6 + 1.92e-6 + 15 * 0.55e-6
+    hand = 20e-6 + model["base"]["gain_code.i_bleed"][0] + 15 * model["base"]["gain_code.i_unit"][0]
     assert np.allclose(dac, hand, rtol=0.05)
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {gain_dac: binary-weighted pfet units steered into the idac mirror or to vss} 160 -620 0 0 0.4 0.4 {}
+T {gain_dac: binary-weighted pfet units steered by pfet switches into the idac mirror or to vss} 160 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=M1
 L=5
 W=12.18
@@ -209,30 +209,30 @@ C {devices/lab_pin.sym} 2160 -470 0 1 {name=l65 lab=vdd}
 C {devices/lab_pin.sym} 2160 -410 0 1 {name=l66 lab=u3}
 C {devices/lab_pin.sym} 2120 -440 0 0 {name=l67 lab=ref_dac}
 C {devices/lab_pin.sym} 2160 -440 0 1 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -300 0 0 {name=MS0
+C {sky130_fd_pr/pfet_01v8.sym} 460 -300 0 0 {name=MS0
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 480 -330 0 1 {name=l69 lab=u0}
 C {devices/lab_pin.sym} 480 -270 0 1 {name=l70 lab=sum}
-C {devices/lab_pin.sym} 440 -300 0 0 {name=l71 lab=bb0}
-C {devices/lab_pin.sym} 480 -300 0 1 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -300 0 0 {name=MD0
+C {devices/lab_pin.sym} 440 -300 0 0 {name=l71 lab=b0}
+C {devices/lab_pin.sym} 480 -300 0 1 {name=l72 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 620 -300 0 0 {name=MD0
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -330 0 1 {name=l73 lab=u0}
 C {devices/lab_pin.sym} 640 -270 0 1 {name=l74 lab=vss}
-C {devices/lab_pin.sym} 600 -300 0 0 {name=l75 lab=b0}
-C {devices/lab_pin.sym} 640 -300 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 600 -300 0 0 {name=l75 lab=bb0}
+C {devices/lab_pin.sym} 640 -300 0 1 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -120 0 0 {name=MIP0
 L=0.15
 W=0.84
@@ -257,30 +257,30 @@ C {devices/lab_pin.sym} 640 -150 0 1 {name=l81 lab=bb0}
 C {devices/lab_pin.sym} 640 -90 0 1 {name=l82 lab=vss}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l83 lab=b0}
 C {devices/lab_pin.sym} 640 -120 0 1 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 940 -300 0 0 {name=MS1
+C {sky130_fd_pr/pfet_01v8.sym} 940 -300 0 0 {name=MS1
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 960 -330 0 1 {name=l85 lab=u1}
 C {devices/lab_pin.sym} 960 -270 0 1 {name=l86 lab=sum}
-C {devices/lab_pin.sym} 920 -300 0 0 {name=l87 lab=bb1}
-C {devices/lab_pin.sym} 960 -300 0 1 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 -300 0 0 {name=MD1
+C {devices/lab_pin.sym} 920 -300 0 0 {name=l87 lab=b1}
+C {devices/lab_pin.sym} 960 -300 0 1 {name=l88 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=MD1
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 -330 0 1 {name=l89 lab=u1}
 C {devices/lab_pin.sym} 1120 -270 0 1 {name=l90 lab=vss}
-C {devices/lab_pin.sym} 1080 -300 0 0 {name=l91 lab=b1}
-C {devices/lab_pin.sym} 1120 -300 0 1 {name=l92 lab=vss}
+C {devices/lab_pin.sym} 1080 -300 0 0 {name=l91 lab=bb1}
+C {devices/lab_pin.sym} 1120 -300 0 1 {name=l92 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -120 0 0 {name=MIP1
 L=0.15
 W=0.84
@@ -305,30 +305,30 @@ C {devices/lab_pin.sym} 1120 -150 0 1 {name=l97 lab=bb1}
 C {devices/lab_pin.sym} 1120 -90 0 1 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 1080 -120 0 0 {name=l99 lab=b1}
 C {devices/lab_pin.sym} 1120 -120 0 1 {name=l100 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 -300 0 0 {name=MS2
+C {sky130_fd_pr/pfet_01v8.sym} 1420 -300 0 0 {name=MS2
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1440 -330 0 1 {name=l101 lab=u2}
 C {devices/lab_pin.sym} 1440 -270 0 1 {name=l102 lab=sum}
-C {devices/lab_pin.sym} 1400 -300 0 0 {name=l103 lab=bb2}
-C {devices/lab_pin.sym} 1440 -300 0 1 {name=l104 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 -300 0 0 {name=MD2
+C {devices/lab_pin.sym} 1400 -300 0 0 {name=l103 lab=b2}
+C {devices/lab_pin.sym} 1440 -300 0 1 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1580 -300 0 0 {name=MD2
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1600 -330 0 1 {name=l105 lab=u2}
 C {devices/lab_pin.sym} 1600 -270 0 1 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 1560 -300 0 0 {name=l107 lab=b2}
-C {devices/lab_pin.sym} 1600 -300 0 1 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 1560 -300 0 0 {name=l107 lab=bb2}
+C {devices/lab_pin.sym} 1600 -300 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -120 0 0 {name=MIP2
 L=0.15
 W=0.84
@@ -353,30 +353,30 @@ C {devices/lab_pin.sym} 1600 -150 0 1 {name=l113 lab=bb2}
 C {devices/lab_pin.sym} 1600 -90 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 1560 -120 0 0 {name=l115 lab=b2}
 C {devices/lab_pin.sym} 1600 -120 0 1 {name=l116 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -300 0 0 {name=MS3
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MS3
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1920 -330 0 1 {name=l117 lab=u3}
 C {devices/lab_pin.sym} 1920 -270 0 1 {name=l118 lab=sum}
-C {devices/lab_pin.sym} 1880 -300 0 0 {name=l119 lab=bb3}
-C {devices/lab_pin.sym} 1920 -300 0 1 {name=l120 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2060 -300 0 0 {name=MD3
+C {devices/lab_pin.sym} 1880 -300 0 0 {name=l119 lab=b3}
+C {devices/lab_pin.sym} 1920 -300 0 1 {name=l120 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 -300 0 0 {name=MD3
 L=0.15
 W=1
 nf=1
 mult=1
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2080 -330 0 1 {name=l121 lab=u3}
 C {devices/lab_pin.sym} 2080 -270 0 1 {name=l122 lab=vss}
-C {devices/lab_pin.sym} 2040 -300 0 0 {name=l123 lab=b3}
-C {devices/lab_pin.sym} 2080 -300 0 1 {name=l124 lab=vss}
+C {devices/lab_pin.sym} 2040 -300 0 0 {name=l123 lab=bb3}
+C {devices/lab_pin.sym} 2080 -300 0 1 {name=l124 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -120 0 0 {name=MIP3
 L=0.15
 W=0.84

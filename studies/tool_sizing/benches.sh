@@ -24,6 +24,7 @@ for corner in $binding $crossing; do
     sim_bench frontend "$corner" 0
     sim_bench loop     "$corner" 0
     sim_bench settle   "$corner" 0
+    sim_bench dac      "$corner" 0
 done
 for corner in $binding; do
     sim_bench frontend "$corner" 20

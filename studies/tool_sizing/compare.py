@@ -131,6 +131,18 @@ def cm_table(folder, where, figures):
     return lines
 
 
+def dac_table(folder):
+    """Least and greatest DNL of the dac bench at each corner, nominal; the tool does not model it."""
+    lines = ["", "DNL of the gain DAC (LSB), every code step, nominal",
+             f"{'corner':10} {'least':>9} {'greatest':>9}"]
+    for corner in CORNERS:
+        printed = bench_values(folder, "dac", corner)["dnl_lsb"]
+        if len(printed) != CODES - 1:
+            raise SystemExit(f"dac at {corner} printed {len(printed)} DNL values, not {CODES - 1}")
+        lines.append(f"{corner:10} {min(printed):9.4f} {max(printed):9.4f}")
+    return lines
+
+
 def pieces(folder, where, figures):
     """Largest model difference over the nine corners and largest spread over the samples, for each row."""
     found = {}
@@ -147,6 +159,7 @@ def main(folder, sizes_path, pieces_path=None):
     lines, where, figures = comparison(folder, sizes_path)
     lines += cm_table(folder, where, figures)
     lines += guard_table(folder, where, figures)
+    lines += dac_table(folder)
     print("\n".join(lines))
     if pieces_path:
         rows = pieces(folder, where, figures)

@@ -167,7 +167,7 @@ l     = 4.0
 nf    = 1
 
 [gain_dac.switch]
-model = "nfet_01v8"
+model = "pfet_01v8"
 w     = 1.0
 l     = 0.15
 nf    = 1
