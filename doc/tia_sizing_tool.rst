@@ -111,7 +111,7 @@ of the binding rows and of the own rows ``cm_loop_margin`` and
 the saturation voltage of every tail, pair, load, common-mode amplifier
 device and bias sink, and the share of the amplifier's tail that its diode
 side takes (10% to 90%). The supply current counts every branch from
-``vdd`` and leaves the DAC out, as the benches do now.
+``vdd``, the gain DAC's included (section 6.4).
 
 2. Model Against the Benches
 ============================

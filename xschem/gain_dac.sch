@@ -6,9 +6,9 @@ S {}
 E {}
 T {gain_dac: binary-weighted pfet units steered by pfet switches into the idac mirror or to vss} 160 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=M1
-L=5
-W=12.18
-nf=29
+L=4
+W=7.56
+nf=18
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 320 -410 0 1 {name=l2 lab=ref_dac}
 C {devices/lab_pin.sym} 280 -440 0 0 {name=l3 lab=ref_dac}
 C {devices/lab_pin.sym} 320 -440 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M2
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 320 -270 0 1 {name=l6 lab=sum}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l7 lab=ref_dac}
 C {devices/lab_pin.sym} 320 -300 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -440 0 0 {name=MU1
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} 480 -410 0 1 {name=l10 lab=u0}
 C {devices/lab_pin.sym} 440 -440 0 0 {name=l11 lab=ref_dac}
 C {devices/lab_pin.sym} 480 -440 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -440 0 0 {name=MU2
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 600 -410 0 1 {name=l14 lab=u1}
 C {devices/lab_pin.sym} 560 -440 0 0 {name=l15 lab=ref_dac}
 C {devices/lab_pin.sym} 600 -440 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -440 0 0 {name=MU3
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 720 -410 0 1 {name=l18 lab=u1}
 C {devices/lab_pin.sym} 680 -440 0 0 {name=l19 lab=ref_dac}
 C {devices/lab_pin.sym} 720 -440 0 1 {name=l20 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 820 -440 0 0 {name=MU4
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 840 -410 0 1 {name=l22 lab=u2}
 C {devices/lab_pin.sym} 800 -440 0 0 {name=l23 lab=ref_dac}
 C {devices/lab_pin.sym} 840 -440 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 940 -440 0 0 {name=MU5
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 960 -410 0 1 {name=l26 lab=u2}
 C {devices/lab_pin.sym} 920 -440 0 0 {name=l27 lab=ref_dac}
 C {devices/lab_pin.sym} 960 -440 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1060 -440 0 0 {name=MU6
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1080 -410 0 1 {name=l30 lab=u2}
 C {devices/lab_pin.sym} 1040 -440 0 0 {name=l31 lab=ref_dac}
 C {devices/lab_pin.sym} 1080 -440 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1180 -440 0 0 {name=MU7
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 1200 -410 0 1 {name=l34 lab=u2}
 C {devices/lab_pin.sym} 1160 -440 0 0 {name=l35 lab=ref_dac}
 C {devices/lab_pin.sym} 1200 -440 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -440 0 0 {name=MU8
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -126,7 +126,7 @@ C {devices/lab_pin.sym} 1320 -410 0 1 {name=l38 lab=u3}
 C {devices/lab_pin.sym} 1280 -440 0 0 {name=l39 lab=ref_dac}
 C {devices/lab_pin.sym} 1320 -440 0 1 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1420 -440 0 0 {name=MU9
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1440 -410 0 1 {name=l42 lab=u3}
 C {devices/lab_pin.sym} 1400 -440 0 0 {name=l43 lab=ref_dac}
 C {devices/lab_pin.sym} 1440 -440 0 1 {name=l44 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1540 -440 0 0 {name=MU10
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1560 -410 0 1 {name=l46 lab=u3}
 C {devices/lab_pin.sym} 1520 -440 0 0 {name=l47 lab=ref_dac}
 C {devices/lab_pin.sym} 1560 -440 0 1 {name=l48 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 -440 0 0 {name=MU11
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1680 -410 0 1 {name=l50 lab=u3}
 C {devices/lab_pin.sym} 1640 -440 0 0 {name=l51 lab=ref_dac}
 C {devices/lab_pin.sym} 1680 -440 0 1 {name=l52 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1780 -440 0 0 {name=MU12
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 1800 -410 0 1 {name=l54 lab=u3}
 C {devices/lab_pin.sym} 1760 -440 0 0 {name=l55 lab=ref_dac}
 C {devices/lab_pin.sym} 1800 -440 0 1 {name=l56 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -440 0 0 {name=MU13
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -186,7 +186,7 @@ C {devices/lab_pin.sym} 1920 -410 0 1 {name=l58 lab=u3}
 C {devices/lab_pin.sym} 1880 -440 0 0 {name=l59 lab=ref_dac}
 C {devices/lab_pin.sym} 1920 -440 0 1 {name=l60 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 -440 0 0 {name=MU14
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 2040 -410 0 1 {name=l62 lab=u3}
 C {devices/lab_pin.sym} 2000 -440 0 0 {name=l63 lab=ref_dac}
 C {devices/lab_pin.sym} 2040 -440 0 1 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -440 0 0 {name=MU15
-L=5
+L=4
 W=0.42
 nf=1
 mult=1
