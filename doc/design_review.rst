@@ -337,7 +337,8 @@ listed below with their cover.
      - A guard margin below the model error plus the Monte Carlo spread
        lets least-area sizes miss rows.
      - The guard is at least that sum, measured.
-     - The model-against-bench table and the measured guard pieces are in
-       Least-Area Sizing of the TIA, section 2, and
+     - The model-against-bench tables and the measured guard pieces of the
+       hand sizes, the TIA step's sizes and the sizes with the DAC are in
+       Least-Area Sizing of the TIA, sections 2 and 3, and
        ``tests/test_optimize.py::test_guards_cover_the_measured_pieces``
        checks every guard of ``design/sizing.toml`` against them.

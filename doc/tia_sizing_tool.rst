@@ -120,12 +120,14 @@ The model was compared with the ``frontend``, ``loop`` and ``settle``
 benches on the schematic, run nominal at all nine corners and with 20
 samples at tt, ss_hot and ff_cold by ``studies/tool_sizing/benches.sh``,
 and read by ``studies/tool_sizing/compare.py``. The model takes the
-schematic junction shares of section 1.3 for this comparison. Both the
-tool's sizes (the committed sizes file) and the hand sizes of the note
+schematic junction shares of section 1.3 for this comparison. The tool's
+sizes of the TIA step, before the gain DAC was drawn, and the hand sizes of the note
 Closed-Loop Sizing of the TIA Core (kept as
 ``studies/tool_sizing/hand.sizes.toml``, benched on the schematics of that
-step) were compared. The figures of the tool's sizes at the points of the
-plan are listed below. Case 0 has no mean photocurrent and case 1 the
+step) were compared, with the benches' kit nfet mirror in place of the DAC.
+Section 2.1 gives the same comparison on the committed sizes with the DAC.
+The figures of the tool's sizes at the points of the plan are listed
+below. Case 0 has no mean photocurrent and case 1 the
 code's greatest, and the differences are model less bench, in dB for the
 transimpedance, in deg for the phase margin and in percent for the rest.
 
@@ -185,6 +187,22 @@ benched by the same script) it was at ff_rc_high, 51.2 deg on the bench
 against 57.4 deg in the model for stage 2. The least margin of the three
 can therefore read up to 6.1 deg high.
 
+2.1 The sizes with the DAC
+--------------------------
+
+The same script ran on the committed sizes, the benches now on the whole
+front end with ``gain_dac`` driven by its bits, and with a nominal ``dac``
+run at every corner (section 6.3). At the points of the table above the
+transimpedance comes within 0.61 dB (ss_hot, code 0, mean photocurrent,
+the model low), the bandwidth within -1.6% to +10.1%, the phase margin
+within 2.1 deg, the noise within -7.9% to +1.8% and the supply current
+within 1.5%. Stages 1 and 2 of the common-mode loops come within 5.2 deg
+(stage 1 at ss_cold, the model low), and stage 3 reads 8 deg to 15 deg
+high as before. Over the nine corners the transimpedance reads up to
+0.84 dB low (ss_cold), and the least gain step up to 0.023 dB high
+(ss_cold). The pieces are in ``studies/tool_sizing/guard_pieces_dac.csv``
+and section 3.
+
 3. Guards
 =========
 
@@ -192,25 +210,38 @@ Every limit is tightened by a guard of ``design/sizing.toml`` before the
 tool holds it. A guard is at least the largest difference between the model
 and the nominal bench over the nine corners, plus the largest spread of the
 row's worst figure over 20 samples at tt, ss_hot and ff_cold, both taken
-from the two sizings of section 2 (``studies/tool_sizing/guard_pieces_hand.csv``
-and ``guard_pieces_tool.csv``, written by ``compare.py``). For the bandwidth
+from the three sizings of section 2 (``studies/tool_sizing/guard_pieces_hand.csv``,
+``guard_pieces_tool.csv`` and ``guard_pieces_dac.csv``, written by
+``compare.py``). For the bandwidth
 the two combine as ratios. The guards and their pieces are listed below,
 and ``test_guards_cover_the_measured_pieces`` checks every guard against
-both files.
+every file.
 
-================  ========  =====================  =====================  ==============
-Row               Guard     Difference (hand,      Spread (hand, tool)    Bound held
-                            tool)
-================  ========  =====================  =====================  ==============
-zt_min_code       1.2 dB    0.60, 0.54 dB          0.52, 0.52 dB          67.2 dBOhm
-bandwidth         42%       15.6%, 16.6%           18.4%, 14.8%           284 MHz
-phase_margin      11 deg    3.9, 2.7 deg           5.7, 4.8 deg           56 deg
-input_noise       0.05 uA   0.025, 0.023 uA        0.009, 0.011 uA        0.25 uA
-supply_current    0.25 mA   0.054, 0.051 mA        0.171, 0.157 mA        2.25 mA
-gain_monotonic    0.1 dB    0.006, 0.010 dB        0.024, 0.017 dB        0.1 dB
-vctrl_headroom    0.12 V    0.044, 0.031 V         0.065, 0.060 V         0.12 V
-cm_loop_margin    11 deg    4.1, 3.7 deg           2.2, 1.1 deg           56 deg
-================  ========  =====================  =====================  ==============
+================  ========  ===========================  ===========================  ==============
+Row               Guard     Difference (hand, tool,      Spread (hand, tool, DAC)     Bound held
+                            DAC)
+================  ========  ===========================  ===========================  ==============
+zt_min_code       1.65 dB   0.60, 0.54, 0.84 dB          0.52, 0.52, 0.80 dB          67.65 dBOhm
+bandwidth         42%       15.6%, 16.6%, 14.9%          18.4%, 14.8%, 16.5%          284 MHz
+phase_margin      11 deg    3.9, 2.7, 2.9 deg            5.7, 4.8, 6.2 deg            56 deg
+input_noise       0.05 uA   0.025, 0.023, 0.022 uA       0.009, 0.011, 0.012 uA       0.25 uA
+supply_current    0.25 mA   0.054, 0.051, 0.053 mA       0.171, 0.157, 0.177 mA       2.25 mA
+gain_monotonic    0.1 dB    0.006, 0.010, 0.023 dB       0.024, 0.017, 0.021 dB       0.1 dB
+vctrl_headroom    0.12 V    0.044, 0.031, 0.022 V        0.065, 0.060, 0.065 V        0.12 V
+cm_loop_margin    11 deg    4.1, 3.7, 3.6 deg            2.2, 1.1, 1.2 deg            56 deg
+================  ========  ===========================  ===========================  ==============
+
+The transimpedance guard was 1.2 dB until the DAC was drawn. The first
+sizes with the DAC and pfet switches (I_bleed and I_unit 0.68 uA, sized
+with 100 generations) measured 0.73 dB of difference at ss_cold, the model
+low, and 0.88 dB of spread at ff_cold, 1.61 dB in all, since the real DAC
+adds its own mismatch to the legs' current. The guard was raised to
+1.65 dB, and the committed sizes, sized with it, measure 0.84 dB and
+0.80 dB, 1.647 dB in all: inside the guard by 3 mdB, so the next sizing
+may need a larger one. With 1.65 dB and 100 generations the search found
+no candidate that met every constraint (the best missed the saturation of
+the first common-mode amplifier's tail at ss_hot by 4 mV), so the
+generation count went to 200 (section 4).
 
 The gain step is held at 0.1 dB or more at every corner, which covers its
 pieces with no guard of its own. The common-mode guard also covers the
@@ -260,15 +291,24 @@ a population of 135 takes 3.2 s (24 ms a candidate), measured on this
 machine with nothing else running. Each population is cut into one part
 a core, evaluated by forked workers that share the loaded tables, and every
 candidate is evaluated on its own, so the result does not depend on the
-number of cores. The search found its first candidate that meets every
-constraint in the polish, after 100 generations, and the polish was still
-gaining area when it reached its limit of 60 rounds.
+number of cores. In the TIA step the search found its first candidate that
+meets every constraint in the polish, after 100 generations, and the polish
+was still gaining area when it reached its limit of 60 rounds. With the DAC
+and the transimpedance guard of 1.65 dB, 100 generations ended in a polish
+that stalled short of every constraint, and 200 generations did not find a
+candidate either; their polish did, in its first round, and was still
+gaining area at its limit of 60 rounds (4706 um2 down to 4422 um2).
 
-``make size`` on a clean clone pinned to two cores took 10 min 44 s with
-one worker, of which the tables took 174 s and the search 439 s, and it
-wrote the committed sizes file again exactly. With the two workers,
-``millrace size`` alone took 4 min 41 s on two cores (276 s of search) and
-wrote the same file. The determinism test runs the search twice on a
+In the TIA step, ``make size`` on a clean clone pinned to two cores took
+10 min 44 s with one worker, of which the tables took 174 s and the search
+439 s, and it wrote the committed sizes file again exactly. With the two
+workers, ``millrace size`` alone took 4 min 41 s on two cores (276 s of
+search) and wrote the same file. With the DAC and 200 generations, one
+search took 224 s on four cores (``taskset``) and the DAC's 90 Monte Carlo
+runs 93 s, and the run that wrote the committed sizes searched twice
+(section 6.1). ``make size`` on a clean clone with an empty HOME, on four
+cores shared with a sign-off run, searched once (259 s) and wrote the
+committed sizes file and schematics again exactly. The determinism test runs the search twice on a
 reduced problem with a known optimum, and another test checks that a pool
 of two workers gives the serial results bit for bit.
 
@@ -334,6 +374,54 @@ the tool's sizes (``signoff run`` whole, SIGNOFF OPEN with only the
 extracted items open). The stretch row ``zt_max_code`` falls from 72.5 to
 70.4 dBOhm, because nothing holds it and the leg resistor shrank.
 
+5.1 Sizes with the DAC
+----------------------
+
+The committed sizes come from the search that weighs the DAC's area, with
+the transimpedance guard of 1.65 dB and 200 generations (sections 3, 4 and
+6). Their TIA devices against the tool's sizes above are listed below.
+
+==============================  ===================  ===================
+Device                          Tool, TIA step       Tool, with the DAC
+==============================  ===================  ===================
+Stage 1 pair, tail, load        7, 10, 19 fingers    11, 12, 23 fingers
+Stage 1 sense resistor          1.435 um             0.975 um
+Stage 2 pair, tail, load        5, 10, 19 fingers    6, 11, 21 fingers
+Stage 2 sense resistor          2.565 um             1.755 um
+Stage 3 pair, tail, load        8, 8, 16 fingers     10, 7, 15 fingers
+Stage 3 sense resistor          2.115 um             2.53 um
+Leg and replica                 5 and 11 x 4 um      4 and 21 x 4 um
+Leg resistor                    3.75 um              3.63 um
+Feedback capacitor              2.775 um square      2.715 um square
+Reference resistor              21.085 um            20.95 um
+I_bleed, I_unit                 1.92 uA, 0.55 uA     1.09 uA, 1.09 uA
+==============================  ===================  ===================
+
+The TIA's estimated area is 3594 um2 against 3479 um2 (the TIA step's sizes
+counted with the fourth bias sink that now feeds the DAC), and the DAC's
+828 um2, 4422 um2 in all. The worst figure of every row, the model over the
+nine corners and the benches over 20 samples at the binding corners from
+the ``signoff run`` on these sizes, is listed below. Every binding row and
+own row passes on the schematic, with only the extracted items open.
+
+==================  ==============  ==============
+Row                 Model           Bench
+==================  ==============  ==============
+zt_min_code         68.12 dBOhm     67.78 dBOhm
+bandwidth           284 MHz         377 MHz
+phase_margin        56.0 deg        65.3 deg
+input_noise         0.157 uA        0.173 uA
+supply_current      1.55 mA         1.72 mA
+gain_monotonic      0.104 dB        0.089 dB
+dac_dnl             0.219 LSB,      -0.21 LSB to
+                    3 sigma         +0.09 LSB
+vctrl_headroom      0.123 V         0.313 V
+cm_loop_margin      57.3 deg        62.3 deg
+startup_settling    not modelled    0.993 us
+kick_settling       not modelled    26.0 ns
+zt_max_code         70.6 dBOhm      70.7 dBOhm
+==================  ==============  ==============
+
 6. Gain DAC
 ===========
 
@@ -371,39 +459,39 @@ The search adds the DAC's area at each candidate's I_bleed and I_unit,
 with the unit of the sizes file, so that it trades the reference fingers
 and the bleed against the TIA. The unit is then sized at the law that the
 search chose, and where it differs from the one the search used, the
-search runs again with it, up to three times. The first run of this step
-started from a 0.42 um by 6 um unit, moved the law from 1.92 uA and
-0.55 uA to 0.64 uA and 0.68 uA, and found 0.42 um by 5 um enough at that
-law, so it searched again. With the bleed then grown longer below the
-least width, the next ``make size`` kept that unit in one search, with
-I_bleed and I_unit both 0.68 uA: 29 reference fingers and a bleed equal to
-one unit.
+search runs again with it, up to three times. Once the search weighed the
+DAC, it raised I_unit and lowered I_bleed, and at the higher unit current
+a shorter unit met the DNL target, so each change of the settings took a
+second search. The committed sizes came from a run that started from a
+0.42 um by 5 um unit, chose 1.09 uA for both I_bleed and I_unit, found
+0.42 um by 4 um enough at that law and searched again; ``make size`` on a
+clean clone then reproduced them in one search.
 
-The spreads of the ``make size`` run that wrote the committed sizes (its
-report, ``build/size/report.md``, lists every candidate) are listed below
-for the 0.42 um width. Every width from 0.42 um to 1 um gave the same
-spread within about 10% at each length, because a wider unit at the same
-current sits deeper in weak inversion and its higher gm/ID undoes its
-larger gate. So the narrowest unit wins at every length, and the length
-alone sets the DNL. ff_cold spread most at every size.
+The spreads of the run that wrote the committed sizes (its report,
+``build/size/report.md``, lists every candidate) are listed below for the
+0.42 um width. Every width from 0.42 um to 1 um gave the same spread within
+about 10% at each length, because a wider unit at the same current sits
+deeper in weak inversion and its higher gm/ID undoes its larger gate. So
+the narrowest unit wins at every length, and the length alone sets the
+DNL. ff_cold spread most at every size.
 
 ========  ==============  ===============  ============
 Length    Unit spread     3-sigma DNL      DAC area
 ========  ==============  ===============  ============
-2 um      5.03%           0.584 LSB        591 um2
-3 um      3.24%           0.375 LSB        748 um2
-4 um      2.37%           0.275 LSB        905 um2
-5 um      1.95%           0.226 LSB        1061 um2
-6 um      1.65%           0.191 LSB        1218 um2
-8 um      1.27%           0.147 LSB        1531 um2
+2 um      4.02%           0.466 LSB        558 um2
+3 um      2.57%           0.298 LSB        693 um2
+4 um      1.89%           0.219 LSB        828 um2
+5 um      1.55%           0.180 LSB        963 um2
+6 um      1.32%           0.153 LSB        1097 um2
+8 um      1.02%           0.118 LSB        1367 um2
 ========  ==============  ===============  ============
 
-The DAC takes 1078 um2 of the front end's 4572 um2. Of its footprint before
-the cell factor, the 15 units take 49% and the 29-finger reference 31%.
-Against the DAC sized after a search that left its area out (0.42 um by
-6 um at 1.92 uA and 0.55 uA, 1340 um2 of 4819 um2, with the nfet switches
-of section 6.3), the front end is 247 um2 smaller, while the TIA's own
-area rose by 15 um2.
+The DAC takes 828 um2 of the front end's 4422 um2, with 18 reference
+fingers and a bleed equal to one unit. Of its footprint before the cell
+factor, the 15 units take 53% and the reference 21%. The first DAC sizing
+of this step, after a search that left the DAC's area out (0.42 um by
+6 um at 1.92 uA and 0.55 uA, 36 reference fingers, nfet switches), gave
+1340 um2 of 4819 um2.
 
 6.2 Against the dac bench
 -------------------------
@@ -412,14 +500,14 @@ The ``dac`` bench measures the DNL of the current into ``idac`` with the
 replica as its load, and sign-off runs it with 20 mismatch samples at each
 binding corner. In the ``signoff run`` on the committed sizes, the step
 from 7 to 8 had the greatest spread at every corner, as the propagation
-says: a sample standard deviation of 0.069 LSB at tt, 0.064 LSB at ss_hot
-and 0.079 LSB at ff_cold, against 0.075 LSB (0.226 / 3) from the tool at
+says: a sample standard deviation of 0.069 LSB at tt, 0.066 LSB at ss_hot
+and 0.077 LSB at ff_cold, against 0.073 LSB (0.219 / 3) from the tool at
 ff_cold. Twenty samples leave about 16% of uncertainty on a standard
-deviation, so the two agree. The samples also have a mean of -0.04 LSB to
--0.05 LSB at that step, which the propagation leaves out, while the
-nominal runs of every corner stay within -0.024 LSB to +0.036 LSB at every
-step. Its cause was not looked into. The worst DNL of all 60 samples was
--0.21 LSB at ff_cold.
+deviation, so the two agree. The samples also have a mean of -0.05 LSB to
+-0.07 LSB at that step, which the propagation leaves out, while the
+nominal runs stay within -0.06 LSB to +0.04 LSB at every step and corner
+(section 6.3). Its cause was not looked into. The worst DNL of all 60
+samples was -0.21 LSB at ss_hot.
 
 6.3 Switches at the crossing corners
 ------------------------------------
@@ -442,11 +530,13 @@ source at its unit node: the one into the mirror is on with its gate at
 ``vss`` (bit clear), the one to ``vss`` with its gate at ``vdd`` (bit
 set). Its source-gate voltage is then the unit node's voltage itself,
 which may rise to ``vdd`` less the unit's saturation voltage. With the
-same 1 um by 0.15 um size, the nominal DNL lies within -0.024 LSB to
-+0.036 LSB at all nine corners, and ss_cold with 20 samples reads
--0.23 LSB to +0.08 LSB. Neither the tool nor ``dac_dnl`` (tt, ss_hot and
-ff_cold) sees the switches' headroom. The nominal ``dac`` runs at every
-corner are now part of ``studies/tool_sizing/benches.sh``.
+same 1 um by 0.15 um size, the nominal DNL of the sizes of that run lay
+within -0.024 LSB to +0.036 LSB at all nine corners, and ss_cold with 20
+samples read -0.23 LSB to +0.08 LSB. On the committed sizes the nominal
+DNL lies within -0.055 LSB (ss_cold) and +0.035 LSB (ff_hot), from the
+``dac`` runs of ``studies/tool_sizing/benches.sh``. Neither the tool nor
+``dac_dnl`` (tt, ss_hot and ff_cold) sees the switches' headroom, so the
+study's nominal ``dac`` runs at every corner stand in for it.
 
 6.4 Supply current
 ------------------
@@ -455,9 +545,10 @@ The DAC draws its reference, its bleed and all 15 units from ``vdd`` at
 every code, since a set bit dumps its units to ``vss`` and does not turn
 them off. The model adds I_ref + I_bleed + 15 I_unit, with I_ref the
 ``tia_bias`` copy at its drain voltage, to the supply current of every
-code: about 0.030 mA with the law of 1.92 uA and 0.55 uA, and 0.031 mA with
-the committed 0.68 uA and 0.68 uA. ``tests/test_optimize.py::test_supply_current_holds_the_dac_against_a_hand_sum``
-compares it with the hand sum.
+code: 0.037 mA with the committed 1.09 uA and 1.09 uA.
+``tests/test_optimize.py::test_supply_current_holds_the_dac_against_a_hand_sum``
+compares it with the hand sum. The model's supply current lies within
+1.5% of the ``frontend`` bench at the points of section 2.1.
 
 7. Not Run and Open Points
 ==========================
@@ -472,7 +563,7 @@ The points below were not run or stay open.
   wait for the layouts of every cell but ``tia_stage1``.
 - The DAC unit is not a variable of the search itself: searches and the
   unit sizing take turns until the unit repeats. A smaller copy of the bias
-  current into the DAC's reference would shrink its 29 fingers, and was not
+  current into the DAC's reference would shrink its 18 fingers, and was not
   tried.
 - The DAC's pfets are longer than the 2 um that the tables hold, so the
   model reads the reference diode's source-gate voltage as a fixed 1.1 V

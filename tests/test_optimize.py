@@ -293,8 +293,8 @@ def test_headroom_constraint_catches_a_starved_replica(model):
 
 def test_supply_current_holds_the_dac_against_a_hand_sum(model):
     # Hand sum of the DAC's draw at the committed law: the 1:1 copy of the
-    # 20 uA bias into its reference, the bleed and 15 units (0.68 uA each
-    # at the time of writing, 30.9 uA in all) at every code.
+    # 20 uA bias into its reference, the bleed and all 15 units at every
+    # code.
     figures, _ = changed(model)
     op = figures["op"]
     assert np.all(np.abs(op["i_dac_ref"][:, 0] / 20e-6 - 1) < 0.05)

@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. The search evaluates each population on every core, and takes under 5 minutes on two cores once the tables exist; the DAC's runs took 214 s on two cores. The same inputs give the same sizes on any number of cores.
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. The search evaluates each population on every core. One search of 200 generations took 224 s on four cores, and the DAC's runs 214 s on two cores; a run searches again where the DAC unit changed (note Least-Area Sizing of the TIA, sections 4 and 6). The same inputs give the same sizes on any number of cores.
 
 ```
 make size
