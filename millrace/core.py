@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, MillraceError, gmid, passives, tia
+from . import ROOT, MillraceError, dac, gmid, passives, tia
 from . import sizes as sizes_file
 from .lookup import Device
 
@@ -858,7 +858,8 @@ def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
 
     # Supply current, every code without the mean photocurrent. The DAC
     # draws its reference and all 15 units and the bleed at every code.
-    i_dac = op["i_dac_ref"] + design["gain_code.i_bleed"] + (CODES - 1) * design["gain_code.i_unit"]
+    i_dac = dac.supply_current({"i_bleed": design["gain_code.i_bleed"], "i_unit": design["gain_code.i_unit"]},
+                               op["i_dac_ref"])
     idd = (conditions["ibias"] + op["i_vref"] + op["i_level"] + i_dac
            + sum(stage["i_tail"] + stage["i_cmfb"] for stage in op["stages"]))
     figures["idd_ma"] = (idd[..., None] + leg["i_pass"][:, :, chosen]) * 1e3

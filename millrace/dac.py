@@ -91,17 +91,6 @@ def reference_fingers(i_ref, i_unit):
     return max(1, int(round(i_ref / i_unit)))
 
 
-def _bleed(unit_w, unit_l, ratio, rint):
-    """Bleed width and length for a current ratio to the unit, scalars or arrays."""
-    grid = sizes_file.GRID
-    width = rint(unit_w * ratio / grid) * grid
-    # below the kit's least width the bleed keeps that width and grows
-    # longer instead, for the same width over length
-    narrow = width < sizes_file.W_MIN - 1e-9
-    length = np.where(narrow, rint(sizes_file.W_MIN * unit_l / (unit_w * ratio) / grid) * grid, unit_l)
-    return np.where(narrow, sizes_file.W_MIN, width), length
-
-
 def bleed_size(unit_w, unit_l, i_bleed, i_unit):
     """Width and length of the one-finger bleed pfet that carries i_bleed beside units of unit_w by unit_l.
 
@@ -111,8 +100,14 @@ def bleed_size(unit_w, unit_l, i_bleed, i_unit):
     """
     if not (i_bleed > 0 and i_unit > 0):
         raise MillraceError(f"dac: bleed {i_bleed!r} A and unit {i_unit!r} A must both be above zero")
-    width, length = _bleed(unit_w, unit_l, i_bleed / i_unit, lambda value: float(round(value)))
-    return round(float(width), 3), round(float(length), 3)
+    grid, ratio = sizes_file.GRID, i_bleed / i_unit
+    width = round(unit_w * ratio / grid) * grid
+    if width >= sizes_file.W_MIN - 1e-9:
+        return round(width, 3), unit_l
+    # below the kit's least width the bleed keeps that width and grows
+    # longer instead, for the same width over length
+    length = round(sizes_file.W_MIN * unit_l / (unit_w * ratio) / grid) * grid
+    return sizes_file.W_MIN, round(length, 3)
 
 
 def devices(unit_w, unit_l, law, i_ref, fixed):
@@ -140,29 +135,18 @@ def dac_area(entries):
 
 
 def law_area(i_bleed, i_unit, unit, fixed, i_ref):
-    """Estimated DAC area in um2 for arrays of laws, with the unit's w and l held.
-
-    The reference fingers and the bleed width follow the law as in
-    devices(), so one law gives dac_area(devices(...)).
-    """
-    i_bleed, i_unit = np.asarray(i_bleed, float), np.asarray(i_unit, float)
-    if np.any(~(i_bleed > 0)) or np.any(~(i_unit > 0)) or not i_ref > 0:
-        raise MillraceError("dac: every bleed, unit and reference current must be above zero")
+    """Estimated DAC area in um2 for arrays of laws, with the unit's w and l held."""
+    i_bleed, i_unit = np.atleast_1d(np.asarray(i_bleed, float)), np.atleast_1d(np.asarray(i_unit, float))
     w, l = float(unit["w"]), float(unit["l"])
-    fingers = np.maximum(1, np.rint(i_ref / i_unit))
-    bleed_w, bleed_l = _bleed(w, l, i_bleed / i_unit, np.rint)
-    counts = area.DEVICE_COUNT[CELL]
-    footprint = (area.mos_area(MODEL, w, l, fingers) + area.mos_area(MODEL, bleed_w, bleed_l, 1)
-                 + counts["unit"] * area.mos_area(MODEL, w, l, 1))
-    for name in ("switch", "logic_n", "logic_p", "mirror"):
-        if name not in fixed:
-            raise MillraceError(f"dac: sizes have no {CELL}.{name}")
-        footprint = footprint + counts[name] * area.device_area(fixed[name], f"dac: {CELL}.{name}")
-    return area.CELL_FACTOR * footprint
+    return np.array([dac_area(devices(w, l, {"i_bleed": bleed, "i_unit": current}, i_ref, fixed))
+                     for bleed, current in zip(i_bleed, i_unit)])
 
 
 def supply_current(law, i_ref):
-    """Current in A that the DAC draws from vdd at every code: reference, bleed and all 15 units."""
+    """Current in A that the DAC draws from vdd at every code: reference, bleed and all 15 units.
+
+    Scalars or arrays alike; the model adds it to the supply current.
+    """
     return i_ref + law["i_bleed"] + UNITS * law["i_unit"]
 
 

@@ -659,7 +659,8 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     # differs, the search runs again with it, so that one run ends where a
     # second would start.
     for search_pass in range(1, DAC_PASSES + 1):
-        problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
+        if search_pass > 1:
+            problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
         # The tables are loaded by now, so forked workers share them.
         jobs = spice.cores()
         pool = worker_pool(problem, jobs)
