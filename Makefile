@@ -15,7 +15,7 @@ CELLS        := tia_stage1 tia_stage2 tia_stage3 tia_cmfb tia_bias tia_core \
                 tia_feedback input_dummy_cap gain_dac rx_frontend
 CORE_CELLS   := tia_stage1 tia_stage2 tia_stage3 tia_cmfb tia_bias
 LAYOUT_CELLS := tia_stage1
-BENCH_FILES  := build/bench/params.spice build/bench/codes.inc
+BENCH_FILES  := build/bench/params.spice build/bench/codes.inc build/bench/frequencies.inc
 
 XSCHEM       := xschem -n -s -q -x -r --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'

@@ -1,6 +1,6 @@
 * dac testbench
 *-----------------------------------------------------------------------------
-* dac.sp                       Gain DAC current into the replica per code
+* dac.sp                       Gain DAC current per code and its sink headroom
 *-----------------------------------------------------------------------------
 
 .include $ROOT/build/bench/params.spice
@@ -57,6 +57,30 @@ while code < 16
 end
 
 .include $ROOT/benches/measure/dnl.inc
+
+* sink headroom at code 0
+alter vb0 dc = level * bit0_code[0]
+alter vb1 dc = level * bit1_code[0]
+alter vb2 dc = level * bit2_code[0]
+alter vb3 dc = level * bit3_code[0]
+op
+let sink_op = v(idac)
+set sink_plot = $curplot
+
+* vidac lifts idac to vdd at the start of the sweep and pulls it below the
+* knee at the end. Past vidac = v(idac) the replica's gate rises as the
+* current falls, so a further tenth of the supply leaves idac a few mV
+* above vss.
+let sweep_from = sink_op - level
+let sweep_to   = sink_op + level / 10
+let sweep_step = (sweep_to - sweep_from) / 400
+dc vidac $&sweep_from $&sweep_to $&sweep_step
+let meas_sink_v  = v(idac)
+let meas_sink_i  = i(vidac)
+let meas_sink_op = {$sink_plot}.sink_op
+.include $ROOT/benches/measure/headroom.inc
+let vctrl_margin_v = headroom
+print vctrl_margin_v
 .endc
 
 .end

@@ -41,6 +41,7 @@ vb3     b3    0      dc 0
 *=============================================================================
 .control
 .include $ROOT/build/bench/codes.inc
+.include $ROOT/build/bench/frequencies.inc
 
 * Vectors made before the first analysis live in the constants plot, so the
 * previous code's transimpedance survives the plots of later analyses.
@@ -63,13 +64,9 @@ foreach mean 0 1
 
     * operating point
     op
-    let idd_ma    = -i(vdd) * 1e3
+    let idd_ma    = -i(vdd) / 1e-3
     let out_cm_v  = (v(outp) + v(outn)) / 2
     print idd_ma out_cm_v
-    if code eq 0
-      let vctrl_margin_v = v(xfe.idac) - @m.xfe.xdac.xm4.msky130_fd_pr__nfet_01v8[vdsat]
-      print vctrl_margin_v
-    end
 
     * transimpedance and bandwidth
     ac dec 20 100k 20g
@@ -77,7 +74,7 @@ foreach mean 0 1
     let meas_zt = v(outp) - v(outn)
 .include $ROOT/benches/measure/bandwidth.inc
     let zt_dbohm = zt_db
-    let bw_mhz   = bw / 1e6
+    let bw_mhz   = bw * 1e-6
     print zt_dbohm bw_mhz
     if code gt 0
 .include $ROOT/benches/measure/gain_step.inc
@@ -91,11 +88,11 @@ foreach mean 0 1
     end
 
     * input noise
-    noise v(outp, outn) ipd dec 20 1k 200meg
+    noise v(outp, outn) ipd dec 20 $&f_low $&f_high
     set noise_plot = $curplot
     setplot $frontend_ac
 .include $ROOT/benches/measure/noise.inc
-    let noise_ua = noise_in * 1e6
+    let noise_ua = noise_in / 1e-6
     print noise_ua
 
     let code = code + 1

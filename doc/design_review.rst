@@ -196,10 +196,19 @@ and the tool as listed, and the items after extraction stay open in
        ff_cold, so the replica and the code 0 current must be sized for
        that headroom.
      - ``gain_dac`` steers pfet units into an nfet output mirror that sinks
-       ``idac`` out of the replica. ``frontend`` drives ``rx_frontend``
-       with the real DAC and prints ``vctrl`` less the saturation voltage of
-       that mirror's output nfet at code 0 (own row ``vctrl_headroom``,
-       gated on the schematic with 20 samples at tt, ss_hot and ff_cold).
+       ``idac`` out of the replica. At code 0 the ``dac`` bench sweeps
+       ``idac`` through ``vidac`` and prints how far ``vctrl`` lies above
+       the knee of that mirror's output curve, where d ln I / d ln V
+       reaches 0.5, from nets and source currents alone (own row
+       ``vctrl_headroom``, gated on the schematic with 20 samples at tt,
+       ss_hot and ff_cold). The knee lies below the kit's VDSAT, at which
+       the slope is still about 0.3, so in nominal runs on the schematic
+       the bench reads 0.534 V at tt and 0.418 V at ss_hot against 0.509 V
+       and 0.388 V from the former VDS - VDSAT probe of ``frontend``. The
+       tool's model keeps VDS - VDSAT, whose figures in the sizes file lie
+       13 mV to 54 mV below these nominal runs at all nine corners, and
+       with the 63 mV to 65 mV spread of 20 samples the guard of 0.12 V
+       still covers both, by 1 mV.
        The tool holds the same margin at all nine corners with the mirror's
        own size, and ``millrace size`` stops where the sizes file's mirror
        is not the one the model reads
@@ -262,10 +271,10 @@ listed below with their cover.
        ``vss``.
      - ``vcm`` about 0.35 V below ``vdd``, short legs and replica at a low
        current density, a kit nfet mirror as the sink.
-     - Own row ``vctrl_headroom`` (``frontend`` prints ``vctrl`` less the
-       sink's saturation voltage at code 0) at tt, ss_hot and ff_cold with
-       20 samples. The sink is a kit nfet mirror in every bench. The tool
-       holds the margin at all nine corners, and
+     - Own row ``vctrl_headroom`` (``dac`` prints ``vctrl`` above the knee
+       of the sink's output curve at code 0, finding R1) at tt, ss_hot and
+       ff_cold with 20 samples. The sink is a kit nfet mirror in every
+       bench. The tool holds the margin at all nine corners, and
        ``tests/test_optimize.py::test_headroom_constraint_catches_a_starved_replica``
        checks it on a replica too small for the code 0 current.
    * - 10

@@ -46,13 +46,74 @@ forty passes.
 DAC current. The leg pfet is read from the triode block of the pfet tables
 with its source at the input end, where its well is, so that VSB is zero
 and VDS is minus the leg drop. Under the mean photocurrent the drop is
-solved from the leg current by Newton steps. The signal of the photodiode
-crosses only the leg that carries the mean current. That leg conducts
-gds from ``outn`` and gm + gds from ``inp``, and ``inp`` follows ``outp``,
-so its two ends swing equally and oppositely and the leg acts as the poly
-resistor in parallel with gds + gm/2. A first model that took gm + gds
-from ``outn`` alone read 1.5 dB below the bench at code 0 with the mean
-photocurrent, against 0.4 dB now.
+solved from the leg current by Newton steps.
+
+The mean photocurrent is drawn out of ``inp`` only, so only the leg from
+``outn`` to ``inp`` carries it and the leg from ``outp`` to ``inn`` sits at
+zero drop. In the table's frame VSG is v(inp) - v(vctrl) and VDS is
+v(inp) - v(outn). To first order the current of the loaded leg from
+``outn`` into ``inp`` and that of the idle leg from ``outp`` into ``inn``
+are::
+
+   i1 = (G + gds) v(outn) - (G + gds + gm) v(inp) + gm v(vctrl)
+   i2 = (G + gds0) (v(outp) - v(inn))
+
+G is the poly conductance, gm and gds are the slopes of the table's signed
+current along VSG and VDS at the loaded leg's point, and gds0 is the slope
+along VDS at zero VDS and the same VSG. The current and gm are negative at
+a negative VDS, and gm is zero at zero VDS. Near the committed leg's point
+at tt, code 0 (VSG 0.80 V, 66 mV drop), the tt table gives an id of
+-5.06 uA, a gm of -74.2 uS, a gds of 126.5 uS and a gds0 of 43.0 uS. The
+same device in ngspice (``leg_pfet.sp``, run by the script named below)
+carries 5.06 uA from ``outn`` into ``inp``, which rises by 74.3 uS for both
+ends raised together and by 126.6 uS for ``outn`` alone, and it conducts
+43.0 uS at zero drop.
+
+The differential half circuit takes v(inp) = -v(inn) = v(in) and
+v(outn) = -v(outp) = v(out), and half the difference of the two currents::
+
+   (i1 - i2) / 2 = a v(out) - b v(in)
+   a = G + (gds + gds0) / 2
+   b = a + gm / 2
+
+Without the mean photocurrent gds equals gds0 and gm is zero, so a and b
+are both G + gds0. Under it b lies below a. Half the sum of the two
+currents, (gds - gds0) v(out) / 2 - (gds - gds0 + gm) v(in) / 2, is a
+common-mode current driven by the differential signal. The model neglects
+it and its return into the differential output. It also holds ``vctrl``
+still, since the replica diode drives it, and takes its noise as a source
+(section 1.3). The common-mode loops take a at the output end of the legs
+and b at the input end.
+
+The thermal noise of a channel at a small drop is taken as 4kT times the
+mean of its conductances at its two ends, which holds in weak inversion and
+to first order in strong inversion. Those are gds and gds0 for the loaded
+leg and gds0 at both ends of the idle leg, so each side of the half circuit
+carries 4kT (G + (gds + 3 gds0) / 4) for its leg.
+
+The former model took the loaded leg alone and put the mean of its two
+entries, G + gds + gm/2, in both a and b. The two are compared below at
+code 0 with its greatest mean photocurrent (20 uA), against the nominal
+``frontend`` runs on the schematic, on the sizes and schematics of commit
+980c0bb with the schematic junction shares of section 1.3. The runs and
+the table are made by ``studies/tool_sizing/leg_two_port.sh``, and the
+differences are model less bench, in dB and in percent.
+
+==========  ===========  =======  ===============  ===============
+Corner      Figure       Bench    Former model     Two-port
+==========  ===========  =======  ===============  ===============
+tt          Zt (dBOhm)   69.76    69.45, -0.32     69.67, -0.09
+tt          BW (MHz)     637.7    673.7, +5.6%     659.9, +3.5%
+ss_hot      Zt (dBOhm)   70.91    70.30, -0.61     70.56, -0.35
+ss_hot      BW (MHz)     567.7    617.6, +8.8%     602.6, +6.2%
+==========  ===========  =======  ===============  ===============
+
+With the two-port the differences under the mean photocurrent come close
+to those of code 0 without it, -0.10 dB and +3.6% at tt and -0.35 dB and
++5.0% at ss_hot. The input noise at the same points moves from 0.135 uA to
+0.132 uA at tt and from 0.148 uA to 0.145 uA at ss_hot, against 0.138 uA
+and 0.161 uA on the bench. The bench's noise rises by 4% to 5% under the
+mean photocurrent and the model's by less than 1%.
 
 1.3 Small signal and noise
 --------------------------

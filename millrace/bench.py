@@ -13,6 +13,7 @@ CONDITIONS_FILE = ROOT / "design" / "conditions.toml"
 BENCH_FOLDER    = ROOT / "build" / "bench"
 PARAMS_FILE     = "params.spice"
 CODES_FILE      = "codes.inc"
+FREQUENCY_FILE  = "frequencies.inc"
 BITS            = 4                    # gain code bits b0 to b3
 
 # bench parameter, conditions table, key
@@ -117,10 +118,18 @@ def codes_text(conditions, law, title):
     return "\n".join(lines) + "\n"
 
 
+def frequencies_text(conditions, title):
+    # ngspice control lines, the noise band and the transimpedance reference
+    lines = [title]
+    lines += [f"let {name:<6} = {spice_number(conditions[name])}" for name in ("f_low", "f_high", "f_zt")]
+    return "\n".join(lines) + "\n"
+
+
 def files(conditions_path=CONDITIONS_FILE, sizes_path=sizes_file.SIZES_FILE):
     """The text of each bench parameter file, by file name."""
     conditions = load_conditions(conditions_path)
     law = sizes_file.gain_code(sizes_path)
     title = header(conditions_path, sizes_path)
-    return {PARAMS_FILE: params_text(conditions, law, title),
-            CODES_FILE:  codes_text(conditions, law, title)}
+    return {PARAMS_FILE:    params_text(conditions, law, title),
+            CODES_FILE:     codes_text(conditions, law, title),
+            FREQUENCY_FILE: frequencies_text(conditions, title)}

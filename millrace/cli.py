@@ -9,14 +9,15 @@ from . import MillraceError
 
 
 def _tables(args):
-    from . import gmid
+    from . import tables
     if args.if_stale:
-        problems = gmid.stale_tables(args.out)
+        problems = tables.stale_tables(args.out)
         if not problems:
             print(f"tables: every table in {args.out} is complete")
             return
-        print(f"tables: rebuilding, {len(problems)} tables missing or stale, first: {problems[0]}")
-    gmid.build_tables(args.out, jobs=args.jobs)
+        print(f"tables: building every table in {args.out} again, as {len(problems)} are missing or stale "
+              f"(first: {problems[0]})")
+    tables.build_tables(args.out, jobs=args.jobs)
 
 
 def _annotate(args):

@@ -17,8 +17,7 @@ LIMITS_FILE = ROOT / "signoff" / "rx_frontend.limits.toml"
 BOLTZMANN   = 1.380649e-23
 KELVIN      = 273.15
 CODES       = sizes_file.CODES
-CASE_CODES  = (0, 7, 8, 15)
-STEP_CODES  = (0, 1, 7, 8, 14, 15)        # the optimiser's gain steps; a check takes all
+CM_CODES    = (0, CODES - 1)              # least and greatest gain, as the settle bench
 
 # 20 points a decade from 1 MHz up, 10 below, where only noise is read
 FREQUENCY = np.concatenate((10 ** np.arange(3.0, 6.0, 0.1), 10 ** np.arange(6.0, 10.3001, 0.05)))
@@ -48,12 +47,43 @@ def _without(junction, device):
 # gain_dac.mirror differs.
 SINK = {"w": 4.0, "l": 0.5, "nf": 2}
 
-# Source-gate voltage of the DAC's reference pfet diode, V, which sets the
-# drain of its nfet copy in tia_bias. The pfet tables end at 2 um, shorter
-# than the DAC's devices, and give 1.03 V to 1.23 V over the nine corners
-# for 20 uA in 36 fingers of 1 um by 2 um. The copy's current moves with it
-# only through the nfet's output conductance.
-DAC_REFERENCE_VSG = 1.1
+
+
+# =============================================================================
+# Settings of the model
+# =============================================================================
+
+def _setting(section, key, path, table, low, high):
+    value = section.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+            or not low <= value <= high:
+        raise MillraceError(f"{path}: {table}.{key} must be a number from {low:g} to {high:g}, got {value!r}")
+    return float(value)
+
+
+def read_model(section, path):
+    """The [model] table of the sizing settings: junction share and the DAC reference's source-gate voltage."""
+    unknown = sorted(set(section) - {"junction", "dac_reference_vsg"})
+    if unknown:
+        raise MillraceError(f"{path}: unknown key model.{unknown[0]}")
+    return {"junction": _setting(section, "junction", path, "model", 0.0, 1.0),
+            "dac_reference_vsg": _setting(section, "dac_reference_vsg", path, "model", 0.0, 2.0)}
+
+
+def read_rules(section, path):
+    """The [rules] table of the sizing settings: least gain step and the amplifiers' share window."""
+    unknown = sorted(set(section) - {"least_step", "cmfb_share"})
+    if unknown:
+        raise MillraceError(f"{path}: unknown key rules.{unknown[0]}")
+    share = section.get("cmfb_share")
+    if not isinstance(share, list) or len(share) != 2 or any(
+            isinstance(value, bool) or not isinstance(value, (int, float)) for value in share) \
+            or not 0 <= share[0] < share[1] <= 1:
+        raise MillraceError(f"{path}: rules.cmfb_share must be a rising pair of shares within 0 to 1, got {share!r}")
+    least_step = _setting(section, "least_step", path, "rules", 0.0, 6.0)
+    if least_step <= 0:
+        raise MillraceError(f"{path}: rules.least_step must be above zero, got {least_step!r}")
+    return {"least_step": least_step, "cmfb_share": (float(share[0]), float(share[1]))}
 
 
 # =============================================================================
@@ -245,7 +275,7 @@ def _floor(current):
     return np.maximum(current, 1e-12)
 
 
-def operating_point(design, tables, conditions):
+def operating_point(design, tables, conditions, reference_vsg):
     """DC operating point of the core at every corner, arrays of (corners, candidates)."""
     nfet, pfet = tables.nfet, tables.pfet
     n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
@@ -354,8 +384,8 @@ def operating_point(design, tables, conditions):
         vsg_level = pfet.vgs_for(_floor(i_level), w=level["w"], l=level["l"], nf=level["nf"], diode=True, table=p_index)
         level_vin = cm3 - vsg_level
     # copy of the bias current into the DAC's reference diode, whose drain
-    # sits about DAC_REFERENCE_VSG below vdd
-    op["i_dac_ref"] = mirror(sink, vdd - DAC_REFERENCE_VSG)
+    # sits reference_vsg below vdd
+    op["i_dac_ref"] = mirror(sink, vdd - reference_vsg)
     op["settled"] = np.max([np.abs(stage["residual"]) for stage in stages], axis=0)
     op["stages"] = stages
     op["i_level"] = i_level
@@ -397,8 +427,10 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
     """Replica, vctrl and the leg of each code, with and without the mean photocurrent.
 
     currents and photocurrent are (corners, candidates, codes). The leg is
-    returned as the nodal entries of the current from outn into inp,
-    i = a v(outn) - b v(inp), of the leg that carries the mean current.
+    returned as the nodal entries of the half circuit's feedback current,
+    i = a v(out) - b v(in), the mean of the leg that carries the mean
+    current (outn to inp) and the idle leg (outp to inn). gm and gds are
+    the loaded leg's slopes and gds_idle the idle leg's.
     """
     pfet, nfet = tables.pfet, tables.nfet
     p_index = tables.index["pfet_01v8"][..., None, None]
@@ -435,6 +467,10 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
         drop = np.clip(drop - error / (conductance + gm / 2 + gds), 0.0, 0.2)
     current, gm, gds = pfet.triode_current(vgs=np.clip(out2 - drop / 2 - vctrl2, 0.0, 2.0),
                                            vds=np.clip(-drop, -0.2, 0.0), **geometry)
+
+    # idle leg, zero drop at the same VSG
+    idle = pfet.triode_current(vgs=np.clip(out2 - drop / 2 - vctrl2, 0.0, 2.0), vds=0.0 * drop, **geometry)[2]
+
     caps = pfet.at(("CGG", "CGD", "CJD"), w=leg["w"], l=leg["l"], nf=leg["nf"],
                    vgs=np.clip(out2 - vctrl2, 0.0, 2.0), vds=0.0, vsb=0.0, table=p_index)
 
@@ -457,15 +493,15 @@ def leg_point(design, tables, op, currents, photocurrent, junction=SCHEMATIC_JUN
     gate_noise = [tuple(np.broadcast_to(value[..., None], transfer.shape) * (transfer if k < 2 else 1)
                         for k, value in enumerate(term)) for term in terms]
 
-    # The photocurrent enters inp, so its signal crosses only the leg that
-    # carries the mean current. That leg conducts gds from outn and gm + gds
-    # from inp, and inp follows outp, so the two ends swing equally and
-    # oppositely and the leg acts as the mean of the two.
-    a = b = conductance + gds + gm / 2
+    # Two-port of the half circuit, the mean of the two legs (note Least-Area
+    # Sizing of the TIA, section 1.2). gm is negative at a negative VDS, so
+    # the loaded leg's inp entry gds + gm lies below its outn entry gds.
+    a = conductance + (gds + idle) / 2
+    b = a + gm / 2
     return {"vcm": found["vcm"], "x": found["x"], "i_pass": found["i_pass"], "vctrl": vctrl, "vsg_replica": vsg_replica,
             "sink_margin": vctrl - vdsat, "r_poly": np.broadcast_to(r_poly[..., None], a.shape), "drop": drop,
-            "a": a, "b": b,
-            "g_channel": gds + gm / 2, "gate_noise": gate_noise,
+            "a": a, "b": b, "gm": gm, "gds": gds, "gds_idle": idle,
+            "g_channel": (gds + 3 * idle) / 4, "gate_noise": gate_noise,
             "c_gate_in": caps["CGG"] - caps["CGD"],
             "c_gate_out": caps["CGD"],
             "c_junction": caps["CJD"] * (1.0 - _without(junction, "pfet_01v8"))}
@@ -559,80 +595,6 @@ def transpose(matrix):
 
 
 # =============================================================================
-# Vectorised measurements on the frequency grid (last axis)
-# =============================================================================
-
-def magnitude_at(f, response, at_hz):
-    level = np.log10(np.abs(response))
-    position = np.interp(np.log10(at_hz), np.log10(f), np.arange(f.size))
-    low = int(np.floor(position))
-    high = min(low + 1, f.size - 1)
-    fraction = position - low
-    return 10 ** (level[..., low] * (1 - fraction) + level[..., high] * fraction)
-
-
-def bandwidth(f, response, reference_hz):
-    """Lowest frequency above the reference where the response is 3 dB down, NaN where none."""
-    level = 20 * np.log10(np.abs(response))
-    target = 20 * np.log10(magnitude_at(f, response, reference_hz)) - tia.BANDWIDTH_DROP
-    later = f > reference_hz
-    below = (level <= target[..., None]) & later
-    found = below.any(axis=-1)
-    i = np.argmax(below, axis=-1)
-    first = np.argmax(later)
-    previous = np.maximum(i - 1, 0)
-    take = lambda values, index: np.take_along_axis(values, index[..., None], axis=-1)[..., 0]
-    f_start = np.where(i == first, reference_hz, f[previous])
-    level_start = np.where(i == first, target + tia.BANDWIDTH_DROP, take(level, previous))
-    level_end = take(level, i)
-    fraction = (level_start - target) / np.where(level_start == level_end, 1, level_start - level_end)
-    result = 10 ** (np.log10(f_start) + fraction * (np.log10(f[i]) - np.log10(f_start)))
-    return np.where(found, result, np.nan)
-
-
-def phase_margin(f, loop):
-    """Least margin over every unity crossing, NaN where none can be read.
-
-    The phase is unwrapped from the grid start, which must lie within
-    +-90 deg as in millrace.tia. A loop that starts outside that (an
-    inverted loop), never reaches unity or is still above it at the grid
-    end has no margin.
-    """
-    level = np.log10(np.abs(loop))
-    phase = np.degrees(np.unwrap(np.angle(loop), axis=-1))
-    inverted = np.abs(phase[..., 0]) >= tia.START_PHASE
-    above = level >= 0
-    change = above[..., :-1] != above[..., 1:]
-    fraction = level[..., :-1] / np.where(change, level[..., :-1] - level[..., 1:], 1)
-    crossing = 180 + phase[..., :-1] + fraction * (phase[..., 1:] - phase[..., :-1])
-    margin = np.where(change, crossing, np.inf).min(axis=-1)
-    still_above = above[..., -1]
-    return np.where(np.isfinite(margin) & ~still_above & ~inverted, margin, np.nan)
-
-
-def noise_rms(f, power, band):
-    """rms of a power density on the grid over a band, power-law segments."""
-    low, high = band
-    log_f = np.log10(f)
-    edges = np.log10([low, high])
-    inside = (f > low) & (f < high)
-    f_band = np.concatenate(([low], f[inside], [high]))
-    log_power = np.log10(power)
-
-    def at(edge):
-        position = np.interp(edge, log_f, np.arange(f.size))
-        k = min(int(np.floor(position)), f.size - 2)
-        fraction = position - k
-        return 10 ** (log_power[..., k] * (1 - fraction) + log_power[..., k + 1] * fraction)
-    power_band = np.concatenate((at(edges[0])[..., None], power[..., inside], at(edges[1])[..., None]), axis=-1)
-    ratio = np.log(f_band[1:] / f_band[:-1])
-    exponent = np.log(power_band[..., 1:] / power_band[..., :-1]) / ratio + 1
-    flat = np.abs(exponent) < 1e-12
-    growth = np.where(flat, ratio, np.expm1(exponent * ratio) / np.where(flat, 1, exponent))
-    return np.sqrt(np.sum(power_band[..., :-1] * f_band[:-1] * growth, axis=-1))
-
-
-# =============================================================================
 # Differential half circuit
 # =============================================================================
 
@@ -712,8 +674,8 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
 
     Nodes: load gate line, output common mode, sensed common mode, the
     amplifier's source node and, for the last stage, the core input common
-    mode behind the feedback legs. leg is taken at code 0 without the mean
-    photocurrent, (corners, candidates).
+    mode behind the feedback legs. leg is taken at one code without the
+    mean photocurrent, (corners, candidates).
     """
     nfet, pfet = tables.nfet, tables.pfet
     n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
@@ -762,6 +724,7 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
 
         g_sense = 2 / small["r_sense"]
         g_leg = 2 * leg["b"] if number == 2 else 0 * leg["b"]
+        g_leg_out = 2 * leg["a"] if number == 2 else 0 * leg["a"]
         c_in = 2 * (conditions["cpd"] + stages[0]["c_gate"] + leg["c_gate_in"]) if number == 2 else 1.0 + 0 * leg["b"]
         cf = 2 * capacitor if number == 2 else 0 * capacitor
         e = {key: column(value) for key, value in dict(
@@ -769,12 +732,14 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
             gds3=m3["GDS"], gm4=m4["GM"], gds4=m4["GDS"], gm_load=2 * small["gm_load"],
             gds_load=2 * small["gds_load"], cgd_load=2 * small["cgd_load"], g_pair=2 * g_pair,
             c_a=c_a, c_gates=c_gates, c_b=c_b, c_vin=c_vin, level_gm=level_gm, c_c=c_c, c_s=c_s, cgs1=m1["CGS"], g_sense=g_sense, g_leg=g_leg, c_in=c_in,
-            cf=cf).items()}
+            g_leg_out=g_leg_out, cf=cf).items()}
         # The settle bench breaks the load gate line with a double-injection
         # probe, the amplifier's diode and M2 drain (x) on one side and the
         # load gates (y) on the other. Both injections are solved with x
         # tied to y plus the probe voltage, and the loop gain follows from
         # them as in its measure file.
+        # the legs' entries at the output and the input side
+        y_leg_out = e["g_leg_out"] + s * e["cf"]
         y_leg = e["g_leg"] + s * e["cf"]
         y_level = s * e["c_vin"] * e["level_gm"] / (e["level_gm"] + s * e["c_vin"])
         x_self = e["gds2"] + e["gm4"] + e["gds4"] + s * e["c_a"]
@@ -782,13 +747,13 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
         y_self = s * (e["c_gates"] + e["cgd_load"])
         matrix = [[x_self + y_self, -s * e["cgd_load"], None, x_s, None],
                   [e["gm_load"] - s * e["cgd_load"],
-                   e["gds_load"] + e["g_pair"] + e["g_sense"] + s * (e["c_b"] + e["cgd_load"]) + y_leg,
+                   e["gds_load"] + e["g_pair"] + e["g_sense"] + s * (e["c_b"] + e["cgd_load"]) + y_leg_out,
                    -e["g_sense"], None, -y_leg],
                   [None, -e["g_sense"], e["g_sense"] + s * (e["c_c"] + e["cgs1"]) + y_level, -s * e["cgs1"], None],
                   [-e["gds2"], None, -e["gm1"] - s * e["cgs1"],
                    e["gm1"] + e["gmb1"] + e["gds1"] + e["gm2"] + e["gmb2"] + e["gds2"] + e["gds3"]
                    + s * (e["c_s"] + e["cgs1"]), None],
-                  [None, -y_leg, None, None, s * e["c_in"] + y_leg + (0 if number == 2 else 1.0)]]
+                  [None, -y_leg_out, None, None, s * e["c_in"] + y_leg + (0 if number == 2 else 1.0)]]
         one = np.ones(np.broadcast_shapes(*(np.shape(entry) for row in matrix for entry in row if entry is not None)))
         runs = []
         for probe, injected in ((1.0, 0.0), (0.0, 1.0)):
@@ -807,25 +772,28 @@ def cm_loops(design, tables, op, stages, leg, capacitor, conditions, f, junction
 # Evaluation
 # =============================================================================
 
-def evaluate(design, tables, conditions, codes=CASE_CODES, step_codes=range(CODES), junction=SCHEMATIC_JUNCTION,
+def evaluate(design, tables, conditions, settings, codes=range(CODES), step_codes=range(CODES), cm_codes=CM_CODES,
              f=FREQUENCY):
     """Every figure of the model at every corner, arrays led by (corners, candidates).
 
     Code figures are (corners, candidates, codes, cases), where the cases
-    are no mean photocurrent and the code's greatest. A candidate that
+    are no mean photocurrent and the code's greatest. settings holds the
+    [model] and [rules] tables of the sizing settings. A candidate that
     starves a branch gives NaN or infinite figures, which the constraints
     count as misses, so numpy's warnings about them are silenced.
     """
+    codes, step_codes, cm_codes = (tuple(int(code) for code in group) for group in (codes, step_codes, cm_codes))
     with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
-        return _evaluate(design, tables, conditions, codes, step_codes, junction, f)
+        return _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes, f)
 
 
-def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
-    op = operating_point(design, tables, conditions)
+def _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes, f):
+    junction = settings["model"]["junction"]
+    op = operating_point(design, tables, conditions, settings["model"]["dac_reference_vsg"])
     stages = small_signal(design, tables, op, junction)
     count = len(next(iter(design.values())))
     shape = (len(tables.corners), count)
-    every_code = sorted(set(codes) | set(step_codes))
+    every_code = sorted(set(codes) | set(step_codes) | set(cm_codes) | {0})
     currents = np.broadcast_to(idac(design, every_code)[None], shape + (len(every_code),))
     photocurrent = np.broadcast_to(np.asarray(conditions["ipd_max"], float)[every_code], currents.shape)
     leg = leg_point(design, tables, op, currents, photocurrent, junction)
@@ -845,13 +813,13 @@ def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
     # whole response at the chosen codes
     picked = {key: _codes(value, chosen) for key, value in leg4.items()}
     response = closed_loop(stages, picked, capacitor, conditions, f, tables.kt)
-    zt = magnitude_at(f, response["zt"], conditions["f_zt"])
+    zt = tia.magnitudes(f, response["zt"], conditions["f_zt"])
     noise_power = response["noise_power"] / zt[..., None] ** 2
     figures = {
         "zt_dbohm":  20 * np.log10(zt),
-        "bw_mhz":    bandwidth(f, response["zt"], conditions["f_zt"]) / 1e6,
-        "pm_deg":    phase_margin(f, response["loop"]),
-        "noise_ua":  noise_rms(f, noise_power, (conditions["f_low"], conditions["f_high"])) * 1e6,
+        "bw_mhz":    tia.bandwidths(f, response["zt"], conditions["f_zt"]) / 1e6,
+        "pm_deg":    tia.phase_margins(f, response["loop"]),
+        "noise_ua":  tia.noise_rms(f, noise_power, (conditions["f_low"], conditions["f_high"])) * 1e6,
         "zt_every_dbohm": zt_every,
         "gain_step_db": np.diff(zt_every, axis=2)[:, :, step_pairs],
     }
@@ -865,13 +833,17 @@ def _evaluate(design, tables, conditions, codes, step_codes, junction, f):
     figures["idd_ma"] = (idd[..., None] + leg["i_pass"][:, :, chosen]) * 1e3
     figures["vctrl_margin_v"] = leg["sink_margin"][:, :, every_code.index(0)]
 
-    # common-mode loops at code 0
-    leg0 = {key: value[:, :, every_code.index(0), 0] for key, value in leg4.items() if key != "gate_noise"}
-    loops = cm_loops(design, tables, op, stages, leg0, capacitor, conditions, f, junction)
-    figures["cm_pm_deg"] = np.stack([phase_margin(f, loop) for loop in loops], axis=-1)
+    # common-mode loops of each stage, (corners, candidates, codes, stages)
+    cm_margins = []
+    for code in cm_codes:
+        at_code = {key: value[:, :, every_code.index(code), 0] for key, value in leg4.items() if key != "gate_noise"}
+        loops = cm_loops(design, tables, op, stages, at_code, capacitor, conditions, f, junction)
+        cm_margins.append(np.stack([tia.phase_margins(f, loop) for loop in loops], axis=-1))
+    figures["cm_pm_deg"] = np.stack(cm_margins, axis=2)
+    figures["codes"] = {"response": codes, "steps": step_codes, "cm": cm_codes}
 
     # saturation and the common-mode window
-    figures["dc"] = dc_margins(design, tables, op, stages, leg)
+    figures["dc"] = dc_margins(design, tables, op, stages, leg, settings["rules"]["cmfb_share"])
     figures["op"] = op
     figures["leg"] = leg
     figures["stages"] = stages
@@ -884,7 +856,7 @@ def _codes(value, picked):
     return value[:, :, picked]
 
 
-def dc_margins(design, tables, op, stages, leg):
+def dc_margins(design, tables, op, stages, leg, share_window):
     """Drain-source voltage less saturation voltage of every saturated device, (corners, candidates)."""
     nfet, pfet = tables.nfet, tables.pfet
     n_index, p_index = tables.index["nfet_01v8"], tables.index["pfet_01v8"]
@@ -903,9 +875,9 @@ def dc_margins(design, tables, op, stages, leg):
         margins[f"stage{k}_load"] = small["sat_load"]
         margins[f"cmfb{k}_pair"] = stage["vload"] - stage["src"] - m2["VDSAT"]
         margins[f"cmfb{k}_tail"] = stage["src"] - m3["VDSAT"]
-        # share of the amplifier's tail that the diode side takes, within 10% to 90%
+        # share of the amplifier's tail that the diode side takes
         share = stage["i_diode"] / stage["i_cmfb"]
-        margins[f"cmfb{k}_share"] = np.minimum(share - 0.1, 0.9 - share)
+        margins[f"cmfb{k}_share"] = np.minimum(share - share_window[0], share_window[1] - share)
     sink = _get(design, "tia_bias", "sink")
     for name, vds in (("vref_sink", op["vref"]), ("level_sink", op["level_vin"])):
         found = nfet.at(("VDSAT",), **sink, vgs=op["vgs_bias"], vds=np.clip(vds, 0.0, 2.0), vsb=0.0, table=n_index)

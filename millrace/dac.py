@@ -23,7 +23,7 @@ MODEL = "pfet_01v8"
 KIT_NAME = "sky130_fd_pr__pfet_01v8"
 
 # settings of the [dac] table of the sizing settings
-KEYS = ("dnl_3sigma", "samples", "seed", "drain_v", "widths", "lengths")
+KEYS = ("samples", "seed", "drain_v", "widths", "lengths")
 
 
 # =============================================================================
@@ -263,13 +263,9 @@ def read_settings(section, path):
     for key in KEYS:
         if key not in section:
             raise MillraceError(f"{path}: dac.{key} is missing")
-    for key in ("dnl_3sigma", "drain_v"):
-        value = section[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise MillraceError(f"{path}: dac.{key} must be a number, got {value!r}")
-    if not 0 < section["dnl_3sigma"] < 0.5:
-        raise MillraceError(f"{path}: dac.dnl_3sigma must lie above 0 and below the 0.5 LSB limit, "
-                            f"got {section['dnl_3sigma']!r}")
+    value = section["drain_v"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MillraceError(f"{path}: dac.drain_v must be a number, got {value!r}")
     for key in ("samples", "seed"):
         value = section[key]
         if isinstance(value, bool) or not isinstance(value, int) or value < (2 if key == "samples" else 1):

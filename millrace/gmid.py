@@ -2,28 +2,19 @@
 # gmid.py                        gm/ID tables from ngspice sweeps
 # -----------------------------------------------------------------------------
 
-import shutil
-import tempfile
-import time
 import zipfile
 from bisect import bisect_right
 from dataclasses import dataclass
-from functools import cached_property
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ROOT, MillraceError, spice
-
-FOLDER   = ROOT / "build" / "gmid"
-REBUILD  = "make tables"
-FORMAT   = 2
-EDGE     = 1e-9                          # V or um, slack at the grid ends
+from . import MillraceError, spice
+from .sweep import EDGE, FOLDER, FORMAT, TEMPS, Sweep, stale, temp_label
 
 DEVICES   = ("nfet_01v8", "pfet_01v8")
 PROCESSES = ("tt", "ss", "ff")
-TEMPS     = (-40, 27, 85)
 
 # The kit's library header calls sf a slow nfet with a fast pfet, but its sf
 # section simulates a fast nfet with a slow pfet, and fs the reverse. The
@@ -70,24 +61,6 @@ NOISE_ENDS  = ("lo", "hi", "top")
 # -----------------------------------------------------------------------------
 # Grid
 # -----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Sweep:
-    start: float
-    stop:  float
-    step:  float
-
-    @cached_property
-    def values(self):
-        count = int(round((self.stop - self.start) / self.step)) + 1
-        values = np.round(self.start + self.step * np.arange(count), 9)
-        values.flags.writeable = False
-        return values
-
-    @cached_property
-    def nodes(self):
-        return tuple(float(value) for value in self.values)
-
 
 @dataclass(frozen=True)
 class Triode:
@@ -148,16 +121,12 @@ GRID = Grid(lengths    = (0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 2.0),
                                 vsb     = Sweep(-0.2, 0.2, 0.1)))
 
 
-def temp_label(temp):
-    return f"{temp:g}C"
-
-
 def file_name(device, process, temp):
     return f"{device}_{process}_{temp_label(temp)}.npz"
 
 
 def _rebuild(path, problem):
-    return MillraceError(f"gm/ID table {spice.where(path)} {problem}; rebuild it with `{REBUILD}` (millrace tables)")
+    return stale("gm/ID", path, problem)
 
 
 # -----------------------------------------------------------------------------
@@ -428,76 +397,6 @@ def write_table(path, grid, device, process, temp, arrays, noise, triode=None):
     path = Path(path)
     with open(path, "wb") as handle:
         np.savez(handle, **fields)
-
-
-# -----------------------------------------------------------------------------
-# Build
-# -----------------------------------------------------------------------------
-
-def _convert(job, result):
-    return job.meta.get("convert", convert)(job, result)
-
-
-def build_tables(out=FOLDER, jobs=None, grid=GRID, passive_grid=None):
-    """Run every sweep and write one table a device, process and temperature, and the passive table."""
-    from . import passives
-    passive_grid = passive_grid or passives.GRID
-    out = Path(out)
-    count = spice.workers(jobs)
-    library = spice.kit_library()
-    out.mkdir(parents=True, exist_ok=True)
-    runs = out / "runs"
-    shutil.rmtree(runs, ignore_errors=True)
-    staging = Path(tempfile.mkdtemp(prefix=".staging-", dir=out))
-
-    # the longest runs go first, so that the short ones fill the pool at the end
-    corners = [(device, process, temp) for device in reversed(DEVICES) for process in PROCESSES for temp in TEMPS]
-    names = noise_names(grid)
-    job_list = [spice.Job(name=f"{device}_{process}_{temp_label(temp)}",
-                          deck=deck(device, process, temp, grid, library),
-                          values=names,
-                          raws=raw_names(device, grid),
-                          meta={"device": device, "process": process, "temp": temp, "grid": grid,
-                                "target": str(staging / file_name(device, process, temp))})
-                for device, process, temp in corners]
-    job_list += passives.jobs(library, passive_grid)
-
-    start = time.monotonic()
-    print(f"tables: {len(job_list)} ngspice runs, {min(count, len(job_list))} at a time", flush=True)
-
-    def progress(done, total, job):
-        print(f"tables: {job.name} done, {done} of {total} runs, {total - done} left, "
-              f"{time.monotonic() - start:.0f} s", flush=True)
-
-    try:
-        results = spice.run_all(job_list, jobs=count, folder=runs, convert=_convert, progress=progress)
-        written = [Path(result) for result in results if isinstance(result, str)]
-        passives.assemble([result for result in results if isinstance(result, dict)],
-                          staging / passives.FILE, passive_grid)
-        for path in written + [staging / passives.FILE]:
-            path.replace(out / path.name)
-    finally:
-        shutil.rmtree(staging, ignore_errors=True)
-    print(f"tables: {len(written)} tables and {passives.FILE} written to {out} in "
-          f"{time.monotonic() - start:.0f} s", flush=True)
-
-
-def stale_tables(out=FOLDER, grid=GRID, passive_grid=None):
-    """Problems of the table folder: each table that is missing, damaged or of another grid."""
-    from . import passives
-    problems = []
-    for device in DEVICES:
-        for process in PROCESSES:
-            for temp in TEMPS:
-                try:
-                    load(device, process, temp, folder=out, grid=grid)
-                except MillraceError as error:
-                    problems.append(str(error))
-    try:
-        passives.load(out, passive_grid or passives.GRID)
-    except MillraceError as error:
-        problems.append(str(error))
-    return problems
 
 
 # -----------------------------------------------------------------------------

@@ -15,11 +15,11 @@ from . import ROOT, MillraceError, area, core, dac, spice
 
 SETTINGS_FILE = ROOT / "design" / "sizing.toml"
 
-# area given to a candidate that misses a constraint, above any real design
-INFEASIBLE = 1e6
-
 # searches at most, each with the DAC unit that the one before chose
 DAC_PASSES = 3
+
+# score of a candidate that misses a constraint, above any real area
+INFEASIBLE = 1e6
 
 
 # =============================================================================
@@ -34,6 +34,7 @@ class Variable:
     low:     float = 0.0         # or a grid from low to high
     high:    float = 0.0
     step:    float = 1.0
+    scale:   float = 1.0         # design unit per settings unit
 
     @property
     def count(self):
@@ -44,10 +45,11 @@ class Variable:
     def value(self, code):
         code = np.clip(np.rint(code).astype(int), 0, self.count - 1)
         if self.values:
-            return np.asarray(self.values, float)[code]
-        return np.round(self.low + code * self.step, 9)
+            return np.asarray(self.values, float)[code] * self.scale
+        return np.round(self.low + code * self.step, 9) * self.scale
 
     def code(self, value):
+        value = value / self.scale
         if self.values:
             matches = [k for k, choice in enumerate(self.values) if abs(choice - value) < 1e-9]
             return float(matches[0]) if matches else None
@@ -55,44 +57,63 @@ class Variable:
         return float(round(code)) if abs(code - round(code)) < 1e-6 and 0 <= round(code) < self.count else None
 
 
-GRID = 0.005
 UA = 1e-6
 
+# search variable, the design keys it sets and the scale of its settings
+VARIABLE_KEYS = {}
+for _k in (1, 2, 3):
+    for _part in ("pair.l", "pair.nf", "tail.nf", "load.nf", "sense.l"):
+        VARIABLE_KEYS[f"tia_stage{_k}.{_part}"] = ((f"tia_stage{_k}.{_part}",), 1.0)
+VARIABLE_KEYS.update({
+    "tia_cmfb.pair.l":         (("tia_cmfb.pair.l",), 1.0),
+    "tia_cmfb.pair.nf":        (("tia_cmfb.pair.nf",), 1.0),
+    "tia_cmfb.tail.nf":        (("tia_cmfb.tail.nf",), 1.0),
+    "tia_cmfb.diode.nf":       (("tia_cmfb.diode.nf",), 1.0),
+    "tia_feedback.leg.l":      (("tia_feedback.leg.l", "tia_feedback.replica.l"), 1.0),
+    "tia_feedback.leg.nf":     (("tia_feedback.leg.nf",), 1.0),
+    "tia_feedback.replica.nf": (("tia_feedback.replica.nf",), 1.0),
+    "tia_feedback.resistor.l": (("tia_feedback.resistor.l",), 1.0),
+    "tia_feedback.capacitor":  (("tia_feedback.capacitor.w", "tia_feedback.capacitor.l"), 1.0),
+    "tia_bias.resistor.l":     (("tia_bias.resistor.l",), 1.0),
+    "gain_code.i_bleed":       (("gain_code.i_bleed",), UA),
+    "gain_code.i_unit":        (("gain_code.i_unit",), UA),
+})
 
-def _variables():
+
+def read_variables(section, path):
+    """Variables of the search from the [variables] table of the settings, in the tool's order."""
+    unknown = sorted(set(section) - set(VARIABLE_KEYS))
+    if unknown:
+        raise MillraceError(f"{path}: variables.{unknown[0]} is not a variable of the tool")
     found = []
-    for k in (1, 2, 3):
-        cell = f"tia_stage{k}"
-        found += [
-            Variable(f"{cell}.pair.l",  (f"{cell}.pair.l",),  values=(0.15, 0.18, 0.25)),
-            Variable(f"{cell}.pair.nf", (f"{cell}.pair.nf",), low=4, high=24),
-            Variable(f"{cell}.tail.nf", (f"{cell}.tail.nf",), low=4, high=16),
-            Variable(f"{cell}.load.nf", (f"{cell}.load.nf",), low=4, high=24),
-            Variable(f"{cell}.sense.l", (f"{cell}.sense.l",), low=0.8, high=4.0, step=GRID),
-        ]
-    found += [
-        Variable("tia_cmfb.pair.l",         ("tia_cmfb.pair.l",), values=(0.5, 0.75, 1.0, 2.0)),
-        Variable("tia_cmfb.pair.nf",        ("tia_cmfb.pair.nf",), low=1, high=8),
-        Variable("tia_cmfb.tail.nf",        ("tia_cmfb.tail.nf",), low=1, high=8),
-        Variable("tia_cmfb.diode.nf",       ("tia_cmfb.diode.nf",), low=1, high=4),
-        Variable("tia_feedback.leg.l",      ("tia_feedback.leg.l", "tia_feedback.replica.l"),
-                 values=(0.18, 0.25, 0.35)),
-        Variable("tia_feedback.leg.nf",     ("tia_feedback.leg.nf",), low=2, high=16),
-        Variable("tia_feedback.replica.nf", ("tia_feedback.replica.nf",), low=2, high=24),
-        Variable("tia_feedback.resistor.l", ("tia_feedback.resistor.l",), low=2.0, high=12.0, step=GRID),
-        Variable("tia_feedback.capacitor",  ("tia_feedback.capacitor.w", "tia_feedback.capacitor.l"),
-                 low=2.0, high=5.0, step=GRID),
-        Variable("tia_bias.resistor.l",     ("tia_bias.resistor.l",), low=8.0, high=25.0, step=GRID),
-        Variable("gain_code.i_bleed",       ("gain_code.i_bleed",), low=0.5 * UA, high=4.0 * UA, step=0.01 * UA),
-        Variable("gain_code.i_unit",        ("gain_code.i_unit",), low=0.2 * UA, high=1.5 * UA, step=0.01 * UA),
-    ]
+    for name, (keys, scale) in VARIABLE_KEYS.items():
+        entry = section.get(name)
+        where = f"{path}: variables.{name}"
+        if not isinstance(entry, dict):
+            raise MillraceError(f"{where} is missing or not a table")
+        extra = sorted(set(entry) - {"choices", "low", "high", "step"})
+        if extra:
+            raise MillraceError(f"{where} has an unknown key {extra[0]}")
+        number = lambda value: not isinstance(value, bool) and isinstance(value, (int, float)) \
+            and math.isfinite(value) and value >= 0
+        if "choices" in entry:
+            choices = entry["choices"]
+            if set(entry) != {"choices"} or not isinstance(choices, list) or not choices \
+                    or not all(number(value) for value in choices) or len(set(choices)) != len(choices):
+                raise MillraceError(f"{where}: choices must be a list of distinct numbers, alone")
+            found.append(Variable(name, keys, values=tuple(float(value) for value in choices), scale=scale))
+            continue
+        low, high, step = entry.get("low"), entry.get("high"), entry.get("step", 1)
+        if not (number(low) and number(high) and number(step)) or step <= 0 or high <= low:
+            raise MillraceError(f"{where}: low, high and step must be numbers with low below high "
+                                f"and a step above zero, got {entry!r}")
+        if abs((high - low) / step - round((high - low) / step)) > 1e-6:
+            raise MillraceError(f"{where}: the range {low} to {high} is not a whole number of steps of {step}")
+        found.append(Variable(name, keys, low=float(low), high=float(high), step=float(step), scale=scale))
     return tuple(found)
 
 
-VARIABLES = _variables()
-
-
-def design_from_codes(codes, base, variables=VARIABLES):
+def design_from_codes(codes, base, variables):
     """A design of one candidate a column of codes, (variables, candidates)."""
     codes = np.atleast_2d(np.asarray(codes, float))
     if codes.shape[0] != len(variables):
@@ -106,7 +127,7 @@ def design_from_codes(codes, base, variables=VARIABLES):
     return design
 
 
-def codes_from_design(design, variables=VARIABLES):
+def codes_from_design(design, variables):
     """Codes of a one-candidate design, or an error naming a value off its variable's grid."""
     codes = []
     for variable in variables:
@@ -123,11 +144,17 @@ def codes_from_design(design, variables=VARIABLES):
 # =============================================================================
 
 GUARDS = ("zt_min_code", "bandwidth", "phase_margin", "input_noise", "supply_current", "gain_monotonic",
-          "vctrl_headroom", "cm_loop_margin", "saturation")
-SEARCH = ("seed", "generations", "population", "polish_rounds", "chunk")
-MODEL  = ("junction",)
-TABLES = (("guard", GUARDS), ("model", MODEL), ("search", SEARCH))
-OTHER  = ("dac",)                        # tables with their own reader
+          "vctrl_headroom", "cm_loop_margin", "saturation", "dac_dnl")
+SEARCH = ("seed", "generations", "population", "polish_limit", "chunk")
+CODE_LISTS = ("codes", "step_codes")
+STRATEGIES = ("best1bin", "currenttobest1bin", "randtobest1bin", "rand1bin", "best2bin", "rand2bin")
+TABLES = (("guard", GUARDS), ("search", SEARCH))
+OTHER  = ("model", "rules", "variables", "dac")  # tables with their own reader
+
+
+def _number(value, least=0.0):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) \
+        and value >= least
 
 
 def read_settings(path=SETTINGS_FILE):
@@ -147,19 +174,37 @@ def read_settings(path=SETTINGS_FILE):
     settings = {}
     for table, keys in TABLES:
         section = data[table]
-        unknown = sorted(set(section) - set(keys))
+        allowed = set(keys) | (set(CODE_LISTS) | {"strategy", "recombination"} if table == "search" else set())
+        unknown = sorted(set(section) - allowed)
         if unknown:
             raise MillraceError(f"{path}: unknown key {table}.{unknown[0]}")
         for key in keys:
             value = section.get(key)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
-                    or value < 0:
+            if not _number(value):
                 raise MillraceError(f"{path}: {table}.{key} must be a number of at least zero, got {value!r}")
             if table == "search" and not float(value).is_integer():
                 raise MillraceError(f"{path}: search.{key} must be a whole number, got {value!r}")
         settings[table] = {key: section[key] for key in keys}
-    if not isinstance(data.get("dac"), dict):
-        raise MillraceError(f"{path}: no [dac] table")
+    for key in CODE_LISTS:
+        codes = data["search"].get(key)
+        if not isinstance(codes, list) or not codes or not all(
+                isinstance(code, int) and not isinstance(code, bool) and 0 <= code < core.CODES for code in codes) \
+                or codes != sorted(set(codes)):
+            raise MillraceError(f"{path}: search.{key} must be a rising list of gain codes 0 to {core.CODES - 1}, "
+                                f"got {codes!r}")
+        settings["search"][key] = tuple(codes)
+    strategy, recombination = data["search"].get("strategy"), data["search"].get("recombination")
+    if strategy not in STRATEGIES:
+        raise MillraceError(f"{path}: search.strategy must be one of {', '.join(STRATEGIES)}, got {strategy!r}")
+    if not _number(recombination) or recombination > 1:
+        raise MillraceError(f"{path}: search.recombination must be a number from 0 to 1, got {recombination!r}")
+    settings["search"].update(strategy=strategy, recombination=float(recombination))
+    for table in OTHER:
+        if not isinstance(data.get(table), dict):
+            raise MillraceError(f"{path}: no [{table}] table")
+    settings["model"] = core.read_model(data["model"], path)
+    settings["rules"] = core.read_rules(data["rules"], path)
+    settings["variables"] = read_variables(data["variables"], path)
     settings["dac"] = dac.read_settings(data["dac"], path)
     return settings
 
@@ -189,16 +234,13 @@ REPORTED = {
     "kick_settling":    "a transient of the settle bench, not modelled; held by sign-off only",
 }
 
-# least gain step the tool holds between neighbouring codes, dB
-LEAST_STEP = 0.1
-
 # scale that turns each margin into a comparable number
 SCALE = {"zt_dbohm": 1.0, "bw_mhz": 100.0, "pm_deg": 10.0, "noise_ua": 0.1, "idd_ma": 1.0,
          "gain_step_db": 0.1, "vctrl_margin_v": 0.1, "cm_pm_deg": 10.0, "dc": 0.1}
 
 
-def constraints(rows, guard):
-    """Bounds the tool holds, {figure: (kind, bound)}, from the rows and the guards."""
+def constraints(rows, guard, least_step):
+    """Bounds the tool holds, {figure: (kind, bound)}, from the rows, the guards and the least gain step."""
     known = set(ROWS) | set(REPORTED)
     unknown = sorted(set(rows) - known)
     if unknown:
@@ -215,7 +257,7 @@ def constraints(rows, guard):
         if name == "bandwidth":
             bound = bound * (1 + margin)
         elif name == "gain_monotonic":
-            bound = max(bound + margin, LEAST_STEP)
+            bound = max(bound + margin, least_step)
         elif kind == "min":
             bound = bound + margin
         else:
@@ -292,27 +334,32 @@ CAPACITORS = {("tia_bias", "compensation"), ("tia_feedback", "capacitor"), ("inp
 class Problem:
     """The model, the constraints and the area of candidates given as variable codes.
 
+    The search codes, step codes and variables come from the settings.
     With dac = (unit, fixed entries, reference current) the area adds the
-    DAC's at each candidate's law, with that unit.
+    DAC's at each candidate's law, with that unit. Every candidate is
+    assessed once, and the best margin of each constraint over every
+    candidate is kept for the report of an infeasible specification.
     """
 
-    def __init__(self, base, tables, conditions, held, settings, variables=VARIABLES,
-                 step_codes=core.STEP_CODES, dac=None):
+    def __init__(self, base, tables, conditions, held, settings, dac=None):
         self.base = base
         self.dac = dac
         self.tables = tables
         self.conditions = conditions
         self.held = held
         self.settings = settings
-        self.variables = variables
-        self.step_codes = step_codes
+        self.variables = settings["variables"]
+        self.codes = settings["search"]["codes"]
+        self.step_codes = settings["search"]["step_codes"]
         self.evaluations = 0
+        self.best = {figure: -np.inf for figure in held}
+        self.known = {}
 
     def assess_part(self, codes):
         """Area, total violation and the margins of one part of a population."""
         design = design_from_codes(codes, self.base, self.variables)
-        figures = core.evaluate(design, self.tables, self.conditions, step_codes=self.step_codes,
-                                junction=self.settings["model"]["junction"])
+        figures = core.evaluate(design, self.tables, self.conditions, self.settings, codes=self.codes,
+                                step_codes=self.step_codes)
         return self.area(design), shortfall(figures, self.held), margins(figures, self.held)
 
     def area(self, design):
@@ -329,7 +376,7 @@ class Problem:
         least one a worker of the pool. Each candidate is evaluated on its
         own, so the cut never changes a result.
         """
-        codes = np.atleast_2d(codes)
+        codes = _columns(codes)
         count = codes.shape[1]
         chunk = max(int(self.settings["search"]["chunk"]), 1)
         workers = pool._processes if pool is not None else 1
@@ -342,18 +389,41 @@ class Problem:
             found = [self.assess_part(piece) for piece in pieces]
         self.evaluations += count
         margin = {key: np.concatenate([part[2][key] for part in found]) for key in found[0][2]}
+        for figure, values in margin.items():
+            self.best[figure] = max(self.best[figure], float(np.max(values)))
         return (np.concatenate([part[0] for part in found]), np.concatenate([part[1] for part in found]),
                 margin)
 
+    def _known(self, codes):
+        """Area and the shortfall of each constraint of every candidate, each assessed once."""
+        codes = _columns(codes)
+        keys = [column.tobytes() for column in codes.T]
+        new = sorted({key: index for index, key in enumerate(keys) if key not in self.known}.values())
+        if new:
+            areas, _, margin = self.assess(codes[:, new], self.pool)
+            for position, index in enumerate(new):
+                self.known[keys[index]] = (float(areas[position]),
+                                           np.array([max(-margin[figure][position], 0.0) for figure in self.held]))
+        return [self.known[key] for key in keys]
+
+    def violations(self, codes):
+        """Shortfall of each constraint, (constraints, candidates), zero where it holds."""
+        return np.stack([shortfalls for _, shortfalls in self._known(codes)], axis=1)
+
     def objective(self, codes):
-        """Area where every constraint holds, else a value above any area that grows with the misses."""
-        areas, violations, _ = self.assess(codes, self.pool)
-        return np.where(violations > 0, INFEASIBLE * (1 + violations), areas)
+        """Estimated area of each candidate."""
+        return np.array([found_area for found_area, _ in self._known(codes)])
 
     def bounds(self):
         return [(0, variable.count - 1) for variable in self.variables]
 
     pool = None
+
+
+def _columns(codes):
+    """Codes as (variables, candidates); a single candidate may come as a flat vector."""
+    codes = np.asarray(codes, float)
+    return codes[:, None] if codes.ndim == 1 else codes
 
 
 # the problem that a forked worker of the pool evaluates
@@ -377,30 +447,62 @@ def worker_pool(problem, jobs):
 # Search
 # =============================================================================
 
-def search(problem, generations, population, seed, polish_rounds, progress=None):
+@dataclass
+class Found:
+    """Result of a search: the best codes, the generation of the first feasible candidate and the polish rounds."""
+    codes:        np.ndarray
+    first_feasible: int | None
+    polish_rounds:  int
+
+
+def _rank(problem, codes):
+    """Order of candidates, feasibility first: (total shortfall, area), lowest best."""
+    shortfall_total = problem.violations(codes).sum(axis=0)
+    areas = problem.objective(codes)
+    return shortfall_total, np.where(shortfall_total > 0, np.inf, areas)
+
+
+def search(problem, generations, population, seed, polish_limit, progress=None, strategy="best1bin",
+           recombination=0.7):
     """Differential evolution with a fixed seed and generation count, then a greedy polish.
 
-    Every variable is a whole-number code, so the result lies on the layout
-    grid and in whole fingers. The polish steps each code by 1, 4 and 16 both
-    ways and keeps the best neighbour, all neighbours of a round evaluated at
-    once, until no neighbour improves.
+    Selection is feasibility first: a candidate that misses a constraint
+    scores above any area, ranked by the sum of its shortfalls over every
+    constraint, corner and device, so a feasible trial beats an infeasible
+    one and two feasible ones are compared by area. Every variable is a
+    whole-number code, so the result lies on the layout grid and in whole
+    fingers. The polish steps each code by 1, 4 and 16 both ways, all
+    neighbours of a round evaluated at once, and moves to the one of least
+    area that meets every constraint. It starts only from a feasible
+    result and stops where no neighbour improves; reaching polish_limit
+    rounds means an objective that keeps changing, and stops the tool.
     """
     start = time.monotonic()
-    generation = [0]
+    state = {"generation": 0, "first": None}
+
+    def energy(codes):
+        shortfall_total = problem.violations(codes).sum(axis=0)
+        return np.where(shortfall_total > 0, INFEASIBLE * (1 + shortfall_total), problem.objective(codes))
 
     def callback(intermediate_result):
-        generation[0] += 1
+        state["generation"] += 1
+        best = float(intermediate_result.fun)
+        if best < INFEASIBLE and state["first"] is None:
+            state["first"] = state["generation"]
         if progress:
-            progress(f"generation {generation[0]}", generations, float(intermediate_result.fun),
-                     time.monotonic() - start)
+            kind, value = ("area", best) if best < INFEASIBLE else ("shortfall", best / INFEASIBLE - 1)
+            progress(f"generation {state['generation']}", generations, kind, value, time.monotonic() - start)
 
     result = differential_evolution(
-        problem.objective, problem.bounds(), seed=seed, maxiter=generations, popsize=population,
-        integrality=np.ones(len(problem.variables), bool), vectorized=True, updating="deferred",
-        polish=False, tol=0, atol=0, init="latinhypercube", callback=callback)
+        energy, problem.bounds(), seed=seed, maxiter=generations, popsize=population, strategy=strategy,
+        recombination=recombination, integrality=np.ones(len(problem.variables), bool), vectorized=True,
+        updating="deferred", polish=False, tol=0, atol=0, init="latinhypercube", callback=callback)
     best = np.rint(result.x)
+    if problem.violations(best).sum() > 0:
+        return Found(best, state["first"], 0)
 
-    for round_number in range(polish_rounds):
+    rounds = 0
+    while True:
         neighbours = [best]
         for index, variable in enumerate(problem.variables):
             for change in (-16, -4, -1, 1, 4, 16):
@@ -409,14 +511,19 @@ def search(problem, generations, population, seed, polish_rounds, progress=None)
                 if 0 <= candidate[index] < variable.count:
                     neighbours.append(candidate)
         codes = np.stack(neighbours, axis=1)
-        values = problem.objective(codes)
-        pick = int(np.argmin(values))
-        if pick == 0 or values[pick] >= values[0]:
+        shortfall_total, areas = _rank(problem, codes)
+        # argmin takes the first of equal areas, so a tie keeps the present best
+        pick = int(np.argmin(areas))
+        if pick == 0:
             break
+        if rounds == polish_limit:
+            raise MillraceError(f"the polish still improved after {polish_limit} rounds, so the model does not "
+                                "give the same figures for the same candidate. Nothing was written.")
+        rounds += 1
         best = codes[:, pick]
         if progress:
-            progress(f"polish {round_number + 1}", polish_rounds, float(values[pick]), time.monotonic() - start)
-    return best
+            progress(f"polish {rounds}", None, "area", float(areas[pick]), time.monotonic() - start)
+    return Found(best, state["first"], rounds)
 
 
 # =============================================================================
@@ -467,9 +574,10 @@ def corner_figures(figures, candidate=0):
     """Worst of each recorded figure at each corner, {corner index: {figure: value}}."""
     worst = {}
     zt = np.asarray(figures["zt_every_dbohm"])
+    top = list(figures["codes"]["steps"]).index(core.CODES - 1)
     for name, kind in RECORDED:
         if name == "zt_top_dbohm":
-            values = zt[:, candidate, -1, :]
+            values = zt[:, candidate, top, :]
         elif name == "dc_margin_v":
             values = np.stack([value[:, candidate] for value in figures["dc"].values()], axis=-1)
         else:
@@ -502,6 +610,18 @@ def _dac_fixed(sizes):
     return fixed
 
 
+def dnl_target(rows, guard):
+    """3-sigma DNL in LSB that the DAC unit sizing holds: the dac_dnl row's limit less its guard."""
+    row = rows.get("dac_dnl")
+    if row is None or "max" not in row or "min" not in row:
+        raise MillraceError("the specification's dac_dnl row needs both a min and a max bound in LSB")
+    target = min(row["max"], -row["min"]) - guard["dac_dnl"]
+    if target <= 0:
+        raise MillraceError(f"the dac_dnl guard of {guard['dac_dnl']:g} LSB leaves no DNL for the DAC unit "
+                            f"within the row's {row['min']:g} to {row['max']:g} LSB")
+    return target
+
+
 def dac_corners(corners, rows):
     """Corners of the specification's dac_dnl row, where the unit spread is taken."""
     row = rows.get("dac_dnl")
@@ -525,9 +645,13 @@ def size_dac(law, conditions, sizes, settings, corners, out=print, jobs=None, fo
     grid = dac.candidates(found)
     i_ref = dac_reference(conditions, sizes)
     start = time.monotonic()
-    spreads = dac.sweep(grid, law["i_unit"], i_ref, found, corners, jobs=jobs, folder=folder)
+
+    def progress(done, total, job):
+        out(f"size: DAC Monte Carlo run {done} of {total} ({job.name}), {total - done} left, "
+            f"{time.monotonic() - start:.0f} s", flush=True)
+    spreads = dac.sweep(grid, law["i_unit"], i_ref, found, corners, jobs=jobs, folder=folder, progress=progress)
     greatest, where = dac.greatest_spread(spreads, corners)
-    _, entries, rows = dac.choose(dict(zip(grid, greatest)), law, i_ref, fixed, found["dnl_3sigma"])
+    _, entries, rows = dac.choose(dict(zip(grid, greatest)), law, i_ref, fixed, settings["dac_target"])
     for row, name in zip(rows, where):
         row["corner"] = name
     chosen = next(row for row in rows if row["w"] == entries["unit"]["w"] and row["l"] == entries["unit"]["l"])
@@ -556,8 +680,8 @@ def check_dac(law, conditions, sizes, settings, corners, jobs=None, folder=None)
                         folder=folder)
     spread = float(dac.greatest_spread(spreads, corners)[0][0])
     dnl = dac.dnl_3sigma(spread)
-    if dnl > found["dnl_3sigma"]:
-        problems.append(f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the {found['dnl_3sigma']:g} LSB "
+    if dnl > settings["dac_target"]:
+        problems.append(f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the {settings['dac_target']:g} LSB "
                         f"that the sizing holds")
     return problems, dnl
 
@@ -583,7 +707,8 @@ def _setup(config, settings_path, sizes_path, conditions_path, folder):
     from . import bench, sizes
     settings = read_settings(settings_path)
     corners, rows = read_spec(config)
-    held = constraints(rows, settings["guard"])
+    held = constraints(rows, settings["guard"], settings["rules"]["least_step"])
+    settings["dac_target"] = dnl_target(rows, settings["guard"])
     conditions = bench.load_conditions(conditions_path)
     committed = sizes.load(sizes_path)
     law = sizes.gain_code(sizes_path)
@@ -602,15 +727,48 @@ def _where(figures, figure, kind, corners):
     return corners[int(np.argmin(worst) if kind == "min" else np.argmax(worst))].name
 
 
+# row name of each held figure, for messages
+ROW_OF = {figure: name for name, (figure, _) in ROWS.items()} | {"dc": "saturation"}
+
+
 def _misses(margin, held, figures=None, corners=None):
+    """Each missed constraint of the first candidate, the largest normalised shortfall first."""
     found = []
     for figure, value in margin.items():
         if value[0] >= 0:
             continue
         where = f" at {_where(figures, figure, held[figure][0], corners)}" if figures is not None else ""
-        found.append(f"{figure} ({held[figure][0]} {held[figure][1]:g}, short by "
-                     f"{-value[0] * SCALE[figure]:.4g}{where})")
-    return found
+        found.append((-value[0], f"{ROW_OF[figure]}: {figure} {held[figure][0]} {held[figure][1]:g} missed by "
+                                 f"{-value[0] * SCALE[figure]:.4g}{where}"))
+    return [text for _, text in sorted(found, key=lambda item: -item[0])]
+
+
+def best_figure(figure, held, margin):
+    """The figure that a normalised margin stands for."""
+    kind, bound = held[figure]
+    return bound + margin * SCALE[figure] if kind == "min" else bound - margin * SCALE[figure]
+
+
+def infeasible(problem, margin, figures, corners):
+    """Message of a search that found no candidate meeting every constraint.
+
+    Rows that no candidate met come first, each with the best figure of
+    every candidate evaluated, and the best candidate's other shortfalls
+    follow, the largest first.
+    """
+    held = problem.held
+    never = [figure for figure, best in sorted(problem.best.items(), key=lambda item: item[1]) if best < 0]
+    skipped = {ROW_OF[figure] for figure in never}
+    others = [text for text in _misses(margin, held, figures, corners) if text.split(":")[0] not in skipped]
+    if not never:
+        return ("the search found no candidate that meets every constraint, and the best misses "
+                + "; ".join(others) + ". Nothing was written.")
+    text = (f"the specification is infeasible for the tool: no candidate of {problem.evaluations} met "
+            + "; ".join(f"{ROW_OF[figure]} ({figure} {held[figure][0]} {held[figure][1]:g}, best "
+                        f"{best_figure(figure, held, problem.best[figure]):.4g})" for figure in never))
+    if others:
+        text += ". The best candidate also misses " + "; ".join(others)
+    return text + ". Nothing was written."
 
 
 def figure_table(corners, worst):
@@ -619,6 +777,14 @@ def figure_table(corners, worst):
     for index, corner in enumerate(corners):
         lines.append(f"| {corner.name} | " + " | ".join(f"{worst[name][index]:.4g}" for name, _ in RECORDED) + " |")
     return lines
+
+
+def _code_list(codes):
+    codes = list(codes)
+    if codes == list(range(core.CODES)):
+        return f"every code 0 to {core.CODES - 1}"
+    return "codes " + ", ".join(str(code) for code in codes[:-1]) + f" and {codes[-1]}" if len(codes) > 1 \
+        else f"code {codes[0]}"
 
 
 def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None,
@@ -630,6 +796,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     settings, corners, rows, held, conditions, committed, law, tables = _setup(
         config, settings_path, sizes_path, conditions_path, folder)
     search_settings = settings["search"]
+    variables = settings["variables"]
     generations = int(search_settings["generations"] if generations is None else generations)
     base = core.design_from_sizes(committed, law)
     fixed = _dac_fixed(committed)
@@ -638,21 +805,22 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
 
     # one model evaluation, timed for the generation count once the tables are loaded
-    problem.assess(codes_from_design(base)[:, None])
+    base_codes = codes_from_design(base, variables)[:, None]
+    problem.assess(base_codes)
     start = time.monotonic()
-    problem.assess(codes_from_design(base)[:, None])
+    problem.assess(base_codes)
     single = time.monotonic() - start
-    population = int(search_settings["population"]) * len(VARIABLES)
+    population = int(search_settings["population"]) * len(variables)
     start = time.monotonic()
-    problem.assess(np.tile(codes_from_design(base)[:, None], (1, population)))
+    problem.assess(np.tile(base_codes, (1, population)))
     whole = time.monotonic() - start
     out(f"size: one model evaluation {single * 1e3:.0f} ms, a population of {population} {whole:.1f} s on one "
         f"core, {generations} generations on {spice.cores()} cores")
 
-    def progress(done, total, best, elapsed):
-        state = f"least area {best:.0f} um2" if best < INFEASIBLE else \
-            f"no candidate meets every constraint yet, least shortfall {best / INFEASIBLE - 1:.4f}"
-        out(f"size: {done} of {total}, {state}, {elapsed:.0f} s", flush=True)
+    def progress(label, total, kind, value, elapsed):
+        state = f"least area {value:.0f} um2" if kind == "area" else \
+            f"no candidate meets every constraint yet, least shortfall {value:.4f}"
+        out(f"size: {label}{f' of {total}' if total else ''}, {state}, {elapsed:.0f} s", flush=True)
 
     # The search weighs the DAC's area with the unit of the sizes file, and
     # the unit is sized after it at the law it chose. Where that unit
@@ -667,8 +835,9 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         problem.pool = pool
         start = time.monotonic()
         try:
-            best = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
-                          int(search_settings["polish_rounds"]), progress)
+            found = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
+                           int(search_settings["polish_limit"]), progress, search_settings["strategy"],
+                           search_settings["recombination"])
         finally:
             problem.pool = None
             if pool is not None:
@@ -676,14 +845,20 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
                 pool.join()
         elapsed = time.monotonic() - start
 
-        # the result at every code, as --check will see it
-        design = design_from_codes(best[:, None], base)
-        figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
+        # the result at the codes the search held, then at every code as --check reads it
+        design = design_from_codes(found.codes[:, None], base, variables)
+        figures = core.evaluate(design, tables, conditions, settings, codes=problem.codes,
+                                step_codes=problem.step_codes)
+        margin = margins(figures, held)
+        if any(value[0] < 0 for value in margin.values()):
+            raise MillraceError(infeasible(problem, margin, figures, corners))
+        figures = core.evaluate(design, tables, conditions, settings)
         margin = margins(figures, held)
         misses = _misses(margin, held, figures, corners)
         if misses:
-            raise MillraceError("the specification is infeasible for the tool: the best candidate misses "
-                                + "; ".join(misses) + ". Nothing was written.")
+            raise MillraceError(f"the best candidate meets every constraint at the search's "
+                                f"{_code_list(problem.codes)} but misses at {_code_list(range(core.CODES))}: "
+                                + "; ".join(misses) + ". Add the codes to search.codes. Nothing was written.")
         sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
         dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings,
                                                      dac_corners(corners, rows), out)
@@ -715,48 +890,62 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     ]
     text = sizes.dumps(sized, sized_law, recorded, header)
     worst = corner_figures(figures)
-    report = report_text(corners, worst, recorded, held, margin, problem, single, whole, generations,
-                         elapsed, rows, base, design, dac_rows, settings, search_pass)
+    search_figures = {"single": single, "whole": whole, "generations": generations, "elapsed": elapsed,
+                      "passes": search_pass, "first_feasible": found.first_feasible,
+                      "polish_rounds": found.polish_rounds}
+    report = report_text(corners, worst, recorded, held, margin, problem, search_figures, rows, base, design,
+                         dac_rows, settings)
     _atomic_write(report_path, report)
     _atomic_write(sizes_path, text)
     out("\n".join(figure_table(corners, worst)))
     before = float(design_area(base)[0]) + dac.dac_area(committed[dac.CELL])
     out(f"size: area {recorded['area_um2']:.0f} um2 with the DAC against {before:.0f} um2 before, "
-        f"{problem.evaluations} candidates in {elapsed:.0f} s of the last search, sizes written to {sizes_path}, "
+        f"{problem.evaluations} candidates in {elapsed:.0f} s of the last search, first feasible candidate in "
+        f"generation {found.first_feasible}, {found.polish_rounds} polish rounds, sizes written to {sizes_path}, "
         f"report to {report_path}")
 
 
-def report_text(corners, worst, recorded, held, margin, problem, single, whole, generations, elapsed, rows,
-                base, design, dac_rows, settings, passes=1):
+def report_text(corners, worst, recorded, held, margin, problem, found, rows, base, design, dac_rows, settings):
+    search_settings = settings["search"]
+    first = found["first_feasible"]
     lines = ["# Sizing report", "",
              f"Written by {GENERATOR}. Estimated area {recorded['area_um2']:.1f} um2 with the gain DAC, of which "
              f"the DAC {recorded['area_um2'] - float(design_area(design)[0]):.1f} um2 (the sizes it started "
              f"from: {float(design_area(base)[0]):.1f} um2 without the DAC).", "",
              "## Search", "",
-             f"- one model evaluation: {single * 1e3:.0f} ms; a population of "
-             f"{int(problem.settings['search']['population']) * len(problem.variables)}: {whole:.1f} s",
-             f"- generations: {generations}, candidates evaluated: {problem.evaluations}, time: {elapsed:.0f} s "
-             "(the last search)",
-             f"- searches: {passes}, each weighing the DAC with the unit that the one before chose, the first "
-             "with the unit of the sizes file",
+             f"- one model evaluation: {found['single'] * 1e3:.0f} ms; a population of "
+             f"{int(search_settings['population']) * len(problem.variables)}: {found['whole']:.1f} s",
+             f"- generations: {found['generations']}, candidates evaluated: {problem.evaluations}, "
+             f"time: {found['elapsed']:.0f} s (the last search)",
+             "- first candidate meeting every constraint: " + (f"generation {first}" if first is not None else
+                                                               "none in the evolution"),
+             f"- polish: {found['polish_rounds']} rounds, until no neighbour improved",
+             f"- searches: {found['passes']}, each weighing the DAC with the unit that the one before chose, the "
+             "first with the unit of the sizes file",
+             f"- codes the search held: {_code_list(problem.codes)} for every figure of the response, "
+             f"{_code_list(problem.step_codes)} for the gain steps and {_code_list(core.CM_CODES)} for the "
+             "common-mode loops, each without and with the mean photocurrent (the common-mode loops without it)",
              "", "## Constraints", "",
+             f"Least margin of the result over {_code_list(range(core.CODES))} and the nine corners.", "",
              "| figure | bound held | least margin |", "|---|---|---|"]
     for figure, (kind, bound) in held.items():
         lines.append(f"| {figure} | {kind} {bound:.4g} | {margin[figure][0] * SCALE[figure]:.4g} |")
     lines += ["", "## Rows the tool does not hold", ""]
     lines += [f"- {name}: {reason}" for name, reason in REPORTED.items() if name in rows]
     lines += ["", "## Worst figure at each corner", "",
-              "Worst of codes 0 to 15, without and with the mean photocurrent.", ""]
+              f"Worst of {_code_list(range(core.CODES))}, without and with the mean photocurrent; the gain steps "
+              f"between every pair of neighbouring codes; the common-mode loops at {_code_list(core.CM_CODES)} "
+              "without it.", ""]
     lines += figure_table(corners, worst)
     lines += ["", "## Variables", "", "| variable | value |", "|---|---|"]
     for variable in problem.variables:
         lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
-    found = settings["dac"]
+    dac_settings = settings["dac"]
     lines += ["", "## Gain DAC unit", "",
-              f"Relative current spread of {found['samples']} units of each size with the kit's mismatch "
-              f"(seed {found['seed']}), the greatest over the corners of the dac_dnl row, and the 3-sigma DNL "
-              f"of the worst code step that follows. The least area within {found['dnl_3sigma']:g} LSB is "
-              "chosen.", "",
+              f"Relative current spread of {dac_settings['samples']} units of each size with the kit's mismatch "
+              f"(seed {dac_settings['seed']}), the greatest over the corners of the dac_dnl row, and the 3-sigma "
+              f"DNL of the worst code step that follows. The least area within {settings['dac_target']:g} LSB "
+              "(the row's limit less its guard) is chosen.", "",
               "| w um | l um | unit spread % | at | 3-sigma DNL LSB | DAC area um2 | within |",
               "|---|---|---|---|---|---|---|"]
     for row in dac_rows:
@@ -774,7 +963,7 @@ def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, cond
     settings, corners, rows, held, conditions, committed, law, tables = _setup(
         config, settings_path, sizes_path, conditions_path, folder)
     design = core.design_from_sizes(committed, law)
-    figures = core.evaluate(design, tables, conditions, junction=settings["model"]["junction"])
+    figures = core.evaluate(design, tables, conditions, settings)
     margin = margins(figures, held)
     problems = [f"constraint missed: {miss}" for miss in _misses(margin, held, figures, corners)]
     dac_problems, dnl = check_dac(law, conditions, committed, settings, dac_corners(corners, rows))
@@ -803,5 +992,6 @@ def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, cond
     out("\n".join(figure_table(corners, corner_figures(figures))))
     if problems:
         raise CheckFailed(f"{sizes_path}: " + "; ".join(problems))
-    out(f"size --check: {sizes_path} meets every constraint at {len(corners)} corners and its "
+    out(f"size --check: {sizes_path} meets every constraint at {len(corners)} corners and "
+        f"{_code_list(range(core.CODES))} (common-mode loops at {_code_list(core.CM_CODES)}), and its "
         f"{sum(isinstance(value, dict) for value in recorded.values())} recorded corners agree with the model")

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import MillraceError, spice
-from .gmid import EDGE, FOLDER, FORMAT, REBUILD, TEMPS, Sweep, temp_label
+from .sweep import EDGE, FOLDER, FORMAT, TEMPS, Sweep, stale, temp_label
 
 FILE      = "passives.npz"
 RESISTOR  = "sky130_fd_pr__res_high_po"
@@ -53,7 +53,7 @@ GRID = Grid(widths  = (0.35, 0.69, 1.41, 2.85, 5.73),
 
 
 def _rebuild(path, problem):
-    return MillraceError(f"passive table {spice.where(path)} {problem}; rebuild it with `{REBUILD}` (millrace tables)")
+    return stale("passive", path, problem)
 
 
 # -----------------------------------------------------------------------------

@@ -6,9 +6,6 @@ import numpy as np
 
 from . import MillraceError
 
-# the same values are kept in design/conditions.toml, and a test compares them
-REFERENCE_HZ   = 1e6                     # transimpedance reference frequency
-NOISE_BAND_HZ  = (1e3, 200e6)            # input noise integration band
 BANDWIDTH_DROP = 3.0                     # dB below the reference value
 GRID_STEP_MAX  = 0.1                     # decades between neighbouring points
 START_PHASE    = 90.0                    # deg, largest loop phase at grid start
@@ -75,10 +72,6 @@ def _magnitude(name, values, f):
     if np.any(magnitude == 0):
         raise MillraceError(f"{name} is zero at {f[np.argmax(magnitude == 0)]:.6g} Hz")
     return magnitude
-
-
-def _log_interpolate(f, values, at):
-    return 10 ** np.interp(np.log10(at), np.log10(f), np.log10(values))
 
 
 # =============================================================================
@@ -155,41 +148,146 @@ def closed_loop_transimpedance(frequency, core_gain, z_in, z_feedback):
 
 
 # =============================================================================
-# Measurements
+# Measurements of populations
 # =============================================================================
 
-def magnitude_at(frequency, response, at_hz=REFERENCE_HZ):
+# Each takes responses whose last axis is the frequency grid and gives NaN
+# for a candidate whose figure cannot be read, so that a search counts it as
+# a miss. The scalar measurements below raise there instead.
+
+def _last_axis(name, values, f):
+    values = np.asarray(values)
+    if values.ndim == 0 or values.shape[-1] != f.size:
+        raise MillraceError(f"{name} has shape {values.shape}, its last axis not the {f.size} points of the grid")
+    return values
+
+
+def _inside(f, at_hz):
+    if not f[0] <= at_hz <= f[-1]:
+        raise MillraceError(f"{at_hz:.6g} Hz lies outside the grid, {f[0]:.6g} Hz to {f[-1]:.6g} Hz")
+
+
+def _band(f, band):
+    band = _positive("noise band", band)
+    if np.shape(band) != (2,) or band[0] >= band[1]:
+        raise MillraceError(f"noise band must be a rising pair of frequencies, got {band!r}")
+    low, high = band
+    if f[0] > low or f[-1] < high:
+        raise MillraceError(
+            f"frequency grid {f[0]:.6g} Hz to {f[-1]:.6g} Hz does not cover "
+            f"the noise band {low:.6g} Hz to {high:.6g} Hz")
+    return low, high
+
+
+def magnitudes(f, response, at_hz):
+    """Magnitude of each response at one frequency, interpolated log-log."""
+    f = np.asarray(f, float)
+    response = _last_axis("response", response, f)
+    _inside(f, at_hz)
+    level = np.log10(np.abs(response))
+    position = np.interp(np.log10(at_hz), np.log10(f), np.arange(f.size))
+    low = int(np.floor(position))
+    high = min(low + 1, f.size - 1)
+    fraction = position - low
+    return 10 ** (level[..., low] * (1 - fraction) + level[..., high] * fraction)
+
+
+def bandwidths(f, response, reference_hz):
+    """Lowest frequency above the reference where each response is 3 dB down, NaN where none."""
+    f = np.asarray(f, float)
+    response = _last_axis("response", response, f)
+    level = 20 * np.log10(np.abs(response))
+    target = 20 * np.log10(magnitudes(f, response, reference_hz)) - BANDWIDTH_DROP
+
+    # first point at or below the target
+    later = f > reference_hz
+    below = (level <= target[..., None]) & later
+    found = below.any(axis=-1)
+    i = np.argmax(below, axis=-1)
+
+    # interpolate from the previous point, or from the reference itself
+    first = np.argmax(later)
+    previous = np.maximum(i - 1, 0)
+    take = lambda values, index: np.take_along_axis(values, index[..., None], axis=-1)[..., 0]
+    f_start = np.where(i == first, reference_hz, f[previous])
+    level_start = np.where(i == first, target + BANDWIDTH_DROP, take(level, previous))
+    level_end = take(level, i)
+    fraction = (level_start - target) / np.where(level_start == level_end, 1, level_start - level_end)
+    result = 10 ** (np.log10(f_start) + fraction * (np.log10(f[i]) - np.log10(f_start)))
+    return np.where(found, result, np.nan)
+
+
+def _crossings(loop):
+    """Log level, unwrapped phase, the grid steps that cross unity, and each step's crossing point and margin."""
+    level = np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop), axis=-1))
+    above = level >= 0
+    change = above[..., :-1] != above[..., 1:]
+    fraction = level[..., :-1] / np.where(change, level[..., :-1] - level[..., 1:], 1)
+    margin = 180 + phase[..., :-1] + fraction * (phase[..., 1:] - phase[..., :-1])
+    return level, phase, change, fraction, margin
+
+
+def phase_margins(f, loop):
+    """Least margin of each loop over its unity crossings, NaN where none can be read.
+
+    A loop that starts outside +-90 deg (an inverted loop), never reaches
+    unity or is still above it at the grid end has no margin.
+    """
+    loop = _last_axis("loop gain", loop, np.asarray(f, float))
+    level, phase, change, _, margin = _crossings(loop)
+    least = np.where(change, margin, np.inf).min(axis=-1)
+    inverted = np.abs(phase[..., 0]) >= START_PHASE
+    still_above = level[..., -1] >= 0
+    return np.where(np.isfinite(least) & ~still_above & ~inverted, least, np.nan)
+
+
+def noise_rms(f, power, band):
+    """rms of each power density over a band."""
+    f = np.asarray(f, float)
+    power = _last_axis("noise power", power, f)
+    low, high = _band(f, band)
+
+    # power at the band edges, interpolated log-log
+    inside = (f > low) & (f < high)
+    f_band = np.concatenate(([low], f[inside], [high]))
+    power_band = np.concatenate((magnitudes(f, power, low)[..., None], power[..., inside],
+                                 magnitudes(f, power, high)[..., None]), axis=-1)
+
+    # Each segment is integrated as the power law through its two ends, which
+    # is exact for white and for 1/f noise, where a trapezoid on a log grid
+    # overestimates the flicker part. A segment within 1e-12 of a 1/f slope
+    # takes the logarithm, the limit of the power law there.
+    ratio = np.log(f_band[1:] / f_band[:-1])
+    exponent = np.log(power_band[..., 1:] / power_band[..., :-1]) / ratio + 1
+    flat = np.abs(exponent) < 1e-12
+    growth = np.where(flat, ratio, np.expm1(exponent * ratio) / np.where(flat, 1, exponent))
+    return np.sqrt(np.sum(power_band[..., :-1] * f_band[:-1] * growth, axis=-1))
+
+
+# =============================================================================
+# Measurements of one response
+# =============================================================================
+
+def magnitude_at(frequency, response, at_hz):
     """Magnitude of a response at one frequency, interpolated log-log."""
     f = _grid(frequency)
     magnitude = _magnitude("response", response, f)
     at_hz = _positive("frequency", at_hz)
-    if not f[0] <= at_hz <= f[-1]:
-        raise MillraceError(f"{at_hz:.6g} Hz lies outside the grid, {f[0]:.6g} Hz to {f[-1]:.6g} Hz")
-    return float(_log_interpolate(f, magnitude, at_hz))
+    return float(magnitudes(f, magnitude, at_hz))
 
 
-def bandwidth_3db(frequency, response, reference_hz=REFERENCE_HZ):
+def bandwidth_3db(frequency, response, reference_hz):
     """Lowest frequency above the reference where the response has fallen 3 dB."""
     f = _grid(frequency)
-    level = 20 * np.log10(_magnitude("response", response, f))
-    target = 20 * np.log10(magnitude_at(f, response, reference_hz)) - BANDWIDTH_DROP
-
-    # first point at or below the target
-    later = np.nonzero(f > reference_hz)[0]
-    below = later[level[later] <= target]
-    if below.size == 0:
+    magnitude = _magnitude("response", response, f)
+    reference_hz = _positive("frequency", reference_hz)
+    bandwidth = bandwidths(f, magnitude, reference_hz)
+    if np.isnan(bandwidth):
         raise MillraceError(
             f"response does not fall {BANDWIDTH_DROP} dB below its {reference_hz:.6g} Hz value "
             f"by the grid end at {f[-1]:.6g} Hz")
-    i = below[0]
-
-    # interpolate from the previous point, or from the reference itself
-    if i == later[0]:
-        f_start, level_start = reference_hz, target + BANDWIDTH_DROP
-    else:
-        f_start, level_start = f[i - 1], level[i - 1]
-    fraction = (level_start - target) / (level_start - level[i])
-    return float(10 ** (np.log10(f_start) + fraction * (np.log10(f[i]) - np.log10(f_start))))
+    return float(bandwidth)
 
 
 def unity_crossings(frequency, loop):
@@ -201,8 +299,8 @@ def unity_crossings(frequency, loop):
     """
     f = _grid(frequency)
     t = _on_grid("loop gain", loop, f)
-    level = np.log10(_magnitude("loop gain", t, f))
-    phase = np.degrees(np.unwrap(np.angle(t)))
+    _magnitude("loop gain", t, f)
+    level, phase, change, fraction, margin = _crossings(t)
 
     # A start phase near 180 deg means an inverted loop, and one near -180 deg
     # a grid that starts above the loop poles. Both would shift every margin
@@ -212,23 +310,18 @@ def unity_crossings(frequency, loop):
             f"loop phase is {phase[0]:.1f} deg at the grid start ({f[0]:.6g} Hz), "
             f"outside +-{START_PHASE:.0f} deg, so the loop is inverted or the grid starts too high")
 
-    above = level >= 0
-    if not np.any(above):
+    if not np.any(level >= 0):
         raise NoUnityCrossing(
             f"loop gain peaks at {20 * level.max():.2f} dB and never reaches unity, "
             "so it has no phase margin")
-    if above[-1]:
+    if level[-1] >= 0:
         raise MillraceError(
             f"loop gain is still {20 * level[-1]:.2f} dB at the grid end ({f[-1]:.6g} Hz), "
             "so a crossing may lie beyond it")
 
-    crossings = []
-    for i in np.nonzero(above[:-1] != above[1:])[0]:
-        fraction = level[i] / (level[i] - level[i + 1])
-        crossing_hz = 10 ** (np.log10(f[i]) + fraction * (np.log10(f[i + 1]) - np.log10(f[i])))
-        crossing_phase = phase[i] + fraction * (phase[i + 1] - phase[i])
-        crossings.append((float(crossing_hz), float(180 + crossing_phase)))
-    return crossings
+    log_f = np.log10(f)
+    crossing_hz = 10 ** (log_f[:-1] + fraction * (log_f[1:] - log_f[:-1]))
+    return [(float(crossing_hz[i]), float(margin[i])) for i in np.nonzero(change)[0]]
 
 
 def phase_margin(frequency, loop):
@@ -236,11 +329,13 @@ def phase_margin(frequency, loop):
 
     Raises NoUnityCrossing for a loop that never reaches unity.
     """
-    return min(margin for _, margin in unity_crossings(frequency, loop))
+    f = _grid(frequency)
+    t = _on_grid("loop gain", loop, f)
+    unity_crossings(f, t)                # raises where no margin can be read
+    return float(phase_margins(f, t))
 
 
-def input_noise_rms(frequency, output_density, transimpedance,
-                    band=NOISE_BAND_HZ, reference_hz=REFERENCE_HZ):
+def input_noise_rms(frequency, output_density, transimpedance, band, reference_hz):
     """Input-referred noise current in A rms.
 
     The output noise density (V/rtHz) is integrated over the band and the rms
@@ -251,30 +346,5 @@ def input_noise_rms(frequency, output_density, transimpedance,
     density = _on_grid("output noise density", output_density, f)
     if np.any(density.imag != 0) or np.any(density.real <= 0):
         raise MillraceError("output noise density must be real and above zero")
-    power = density.real ** 2
     zt = magnitude_at(f, transimpedance, reference_hz)
-
-    band = _positive("noise band", band)
-    if np.shape(band) != (2,) or band[0] >= band[1]:
-        raise MillraceError(f"noise band must be a rising pair of frequencies, got {band!r}")
-    low, high = band
-    if f[0] > low or f[-1] < high:
-        raise MillraceError(
-            f"frequency grid {f[0]:.6g} Hz to {f[-1]:.6g} Hz does not cover "
-            f"the noise band {low:.6g} Hz to {high:.6g} Hz")
-
-    # band edges
-    inside = (f > low) & (f < high)
-    f_band = np.concatenate(([low], f[inside], [high]))
-    power_band = np.concatenate((
-        [_log_interpolate(f, power, low)], power[inside], [_log_interpolate(f, power, high)]))
-
-    # Each segment is integrated as the power law through its two ends, which
-    # is exact for white and for 1/f noise, where a trapezoid on a log grid
-    # overestimates the flicker part.
-    ratio = np.log(f_band[1:] / f_band[:-1])
-    exponent = np.log(power_band[1:] / power_band[:-1]) / ratio + 1
-    flat = exponent == 0
-    growth = np.where(flat, ratio, np.expm1(exponent * ratio) / np.where(flat, 1, exponent))
-    integral = np.sum(power_band[:-1] * f_band[:-1] * growth)
-    return float(np.sqrt(integral) / zt)
+    return float(noise_rms(f, density.real ** 2, band) / zt)

@@ -39,18 +39,22 @@ run_deck() {
 
 # sim_bench BENCH CORNER SAMPLES: one signoff sim run, copied out to $out.
 # signoff sim reuses one folder a bench, so each run is copied out before the
-# next one overwrites it. A missed row also exits non-zero, so only a run
-# that did not finish stops the script.
+# next one overwrites it. A missed row also exits non-zero, so a non-zero
+# exit stops the script only where a run failed. signoff sim prints its
+# closing "Not a sign-off" line after a failed run too, so the failure is
+# read from the run lines (BENCH CORNER: ngspice: ...).
 sim_bench() {
     local bench=$1 corner=$2 samples=$3
     local name=${bench}_${corner}_${samples}
-    local start end
+    local start end status=0
     start=$(date +%s.%N)
     (cd "$root" && signoff sim "$config" "$bench" --corner "$corner" --schematic --samples "$samples") \
-        > "$out/$name.log" 2>&1 || grep -q '^Not a sign-off' "$out/$name.log" || {
+        > "$out/$name.log" 2>&1 || status=$?
+    if grep -q ': ngspice:' "$out/$name.log" \
+       || { [ "$status" -ne 0 ] && ! grep -q '^Not a sign-off' "$out/$name.log"; }; then
         echo "signoff sim $bench at $corner failed, see $out/$name.log" >&2
         exit 1
-    }
+    fi
     end=$(date +%s.%N)
     rm -rf "${out:?}/$name"
     cp -r "$root/build/signoff/rx_frontend.sim.$bench" "$out/$name"

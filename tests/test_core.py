@@ -5,92 +5,10 @@
 import numpy as np
 import pytest
 
-from millrace import MillraceError, core, gmid, spice, tia
+from millrace import MillraceError, core, gmid, spice
 from millrace.lookup import Device
 
 from test_gmid import require_tables
-
-F = core.FREQUENCY
-
-
-def single_pole(gain, pole):
-    return gain / (1 + 1j * F / pole)
-
-
-def two_pole(gain, first, second):
-    return gain / ((1 + 1j * F / first) * (1 + 1j * F / second))
-
-
-# =============================================================================
-# Vectorised measurements against millrace.tia
-# =============================================================================
-
-def test_magnitude_and_bandwidth_match_the_scalar_measures():
-    responses = np.stack([single_pole(1e3, 3e8), two_pole(2e3, 5e8, 2e9), single_pole(5e2, 2e7)])
-    at = core.magnitude_at(F, responses, 1e6)
-    width = core.bandwidth(F, responses, 1e6)
-    for row, response in enumerate(responses):
-        assert at[row] == pytest.approx(tia.magnitude_at(F, response, 1e6), rel=1e-9)
-        assert width[row] == pytest.approx(tia.bandwidth_3db(F, response, 1e6), rel=1e-9)
-
-
-def test_bandwidth_of_a_single_pole_is_the_pole():
-    assert core.bandwidth(F, single_pole(1e3, 3e8)[None], 1e6)[0] == pytest.approx(3e8, rel=0.01)
-
-
-def test_bandwidth_beyond_the_grid_is_not_a_number():
-    assert np.isnan(core.bandwidth(F, single_pole(1e3, 1e12)[None], 1e6)[0])
-
-
-def test_phase_margin_matches_the_scalar_measure():
-    loops = np.stack([two_pole(30, 1e7, 1e9), two_pole(300, 1e6, 3e8)])
-    found = core.phase_margin(F, loops)
-    for row, loop in enumerate(loops):
-        assert found[row] == pytest.approx(tia.phase_margin(F, loop), abs=1e-9)
-
-
-def test_phase_margin_of_three_equal_poles_by_hand():
-    # gain 8 on three poles at 1 GHz crosses unity at sqrt(3) GHz, -180 deg
-    loop = 8 / (1 + 1j * F / 1e9) ** 3
-    assert core.phase_margin(F, loop[None])[0] == pytest.approx(0.0, abs=0.5)
-
-
-def shaped_loop(level_db, phase_deg):
-    position = np.log10(F)
-    level = np.interp(position, [3, 7, 7.5, 8, 8.5, 10.3], level_db)
-    phase = np.interp(position, [3, 7, 7.5, 8, 8.5, 10.3], phase_deg)
-    return 10 ** (level / 20) * np.exp(1j * np.radians(phase))
-
-
-def test_phase_margin_takes_the_least_crossing_in_either_order():
-    # the loop falls through unity, rises again and falls for good
-    levels = [20, 10, -6, 6, -10, -60]
-    late_least = shaped_loop(levels, [0, -30, -60, -90, -150, -170])
-    early_least = shaped_loop(levels, [0, -30, -160, -90, -60, -100])
-    for loop in (late_least, early_least):
-        crossings = tia.unity_crossings(F, loop)
-        assert len(crossings) == 3
-        assert core.phase_margin(F, loop[None])[0] == pytest.approx(min(m for _, m in crossings), abs=1e-9)
-    assert min(tia.unity_crossings(F, late_least), key=lambda item: item[1])[0] > 1e8
-    assert min(tia.unity_crossings(F, early_least), key=lambda item: item[1])[0] < 1e8
-
-
-def test_phase_margin_is_not_a_number_where_it_cannot_be_read():
-    never = single_pole(0.5, 1e8)
-    inverted = -two_pole(30, 1e7, 1e9)
-    above = single_pole(1e12, 1e3)
-    assert np.all(np.isnan(core.phase_margin(F, np.stack([never, inverted, above]))))
-
-
-def test_noise_rms_matches_the_scalar_measure():
-    density = 1e-9 * np.sqrt(1 + 1e6 / F) / np.abs(1 + 1j * F / 1e8)
-    expected = tia.input_noise_rms(F, density, 1.0)
-    assert core.noise_rms(F, density[None] ** 2, (1e3, 200e6))[0] == pytest.approx(expected, rel=1e-9)
-
-
-def test_noise_rms_of_white_noise_by_hand():
-    power = np.full((1, F.size), 4e-24)
-    assert core.noise_rms(F, power, (1e3, 200e6))[0] == pytest.approx(np.sqrt(4e-24 * (200e6 - 1e3)), rel=1e-9)
 
 
 # =============================================================================
@@ -237,3 +155,57 @@ def test_noise_fit_between_its_frequencies_matches_ngspice(tmp_path):
             assert fitted == pytest.approx(values[name] ** 2, rel=0.1), (device, frequency)
     two_point_thermal, _ = gmid.load("nfet_01v8", "tt", 27).noise_terms(L=0.15, VGS=0.75, W=2.0)
     assert two_point_thermal > 2 * values["b0"] ** 2
+
+
+# =============================================================================
+# Feedback leg two-port
+# =============================================================================
+
+@pytest.fixture(scope="module")
+def leg_at_code_0():
+    from millrace import bench, optimize, sizes
+    require_tables()
+    corners, _ = optimize.read_spec()
+    tables = core.Tables(corners)
+    design = core.design_from_sizes(sizes.load(), sizes.gain_code())
+    figures = core.evaluate(design, tables, bench.load_conditions(), optimize.read_settings(),
+                            codes=(0,), step_codes=(0,), cm_codes=(0,))
+    return tables, design, figures
+
+
+def test_leg_entries_are_equal_without_the_mean_photocurrent(leg_at_code_0):
+    _, _, figures = leg_at_code_0
+    leg = figures["leg"]
+    assert np.all(leg["drop"][..., 0] == 0)
+    assert leg["a"][..., 0] == pytest.approx(leg["b"][..., 0], rel=1e-12)
+    assert leg["gds"][..., 0] == pytest.approx(leg["gds_idle"][..., 0], rel=1e-12)
+    assert np.all(leg["gm"][..., 0] == 0)
+
+
+def test_leg_entries_under_the_mean_photocurrent_follow_the_triode_slopes(leg_at_code_0):
+    # The loaded leg is read with its source at inp, so VDS is minus the
+    # drop, and a central difference of the table's signed current gives
+    # its slopes. b lies below a by half the magnitude of gm.
+    tables, design, figures = leg_at_code_0
+    leg, op = figures["leg"], figures["op"]
+    corner = [item.name for item in tables.corners].index("tt")
+    geometry = {key: float(value[0]) for key, value in core._get(design, "tia_feedback", "leg").items()}
+    index = tables.index["pfet_01v8"][corner, 0]
+    drop = float(leg["drop"][corner, 0, 0, 1])
+    vsg = float(op["stages"][2]["out_cm"][corner, 0] - drop / 2 - leg["vctrl"][corner, 0, 0])
+    assert 0.03 < drop < 0.2
+
+    def current(vgs, vds):
+        return float(tables.pfet.triode_current(vgs=vgs, vds=vds, vsb=0.0, table=index, **geometry)[0])
+
+    step = 1e-5
+    gm = (current(vsg + step, -drop) - current(vsg - step, -drop)) / (2 * step)
+    gds = (current(vsg, -drop + step) - current(vsg, -drop - step)) / (2 * step)
+    gds0 = (current(vsg, step) - current(vsg, -step)) / (2 * step)
+    conductance = 1 / float(leg["r_poly"][corner, 0, 0, 1])
+    a, b = float(leg["a"][corner, 0, 0, 1]), float(leg["b"][corner, 0, 0, 1])
+
+    assert gm < 0 < gds0 < gds
+    assert a == pytest.approx(conductance + (gds + gds0) / 2, rel=1e-4)
+    assert a - b == pytest.approx(-gm / 2, rel=1e-3)
+    assert float(leg["g_channel"][corner, 0, 0, 1]) == pytest.approx((gds + 3 * gds0) / 4, rel=1e-4)

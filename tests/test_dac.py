@@ -10,6 +10,7 @@ import pytest
 from millrace import MillraceError, area, bench, core, dac, optimize, sizes
 
 SETTINGS = optimize.read_settings()
+SETTINGS["dac_target"] = optimize.dnl_target(optimize.read_spec()[1], SETTINGS["guard"])
 TT = core.Corner("tt", "tt", 1.8, 27.0, "typical", "typical")
 FF_COLD = core.Corner("ff_cold", "ff", 1.98, -40.0, "low", "low")
 LAW = {"i_bleed": 1.92e-6, "i_unit": 0.55e-6}
@@ -182,13 +183,36 @@ def test_no_candidate_within_the_target_fails(fixed):
 
 def test_committed_settings_read():
     found = SETTINGS["dac"]
-    assert found["dnl_3sigma"] < 0.5
+    assert SETTINGS["dac_target"] == pytest.approx(0.5 - SETTINGS["guard"]["dac_dnl"])
     assert len(dac.candidates(found)) == len(found["widths"]) * len(found["lengths"])
 
 
+def dnl_row(low, high):
+    _, rows = optimize.read_spec()
+    return dict(rows, dac_dnl=dict(rows["dac_dnl"], min=low, max=high))
+
+
+@pytest.mark.parametrize("low, high, target", [(-0.4, 0.4, 0.15), (-0.5, 0.45, 0.2), (-0.45, 0.5, 0.2)])
+def test_dnl_target_follows_the_row(low, high, target):
+    # the tighter side of the row, less the guard, in either order
+    assert optimize.dnl_target(dnl_row(low, high), {"dac_dnl": 0.25}) == pytest.approx(target)
+
+
+def test_dnl_target_just_past_the_guard_fails():
+    assert optimize.dnl_target(dnl_row(-0.26, 0.26), {"dac_dnl": 0.25}) == pytest.approx(0.01)
+    with pytest.raises(MillraceError, match="leaves no DNL"):
+        optimize.dnl_target(dnl_row(-0.25, 0.25), {"dac_dnl": 0.25})
+
+
+def test_dnl_target_of_a_row_without_both_bounds_fails():
+    _, rows = optimize.read_spec()
+    row = {key: value for key, value in rows["dac_dnl"].items() if key != "min"}
+    with pytest.raises(MillraceError, match="needs both a min and a max"):
+        optimize.dnl_target(dict(rows, dac_dnl=row), {"dac_dnl": 0.25})
+
+
 @pytest.mark.parametrize("change, message", [
-    ({"dnl_3sigma": 0.5}, "below the 0.5 LSB limit"),
-    ({"dnl_3sigma": "x"}, "must be a number"),
+    ({"drain_v": "x"}, "must be a number"),
     ({"samples": 1}, "at least 2"),
     ({"seed": 1.5}, "whole number"),
     ({"widths": [0.6, 0.601]}, "not a size on the"),
@@ -294,7 +318,7 @@ def test_committed_dac_agrees_with_its_law(tmp_path):
     problems, dnl = optimize.check_dac(sizes.gain_code(), bench.load_conditions(), committed, SETTINGS, [TT],
                                        jobs=1, folder=tmp_path)
     assert problems == []
-    assert dnl <= SETTINGS["dac"]["dnl_3sigma"]
+    assert dnl <= SETTINGS["dac_target"]
 
 
 def test_a_bleed_off_its_law_is_found(tmp_path):
@@ -319,5 +343,19 @@ def test_a_unit_over_the_target_is_found(tmp_path):
     committed["gain_dac"] = dac.devices(0.42, 2.0, law, i_ref, committed["gain_dac"])
     problems, dnl = optimize.check_dac(law, bench.load_conditions(), committed, SETTINGS, [TT], jobs=1,
                                        folder=tmp_path)
-    assert dnl > SETTINGS["dac"]["dnl_3sigma"]
+    assert dnl > SETTINGS["dac_target"]
     assert problems == [f"the DAC unit's 3-sigma DNL of {dnl:.4f} LSB is over the 0.25 LSB that the sizing holds"]
+
+
+def test_unit_sizing_prints_a_line_a_run(tmp_path):
+    # two candidates at two corners: four runs, each reported as it ends
+    settings = dict(SETTINGS, dac=dict(SETTINGS["dac"], widths=[0.42], lengths=[4.0, 6.0], samples=20))
+    lines = []
+    optimize.size_dac(sizes.gain_code(), bench.load_conditions(), sizes.load(), settings, [TT, FF_COLD],
+                      out=lambda text, flush=False: lines.append(text), jobs=1, folder=tmp_path)
+    runs = [line for line in lines if "DAC Monte Carlo run" in line]
+    assert len(runs) == 4
+    for done, line in enumerate(runs, start=1):
+        assert line.startswith(f"size: DAC Monte Carlo run {done} of 4 (dac_w0.42_l")
+        assert f", {4 - done} left, " in line and line.endswith(" s")
+    assert lines[-1].startswith("size: DAC unit 0.42 um by ")

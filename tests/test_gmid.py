@@ -3,12 +3,13 @@
 # -----------------------------------------------------------------------------
 
 import pickle
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from millrace import MillraceError, cli, gmid, passives, spice
+from millrace import MillraceError, cli, gmid, passives, spice, sweep, tables
 
 SMALL = gmid.Grid(lengths    = (0.15, 0.3, 0.6, 1.2, 2.0),
                   widths     = (1.0, 2.0),
@@ -388,7 +389,7 @@ def test_unknown_triode_quantity_fails(pfet):
 
 def test_pfet_table_without_its_block_is_stale(tmp_path):
     write(tmp_path, device="pfet_01v8", grid=SMALL)
-    with pytest.raises(MillraceError, match=r"pfet_01v8_tt_27C.npz has no 'triode_cgd'; rebuild it"):
+    with pytest.raises(MillraceError, match=r"pfet_01v8_tt_27C.npz has no 'triode_cgd'; build the tables"):
         gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
 
 
@@ -396,7 +397,7 @@ def test_pfet_table_of_another_block_is_stale(tmp_path):
     other = gmid.Grid(**{**BLOCK.__dict__, "triode": gmid.Triode(BLOCK.triode.lengths, BLOCK.triode.vgs,
                                                                  gmid.Sweep(-0.2, 0.2, 0.1), BLOCK.triode.vsb)})
     write(tmp_path, device="pfet_01v8", grid=other)
-    with pytest.raises(MillraceError, match=r"another triode block \(VDS differs\); rebuild it"):
+    with pytest.raises(MillraceError, match=r"another triode block \(VDS differs\); build the tables"):
         gmid.load("pfet_01v8", "tt", 27, folder=tmp_path, grid=BLOCK)
 
 
@@ -438,14 +439,15 @@ def test_noise_terms_and_finger_count(table):
 # -----------------------------------------------------------------------------
 
 def test_missing_table_names_the_rebuild(tmp_path):
-    with pytest.raises(MillraceError, match=r"nfet_01v8_tt_27C.npz is missing; rebuild it with `make tables`"):
+    command = re.escape(f"`millrace tables --if-stale --out {tmp_path}`")
+    with pytest.raises(MillraceError, match=r"nfet_01v8_tt_27C.npz is missing; build the tables with " + command):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
 def test_truncated_table_names_the_rebuild(tmp_path):
     path = write(tmp_path)
     path.write_bytes(path.read_bytes()[: path.stat().st_size // 2])
-    with pytest.raises(MillraceError, match=r"is damaged .*rebuild it with `make tables`"):
+    with pytest.raises(MillraceError, match=r"is damaged .*; build the tables with `millrace tables"):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
@@ -458,7 +460,7 @@ def test_truncated_table_names_the_rebuild(tmp_path):
 def test_table_of_another_grid_names_the_rebuild(tmp_path, change, axis):
     other = gmid.Grid(**{**SMALL.__dict__, **change})
     write(tmp_path, grid=other)
-    with pytest.raises(MillraceError, match=rf"another grid \({axis} differs\); rebuild it with `make tables`"):
+    with pytest.raises(MillraceError, match=rf"another grid \({axis} differs\); build the tables with"):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
@@ -466,23 +468,23 @@ def test_table_of_the_former_format_is_stale(tmp_path, monkeypatch):
     monkeypatch.setattr(gmid, "FORMAT", 1)
     write_every_table(tmp_path)
     monkeypatch.undo()
-    with pytest.raises(MillraceError, match=r"is of format 1, not 2; rebuild it with `make tables`"):
+    with pytest.raises(MillraceError, match=r"is of format 1, not 2; build the tables with"):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
-    assert len(gmid.stale_tables(tmp_path, grid=SMALL)) == 18
+    assert len(tables.stale_tables(tmp_path, grid=SMALL)) == 18
 
 
 def test_table_without_junction_caps_is_stale(tmp_path):
     path = write(tmp_path)
     fields = {key: np.load(path)[key] for key in np.load(path).files if key != "cjd"}
     np.savez(path, **fields)
-    with pytest.raises(MillraceError, match=r"has no 'cjd'; rebuild it"):
+    with pytest.raises(MillraceError, match=r"has no 'cjd'; build the tables"):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
 def test_table_of_another_device_names_the_rebuild(tmp_path):
     write(tmp_path, device="pfet_01v8")
     (tmp_path / gmid.file_name("pfet_01v8", "tt", 27)).rename(tmp_path / gmid.file_name("nfet_01v8", "tt", 27))
-    with pytest.raises(MillraceError, match=r"holds pfet_01v8 tt 27C.*`make tables`"):
+    with pytest.raises(MillraceError, match=r"holds pfet_01v8 tt 27C.*`millrace tables"):
         gmid.load("nfet_01v8", "tt", 27, folder=tmp_path, grid=SMALL)
 
 
@@ -718,6 +720,34 @@ def test_table_command_rejects_a_bad_job_count(tmp_path, capsys):
     assert "job count" in capsys.readouterr().err
 
 
+def test_rebuild_of_stale_tables_reports_what_it_does(tmp_path, monkeypatch, capsys):
+    built = []
+    monkeypatch.setattr(tables, "build_tables", lambda out, jobs=None: built.append(out))
+    assert cli.main(["tables", "--if-stale", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert built == [str(tmp_path)]
+    assert f"tables: building every table in {tmp_path} again, as 19 are missing or stale (first: " in printed
+    assert "build the tables with" not in printed and "make tables" not in printed
+
+
+def test_table_build_prints_one_progress_line_a_run(tmp_path, monkeypatch, capsys):
+    def run_all(job_list, jobs=None, folder=None, convert=None, progress=None):
+        for done, job in enumerate(job_list, start=1):
+            progress(done, len(job_list), job)
+        raise MillraceError("fake pool stops after its runs")
+
+    monkeypatch.setattr(spice, "run_all", run_all)
+    assert cli.main(["tables", "--out", str(tmp_path / "tables"), "--jobs", "2"]) == 2
+    lines = capsys.readouterr().out.splitlines()
+    total = int(re.match(r"tables: (\d+) ngspice runs, 2 at a time$", lines[0])[1])
+    found = [re.match(r"tables: (\S+) done, (\d+) of (\d+) runs, (\d+) left, \d+ s$", line) for line in lines[1:]]
+    assert total == len(gmid.DEVICES) * len(gmid.PROCESSES) * len(gmid.TEMPS) + len(passives.jobs())
+    assert all(found) and len(found) == total
+    assert [(int(match[2]), int(match[3]), int(match[4])) for match in found] == \
+        [(done, total, total - done) for done in range(1, total + 1)]
+    assert len({match[1] for match in found}) == total
+
+
 # -----------------------------------------------------------------------------
 # Built tables against direct ngspice runs
 # -----------------------------------------------------------------------------
@@ -864,7 +894,7 @@ def write_every_table(folder):
 
 def test_complete_folder_is_not_stale(tmp_path):
     write_every_table(tmp_path)
-    assert gmid.stale_tables(tmp_path, grid=SMALL) == []
+    assert tables.stale_tables(tmp_path, grid=SMALL) == []
 
 
 def test_missing_and_truncated_tables_are_stale(tmp_path):
@@ -872,13 +902,31 @@ def test_missing_and_truncated_tables_are_stale(tmp_path):
     (tmp_path / gmid.file_name("pfet_01v8", "ff", -40)).unlink()
     truncated = tmp_path / gmid.file_name("nfet_01v8", "ss", 85)
     truncated.write_bytes(truncated.read_bytes()[:1000])
-    problems = gmid.stale_tables(tmp_path, grid=SMALL)
+    problems = tables.stale_tables(tmp_path, grid=SMALL)
     assert len(problems) == 2
     assert any("pfet_01v8_ff_-40C" in problem and "missing" in problem for problem in problems)
     assert any("nfet_01v8_ss_85C" in problem for problem in problems)
-    assert all("make tables" in problem for problem in problems)
+    assert not any("build the tables" in problem or "make tables" in problem for problem in problems)
 
 
 def test_tables_of_another_grid_are_stale(tmp_path):
     write_every_table(tmp_path)
-    assert len(gmid.stale_tables(tmp_path)) == len(gmid.DEVICES) * len(gmid.PROCESSES) * len(gmid.TEMPS)
+    assert len(tables.stale_tables(tmp_path)) == len(gmid.DEVICES) * len(gmid.PROCESSES) * len(gmid.TEMPS)
+
+
+@pytest.mark.parametrize("folder, command", [
+    (gmid.FOLDER, "make tables"),
+    (gmid.FOLDER / ".." / "gmid", "make tables"),
+    (gmid.FOLDER.parent / "gmid_other", f"millrace tables --if-stale --out {gmid.FOLDER.parent / 'gmid_other'}"),
+])
+def test_stale_table_names_the_command_of_its_folder(folder, command):
+    error = sweep.stale("gm/ID", folder / gmid.file_name("nfet_01v8", "tt", 27), "is missing")
+    assert error.problem.endswith("nfet_01v8_tt_27C.npz is missing")
+    assert str(error) == f"{error.problem}; build the tables with `{command}`"
+
+
+def test_stale_table_error_comes_back_from_a_worker_whole(tmp_path):
+    error = pickle.loads(pickle.dumps(sweep.stale("passive", tmp_path / passives.FILE, "is missing")))
+    assert isinstance(error, sweep.StaleTable)
+    assert str(error) == f"passive table {tmp_path / passives.FILE} is missing; build the tables with " \
+                         f"`millrace tables --if-stale --out {tmp_path}`"

@@ -72,9 +72,9 @@ def run_fails(tmp_path, name, says, marker, outputs, **values):
 # Hand results
 # =============================================================================
 
-def pole_bandwidth(pole):
-    """3 dB point of one pole below its value at 1 MHz."""
-    return pole * math.sqrt(10 ** 0.3 * (1 + (1e6 / pole) ** 2) - 1)
+def pole_bandwidth(pole, reference=1e6):
+    """3 dB point of one pole below its value at the reference frequency."""
+    return pole * math.sqrt(10 ** 0.3 * (1 + (reference / pole) ** 2) - 1)
 
 
 def unity_margin(loop):
@@ -148,6 +148,29 @@ def test_bandwidth_coarse_grid_fails(tmp_path):
 def test_bandwidth_bad_input_fails(tmp_path, garble):
     run_fails(tmp_path, "rc_corner", "meas_zt is missing, off the frequency grid",
               "bandwidth_not_measured", ["zt_ref", "zt_db", "bw"], garble=garble)
+
+
+@pytest.mark.parametrize("reference", [10e3, 1e6])
+def test_bandwidth_reads_zt_at_its_reference(tmp_path, reference):
+    # a 100 kHz pole, 0.04 dB down at 10 kHz and 20.04 dB down at 1 MHz
+    pole = 100e3
+    found = run(tmp_path, "rc_corner", pole=pole, f_zt=reference)
+
+    [zt_ref], [zt_db], [bw] = found["zt_ref"], found["zt_db"], found["bw"]
+    assert zt_ref == pytest.approx(1e3 / math.hypot(1, reference / pole), rel=1e-5)
+    assert zt_db == pytest.approx(60 - 10 * math.log10(1 + (reference / pole) ** 2), abs=1e-4)
+    assert bw == pytest.approx(pole_bandwidth(pole, reference), rel=1e-3)
+
+
+def test_bandwidth_grid_above_another_reference_fails(tmp_path):
+    run_fails(tmp_path, "rc_corner", "does not reach 0.02 MHz", "bandwidth_not_measured",
+              ["zt_ref", "zt_db", "bw"], f_zt=20e3, fstart=50e3)
+
+
+@pytest.mark.parametrize("garble", [4, 5], ids=["missing", "two_values"])
+def test_bandwidth_without_reference_fails(tmp_path, garble):
+    run_fails(tmp_path, "rc_corner", "f_zt is missing, not one value", "bandwidth_not_measured",
+              ["zt_ref", "zt_db", "bw"], garble=garble)
 
 
 # =============================================================================
@@ -366,6 +389,29 @@ def test_noise_band_from_10hz_fails(tmp_path):
               ["noise_in"], fstart=10)
 
 
+@pytest.mark.parametrize("per_decade", [100, 7])
+def test_noise_of_lone_resistor_over_another_band(tmp_path, per_decade):
+    rz, low, high = 1e3, 100, 50e6
+    [noise_in] = run(tmp_path, "noise_resistor", rz=rz, per_decade=per_decade,
+                     f_low=low, f_high=high)["noise_in"]
+    expected = math.sqrt(4 * constants.k * KELVIN * (high - low) / rz)
+    assert noise_in == pytest.approx(expected, rel=1e-3)
+
+    # the default band reads sqrt(199.999/49.9999) = 2.0 times as much
+    default = math.sqrt(4 * constants.k * KELVIN * (200e6 - 1e3) / rz)
+    assert default / noise_in == pytest.approx(2.0, rel=1e-3)
+
+
+def test_noise_grid_from_the_default_band_fails_another(tmp_path):
+    run_fails(tmp_path, "noise_resistor", "does not run from 0.1 kHz", "noise_not_measured",
+              ["noise_in"], f_low=100, fstart=1e3)
+
+
+def test_noise_without_band_edge_fails(tmp_path):
+    run_fails(tmp_path, "noise_resistor", "f_low or f_high is missing", "noise_not_measured",
+              ["noise_in"], missing=4)
+
+
 # =============================================================================
 # Gain step
 # =============================================================================
@@ -567,3 +613,83 @@ def test_dnl_of_backward_step(tmp_path, falling):
 
     assert found[7] == pytest.approx(-0.6 * 15 / 13.4 - 1, rel=1e-6)
     assert found == pytest.approx(hand_dnl(dac_currents(weights, falling=bool(falling))), rel=1e-6, abs=1e-9)
+
+
+# =============================================================================
+# Headroom
+# =============================================================================
+
+def tanh_knee(vk=0.1):
+    """Knee of i0 tanh(V/vk), where 2x/sinh(2x) = 0.5 with x = V/vk."""
+    return vk * brentq(lambda u: math.sinh(u) - 2 * u, 1, 3) / 2
+
+
+def shifted_slope(v, weight, vk=0.1, shift=0.4, vk_shift=0.05):
+    """d ln I / d ln V of sink.sp with its tanh sink and the shifted one."""
+    x = max(v - shift, 0)
+    current = math.tanh(v / vk) + weight * math.tanh(x / vk_shift)
+    slope = 1 / math.cosh(v / vk) ** 2 / vk + (weight / math.cosh(x / vk_shift) ** 2 / vk_shift if x else 0)
+    return v * slope / current
+
+
+def test_headroom_of_tanh_sink(tmp_path):
+    [headroom] = run(tmp_path, "sink", vop=0.5)["headroom"]
+    assert tanh_knee() == pytest.approx(0.10887, abs=1e-5)
+    assert headroom == pytest.approx(0.5 - tanh_knee(), abs=1e-5)
+
+
+def test_headroom_of_square_law_nfet(tmp_path):
+    # triode current 2 vov V - V^2 meets its saturation at vov, with the knee at 2/3 vov
+    [headroom] = run(tmp_path, "sink", wtanh=0, wmos=1, vov=0.2, vop=0.5)["headroom"]
+    assert headroom == pytest.approx(0.5 - 0.2 * 2 / 3, abs=1e-5)
+
+
+@pytest.mark.parametrize("offset", [0.002, -0.002])
+def test_headroom_reads_the_side_of_zero(tmp_path, offset):
+    [headroom] = run(tmp_path, "sink", vop=tanh_knee() + offset)["headroom"]
+    assert headroom == pytest.approx(offset, abs=1e-5)
+    assert (headroom > 0) == (offset > 0)
+
+
+@pytest.mark.parametrize("weight", [0.2, 0.05], ids=["upper_knee", "no_upper_knee"])
+def test_headroom_takes_the_highest_knee(tmp_path, weight):
+    # Just above 0.4 V the shifted sink raises the slope to 8 times its
+    # weight, past 0.5 at 0.2 and short of it at 0.05.
+    if weight > 0.0625:
+        knee = brentq(lambda v: shifted_slope(v, weight) - 0.5, 0.4 + 1e-9, 1.0, xtol=1e-12)
+        assert knee > 0.45
+    else:
+        knee = tanh_knee()
+    [headroom] = run(tmp_path, "sink", wshift=weight, vop=1.0)["headroom"]
+    assert headroom == pytest.approx(1.0 - knee, abs=1e-5)
+
+
+def test_headroom_of_resistor_fails(tmp_path):
+    run_fails(tmp_path, "sink", "sweep starts below the knee", "headroom_not_measured",
+              ["headroom"], wtanh=0, wres=1)
+
+
+def test_headroom_of_ideal_sink_fails(tmp_path):
+    run_fails(tmp_path, "sink", "never reaches its knee within the sweep", "headroom_not_measured",
+              ["headroom"], wtanh=0, wflat=1)
+
+
+def test_headroom_of_sweep_stopping_above_the_knee_fails(tmp_path):
+    run_fails(tmp_path, "sink", "never reaches its knee within the sweep", "headroom_not_measured",
+              ["headroom"], vbottom=0.2)
+
+
+@pytest.mark.parametrize("garble", [1, 2, 3], ids=["no_current", "no_operating_point", "short"])
+def test_headroom_bad_input_fails(tmp_path, garble):
+    run_fails(tmp_path, "sink", "meas_sink_v, meas_sink_i or meas_sink_op is missing",
+              "headroom_not_measured", ["headroom"], garble=garble)
+
+
+def test_headroom_of_rising_sweep_fails(tmp_path):
+    run_fails(tmp_path, "sink", "sweep voltage does not fall", "headroom_not_measured",
+              ["headroom"], garble=4)
+
+
+def test_headroom_with_operating_point_off_the_sweep_fails(tmp_path):
+    run_fails(tmp_path, "sink", "meas_sink_op lies outside the sweep", "headroom_not_measured",
+              ["headroom"], vop=2.0)

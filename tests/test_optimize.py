@@ -9,6 +9,7 @@ from millrace import MillraceError, core, optimize, tia
 from millrace.optimize import Variable
 
 SETTINGS = optimize.read_settings()
+LEAST_STEP = SETTINGS["rules"]["least_step"]
 
 
 # =============================================================================
@@ -23,25 +24,65 @@ class Reduced:
     def bounds(self):
         return [(0, variable.count - 1) for variable in self.variables]
 
+    def violations(self, codes):
+        x, y = optimize._columns(codes)
+        return np.maximum(24 - x * y, 0)[None]
+
     def objective(self, codes):
-        x, y = np.atleast_2d(codes)
-        missing = np.maximum(24 - x * y, 0)
-        return np.where(missing > 0, optimize.INFEASIBLE * (1 + missing), 3 * x + 2 * y)
+        x, y = optimize._columns(codes)
+        return 3 * x + 2 * y
 
 
 def test_search_finds_the_known_optimum_twice_alike():
-    first = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_rounds=5)
-    second = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_rounds=5)
-    assert list(first) == [4, 6]
-    assert np.array_equal(first, second)
+    first = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_limit=50)
+    second = optimize.search(Reduced(), generations=15, population=8, seed=3, polish_limit=50)
+    assert list(first.codes) == [4, 6]
+    assert np.array_equal(first.codes, second.codes)
+    assert first.first_feasible == second.first_feasible is not None
+    assert first.polish_rounds == second.polish_rounds
 
 
-def test_polish_only_moves_to_less_area():
+def test_polish_moves_until_no_neighbour_improves():
     problem = Reduced()
-    start = optimize.search(problem, generations=1, population=3, seed=11, polish_rounds=0)
-    polished = optimize.search(problem, generations=1, population=3, seed=11, polish_rounds=40)
-    before, after = problem.objective(start[:, None])[0], problem.objective(polished[:, None])[0]
-    assert after <= before and after < optimize.INFEASIBLE
+    found = optimize.search(problem, generations=1, population=3, seed=11, polish_limit=200)
+    best = found.codes
+    assert problem.violations(best)[0, 0] == 0
+    for index in range(2):
+        for change in (-16, -4, -1, 1, 4, 16):
+            neighbour = best.copy()
+            neighbour[index] += change
+            if 0 <= neighbour[index] <= 20 and problem.violations(neighbour)[0, 0] == 0:
+                assert problem.objective(neighbour)[0] >= problem.objective(best)[0]
+
+
+class Drifting(Reduced):
+    """A planted fault: an objective that falls on every call, so the polish never settles."""
+
+    calls = 0
+
+    def objective(self, codes):
+        self.calls += 1
+        area = super().objective(codes).astype(float)
+        area[1:] -= self.calls
+        return area
+
+
+def test_polish_that_never_settles_stops_at_its_limit():
+    with pytest.raises(MillraceError, match="still improved after 30 rounds"):
+        optimize.search(Drifting(), generations=2, population=3, seed=11, polish_limit=30)
+
+
+class Impossible(Reduced):
+    """xy >= 500 can not hold below 21 x 21, so no candidate is feasible."""
+
+    def violations(self, codes):
+        x, y = optimize._columns(codes)
+        return np.maximum(500 - x * y, 0)[None]
+
+
+def test_search_without_a_feasible_candidate_reports_no_generation():
+    found = optimize.search(Impossible(), generations=3, population=3, seed=11, polish_limit=5)
+    assert found.first_feasible is None and found.polish_rounds == 0
 
 
 # =============================================================================
@@ -61,7 +102,7 @@ def test_variable_grid_and_choices_round_trip():
 def test_every_design_key_of_a_variable_exists():
     from millrace import sizes
     base = core.design_from_sizes(sizes.load(), sizes.gain_code())
-    for variable in optimize.VARIABLES:
+    for variable in SETTINGS["variables"]:
         for key in variable.keys:
             assert key in base, key
 
@@ -71,7 +112,7 @@ def test_design_off_the_grid_is_refused():
     base = core.design_from_sizes(sizes.load(), sizes.gain_code())
     base["tia_stage1.sense.l"] = np.array([1.6031])
     with pytest.raises(MillraceError, match="tia_stage1.sense.l = 1.6031 is not on the tool's grid"):
-        optimize.codes_from_design(base)
+        optimize.codes_from_design(base, SETTINGS["variables"])
 
 
 # =============================================================================
@@ -82,23 +123,23 @@ def test_unknown_row_fails():
     _, rows = optimize.read_spec()
     rows = dict(rows, nokit_gain={"figure": "frontend.nokit", "min": 1.0, "stretch": False})
     with pytest.raises(MillraceError, match="row the tool does not know: nokit_gain"):
-        optimize.constraints(rows, SETTINGS["guard"])
+        optimize.constraints(rows, SETTINGS["guard"], LEAST_STEP)
 
 
 def test_missing_held_row_fails():
     _, rows = optimize.read_spec()
     rows = {name: row for name, row in rows.items() if name != "input_noise"}
     with pytest.raises(MillraceError, match="no row input_noise"):
-        optimize.constraints(rows, SETTINGS["guard"])
+        optimize.constraints(rows, SETTINGS["guard"], LEAST_STEP)
 
 
 def test_guards_tighten_every_limit():
     _, rows = optimize.read_spec()
-    held = optimize.constraints(rows, SETTINGS["guard"])
+    held = optimize.constraints(rows, SETTINGS["guard"], LEAST_STEP)
     assert held["zt_dbohm"] == ("min", 66 + SETTINGS["guard"]["zt_min_code"])
     assert held["noise_ua"] == ("max", 0.3 - SETTINGS["guard"]["input_noise"])
     assert held["bw_mhz"][1] == pytest.approx(200 * (1 + SETTINGS["guard"]["bandwidth"]))
-    assert held["gain_step_db"][1] >= optimize.LEAST_STEP
+    assert held["gain_step_db"][1] >= LEAST_STEP
 
 
 def figures_of(zt, noise):
@@ -144,6 +185,55 @@ def test_garbled_settings_fail(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(MillraceError, match=message):
         optimize.read_settings(path)
+
+
+def settings_with(tmp_path, old, new):
+    text = optimize.SETTINGS_FILE.read_text()
+    assert text.count(old) == 1, old
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('strategy      = "currenttobest1bin"', 'strategy      = "nokit1bin"', "search.strategy must be one of"),
+    ("recombination = 0.9", "recombination = 1.5", "search.recombination must be a number from 0 to 1"),
+    ("codes         = [0, 7, 8, 15]", "codes         = [0, 16]", "search.codes must be a rising list"),
+    ("step_codes    = [0, 1, 7, 8, 14, 15]", "step_codes    = [1, 0]", "search.step_codes must be a rising"),
+    ("cmfb_share    = [0.1, 0.9]", "cmfb_share    = [0.9, 0.1]", "rules.cmfb_share must be a rising pair"),
+    ("least_step    = 0.1 ", "least_step    = 0 ", "rules.least_step must be above zero"),
+    ("dac_reference_vsg = 1.1", "dac_reference_vsg = 2.5", "model.dac_reference_vsg must be a number from 0"),
+    ('"tia_stage1.pair.nf"         = { low = 4,   high = 24 }', "", "variables.tia_stage1.pair.nf is missing"),
+    ('"tia_stage1.pair.nf"         = { low = 4,   high = 24 }',
+     '"tia_stage1.pair.nf"         = { low = 24,  high = 4 }', "low below high"),
+    ('"tia_stage1.sense.l"         = { low = 0.8, high = 4.0,  step = 0.005 }',
+     '"tia_stage1.sense.l"         = { low = 0.8, high = 4.0,  step = 0.007 }', "not a whole number of steps"),
+    ('"tia_stage1.pair.l"          = { choices = [0.15, 0.18, 0.25] }',
+     '"tia_stage1.pair.l"          = { choices = [0.15, 0.15] }', "choices must be a list of distinct"),
+    ("[variables]\n", '[variables]\n"nokit.pair.l" = { choices = [1.0] }\n', "variables.nokit.pair.l is not a variable"),
+])
+def test_garbled_search_settings_fail(tmp_path, old, new, message):
+    with pytest.raises(MillraceError, match=message):
+        optimize.read_settings(settings_with(tmp_path, old, new))
+
+
+def test_changed_variable_range_is_used(tmp_path):
+    path = settings_with(tmp_path, '"tia_stage1.pair.nf"         = { low = 4,   high = 24 }',
+                         '"tia_stage1.pair.nf"         = { low = 6,   high = 30,   step = 2 }')
+    variables = optimize.read_settings(path)["variables"]
+    pair = next(variable for variable in variables if variable.name == "tia_stage1.pair.nf")
+    assert pair.count == 13 and list(pair.value(np.array([0, 12]))) == [6, 30]
+    from millrace import sizes
+    base = core.design_from_sizes(sizes.load(), sizes.gain_code())
+    codes = np.zeros((len(variables), 1))
+    assert optimize.design_from_codes(codes, base, variables)["tia_stage1.pair.nf"][0] == 6
+
+
+def test_changed_least_step_is_held(tmp_path):
+    _, rows = optimize.read_spec()
+    settings = optimize.read_settings(settings_with(tmp_path, "least_step    = 0.1 ", "least_step    = 0.25 "))
+    held = optimize.constraints(rows, settings["guard"], settings["rules"]["least_step"])
+    assert held["gain_step_db"] == ("min", 0.25)
 
 
 def test_negative_guard_fails(tmp_path):
@@ -192,7 +282,8 @@ def test_missing_tables_stop_the_size_command(sizes_copy, tmp_path, capsys):
     before = sizes_copy.read_text()
     report = tmp_path / "report.md"
     assert size_command("--tables", str(tmp_path / "empty"), sizes=sizes_copy, report=report) == 2
-    assert "is missing; rebuild it with `make tables`" in capsys.readouterr().err
+    assert f"is missing; build the tables with `millrace tables --if-stale --out {tmp_path / 'empty'}`" \
+        in capsys.readouterr().err
     assert sizes_copy.read_text() == before and not report.exists()
 
 
@@ -208,15 +299,83 @@ def test_failed_ngspice_run_stops_the_table_build(tmp_path, monkeypatch, capsys)
     assert not list(out.glob("*.npz"))
 
 
+def small_search(tmp_path):
+    """Settings of a search of 27 candidates a generation, for tests that only need it to end."""
+    text = optimize.SETTINGS_FILE.read_text()
+    assert text.count("population    = 8 ") == 1
+    path = tmp_path / "sizing.toml"
+    path.write_text(text.replace("population    = 8 ", "population    = 1 "))
+    return path
+
+
 def test_infeasible_specification_stops_the_size_command(sizes_copy, tmp_path, capsys):
     require_tables()
     before = sizes_copy.read_text()
     report = tmp_path / "report.md"
     assert size_command("--config", str(CASES / "infeasible.toml"), "--generations", "1",
-                        sizes=sizes_copy, report=report) == 2
+                        "--settings", str(small_search(tmp_path)), sizes=sizes_copy, report=report) == 2
     error = capsys.readouterr().err
-    assert "specification is infeasible" in error and "zt_dbohm (min 91" in error
+    assert "specification is infeasible" in error and "zt_min_code (zt_dbohm min 91.65, best " in error
     assert sizes_copy.read_text() == before and not report.exists()
+
+
+def test_a_row_that_no_candidate_meets_is_named_first(sizes_copy, tmp_path, capsys):
+    # a bandwidth of 2000 MHz is out of reach while every other row is the
+    # specification's own
+    require_tables()
+    before = sizes_copy.read_text()
+    report = tmp_path / "report.md"
+    assert size_command("--config", str(CASES / "impossible_bandwidth.toml"), "--generations", "2",
+                        "--settings", str(small_search(tmp_path)), sizes=sizes_copy, report=report) == 2
+    error = capsys.readouterr().err
+    held = 2000 * (1 + SETTINGS["guard"]["bandwidth"])
+    lead = "millrace: the specification is infeasible for the tool: no candidate of "
+    assert error.startswith(lead)
+    named = error[len(lead):].split(". ")[0]
+    assert named.split(" met ")[1].startswith(f"bandwidth (bw_mhz min {held:g}, best ")
+    best = float(named.split(", best ")[1].split(")")[0])
+    assert 100 < best < held
+    assert sizes_copy.read_text() == before and not report.exists()
+
+
+class Tracked:
+    """Problem stand-in holding the best margins of every candidate evaluated."""
+
+    held = {"zt_dbohm": ("min", 67.0), "bw_mhz": ("min", 280.0), "noise_ua": ("max", 0.25)}
+    evaluations = 40
+
+    def __init__(self, best):
+        self.best = best
+
+
+@pytest.mark.parametrize("order", [("zt_dbohm", "bw_mhz"), ("bw_mhz", "zt_dbohm")])
+def test_rows_never_met_come_first_and_the_rest_by_size(order):
+    # two rows never met, listed worst first whatever the order of the
+    # dictionary; the best candidate's other miss follows
+    best = {order[0]: -0.5, order[1]: -2.0, "noise_ua": 0.3}
+    margin = {order[0]: np.array([-0.5]), order[1]: np.array([-2.0]), "noise_ua": np.array([-0.1])}
+    text = optimize.infeasible(Tracked(best), margin, None, None)
+    never, rest = text.split("no candidate of 40 met ")[1].split(". The best candidate also misses ")
+    assert never.index(optimize.ROW_OF[order[1]]) < never.index(optimize.ROW_OF[order[0]])
+    assert rest.startswith("input_noise: noise_ua max 0.25 missed by 0.01")
+    assert f"best {optimize.best_figure(order[1], Tracked.held, -2.0):.4g}" in never
+
+
+def test_a_search_that_ends_short_names_the_best_candidates_misses():
+    # every row was met by some candidate, but never all at once
+    best = {"zt_dbohm": 0.5, "bw_mhz": 0.2, "noise_ua": 0.3}
+    margin = {"zt_dbohm": np.array([0.5]), "bw_mhz": np.array([-0.01]), "noise_ua": np.array([0.3])}
+    text = optimize.infeasible(Tracked(best), margin, None, None)
+    assert text == ("the search found no candidate that meets every constraint, and the best misses "
+                    "bandwidth: bw_mhz min 280 missed by 1. Nothing was written.")
+
+
+def test_shortfalls_of_the_best_candidate_are_ordered_by_size():
+    held = {"zt_dbohm": ("min", 67.0), "pm_deg": ("min", 56.0)}
+    for first, second in ((-0.2, -0.5), (-0.5, -0.2)):
+        found = optimize._misses({"zt_dbohm": np.array([first]), "pm_deg": np.array([second])}, held)
+        larger = "zt_min_code" if first < second else "phase_margin"
+        assert found[0].startswith(larger) and len(found) == 2
 
 
 def without_predictions(text):
@@ -264,16 +423,16 @@ def model():
     from millrace import bench, sizes
     settings = optimize.read_settings()
     corners, rows = optimize.read_spec()
-    return {"held": optimize.constraints(rows, settings["guard"]), "tables": core.Tables(corners),
-            "conditions": bench.load_conditions(), "junction": settings["model"]["junction"],
+    return {"held": optimize.constraints(rows, settings["guard"], settings["rules"]["least_step"]),
+            "tables": core.Tables(corners), "conditions": bench.load_conditions(), "settings": settings,
             "base": core.design_from_sizes(sizes.load(), sizes.gain_code())}
 
 
-def changed(model, **values):
+def changed(model, settings=None, **values):
     design = {key: value.copy() for key, value in model["base"].items()}
     for key, value in values.items():
         design[key.replace("__", ".")] = np.array([value])
-    figures = core.evaluate(design, model["tables"], model["conditions"], junction=model["junction"])
+    figures = core.evaluate(design, model["tables"], model["conditions"], settings or model["settings"])
     return figures, optimize.margins(figures, model["held"])
 
 
@@ -301,15 +460,55 @@ def test_supply_current_holds_the_dac_against_a_hand_sum(model):
     rest = (model["conditions"]["ibias"] + op["i_vref"] + op["i_level"]
             + sum(stage["i_tail"] + stage["i_cmfb"] for stage in op["stages"]))[:, 0]
     idd = np.asarray(figures["idd_ma"])[:, 0] * 1e-3
-    leg = np.asarray(figures["leg"]["i_pass"])[:, 0][:, list(core.CASE_CODES)]
+    leg = np.asarray(figures["leg"]["i_pass"])[:, 0]
     dac = idd - rest[:, None] - leg
     hand = 20e-6 + model["base"]["gain_code.i_bleed"][0] + 15 * model["base"]["gain_code.i_unit"][0]
     assert np.allclose(dac, hand, rtol=0.05)
 
 
+def with_setting(model, table, **values):
+    settings = dict(model["settings"])
+    settings[table] = dict(settings[table], **values)
+    return settings
+
+
+def test_changed_share_window_is_used(model):
+    figures, _ = changed(model)
+    narrow, _ = changed(model, with_setting(model, "rules", cmfb_share=(0.2, 0.8)))
+    for stage in (1, 2, 3):
+        share = figures["op"]["stages"][stage - 1]["i_diode"] / figures["op"]["stages"][stage - 1]["i_cmfb"]
+        expected = np.minimum(share - 0.2, 0.8 - share)
+        assert np.allclose(narrow["dc"][f"cmfb{stage}_share"], expected)
+        assert np.all(narrow["dc"][f"cmfb{stage}_share"] < figures["dc"][f"cmfb{stage}_share"])
+
+
+def test_changed_dac_reference_voltage_is_used(model):
+    # A higher source-gate voltage leaves less drain voltage on the nfet
+    # copy, so it carries a little less, and the supply current follows.
+    figures, _ = changed(model)
+    lower, _ = changed(model, with_setting(model, "model", dac_reference_vsg=1.3))
+    assert np.all(lower["op"]["i_dac_ref"] < figures["op"]["i_dac_ref"])
+    drop = figures["op"]["i_dac_ref"] - lower["op"]["i_dac_ref"]
+    assert np.allclose(figures["idd_ma"] - lower["idd_ma"], drop[..., None] * 1e3)
+
+
+def test_common_mode_margin_is_held_at_both_codes_of_the_row(model):
+    figures, found = changed(model)
+    assert figures["codes"]["cm"] == (0, 15) and figures["cm_pm_deg"].shape[2:] == (2, 3)
+    # each code in turn made the worse, by hand, and the margin follows it
+    for worse in (0, 1):
+        planted = {key: value for key, value in figures.items()}
+        margins = np.array(figures["cm_pm_deg"], float)
+        margins[:, :, worse, 1] = 30.0
+        planted["cm_pm_deg"] = margins
+        held = {"cm_pm_deg": model["held"]["cm_pm_deg"]}
+        assert optimize.margins(planted, held)["cm_pm_deg"][0] * optimize.SCALE["cm_pm_deg"] == pytest.approx(
+            30.0 - held["cm_pm_deg"][1])
+
+
 def test_step_constraint_catches_steps_below_a_tenth_of_a_db(model):
     figures, found = changed(model, gain_code__i_unit=0.2e-6, gain_code__i_bleed=4e-6)
-    assert np.min(figures["gain_step_db"]) < optimize.LEAST_STEP
+    assert np.min(figures["gain_step_db"]) < LEAST_STEP
     assert found["gain_step_db"][0] < 0
 
 
@@ -323,9 +522,10 @@ def test_half_circuit_agrees_with_the_loop_equations(model):
     # of the whole network at 1 MHz.
     design = model["base"]
     tables, conditions = model["tables"], model["conditions"]
-    op = core.operating_point(design, tables, conditions)
+    op = core.operating_point(design, tables, conditions, model["settings"]["model"]["dac_reference_vsg"])
     stages = core.small_signal(design, tables, op)
-    figures = core.evaluate(design, tables, conditions, codes=(15,))
+    figures = core.evaluate(design, tables, conditions, model["settings"], codes=(15,), step_codes=(15,),
+                            cm_codes=(15,))
     leg = figures["leg"]
     f = core.FREQUENCY
     s = 2j * np.pi * f
@@ -338,7 +538,7 @@ def test_half_circuit_agrees_with_the_loop_equations(model):
     z_leg = 1 / (leg["a"][0, 0, -1, 0] + s * capacitor)
     z_in = 1 / (s * conditions["cpd"])
     closed = tia.closed_loop_transimpedance(f, gain, z_in, z_leg)
-    expected = 20 * np.log10(tia.magnitude_at(f, closed))
+    expected = 20 * np.log10(tia.magnitude_at(f, closed, conditions["f_zt"]))
     assert figures["zt_dbohm"][0, 0, 0, 0] == pytest.approx(expected, abs=0.05)
     rf = 1 / leg["a"][0, 0, -1, 0]
     first_order = 20 * np.log10(rf * gain[0].real / (1 + gain[0].real))
@@ -365,7 +565,7 @@ def test_guards_cover_the_measured_pieces():
             if row == "bandwidth":
                 assert guard[row] >= (1 + error) / (1 - spread) - 1, (path.name, row)
             elif row == "gain_monotonic":
-                assert optimize.LEAST_STEP + guard[row] >= error + spread, (path.name, row)
+                assert LEAST_STEP + guard[row] >= error + spread, (path.name, row)
             else:
                 assert guard[row] >= error + spread, (path.name, row)
 
@@ -390,7 +590,7 @@ def test_problem_with_the_dac_adds_its_area_at_each_law(model):
 def test_a_pool_of_workers_gives_the_serial_results_exactly(model):
     problem = optimize.Problem(model["base"], model["tables"], model["conditions"], model["held"], SETTINGS)
     generator = np.random.default_rng(3)
-    codes = np.stack([generator.integers(0, variable.count, 7) for variable in optimize.VARIABLES]).astype(float)
+    codes = np.stack([generator.integers(0, variable.count, 7) for variable in SETTINGS["variables"]]).astype(float)
     serial = problem.objective(codes)
     pool = optimize.worker_pool(problem, 2)
     problem.pool = pool

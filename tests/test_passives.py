@@ -2,12 +2,13 @@
 # test_passives.py               Poly resistor and MIM capacitor tables
 # -----------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from millrace import MillraceError, gmid, passives, spice
+from millrace import MillraceError, gmid, passives, spice, tables
 
 SMALL = passives.Grid(widths  = (0.35, 0.69, 1.41, 2.85, 5.73),
                       lengths = (1.0, 4.0, 10.0),
@@ -129,7 +130,8 @@ def test_points_off_the_table_fail(table, call, message):
 # -----------------------------------------------------------------------------
 
 def test_missing_table_names_the_rebuild(tmp_path):
-    with pytest.raises(MillraceError, match=r"passives.npz is missing; rebuild it with `make tables`"):
+    command = re.escape(f"`millrace tables --if-stale --out {tmp_path}`")
+    with pytest.raises(MillraceError, match=r"passives.npz is missing; build the tables with " + command):
         passives.load(tmp_path, SMALL)
 
 
@@ -137,7 +139,7 @@ def test_missing_table_names_the_rebuild(tmp_path):
 def test_garbled_table_names_the_rebuild(tmp_path, damage):
     path = write(tmp_path)
     path.write_bytes(damage(path.read_bytes()))
-    with pytest.raises(MillraceError, match=r"passives.npz is damaged .*rebuild it with `make tables`"):
+    with pytest.raises(MillraceError, match=r"passives.npz is damaged .*; build the tables with `millrace tables"):
         passives.load(tmp_path, SMALL)
 
 
@@ -145,13 +147,13 @@ def test_table_of_the_former_format_is_stale(tmp_path, monkeypatch):
     monkeypatch.setattr(passives, "FORMAT", 1)
     write(tmp_path)
     monkeypatch.undo()
-    with pytest.raises(MillraceError, match=r"is of format 1, not 2; rebuild it"):
+    with pytest.raises(MillraceError, match=r"is of format 1, not 2; build the tables"):
         passives.load(tmp_path, SMALL)
 
 
 def test_table_of_another_grid_is_stale(tmp_path):
     write(tmp_path, passives.Grid(**{**SMALL.__dict__, "lengths": (1.0, 5.0, 10.0)}))
-    with pytest.raises(MillraceError, match=r"another grid \(LENGTH differs\); rebuild it"):
+    with pytest.raises(MillraceError, match=r"another grid \(LENGTH differs\); build the tables"):
         passives.load(tmp_path, SMALL)
 
 
@@ -165,10 +167,10 @@ def test_table_with_a_bad_value_is_stale(tmp_path):
 
 
 def test_stale_tables_name_the_passive_table(tmp_path):
-    problems = gmid.stale_tables(tmp_path, passive_grid=SMALL)
+    problems = tables.stale_tables(tmp_path, passive_grid=SMALL)
     assert any("passives.npz is missing" in problem for problem in problems)
     write(tmp_path)
-    assert not any("passives" in problem for problem in gmid.stale_tables(tmp_path, passive_grid=SMALL))
+    assert not any("passives" in problem for problem in tables.stale_tables(tmp_path, passive_grid=SMALL))
 
 
 # -----------------------------------------------------------------------------

@@ -3,19 +3,21 @@
 # -----------------------------------------------------------------------------
 
 import math
-import tomllib
 
 import numpy as np
 import pytest
 from scipy import constants
 
-from millrace import ROOT, MillraceError
-from millrace import tia
+from millrace import MillraceError, bench, core, tia
 
 WORKED_CASE_MISS = "TIA WORKED CASE MISS: Cd 1.5 pF and Rf 3.05 kOhm must pair A of about 43 with 1.5 GHz"
 
 # the 3.00 dB point of one pole lies at this fraction of its half-power corner
 POLE_3DB = math.sqrt(10 ** 0.3 - 1)
+
+# transimpedance reference and noise band of the cases
+REFERENCE_HZ  = 1e6
+NOISE_BAND_HZ = (1e3, 200e6)
 
 
 def grid(start=1e2, stop=1e11, per_decade=100):
@@ -89,7 +91,7 @@ def test_closed_loop_low_frequency_value():
     f = grid()
     rf, cin, a = 3.05e3, 1.5e-12, 43.0
     zt = tia.closed_loop_transimpedance(f, a, 1 / (2j * math.pi * f * cin), rf)
-    assert tia.magnitude_at(f, zt) == pytest.approx(rf * a / (1 + a), rel=1e-5)
+    assert tia.magnitude_at(f, zt, REFERENCE_HZ) == pytest.approx(rf * a / (1 + a), rel=1e-5)
 
 
 def test_closed_loop_bandwidth_with_ideal_core():
@@ -98,8 +100,8 @@ def test_closed_loop_bandwidth_with_ideal_core():
     rf, cin, a = 3.05e3, 1.5e-12, 43.0
     zt = tia.closed_loop_transimpedance(f, a, 1 / (2j * math.pi * f * cin), rf)
     pole = (1 + a) / (2 * math.pi * rf * cin)
-    assert tia.bandwidth_3db(f, zt) == pytest.approx(pole * POLE_3DB, rel=1e-3)
-    assert tia.bandwidth_3db(f, zt) == pytest.approx(tia.bandwidth_first_order(a, rf, cin), rel=0.03)
+    assert tia.bandwidth_3db(f, zt, REFERENCE_HZ) == pytest.approx(pole * POLE_3DB, rel=1e-3)
+    assert tia.bandwidth_3db(f, zt, REFERENCE_HZ) == pytest.approx(tia.bandwidth_first_order(a, rf, cin), rel=0.03)
 
 
 @pytest.mark.parametrize("step, accepted", [(0.1, True), (0.101, False)])
@@ -145,7 +147,7 @@ def test_bandwidth_single_pole_rc():
     r, c = 1e3, 1e-12
     corner = 1 / (2 * math.pi * r * c)
     response = r / (1 + 2j * math.pi * f * r * c)
-    assert tia.bandwidth_3db(f, response) == pytest.approx(corner * POLE_3DB, rel=1e-3)
+    assert tia.bandwidth_3db(f, response, REFERENCE_HZ) == pytest.approx(corner * POLE_3DB, rel=1e-3)
 
 
 @pytest.mark.parametrize("start_hz, covered", [(0.999e6, True), (1.001e6, False)])
@@ -153,10 +155,10 @@ def test_reference_at_grid_start(start_hz, covered):
     f = grid(start_hz, 1e9)
     response = 2e3 / (1 + 1j * f / 1e8)
     if covered:
-        assert tia.magnitude_at(f, response) == pytest.approx(2e3 / abs(1 + 0.01j), rel=1e-6)
+        assert tia.magnitude_at(f, response, REFERENCE_HZ) == pytest.approx(2e3 / abs(1 + 0.01j), rel=1e-6)
     else:
         with pytest.raises(MillraceError, match="outside the grid"):
-            tia.magnitude_at(f, response)
+            tia.magnitude_at(f, response, REFERENCE_HZ)
 
 
 @pytest.mark.parametrize("drop_db, reached", [(3.01, True), (2.99, False)])
@@ -165,10 +167,10 @@ def test_bandwidth_limit_at_grid_end(drop_db, reached):
     response = np.ones(f.size)
     response[-1] = 10 ** (-drop_db / 20)
     if reached:
-        assert f[-2] < tia.bandwidth_3db(f, response) < f[-1]
+        assert f[-2] < tia.bandwidth_3db(f, response, REFERENCE_HZ) < f[-1]
     else:
         with pytest.raises(MillraceError, match="does not fall"):
-            tia.bandwidth_3db(f, response)
+            tia.bandwidth_3db(f, response, REFERENCE_HZ)
 
 
 @pytest.mark.parametrize("first_dip_db, expected_hz", [(-3.5, 1e8), (-2.5, 1e9)])
@@ -177,7 +179,7 @@ def test_bandwidth_takes_first_fall(first_dip_db, expected_hz):
     f = grid(1e3, 1e11)
     response = shaped_loop(f, [(1e3, 0), (5e7, 0), (1e8, first_dip_db), (2e8, 0),
                                (5e8, 0), (1e9, -3.5), (1e11, -40)], [(1e3, 0), (1e11, 0)])
-    measured = tia.bandwidth_3db(f, response)
+    measured = tia.bandwidth_3db(f, response, REFERENCE_HZ)
     assert expected_hz / 2 < measured < expected_hz
 
 
@@ -186,7 +188,7 @@ def test_bandwidth_is_taken_from_1mhz_value():
     f = grid(1e3, 1e11)
     high_pass = (1j * f / 1e4) / (1 + 1j * f / 1e4)
     response = high_pass / (1 + 1j * f / 1e8)
-    assert tia.bandwidth_3db(f, response) == pytest.approx(1e8 * POLE_3DB, rel=1e-3)
+    assert tia.bandwidth_3db(f, response, REFERENCE_HZ) == pytest.approx(1e8 * POLE_3DB, rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["nan", "length", "zero", "reference_off_grid", "falling", "garbled"])
@@ -206,7 +208,7 @@ def test_bandwidth_refuses_bad_input(case):
     elif case == "garbled":
         response = "flat"
     with pytest.raises(MillraceError):
-        tia.bandwidth_3db(f, response)
+        tia.bandwidth_3db(f, response, REFERENCE_HZ)
 
 
 # =============================================================================
@@ -322,7 +324,7 @@ def test_noise_of_lone_resistor():
     f = grid(1e2, 1e10)
     density = np.full(f.size, math.sqrt(4 * constants.k * kelvin * r))
     expected = math.sqrt(4 * constants.k * kelvin / r * (200e6 - 1e3))
-    assert tia.input_noise_rms(f, density, r) == pytest.approx(expected, rel=1e-9)
+    assert tia.input_noise_rms(f, density, r, NOISE_BAND_HZ, REFERENCE_HZ) == pytest.approx(expected, rel=1e-9)
 
 
 def test_noise_of_flicker_spectrum():
@@ -331,7 +333,7 @@ def test_noise_of_flicker_spectrum():
     f = grid(1e2, 1e10, 10)
     density = np.sqrt(k_flicker / f)
     expected = math.sqrt(k_flicker * math.log(200e6 / 1e3)) / zt
-    assert tia.input_noise_rms(f, density, zt) == pytest.approx(expected, rel=1e-9)
+    assert tia.input_noise_rms(f, density, zt, NOISE_BAND_HZ, REFERENCE_HZ) == pytest.approx(expected, rel=1e-9)
 
 
 def test_noise_uses_1mhz_transimpedance():
@@ -344,7 +346,7 @@ def test_noise_uses_1mhz_transimpedance():
     band = corner * (math.atan(200e6 / corner) - math.atan(1e3 / corner))
     zt_1mhz = r / math.sqrt(1 + (1e6 / corner) ** 2)
     expected = math.sqrt(4 * constants.k * kelvin * r * band) / zt_1mhz
-    assert tia.input_noise_rms(f, density, r * shape) == pytest.approx(expected, rel=1e-4)
+    assert tia.input_noise_rms(f, density, r * shape, NOISE_BAND_HZ, REFERENCE_HZ) == pytest.approx(expected, rel=1e-4)
 
 
 @pytest.mark.parametrize("start, stop, covered", [
@@ -357,17 +359,17 @@ def test_noise_band_edges(start, stop, covered):
     density = np.full(f.size, 1e-9)
     if covered:
         expected = 1e-9 * math.sqrt(200e6 - 1e3) / 1e3
-        assert tia.input_noise_rms(f, density, 1e3) == pytest.approx(expected, rel=1e-9)
+        assert tia.input_noise_rms(f, density, 1e3, NOISE_BAND_HZ, REFERENCE_HZ) == pytest.approx(expected, rel=1e-9)
     else:
         with pytest.raises(MillraceError, match="noise band"):
-            tia.input_noise_rms(f, density, 1e3)
+            tia.input_noise_rms(f, density, 1e3, NOISE_BAND_HZ, REFERENCE_HZ)
 
 
 @pytest.mark.parametrize("case", ["negative", "zero", "nan", "complex", "length", "zt_zero", "zt_nan",
                                   "garbled", "band_falling", "band_short"])
 def test_noise_refuses_bad_input(case):
     f = grid(1e2, 1e10)
-    density, zt, band = np.full(f.size, 1e-9), np.full(f.size, 1e3), tia.NOISE_BAND_HZ
+    density, zt, band = np.full(f.size, 1e-9), np.full(f.size, 1e3), NOISE_BAND_HZ
     if case == "negative":
         density[10] = -1e-9
     elif case == "zero":
@@ -389,18 +391,206 @@ def test_noise_refuses_bad_input(case):
     elif case == "band_short":
         band = (1e3,)
     with pytest.raises(MillraceError):
-        tia.input_noise_rms(f, density, zt, band=band)
+        tia.input_noise_rms(f, density, zt, band, REFERENCE_HZ)
+
+
+# =============================================================================
+# Measurements of populations
+# =============================================================================
+
+F = core.FREQUENCY
+KNEES = 10 ** np.array([3, 7, 7.5, 8, 8.5, 10.3])
+
+
+def single_pole(gain, pole):
+    return gain / (1 + 1j * F / pole)
+
+
+def two_pole(gain, first, second):
+    return gain / ((1 + 1j * F / first) * (1 + 1j * F / second))
+
+
+def knee_loop(level_db, phase_deg):
+    return shaped_loop(F, list(zip(KNEES, level_db)), list(zip(KNEES, phase_deg)))
+
+
+def test_magnitude_and_bandwidth_match_the_scalar_measures():
+    responses = np.stack([single_pole(1e3, 3e8), two_pole(2e3, 5e8, 2e9), single_pole(5e2, 2e7)])
+    at = tia.magnitudes(F, responses, 1e6)
+    width = tia.bandwidths(F, responses, 1e6)
+    for row, response in enumerate(responses):
+        assert at[row] == pytest.approx(tia.magnitude_at(F, response, 1e6), rel=1e-9)
+        assert width[row] == pytest.approx(tia.bandwidth_3db(F, response, 1e6), rel=1e-9)
+
+
+def test_bandwidth_of_a_single_pole_is_the_pole():
+    assert tia.bandwidths(F, single_pole(1e3, 3e8)[None], 1e6)[0] == pytest.approx(3e8, rel=0.01)
+
+
+def test_bandwidth_beyond_the_grid_is_not_a_number():
+    assert np.isnan(tia.bandwidths(F, single_pole(1e3, 1e12)[None], 1e6)[0])
+
+
+def test_phase_margin_matches_the_scalar_measure():
+    loops = np.stack([two_pole(30, 1e7, 1e9), two_pole(300, 1e6, 3e8)])
+    found = tia.phase_margins(F, loops)
+    for row, loop in enumerate(loops):
+        assert found[row] == pytest.approx(tia.phase_margin(F, loop), abs=1e-9)
+
+
+def test_phase_margin_of_three_equal_poles_by_hand():
+    # gain 8 on three poles at 1 GHz crosses unity at sqrt(3) GHz, -180 deg
+    loop = 8 / (1 + 1j * F / 1e9) ** 3
+    assert tia.phase_margins(F, loop[None])[0] == pytest.approx(0.0, abs=0.5)
+
+
+def test_phase_margin_takes_the_least_crossing_in_either_order():
+    # the loop falls through unity, rises again and falls for good
+    levels = [20, 10, -6, 6, -10, -60]
+    late_least = knee_loop(levels, [0, -30, -60, -90, -150, -170])
+    early_least = knee_loop(levels, [0, -30, -160, -90, -60, -100])
+    for loop in (late_least, early_least):
+        crossings = tia.unity_crossings(F, loop)
+        assert len(crossings) == 3
+        assert tia.phase_margins(F, loop[None])[0] == pytest.approx(min(m for _, m in crossings), abs=1e-9)
+    assert min(tia.unity_crossings(F, late_least), key=lambda item: item[1])[0] > 1e8
+    assert min(tia.unity_crossings(F, early_least), key=lambda item: item[1])[0] < 1e8
+
+
+def test_phase_margin_is_not_a_number_where_it_cannot_be_read():
+    never = single_pole(0.5, 1e8)
+    inverted = -two_pole(30, 1e7, 1e9)
+    above = single_pole(1e12, 1e3)
+    assert np.all(np.isnan(tia.phase_margins(F, np.stack([never, inverted, above]))))
+
+
+def test_noise_rms_matches_the_scalar_measure():
+    density = 1e-9 * np.sqrt(1 + 1e6 / F) / np.abs(1 + 1j * F / 1e8)
+    expected = tia.input_noise_rms(F, density, 1.0, (1e3, 200e6), 1e6)
+    assert tia.noise_rms(F, density[None] ** 2, (1e3, 200e6))[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_noise_rms_of_white_noise_by_hand():
+    power = np.full((1, F.size), 4e-24)
+    assert tia.noise_rms(F, power, (1e3, 200e6))[0] == pytest.approx(np.sqrt(4e-24 * (200e6 - 1e3)), rel=1e-9)
+
+
+def ending_loop(end_level):
+    """40 dB at the grid start, falling to end_level at its end with 120 deg of phase."""
+    return shaped_loop(F, [(F[0], 40), (F[-1], 20 * math.log10(end_level))], [(F[0], 0), (F[-1], -120)])
+
+
+def starting_loop(start_phase):
+    """20 dB at the grid start, with the phase starting at start_phase and reaching -150 deg."""
+    return shaped_loop(F, [(F[0], 20), (1e10, -20)], [(F[0], start_phase), (F[-1], -150)])
+
+
+# each loop and whether it has a margin, with pairs either side of the unity, grid-end and start-phase limits
+LOOP_KINDS = [
+    ("normal",           two_pole(30, 1e7, 1e9),  True),
+    ("never_unity",      single_pole(0.999, 1e8), False),
+    ("just_unity",       single_pole(1.001, 1e8), True),
+    ("above_at_end",     ending_loop(1.001),      False),
+    ("below_at_end",     ending_loop(0.999),      True),
+    ("inverted",         -two_pole(30, 1e7, 1e9), False),
+    ("starts_past_90",   starting_loop(-90.1),    False),
+    ("starts_inside_90", starting_loop(-89.9),    True),
+]
+
+# each response and whether it falls 3 dB by the grid end
+RESPONSE_KINDS = [
+    ("single_pole",   single_pole(1e3, 3e8),                           True),
+    ("beyond_grid",   single_pole(1e3, 1e12),                          False),
+    ("falls_3_01_db", np.append(np.ones(F.size - 1), 10 ** (-3.01 / 20)), True),
+    ("falls_2_99_db", np.append(np.ones(F.size - 1), 10 ** (-2.99 / 20)), False),
+]
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_population_of_every_loop_kind(order):
+    kinds = LOOP_KINDS if order == "forward" else LOOP_KINDS[::-1]
+    margins = tia.phase_margins(F, np.stack([loop for _, loop, _ in kinds]).reshape(2, -1, F.size)).ravel()
+
+    assert [name for (name, _, readable), margin in zip(kinds, margins) if np.isnan(margin) == readable] == []
+    for (name, loop, readable), margin in zip(kinds, margins):
+        if readable:
+            assert margin == pytest.approx(tia.phase_margin(F, loop), rel=1e-12), name
+        else:
+            with pytest.raises(MillraceError):
+                tia.phase_margin(F, loop)
+
+
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_population_of_every_response_kind(order):
+    kinds = RESPONSE_KINDS if order == "forward" else RESPONSE_KINDS[::-1]
+    widths = tia.bandwidths(F, np.stack([response for _, response, _ in kinds]), REFERENCE_HZ)
+
+    assert [name for (name, _, falls), width in zip(kinds, widths) if np.isnan(width) == falls] == []
+    for (name, response, falls), width in zip(kinds, widths):
+        if falls:
+            assert width == pytest.approx(tia.bandwidth_3db(F, response, REFERENCE_HZ), rel=1e-12), name
+        else:
+            with pytest.raises(MillraceError, match="does not fall"):
+                tia.bandwidth_3db(F, response, REFERENCE_HZ)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("short_axis", "last axis"),
+    ("no_axis", "last axis"),
+    ("reference_below_grid", "outside the grid"),
+    ("reference_above_grid", "outside the grid"),
+    ("band_above_grid", "does not cover"),
+    ("band_falling", "rising pair"),
+    ("band_short", "rising pair"),
+    ("band_garbled", "must be a number"),
+])
+def test_population_measures_refuse_a_bad_input(case, message):
+    responses = np.stack([single_pole(1e3, 3e8), two_pole(30, 1e7, 1e9)])
+    power = np.abs(responses) ** 2
+    reference, band = REFERENCE_HZ, NOISE_BAND_HZ
+    calls = [lambda: tia.magnitudes(F, responses, reference), lambda: tia.bandwidths(F, responses, reference),
+             lambda: tia.phase_margins(F, responses), lambda: tia.noise_rms(F, power, band)]
+    if case == "short_axis":
+        responses, power = responses[:, 1:], power[:, 1:]
+    elif case == "no_axis":
+        responses, power = np.float64(1.0), np.float64(1.0)
+    elif case.startswith("reference"):
+        reference = F[0] * 0.999 if case == "reference_below_grid" else F[-1] * 1.001
+        calls = calls[:2]
+    else:
+        band = {"band_above_grid": (1e3, F[-1] * 1.001), "band_falling": (200e6, 1e3),
+                "band_short": (1e3,), "band_garbled": ("1k", "200M")}[case]
+        calls = calls[3:]
+    for call in calls:
+        with pytest.raises(MillraceError, match=message):
+            call()
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_reference_at_a_grid_end_is_read(end):
+    response = single_pole(1e3, 3e8)
+    assert tia.magnitudes(F, response[None], F[end])[0] == pytest.approx(abs(response[end]), rel=1e-12)
 
 
 # =============================================================================
 # Conditions file
 # =============================================================================
 
-def test_constants_match_conditions_file():
-    with open(ROOT / "design" / "conditions.toml", "rb") as handle:
-        noise = tomllib.load(handle)["noise"]
-    assert (noise["f_low"], noise["f_high"]) == tia.NOISE_BAND_HZ
-    assert noise["f_zt"] == tia.REFERENCE_HZ
+def test_reference_and_band_of_a_conditions_file_are_used(cases):
+    # the case file moves the reference to 10 MHz and the band to 10 kHz to 100 MHz
+    conditions = bench.load_conditions(cases / "conditions" / "reference_10mhz.toml")
+    reference_hz, band = conditions["f_zt"], (conditions["f_low"], conditions["f_high"])
+    f = grid(1e2, 1e10)
+    zt = 2e3 / (1 + 1j * f / 1e7)
+    at_reference = 2e3 / abs(1 + 1j * reference_hz / 1e7)
+
+    assert tia.magnitude_at(f, zt, reference_hz) == pytest.approx(at_reference, rel=1e-4)
+    assert tia.magnitude_at(f, zt, reference_hz) < 0.75 * tia.magnitude_at(f, zt, REFERENCE_HZ)
+
+    density = np.full(f.size, 1e-9)
+    expected = 1e-9 * math.sqrt(band[1] - band[0]) / at_reference
+    assert tia.input_noise_rms(f, density, zt, band, reference_hz) == pytest.approx(expected, rel=1e-4)
+    assert band[1] - band[0] < 0.6 * (NOISE_BAND_HZ[1] - NOISE_BAND_HZ[0])
 
 
 def test_oscillating_common_mode_loop_reads_negative():

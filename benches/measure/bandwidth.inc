@@ -1,5 +1,5 @@
 * -----------------------------------------------------------------------------
-* bandwidth.inc                  -3 dB bandwidth from the 1 MHz value
+* bandwidth.inc                  -3 dB bandwidth from the value at f_zt
 * -----------------------------------------------------------------------------
 
 * Every check is written as the condition that passes, because ngspice takes
@@ -21,6 +21,20 @@ if bw_ok eq 0
   echo "bandwidth: meas_zt is missing, off the frequency grid, zero or infinite"
 end
 
+* reference frequency
+if bw_ok
+  let bw_ok = 0
+  if length(f_zt) eq 1
+    if (f_zt gt 0) and (f_zt lt 1e300)
+      let bw_ref_hz = f_zt
+      let bw_ok     = 1
+    end
+  end
+  if bw_ok eq 0
+    echo "bandwidth: f_zt is missing, not one value or not above zero"
+  end
+end
+
 * Steps above 0.1 decade are refused, as in millrace/tia.py. The small
 * allowance lets a grid of exactly ten points a decade through.
 if bw_ok
@@ -33,44 +47,46 @@ if bw_ok
   end
 end
 
-* value at 1 MHz
+* value at the reference
 if bw_ok
-  let bw_hi = vecmin(bw_index + bw_n*(bw_f lt 1e6))
+  let bw_hi = vecmin(bw_index + bw_n*(bw_f lt bw_ref_hz))
   let bw_ok = 0
   if bw_hi lt bw_n
-    if bw_f[bw_hi] eq 1e6
+    if bw_f[bw_hi] eq bw_ref_hz
       let bw_ref_db = bw_level[bw_hi]
       let bw_ok     = 1
     else
       if bw_hi gt 0
         let bw_lo     = bw_hi - 1
-        let bw_frac   = log10(1e6/bw_f[bw_lo])/log10(bw_f[bw_hi]/bw_f[bw_lo])
+        let bw_frac   = log10(bw_ref_hz/bw_f[bw_lo])/log10(bw_f[bw_hi]/bw_f[bw_lo])
         let bw_ref_db = bw_level[bw_lo] + bw_frac*(bw_level[bw_hi] - bw_level[bw_lo])
         let bw_ok     = 1
       end
     end
   end
   if bw_ok eq 0
-    echo "bandwidth: frequency grid does not reach 1 MHz on both sides"
+    let bw_ref_mhz = bw_ref_hz*1e-6
+    echo "bandwidth: frequency grid does not reach $&bw_ref_mhz MHz on both sides"
   end
 end
 
-* first point 3 dB down above 1 MHz
+* first point 3 dB down above the reference
 if bw_ok
   let bw_target = bw_ref_db - 3
-  let bw_down   = (bw_f gt 1e6) and (bw_level le bw_target)
+  let bw_down   = (bw_f gt bw_ref_hz) and (bw_level le bw_target)
   let bw_at     = vecmin(bw_index + bw_n*(1 - bw_down))
   if bw_at ge bw_n
-    echo "bandwidth: response does not fall 3 dB below its 1 MHz value by the grid end"
+    let bw_ref_mhz = bw_ref_hz*1e-6
+    echo "bandwidth: response does not fall 3 dB below its $&bw_ref_mhz MHz value by the grid end"
     let bw_ok = 0
   end
 end
 
-* Interpolated from the previous point, or from 1 MHz itself when the
-* first point above 1 MHz is already 3 dB down.
+* Interpolated from the previous point, or from the reference itself when
+* the first point above it is already 3 dB down.
 if bw_ok
-  if bw_f[bw_at - 1] le 1e6
-    let bw_start_hz = 1e6
+  if bw_f[bw_at - 1] le bw_ref_hz
+    let bw_start_hz = bw_ref_hz
     let bw_start_db = bw_ref_db
   else
     let bw_start_hz = bw_f[bw_at - 1]
@@ -89,4 +105,4 @@ if bw_ok eq 0
 end
 
 unlet bw_f bw_n bw_index bw_ok bw_step bw_level bw_hi bw_lo bw_frac bw_ref_db
-unlet bw_target bw_down bw_at bw_start_hz bw_start_db
+unlet bw_target bw_down bw_at bw_start_hz bw_start_db bw_ref_hz bw_ref_mhz

@@ -18,7 +18,7 @@ ROWS = (
     ("noise_ua",        "frontend", "max", 0.3),
     ("idd_ma",          "frontend", "max", 2.5),
     ("gain_step_db",    "frontend", "min", 0),
-    ("vctrl_margin_v",  "frontend", "min", 0),
+    ("vctrl_margin_v",  "dac",      "min", 0),
     ("zt_top_dbohm",    "frontend", "min", 78),
     ("pm_deg",          "loop",     "min", 45),
     ("cm_pm_deg",       "settle",   "min", 45),
@@ -88,7 +88,7 @@ def passes(kind, limit, value):
 # =============================================================================
 
 def binding_table(out):
-    lines = ["Binding corners, frontend and loop with 20 samples, settle nominal",
+    lines = ["Binding corners, frontend, loop and dac with 20 samples, settle nominal",
              f"{'figure':18} {'limit':>9} {'worst':>10}  where"]
     for name, bench, kind, limit in ROWS:
         candidates = []

@@ -24,6 +24,7 @@ mkdir -p "$out"
 for corner in $binding; do
     sim_bench frontend "$corner" 20
     sim_bench loop     "$corner" 20
+    sim_bench dac      "$corner" 20
     sim_bench settle   "$corner" 0
 done
 
@@ -31,6 +32,7 @@ done
 for corner in $binding $crossing; do
     sim_bench frontend "$corner" 0
     sim_bench loop     "$corner" 0
+    sim_bench dac      "$corner" 0
     [[ " $binding " == *" $corner "* ]] || sim_bench settle "$corner" 0
 done
 
@@ -38,6 +40,7 @@ done
 for corner in $crossing; do
     sim_bench frontend "$corner" 20
     sim_bench loop     "$corner" 20
+    sim_bench dac      "$corner" 20
 done
 
 python3 "$here/bench_summary.py" "$out"

@@ -11,10 +11,11 @@ import numpy as np
 from millrace import tia
 from millrace.bench import load_conditions
 
-CPD       = load_conditions()["cpd"]
-CODES     = (0, 15)
-CORNERS   = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "ss_rc_low", "ff_rc_high", "sf", "fs")
-REFERENCE = tia.REFERENCE_HZ
+CONDITIONS = load_conditions()
+CPD        = CONDITIONS["cpd"]
+REFERENCE  = CONDITIONS["f_zt"]
+CODES      = (0, 15)
+CORNERS    = ("tt", "ss_hot", "ff_cold", "ss_cold", "ff_hot", "ss_rc_low", "ff_rc_high", "sf", "fs")
 
 
 # =============================================================================
@@ -84,9 +85,9 @@ def bench(out, name, corner):
 
 def figures(run):
     f = run["f"]
-    gain = tia.magnitude_at(f, run["gain"])
-    rf = tia.magnitude_at(f, run["z_leg"])
-    cin = 1 / (2 * np.pi * REFERENCE * tia.magnitude_at(f, run["z_in"]))
+    gain = tia.magnitude_at(f, run["gain"], REFERENCE)
+    rf = tia.magnitude_at(f, run["z_leg"], REFERENCE)
+    cin = 1 / (2 * np.pi * REFERENCE * tia.magnitude_at(f, run["z_in"], REFERENCE))
 
     loop = tia.loop_gain(f, run["gain"], run["z_in"], run["z_leg"])
     crossings = tia.unity_crossings(f, loop)
@@ -101,8 +102,8 @@ def figures(run):
         "bw_220_cin":   tia.bandwidth_first_order(gain, rf, cin),
         "pm":           tia.phase_margin(f, loop),
         "crossover":    min(crossings, key=lambda item: item[1])[0],
-        "zt_closed":    20 * np.log10(tia.magnitude_at(f, closed)),
-        "bw_closed":    tia.bandwidth_3db(f, closed),
+        "zt_closed":    20 * np.log10(tia.magnitude_at(f, closed, REFERENCE)),
+        "bw_closed":    tia.bandwidth_3db(f, closed, REFERENCE),
         "pm_return":    tia.phase_margin(f, run["return"]),
         "gain_at_zero": abs(run["gain"][0]),
     }

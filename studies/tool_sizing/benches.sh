@@ -30,4 +30,5 @@ for corner in $binding; do
     sim_bench frontend "$corner" 20
     sim_bench loop     "$corner" 20
     sim_bench settle   "$corner" 20
+    sim_bench dac      "$corner" 20
 done

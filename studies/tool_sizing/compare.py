@@ -27,7 +27,7 @@ FIGURES = (("zt_dbohm", "frontend"), ("bw_mhz", "frontend"), ("pm_deg", "loop"),
 ROWS = (("zt_min_code", "zt_dbohm", "frontend", "min"), ("bandwidth", "bw_mhz", "frontend", "min"),
         ("phase_margin", "pm_deg", "loop", "min"), ("input_noise", "noise_ua", "frontend", "max"),
         ("supply_current", "idd_ma", "frontend", "max"), ("gain_monotonic", "gain_step_db", "frontend", "min"),
-        ("vctrl_headroom", "vctrl_margin_v", "frontend", "min"), ("cm_loop_margin", "cm_pm_deg", "settle", "min"))
+        ("vctrl_headroom", "vctrl_margin_v", "dac", "min"), ("cm_loop_margin", "cm_pm_deg", "settle", "min"))
 
 
 def bench_values(folder, bench_name, corner, samples=0):
@@ -41,7 +41,10 @@ def model_figures(sizes_path):
     tables = core.Tables(corners)
     conditions = bench.load_conditions()
     design = core.design_from_sizes(sizes.load(sizes_path), sizes.gain_code(sizes_path))
-    figures = core.evaluate(design, tables, conditions, codes=tuple(range(CODES)))
+    # the schematic benches carry no junction areas, so the model takes the schematic's share
+    settings = optimize.read_settings()
+    settings["model"] = dict(settings["model"], junction=core.SCHEMATIC_JUNCTION)
+    figures = core.evaluate(design, tables, conditions, settings)
     return {corner.name: index for index, corner in enumerate(corners)}, figures
 
 
@@ -126,7 +129,8 @@ def cm_table(folder, where, figures):
         cells = []
         for stage in range(3):
             measured = min(printed[stage], printed[3 + stage])
-            cells.append(f"{figures['cm_pm_deg'][where[corner], 0, stage]:7.2f} {measured:7.2f}")
+            model = float(np.min(figures["cm_pm_deg"][where[corner], 0, :, stage]))
+            cells.append(f"{model:7.2f} {measured:7.2f}")
         lines.append(f"{corner:10} " + " ".join(cells))
     return lines
 

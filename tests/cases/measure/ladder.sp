@@ -14,9 +14,11 @@
 .param r4      = 0.6k
 .param falling = 0
 .param forget  = 0
+.param f_zt    = 1meg
 
 .csparam falling = {falling}
 .csparam forget  = {forget}
+.csparam f_zt    = {f_zt}
 
 r1    t1   0    {r1}
 r2    t2   t1   {r2}

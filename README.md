@@ -37,12 +37,13 @@ make check
 
 The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model and search), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was.
 
-The views include two parameter files for the benches, which `millrace annotate` writes from `design/conditions.toml` and the gain code law of the sizes file. They are listed below.
+The views include three parameter files for the benches, which `millrace annotate` writes from `design/conditions.toml` and the gain code law of the sizes file. They are listed below.
 
 | File | Contents |
 |---|---|
 | `build/bench/params.spice` | `.param` lines of `cpd`, `cload`, `ibias`, `idac_K` and `ipd_K` for each code K from 0 to 15, `f_low`, `f_high` and `f_zt`, for `.include` in a deck |
 | `build/bench/codes.inc` | ngspice control lines that compose the vectors `idac_code`, `ipd_code` and `bit0_code` to `bit3_code`, code 0 first, for `.include` inside `.control` |
+| `build/bench/frequencies.inc` | ngspice control lines that set the vectors `f_low`, `f_high` and `f_zt`, for `.include` inside `.control` before the first analysis, where the measure files read them |
 
 The DAC current of code K is i_bleed + (15 - K) i_unit, and `ipd_K` is the greatest mean photocurrent of the code.
 
@@ -50,12 +51,21 @@ The sign-off benches are plain ngspice decks in `benches/`. Each steps all 16 co
 
 | Bench | Cells | Prints |
 |---|---|---|
-| `frontend` | `rx_frontend` | `zt_dbohm`, `bw_mhz`, `noise_ua`, `idd_ma` and `out_cm_v` at every code, `gain_step_db` for every step, `zt_top_dbohm` at code 15, `vctrl_margin_v` at code 0 |
+| `frontend` | `rx_frontend` | `zt_dbohm` at `f_zt`, `bw_mhz`, `noise_ua` over `f_low` to `f_high`, `idd_ma` and `out_cm_v` at every code, `gain_step_db` for every step, `zt_top_dbohm` at code 15 |
 | `loop` | `tia_core`, `tia_feedback`, `input_dummy_cap` and `gain_dac`, opened at the core gates by a probe | `pm_deg` at every code, `cm_loop_peak_db` at codes 0 and 15 |
 | `settle` | the core's cells wired as in `tia_core` with the DAC, and the front end's four cells | `cm_pm_deg` of each stage's common-mode loop, `startup_settle_us` and `kick_settle_ns` |
-| `dac` | the front end's four cells, the DAC's output through a 0 V source into the replica | `dnl_lsb` of every code step, with the endpoint LSB (I15 - I0)/15 |
+| `dac` | the front end's four cells, the DAC's output through a 0 V source into the replica | `dnl_lsb` of every code step, with the endpoint LSB (I15 - I0)/15, and `vctrl_margin_v`, `idac` above the knee of the DAC's output curve at code 0 |
 
 A bench runs alone with `signoff sim signoff/rx_frontend.toml BENCH --corner CORNER --schematic`.
+
+The benches probe no device, so every figure can be read on extracted netlists. Besides the ports of `rx_frontend`, they read or join the nets below, which are ports of the cells they instantiate and inner nets of the block. The layouts of `rx_frontend` and `tia_core` must label them.
+
+| Net | Joins | Bench use |
+|---|---|---|
+| `idac` | `gain_dac` and `tia_feedback` (the replica's `vctrl`) | `dac` reads it and sweeps it through `vidac`, and `loop` and `settle` join it |
+| `vcm`, `ref_dac` | `tia_core` with `tia_feedback` and `gain_dac` | `loop`, `settle` and `dac` join them |
+| `vl1` to `vl3` | `tia_cmfb` and the stage loads in `tia_core` | `settle` breaks each with a probe and reads the amplifier's side |
+| `o1p`, `o1n`, `o2p`, `o2n`, `cm1` to `cm3`, `vref` | the cells of `tia_core` | `settle` joins them |
 
 ## 4. Layout of the repository
 

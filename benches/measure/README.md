@@ -1,23 +1,24 @@
 # Measure files
 
-The sign-off benches take their measurements from the ngspice control-language files in this folder, so that every bench measures bandwidth, phase margin, noise, gain steps, settling and DAC linearity the same way. A bench sets the agreed inputs in its `.control` section and then pulls a file in with `.include $ROOT/benches/measure/NAME.inc`. Both signoff and plain ngspice expand such a line in place, also inside a `while` loop, so a file can be included once per gain code.
+The sign-off benches take their measurements from the ngspice control-language files in this folder, so that every bench measures bandwidth, phase margin, noise, gain steps, settling, DAC linearity and sink headroom the same way. A bench sets the agreed inputs in its `.control` section and then pulls a file in with `.include $ROOT/benches/measure/NAME.inc`. Both signoff and plain ngspice expand such a line in place, also inside a `while` loop, so a file can be included once per gain code.
 
 ## 1. Operation
 
-Each file reads vectors of the current plot, sets its outputs there and removes its own working vectors, whose names start with the prefix of the file (`bw_`, `pm_`, `peak_`, `tian_`, `noise_`, `settle_`, `dnl_`). It removes its outputs before it starts, so an output never survives from an earlier include. A file prints nothing when it succeeds, and the bench prints the figures itself (`print bw` or `echo "bw = $&bw"`). `dnl.inc` is the exception and prints its own figures (section 6). Every value is in SI units.
+Each file reads vectors of the current plot, sets its outputs there and removes its own working vectors, whose names start with the prefix of the file (`bw_`, `pm_`, `peak_`, `tian_`, `noise_`, `settle_`, `dnl_`, `headroom_`). It removes its outputs before it starts, so an output never survives from an earlier include. A file prints nothing when it succeeds, and the bench prints the figures itself (`print bw` or `echo "bw = $&bw"`). `dnl.inc` is the exception and prints its own figures (section 6). Every value is in SI units.
 
-The files and their contracts are listed below. Inputs are vectors of the current plot unless the table says otherwise.
+The files and their contracts are listed below. Inputs are vectors of the current plot unless the table says otherwise. The frequencies `f_zt`, `f_low` and `f_high` are the bench conditions, which a bench takes from `build/bench/frequencies.inc` before its first analysis, so that they live in the const plot.
 
 | File | Bench runs before | Inputs | Outputs |
 |---|---|---|---|
-| `bandwidth.inc` | ac | `meas_zt`, complex transimpedance (V/A) | `zt_ref` (Ohm), `zt_db` (dBOhm), `bw` (Hz) |
+| `bandwidth.inc` | ac | `meas_zt`, complex transimpedance (V/A), `f_zt`, reference frequency (Hz) | `zt_ref` (Ohm), `zt_db` (dBOhm), `bw` (Hz) |
 | `phase_margin.inc` | ac | `meas_loop`, complex loop gain T | `pm` (deg), `pm_peak_db` (dB) |
 | `loop_peak.inc` | ac | `meas_loop` | `pm_peak_db` (dB) |
 | `tian.inc` | ac twice, see section 4 | `tian_v1`, `tian_i1`, `tian_v2`, `tian_i2` | `meas_loop` |
-| `noise.inc` | noise, and ac with `bandwidth.inc` | variable `noise_plot`, `zt_ref` | `noise_in` (A rms) |
+| `noise.inc` | noise from `f_low` to `f_high`, and ac with `bandwidth.inc` | variable `noise_plot`, `zt_ref`, `f_low` and `f_high`, band edges (Hz) | `noise_in` (A rms) |
 | `gain_step.inc` | `bandwidth.inc` for two codes | `zt_db`, `step_prev_db` | `step_db` (dB) |
 | `settle.inc` | tran | `meas_v`, `settle_from` (s), `settle_tol` (fraction) | `settle_time` (s) |
 | `dnl.inc` | op for each of the 16 codes | `dac_i`, current of codes 0 to 15 (A) | `dnl_lsb`, 15 steps (LSB) |
+| `headroom.inc` | op, then dc down the sink's drain voltage, see section 7 | `meas_sink_v` (V) and `meas_sink_i` (A) along the sweep, `meas_sink_op` (V) | `headroom` (V) |
 
 The loop gain T is positive at DC, and the closed loop divides by 1 + T.
 
@@ -28,21 +29,24 @@ The rules below hold in every file that takes the measurement. The rules of band
 | Quantity | Rule |
 |---|---|
 | Frequency grid | Rising, with steps of at most 0.1 decade |
-| `zt_ref` | \|meas_zt\| at 1 MHz, interpolated log-log, with 1 MHz on the grid or between two points |
-| `bw` | Lowest frequency above 1 MHz where the level is 3.0 dB below `zt_db`, interpolated in dB against log f from the previous point, or from 1 MHz itself |
+| `zt_ref` | \|meas_zt\| at `f_zt`, interpolated log-log, with `f_zt` on the grid or between two points |
+| `bw` | Lowest frequency above `f_zt` where the level is 3.0 dB below `zt_db`, interpolated in dB against log f from the previous point, or from `f_zt` itself |
 | `pm` | Least of 180 deg plus the phase at each unity crossing, with the phase unwrapped from the grid start (`cph`) and interpolated at the crossing in log f |
 | Loop phase at grid start | Within +-90 deg, else the loop is inverted or the grid starts above its poles |
 | `pm_peak_db` | Peak of 20 log10 \|T\| over the grid |
-| `noise_in` | `onoise_total` over the band of 1 kHz to 200 MHz, divided by `zt_ref` |
+| `noise_in` | `onoise_total` over the band of `f_low` to `f_high`, divided by `zt_ref` |
 | `step_db` | `zt_db` - `step_prev_db` |
 | Final value | `meas_v` at the last time point |
 | `settle_time` | Time from `settle_from` to the last instant at which \|meas_v - final\| exceeds `settle_tol` times \|final\|, interpolated, or 0 if it never does |
 | LSB | (`dac_i[15]` - `dac_i[0]`)/15, signed |
 | `dnl_lsb[k]` | (`dac_i[k+1]` - `dac_i[k]`)/LSB - 1, for k = 0 to 14 |
+| Sink slope | d ln I / d ln V of each sweep step, (V/I) dI/dV at the middle of the step |
+| Knee | Highest voltage at which the sink slope reaches 0.5, interpolated linearly in the slope between the middles of two steps |
+| `headroom` | `meas_sink_op` less the knee |
 
 A margin below zero is read as it is, so a loop with -10 deg reads -10 and never 350. `phase_margin.inc` fails for a loop that never reaches unity or is still at or above unity at the grid end. The common-mode loop of the signal path may never reach unity, so its peak is taken with `loop_peak.inc`, which judges no level.
 
-Note that a dec grid of the noise analysis stops at its last point below 200 MHz, which lies up to one grid step short (199.5 MHz at 10 or 100 points a decade). `noise.inc` adds the missing top of the band as the power law through the last two points of the spectrum, which is how ngspice integrates each step. The spectrum must start at 1 kHz and end within one step of 200 MHz.
+Note that a dec grid of the noise analysis stops at its last point below `f_high`, which lies up to one grid step short (199.5 MHz for 200 MHz at 10 or 100 points a decade). `noise.inc` adds the missing top of the band as the power law through the last two points of the spectrum, which is how ngspice integrates each step. The spectrum must start at `f_low` and end within one step of `f_high`, so the bench runs noise with `dec N $&f_low $&f_high`.
 
 The signal has not settled if it is still outside the band in the last 10% of the window after `settle_from`, and `settle.inc` then fails.
 
@@ -62,6 +66,7 @@ Each file fails with the vector below.
 | `gain_step.inc` | `gain_step_not_measured` |
 | `settle.inc` | `settle_not_measured` |
 | `dnl.inc` | `dnl_not_measured` |
+| `headroom.inc` | `headroom_not_measured` |
 
 ngspice takes the `else` branch of an `if` whose condition names a missing vector, so every check in these files is written as the condition that passes.
 
@@ -137,7 +142,7 @@ setplot $step_plot
 A noise run makes two plots, the spectrum and then the integrated noise, and leaves the second one current. The bench names it right after the run, and `noise.inc` finds the spectrum as the plot made just before it.
 
 ```
-noise v(outp,outn) iin dec 100 1k 200meg
+noise v(outp,outn) iin dec 100 $&f_low $&f_high
 set noise_plot = $curplot
 ```
 
@@ -163,6 +168,27 @@ The file prints the 15 steps itself, as `dnl_lsb = value` lines in the order of 
 
 The file fails if `dac_i` is missing, does not hold exactly 16 values, holds a NaN or infinite value, or has the same current at codes 0 and 15. A NaN or infinite value is caught because it fails the test \|I\| < 1e300.
 
-## 7. Tests
+## 7. Sink headroom
 
-`tests/test_measure.py` runs each file on small circuits of R, L, C and controlled sources with known answers, from the decks in `tests/cases/measure/`. Among them are single-pole and real-pole loops, a loop of -10 deg, loops drawn straight in log f, a loop broken by a large L and C, the probe against the loop gain computed from the circuit values, also across a break bridged so that signal crosses it both ways, a lone resistor for noise, a resistor ladder stepped both ways, RC and RLC steps, and an ideal current DAC of unit sources, binary or thermometer coded, with mismatched units. Every failure message of every file is run at least once and must void the run.
+`headroom.inc` gives how far a current sink's drain sits above the knee of its output curve, from the sink's node voltage and current alone, so that it reads the same on an extracted netlist as on the schematic. The slope d ln I / d ln V is 1 for a resistor and 0 for an ideal sink, and the knee is the highest drain voltage at which it reaches 0.5. A square-law nfet in triode (I proportional to 2 Vov V - V^2) reaches it at 2/3 of Vov, and a sink of i0 tanh(V/vk) at 1.089 vk. A sink whose operating point lies below its knee reads a negative headroom.
+
+A 1% fall from the current at the operating point is not used as the knee, because it follows the channel-length modulation of the sink and not its saturation. On the `dac` bench's output nfet (4 um by 0.5 um, two fingers) it read 69 mV, 65 mV and 64 mV at tt, ss_hot and ff_cold in nominal runs on the schematic, and it stays above zero even for an operating point in triode.
+
+The bench sweeps the sink's drain with dc from above the operating point to below the knee, and hands in the sweep and the operating point. In the `dac` bench, `vidac` lies between the DAC output and the replica, so the sweep keeps the DAC's gate drive and the run's mismatch sample.
+
+```
+op
+let sink_op = v(idac)
+set sink_plot = $curplot
+dc vidac $&sweep_from $&sweep_to $&sweep_step
+let meas_sink_v  = v(idac)
+let meas_sink_i  = i(vidac)
+let meas_sink_op = {$sink_plot}.sink_op
+.include $ROOT/benches/measure/headroom.inc
+```
+
+The sweep voltage must fall at every step and end at zero or above, and the current must stay above zero. The file fails if an input is missing, `meas_sink_v` and `meas_sink_i` differ in length or hold fewer than three points, `meas_sink_op` lies outside the sweep, the sweep starts at or below the knee, or the slope never reaches 0.5 within the sweep.
+
+## 8. Tests
+
+`tests/test_measure.py` runs each file on small circuits of R, L, C and controlled sources with known answers, from the decks in `tests/cases/measure/`. Among them are single-pole and real-pole loops, a loop of -10 deg, loops drawn straight in log f, a loop broken by a large L and C, the probe against the loop gain computed from the circuit values, also across a break bridged so that signal crosses it both ways, a lone resistor for noise over two bands, a single pole read at two reference frequencies, a resistor ladder stepped both ways, RC and RLC steps, an ideal current DAC of unit sources, binary or thermometer coded, with mismatched units, and tanh, square-law, resistive and ideal sinks. Every failure message of every file is run at least once and must void the run.
