@@ -28,7 +28,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 360 -260 0 0 {name=M1
-L=1
+L=0.75
 W=3
 nf=3
 mult=1
@@ -42,7 +42,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=M2
-L=1
+L=0.75
 W=3
 nf=3
 mult=1
