@@ -313,7 +313,8 @@ voltage over its saturation voltage, and the operating point must settle to
 4. Search
 =========
 
-The tool varies the 27 quantities listed below. Lengths of MOS devices are
+The tool varies the 27 quantities listed below, whose ranges are the
+``[variables]`` table of ``design/sizing.toml``. Lengths of MOS devices are
 nodes of the table grid, finger widths stay as drawn, resistor and
 capacitor lengths move on the 5 nm grid and the currents in 10 nA steps,
 so every candidate is already snapped.
@@ -338,40 +339,124 @@ I_bleed, I_unit                           0.5 to 4.0 uA, 0.2 to 1.5 uA
 The common-mode amplifier is a variable although the plan leaves it out,
 because with its hand sizes the tool found no point where both its pair and
 its tail stay saturated at ss_hot. The objective is the area model of the
-note Layout Area Estimate of the Front End, calibrated on the drawn ``tia_stage1``. A
-candidate that misses a constraint scores above any area, ranked by the sum
-of its misses over every constraint, corner and device, so that the search
-sees each one. scipy's ``differential_evolution`` runs 100 generations of
-135 candidates (5 a variable) with seed 8, whole populations at once, and a
-polish then steps each variable by 1, 4 and 16 both ways until no neighbour
-improves. The optimiser evaluates codes 0, 1, 7, 8, 14 and 15, and the
-result and ``--check`` every code.
+note Layout Area Estimate of the Front End, calibrated on the drawn
+``tia_stage1``.
 
-One model evaluation of one candidate at the nine corners takes 0.25 s, and
-a population of 135 takes 3.2 s (24 ms a candidate), measured on this
-machine with nothing else running. Each population is cut into one part
-a core, evaluated by forked workers that share the loaded tables, and every
-candidate is evaluated on its own, so the result does not depend on the
-number of cores. In the TIA step the search found its first candidate that
-meets every constraint in the polish, after 100 generations, and the polish
-was still gaining area when it reached its limit of 60 rounds. With the DAC
-and the transimpedance guard of 1.65 dB, 100 generations ended in a polish
-that stalled short of every constraint, and 200 generations did not find a
-candidate either; their polish did, in its first round, and was still
-gaining area at its limit of 60 rounds (4706 um2 down to 4422 um2).
+4.1 Selection
+-------------
 
-In the TIA step, ``make size`` on a clean clone pinned to two cores took
-10 min 44 s with one worker, of which the tables took 174 s and the search
-439 s, and it wrote the committed sizes file again exactly. With the two
-workers, ``millrace size`` alone took 4 min 41 s on two cores (276 s of
-search) and wrote the same file. With the DAC and 200 generations, one
-search took 224 s on four cores (``taskset``) and the DAC's 90 Monte Carlo
-runs 93 s, and the run that wrote the committed sizes searched twice
-(section 6.1). ``make size`` on a clean clone with an empty HOME, on four
-cores shared with a sign-off run, searched once (259 s) and wrote the
-committed sizes file and schematics again exactly. The determinism test runs the search twice on a
-reduced problem with a known optimum, and another test checks that a pool
-of two workers gives the serial results bit for bit.
+Selection is feasibility first. A candidate that misses a constraint scores
+above any area, ranked by the sum of its normalised shortfalls over every
+constraint, corner and device, so a candidate that meets every constraint
+always beats one that does not, and two such candidates are compared by
+area. scipy's ``differential_evolution`` runs 300 generations of 216
+candidates (8 a variable) with seed 8, the ``currenttobest1bin`` strategy
+and a recombination of 0.9, whole populations at once. A polish then steps
+each variable by 1, 4 and 16 both ways and moves to the neighbour of least
+area that meets every constraint, until no neighbour improves. It starts
+only from a candidate of the evolution that meets every constraint, so a
+search that ends short stops the tool with exit status 2. The polish has a
+limit of 2000 rounds, which only an objective that changes between calls
+can reach, and the tool then stops with exit status 2 rather than write a
+half-polished result. The report gives the generation of the first
+candidate that meets every constraint and the polish rounds.
+
+Where the search ends short, the exit message names first every
+constraint that no candidate evaluated ever met, with the best figure of
+all candidates, and then the best candidate's other shortfalls, the largest
+first. With the bandwidth row at 2000 MHz
+(``tests/cases/size/impossible_bandwidth.toml``), a search of two
+generations of 27 candidates (1 a variable) on the committed sizes names
+the bandwidth first, with a best of 855.1 MHz over 110 candidates against
+the 2840 MHz held, and then the best candidate's phase margin, saturation,
+transimpedance and gain step, in that order.
+``test_a_row_that_no_candidate_meets_is_named_first`` runs the same case.
+
+4.2 Codes
+---------
+
+The search holds codes 0, 7, 8 and 15 for every figure of the response,
+codes 0, 1, 7, 8, 14 and 15 for the gain steps and codes 0 and 15 for the
+common-mode loops, each without and with the mean photocurrent (the
+common-mode loops without it), as ``search.codes`` and
+``search.step_codes`` of the settings say. The result and ``millrace size
+--check`` read every code from 0 to 15 and the common-mode loops at both
+codes of the ``cm_loop_margin`` row, and the tool stops where the result
+misses at a code the search did not hold. The committed sizes meet every
+constraint at every code.
+
+A population of 135 candidates of the committed sizes took 3.11 s of CPU
+with the search's codes and 8.31 s with every code, 2.7 times as long,
+measured on one core of this machine with other runs going (least of three
+runs each). The common-mode loops at code 15 cost 0.44 s of the 3.11 s,
+against 2.67 s with the loops at code 0 alone. Every code in the search
+would take a 300-generation search from about 12 min to about 32 min on
+two cores, so the search keeps its four codes and the check reads them
+all.
+
+4.3 Feasibility of the evolution
+--------------------------------
+
+Until this revision the evolution ran 200 generations of 135 candidates
+with the ``best1bin`` strategy and a recombination of 0.7 and never found a
+candidate that met every constraint. Its best missed by a summed shortfall
+of 0.0217, and the polish found one in its first round and was still
+gaining area when it reached its limit of 60 rounds (4422 um2). The
+attempts below were run on the same sizes file and settings, seed 8, the
+upper part with the former leg linearisation and the lower with the
+two-port of section 1.2. The first feasible generation is that of the best
+candidate, and the area is that after the polish.
+
+=======================================  ========  =============  ===========
+Evolution                                Model     First          Area
+                                                   feasible       (um2)
+=======================================  ========  =============  ===========
+best1bin, 0.7, 135, 200 generations      former    none (0.0217)  4422
+SciPy constraints (Lampinen), 0.7, 135   former    none by 125    not run
+                                                   (1.61)
+best1bin, 0.9, 135, 200                  former    none (0.385)   not run
+currenttobest1bin, 0.7, 135, 200         former    none (0.303)   not run
+currenttobest1bin, 0.9, 135, 200         former    141            not run
+currenttobest1bin, 0.9, 135, 200         two-port  none (0.0428)  not run
+currenttobest1bin, 0.9, 135, 400         two-port  228            4456.0
+currenttobest1bin, 0.9, 162, 300         two-port  none           not run
+currenttobest1bin, 0.9, 216, 200         two-port  183            4432.5
+currenttobest1bin, 0.9, 216, 300         two-port  183            4341.8
+Falling tolerance, eight stages,         two-port  193            not run
+0.9, 135, 200
+=======================================  ========  =============  ===========
+
+SciPy's own constraint handling (Lampinen's rule, each of the nine
+constraints a component) keeps a parent unless the trial misses no
+constraint by more, and it closed in more slowly than the summed shortfall.
+A tolerance on the summed shortfall that fell from 0.5 to zero over eight
+stages of 25 generations (each stage started from the last population)
+reached the first feasible candidate in generation 193, no earlier. The
+greedier ``currenttobest1bin`` with a high recombination and a larger
+population reached feasibility where the others did not, which fits a
+population that collapses onto whole-number codes, where a difference of
+equal codes can no longer move a variable. The chosen search reached its
+first feasible candidate in generation 183 of 300, and a population of 6 a
+variable did not reach one in 300 generations, so the margin is thin: a
+change of the model, the guards or the seed can leave the evolution short
+again, and the tool then stops and names what it missed.
+
+4.4 Time and determinism
+------------------------
+
+One model evaluation of one candidate at the nine corners takes 0.2 s, and
+a population of 216 takes 4.3 s on one core. Each population is cut into
+one part a core, evaluated by forked workers that share the loaded tables,
+and every candidate is evaluated on its own and only once, so the result
+does not depend on the number of cores. ``make size`` on a clean clone
+with an empty HOME, pinned to two cores (``taskset -c 0,1``), took
+17 min 21 s with a peak resident set of 1.35 GB (``/usr/bin/time -v``),
+against 12 min 09 s and 1.47 GB before this revision. The tables took
+121 s, the search 715 s for 69608 candidates, and the DAC's 90 Monte Carlo
+runs 185 s; it searched once, since the DAC unit did not change. The
+determinism test runs the search twice on a reduced problem with a known
+optimum, and another test checks that a pool of two workers gives the
+serial results bit for bit.
 
 5. Result
 =========
@@ -483,6 +568,65 @@ kick_settling       not modelled    26.0 ns
 zt_max_code         70.6 dBOhm      70.7 dBOhm
 ==================  ==============  ==============
 
+5.2 Sizes of the two-port model
+-------------------------------
+
+The committed sizes now come from the model with the leg two-port of
+section 1.2 and the search of section 4, at the same guards. The devices
+that changed are listed below.
+
+==============================  ===================  ===================
+Device                          Former sizes         Committed
+==============================  ===================  ===================
+Stage 1 pair, load              11, 23 fingers       9, 20 fingers
+Stage 1 sense resistor          0.975 um             1.2 um
+Stage 2 tail, load              11, 21 fingers       12, 19 fingers
+Stage 2 sense resistor          1.755 um             1.275 um
+Stage 3 pair, load              10, 15 fingers       7, 17 fingers
+Stage 3 sense resistor          2.53 um              3.555 um
+Amplifier pair length           1.0 um               0.75 um
+Replica                         21 x 4 um            20 x 4 um
+Leg resistor                    3.63 um              3.555 um
+Feedback capacitor              2.715 um square      2.36 um square
+Reference resistor              20.95 um             21.245 um
+I_bleed, I_unit                 1.09 uA, 1.09 uA     1.16 uA, 1.16 uA
+DAC reference                   18 fingers           17 fingers
+==============================  ===================  ===================
+
+The estimated area is 4342 um2 against 4422 um2, of which the DAC takes
+819 um2 (unit 0.42 um by 4 um, 3-sigma DNL 0.213 LSB at ff_cold). The worst
+figure of every row is listed below: the model over the nine corners and
+every code, and the ``signoff run`` on the schematic over 20 samples at the
+binding corners (``settle`` rows nominal), before and after. The
+headroom figure of the bench changed from VDS less VDSAT of the DAC's
+output nfet, read by a device probe, to ``idac`` above the knee of the
+sink's output curve, read from nets in the ``dac`` bench, so the two bench
+figures of that row are not alike (the review table, finding R1).
+
+==================  ==============  ==============  ==============
+Row                 Model           Bench, before   Bench, after
+==================  ==============  ==============  ==============
+zt_min_code         67.86 dBOhm     67.78 dBOhm     67.16 dBOhm
+bandwidth           284 MHz         377 MHz         379 MHz
+phase_margin        56.0 deg        65.3 deg        65.7 deg
+input_noise         0.163 uA        0.173 uA        0.183 uA
+supply_current      1.59 mA         1.72 mA         1.77 mA
+gain_monotonic      0.114 dB        0.089 dB        0.100 dB
+dac_dnl             0.213 LSB,      -0.21 LSB to    -0.21 LSB to
+                    3 sigma         +0.09 LSB       +0.09 LSB
+vctrl_headroom      0.122 V         0.313 V         0.357 V
+cm_loop_margin      56.1 deg        62.3 deg        60.3 deg
+startup_settling    not modelled    0.993 us        0.992 us
+kick_settling       not modelled    26.0 ns         23.0 ns
+zt_max_code         70.4 dBOhm      70.7 dBOhm      70.5 dBOhm
+==================  ==============  ==============  ==============
+
+The transimpedance, noise and supply current are worse than before by
+0.62 dB, 0.010 uA and 0.045 mA, each within the largest spread of the
+row's worst figure over the 20 samples at one corner (1.48 dB, 0.018 uA
+and 0.34 mA in the same run). The common-mode margin, run nominal, fell
+by 1.9 deg, within the spread of section 3.
+
 6. Gain DAC
 ===========
 
@@ -512,9 +656,9 @@ the step from code k to k + 1 adds the units whose bit sets, takes away
 those whose bit clears, and every unit also loses 1/15 through the
 endpoint LSB. The step from 7 to 8 is the worst, with a spread of
 sqrt(3360/225) = 3.86 times that of one unit. The tool picks the least DAC
-area whose 3-sigma DNL at that step is within 0.25 LSB, half the
-specification's 0.5 LSB, over a grid of widths 0.42 um to 1 um and lengths
-2 um to 8 um.
+area whose 3-sigma DNL at that step is within the tighter bound of the
+``dac_dnl`` row less the guard ``dac_dnl`` of the settings, 0.5 LSB less
+0.25 LSB, over a grid of widths 0.42 um to 1 um and lengths 2 um to 8 um.
 
 The search adds the DAC's area at each candidate's I_bleed and I_unit,
 with the unit of the sizes file, so that it trades the reference fingers
@@ -627,9 +771,12 @@ The points below were not run or stay open.
   current into the DAC's reference would shrink its 18 fingers, and was not
   tried.
 - The DAC's pfets are longer than the 2 um that the tables hold, so the
-  model reads the reference diode's source-gate voltage as a fixed 1.1 V
-  when it takes the current of the ``tia_bias`` copy. ``vctrl`` noise takes
-  the DAC's nfet mirror and the replica, not the unit array.
+  model reads the reference diode's source-gate voltage as the 1.1 V of
+  ``model.dac_reference_vsg`` when it takes the current of the
+  ``tia_bias`` copy. ``vctrl`` noise takes the DAC's nfet mirror and the
+  replica, not the unit array, which may be why the model's noise under the
+  mean photocurrent rises less than the bench's (section 1.2); that was not
+  checked.
 - The DAC's unit spread comes from the Monte Carlo runs at the three
   binding corners only, not at the six crossing corners.
 - ``vcm`` is not a variable of its own. The reference resistor sets it, with
@@ -645,5 +792,8 @@ The points below were not run or stay open.
   against 461 um2 drawn, 20% low, because the generator stacks the rows
   and the widest row, now the loads, sets the cell width, which a sum of
   footprints does not see. The factor was calibrated on the hand sizes.
-- One seed and one generation count were run. A second seed was not tried,
-  so the least area is that of this search, not a proven optimum.
+- One seed was run for each search of section 4.3. The least area is that
+  of this search, not a proven optimum, and the evolution reaches its first
+  feasible candidate late (generation 183 of 300).
+- The search holds four codes of the response; the check reads every code
+  (section 4.2).

@@ -22,6 +22,12 @@ CELL  = "gain_dac"
 MODEL = "pfet_01v8"
 KIT_NAME = "sky130_fd_pr__pfet_01v8"
 
+# Finger counts of the kit's least finger width for which ngspice finds no
+# model bin of pfet_01v8 ("could not find a valid modelname"), from op runs of
+# 1 to 30 fingers at lengths of 2 um to 8 um. Fingers of 0.5 um to 1 um bin
+# at every count.
+UNBINNED = {sizes_file.W_MIN: (5, 10, 20, 21)}
+
 # settings of the [dac] table of the sizing settings
 KEYS = ("samples", "seed", "drain_v", "widths", "lengths")
 
@@ -84,11 +90,22 @@ def relative_spread(currents):
 # Devices of the DAC for a unit geometry and a gain law
 # =============================================================================
 
-def reference_fingers(i_ref, i_unit):
-    """Fingers of the reference diode, each a unit, for the nearest ratio to i_ref / i_unit."""
+def reference_fingers(i_ref, i_unit, unit_w=None):
+    """Fingers of the reference diode, each a unit, for the nearest ratio to i_ref / i_unit.
+
+    A count that the kit cannot bin at the unit's finger width gives way to
+    the nearest count that it can, the lower of two equally near.
+    """
     if not (i_ref > 0 and i_unit > 0):
         raise MillraceError(f"dac: reference {i_ref!r} A and unit {i_unit!r} A must both be above zero")
-    return max(1, int(round(i_ref / i_unit)))
+    ratio = i_ref / i_unit
+    wanted = max(1, int(round(ratio)))
+    refused = next((counts for width, counts in UNBINNED.items()
+                    if unit_w is not None and abs(width - unit_w) < 1e-9), ())
+    if wanted not in refused:
+        return wanted
+    return min((count for count in range(1, 2 * wanted + 2) if count not in refused),
+               key=lambda count: (abs(count - ratio), count))
 
 
 def bleed_size(unit_w, unit_l, i_bleed, i_unit):
@@ -118,7 +135,8 @@ def devices(unit_w, unit_l, law, i_ref, fixed):
     """
     bleed_w, bleed_l = bleed_size(unit_w, unit_l, law["i_bleed"], law["i_unit"])
     found = {
-        "reference": {"model": MODEL, "w": unit_w, "l": unit_l, "nf": reference_fingers(i_ref, law["i_unit"])},
+        "reference": {"model": MODEL, "w": unit_w, "l": unit_l,
+                      "nf": reference_fingers(i_ref, law["i_unit"], unit_w)},
         "unit":      {"model": MODEL, "w": unit_w, "l": unit_l, "nf": 1},
         "bleed":     {"model": MODEL, "w": bleed_w, "l": bleed_l, "nf": 1},
     }
@@ -198,9 +216,9 @@ def sweep(candidates, i_unit, i_ref, settings, corners, jobs=None, folder=None, 
     if not corners:
         raise MillraceError("dac: the unit spread needs at least one corner")
     library = spice.kit_library()
-    fingers = reference_fingers(i_ref, i_unit)
     job_list = []
     for unit_w, unit_l in candidates:
+        fingers = reference_fingers(i_ref, i_unit, unit_w)
         for corner in corners:
             job_list.append(spice.Job(
                 name=f"dac_w{unit_w:g}_l{unit_l:g}_{corner.name}",

@@ -145,7 +145,7 @@ def codes_from_design(design, variables):
 
 GUARDS = ("zt_min_code", "bandwidth", "phase_margin", "input_noise", "supply_current", "gain_monotonic",
           "vctrl_headroom", "cm_loop_margin", "saturation", "dac_dnl")
-SEARCH = ("seed", "generations", "population", "polish_limit", "chunk")
+SEARCH = ("seed", "population", "polish_limit", "chunk")
 CODE_LISTS = ("codes", "step_codes")
 STRATEGIES = ("best1bin", "currenttobest1bin", "randtobest1bin", "rand1bin", "best2bin", "rand2bin")
 TABLES = (("guard", GUARDS), ("search", SEARCH))
@@ -174,7 +174,8 @@ def read_settings(path=SETTINGS_FILE):
     settings = {}
     for table, keys in TABLES:
         section = data[table]
-        allowed = set(keys) | (set(CODE_LISTS) | {"strategy", "recombination"} if table == "search" else set())
+        allowed = set(keys) | (set(CODE_LISTS) | {"strategy", "recombination", "generations"} if table == "search"
+                               else set())
         unknown = sorted(set(section) - allowed)
         if unknown:
             raise MillraceError(f"{path}: unknown key {table}.{unknown[0]}")
@@ -193,12 +194,20 @@ def read_settings(path=SETTINGS_FILE):
             raise MillraceError(f"{path}: search.{key} must be a rising list of gain codes 0 to {core.CODES - 1}, "
                                 f"got {codes!r}")
         settings["search"][key] = tuple(codes)
-    strategy, recombination = data["search"].get("strategy"), data["search"].get("recombination")
+    strategy = data["search"].get("strategy")
     if strategy not in STRATEGIES:
         raise MillraceError(f"{path}: search.strategy must be one of {', '.join(STRATEGIES)}, got {strategy!r}")
-    if not _number(recombination) or recombination > 1:
-        raise MillraceError(f"{path}: search.recombination must be a number from 0 to 1, got {recombination!r}")
-    settings["search"].update(strategy=strategy, recombination=float(recombination))
+    generations, recombination = data["search"].get("generations"), data["search"].get("recombination")
+    if not isinstance(generations, list) or not generations or not all(
+            isinstance(count, int) and not isinstance(count, bool) and count >= 1 for count in generations):
+        raise MillraceError(f"{path}: search.generations must be a list of whole numbers of at least 1, one a part "
+                            f"of the evolution, got {generations!r}")
+    if not isinstance(recombination, list) or len(recombination) != len(generations) or not all(
+            _number(rate) and rate <= 1 for rate in recombination):
+        raise MillraceError(f"{path}: search.recombination must list a number from 0 to 1 for each part of "
+                            f"search.generations, got {recombination!r}")
+    settings["search"].update(strategy=strategy, generations=tuple(generations),
+                              recombination=tuple(float(rate) for rate in recombination))
     for table in OTHER:
         if not isinstance(data.get(table), dict):
             raise MillraceError(f"{path}: no [{table}] table")
@@ -469,7 +478,10 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
     Selection is feasibility first: a candidate that misses a constraint
     scores above any area, ranked by the sum of its shortfalls over every
     constraint, corner and device, so a feasible trial beats an infeasible
-    one and two feasible ones are compared by area. Every variable is a
+    one and two feasible ones are compared by area. generations and
+    recombination may be lists, one entry a part of the evolution, each
+    part going on from the population and random stream of the one before,
+    so that a late part can change fewer variables a trial. Every variable is a
     whole-number code, so the result lies on the layout grid and in whole
     fingers. The polish steps each code by 1, 4 and 16 both ways, all
     neighbours of a round evaluated at once, and moves to the one of least
@@ -479,6 +491,9 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
     """
     start = time.monotonic()
     state = {"generation": 0, "first": None}
+    parts = np.atleast_1d(generations).astype(int)
+    rates = np.broadcast_to(np.atleast_1d(recombination).astype(float), parts.shape)
+    total = int(parts.sum())
 
     def energy(codes):
         shortfall_total = problem.violations(codes).sum(axis=0)
@@ -491,12 +506,16 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
             state["first"] = state["generation"]
         if progress:
             kind, value = ("area", best) if best < INFEASIBLE else ("shortfall", best / INFEASIBLE - 1)
-            progress(f"generation {state['generation']}", generations, kind, value, time.monotonic() - start)
+            progress(f"generation {state['generation']}", total, kind, value, time.monotonic() - start)
 
-    result = differential_evolution(
-        energy, problem.bounds(), seed=seed, maxiter=generations, popsize=population, strategy=strategy,
-        recombination=recombination, integrality=np.ones(len(problem.variables), bool), vectorized=True,
-        updating="deferred", polish=False, tol=0, atol=0, init="latinhypercube", callback=callback)
+    stream = np.random.default_rng(seed)
+    population_now = "latinhypercube"
+    for count, rate in zip(parts, rates):
+        result = differential_evolution(
+            energy, problem.bounds(), rng=stream, maxiter=int(count), popsize=population, strategy=strategy,
+            recombination=float(rate), integrality=np.ones(len(problem.variables), bool), vectorized=True,
+            updating="deferred", polish=False, tol=0, atol=0, init=population_now, callback=callback)
+        population_now = result.population
     best = np.rint(result.x)
     if problem.violations(best).sum() > 0:
         return Found(best, state["first"], 0)
@@ -797,7 +816,11 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         config, settings_path, sizes_path, conditions_path, folder)
     search_settings = settings["search"]
     variables = settings["variables"]
-    generations = int(search_settings["generations"] if generations is None else generations)
+    # a generation count given on the command line makes one part at the first recombination
+    if generations is None:
+        generations, recombination = search_settings["generations"], search_settings["recombination"]
+    else:
+        generations, recombination = (int(generations),), search_settings["recombination"][:1]
     base = core.design_from_sizes(committed, law)
     fixed = _dac_fixed(committed)
     i_ref = dac_reference(conditions, committed)
@@ -815,7 +838,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     problem.assess(np.tile(base_codes, (1, population)))
     whole = time.monotonic() - start
     out(f"size: one model evaluation {single * 1e3:.0f} ms, a population of {population} {whole:.1f} s on one "
-        f"core, {generations} generations on {spice.cores()} cores")
+        f"core, {sum(generations)} generations on {spice.cores()} cores")
 
     def progress(label, total, kind, value, elapsed):
         state = f"least area {value:.0f} um2" if kind == "area" else \
@@ -837,7 +860,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
         try:
             found = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
                            int(search_settings["polish_limit"]), progress, search_settings["strategy"],
-                           search_settings["recombination"])
+                           recombination)
         finally:
             problem.pool = None
             if pool is not None:
@@ -890,7 +913,8 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     ]
     text = sizes.dumps(sized, sized_law, recorded, header)
     worst = corner_figures(figures)
-    search_figures = {"single": single, "whole": whole, "generations": generations, "elapsed": elapsed,
+    search_figures = {"single": single, "whole": whole, "generations": generations,
+                      "recombination": recombination, "elapsed": elapsed,
                       "passes": search_pass, "first_feasible": found.first_feasible,
                       "polish_rounds": found.polish_rounds}
     report = report_text(corners, worst, recorded, held, margin, problem, search_figures, rows, base, design,
@@ -915,7 +939,8 @@ def report_text(corners, worst, recorded, held, margin, problem, found, rows, ba
              "## Search", "",
              f"- one model evaluation: {found['single'] * 1e3:.0f} ms; a population of "
              f"{int(search_settings['population']) * len(problem.variables)}: {found['whole']:.1f} s",
-             f"- generations: {found['generations']}, candidates evaluated: {problem.evaluations}, "
+             f"- generations: {' then '.join(f'{count} at a recombination of {rate:g}' for count, rate in zip(found['generations'], found['recombination']))}, "
+             f"strategy {search_settings['strategy']}, candidates evaluated: {problem.evaluations}, "
              f"time: {found['elapsed']:.0f} s (the last search)",
              "- first candidate meeting every constraint: " + (f"generation {first}" if first is not None else
                                                                "none in the evolution"),

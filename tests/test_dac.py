@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from millrace import MillraceError, area, bench, core, dac, optimize, sizes
+from millrace import MillraceError, area, bench, core, dac, optimize, sizes, spice
 
 SETTINGS = optimize.read_settings()
 SETTINGS["dac_target"] = optimize.dnl_target(optimize.read_spec()[1], SETTINGS["guard"])
@@ -91,6 +91,30 @@ def test_reference_and_bleed_against_hand_values():
     assert dac.reference_fingers(I_REF, LAW["i_unit"]) == 36
     assert dac.bleed_size(0.6, 4.0, LAW["i_bleed"], LAW["i_unit"]) == pytest.approx((2.095, 4.0))
     assert dac.reference_fingers(I_REF, 30e-6) == 1
+
+
+@pytest.mark.parametrize("ratio, expected", [(21.2, 22), (20.6, 22), (19.6, 19), (20.4, 19), (10.4, 11),
+                                             (9.6, 9), (5.0, 4), (17.0, 17)])
+def test_reference_fingers_skip_counts_the_kit_cannot_bin(ratio, expected):
+    # 20 and 21 are refused at 0.42 um, so 21.2 goes to 22 and 19.6 keeps 19;
+    # 5 sits between 4 and 6 alike and takes the lower
+    assert dac.reference_fingers(ratio * 1e-6, 1e-6, 0.42) == expected
+    assert dac.reference_fingers(ratio * 1e-6, 1e-6, 0.6) == max(1, round(ratio))
+
+
+def test_refused_reference_counts_fail_in_ngspice_and_their_neighbours_run(tmp_path):
+    # the kit fact behind UNBINNED, one refused count and one allowed, at tt
+    library = spice.kit_library()
+    runs = []
+    for fingers in (20, 19):
+        deck = "\n".join([
+            "* reference diode binning", f'.lib "{library}" tt', "vdd vdd 0 1.8", "iref ref 0 20u",
+            f"xref ref ref vdd vdd {dac.KIT_NAME} w={round(0.42 * fingers, 6)} l=4 nf={fingers}",
+            ".control", "op", "echo vref = $&v(ref)", ".endc", ".end"]) + "\n"
+        runs.append(spice.Job(name=f"bin_{fingers}", deck=deck, values=("vref",)))
+    with pytest.raises(MillraceError):
+        spice.run(runs[0], folder=tmp_path)
+    assert 0.1 < spice.run(runs[1], folder=tmp_path).values["vref"] < 1.0
 
 
 def test_a_bleed_below_the_least_width_grows_longer():

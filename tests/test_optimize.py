@@ -42,6 +42,18 @@ def test_search_finds_the_known_optimum_twice_alike():
     assert first.polish_rounds == second.polish_rounds
 
 
+def test_search_in_parts_goes_on_from_the_last_population():
+    labels = []
+    progress = lambda label, total, kind, value, elapsed: labels.append((label, total))
+    first = optimize.search(Reduced(), generations=[8, 7], population=8, seed=3, polish_limit=50,
+                            progress=progress, recombination=[0.9, 0.2])
+    second = optimize.search(Reduced(), generations=[8, 7], population=8, seed=3, polish_limit=50,
+                             recombination=[0.9, 0.2])
+    assert list(first.codes) == [4, 6] and np.array_equal(first.codes, second.codes)
+    evolution = [label for label in labels if label[0].startswith("generation")]
+    assert evolution[0] == ("generation 1", 15) and evolution[-1] == ("generation 15", 15)
+
+
 def test_polish_moves_until_no_neighbour_improves():
     problem = Reduced()
     found = optimize.search(problem, generations=1, population=3, seed=11, polish_limit=200)
@@ -197,7 +209,9 @@ def settings_with(tmp_path, old, new):
 
 @pytest.mark.parametrize("old, new, message", [
     ('strategy      = "currenttobest1bin"', 'strategy      = "nokit1bin"', "search.strategy must be one of"),
-    ("recombination = 0.9", "recombination = 1.5", "search.recombination must be a number from 0 to 1"),
+    ("recombination = [0.9, 0.2]", "recombination = [0.9, 1.5]", "search.recombination must list a number"),
+    ("recombination = [0.9, 0.2]", "recombination = [0.9]", "search.recombination must list a number"),
+    ("generations   = [200, 100]", "generations   = [200, 0]", "search.generations must be a list of whole"),
     ("codes         = [0, 7, 8, 15]", "codes         = [0, 16]", "search.codes must be a rising list"),
     ("step_codes    = [0, 1, 7, 8, 14, 15]", "step_codes    = [1, 0]", "search.step_codes must be a rising"),
     ("cmfb_share    = [0.1, 0.9]", "cmfb_share    = [0.9, 0.1]", "rules.cmfb_share must be a rising pair"),
@@ -308,26 +322,26 @@ def small_search(tmp_path):
     return path
 
 
-def test_infeasible_specification_stops_the_size_command(sizes_copy, tmp_path, capsys):
+def failed_search(config, generations, sizes_copy, tmp_path, capsys):
+    """Error text of a small search that must stop with exit 2 and write nothing."""
     require_tables()
     before = sizes_copy.read_text()
     report = tmp_path / "report.md"
-    assert size_command("--config", str(CASES / "infeasible.toml"), "--generations", "1",
+    assert size_command("--config", str(CASES / config), "--generations", str(generations),
                         "--settings", str(small_search(tmp_path)), sizes=sizes_copy, report=report) == 2
-    error = capsys.readouterr().err
-    assert "specification is infeasible" in error and "zt_min_code (zt_dbohm min 91.65, best " in error
     assert sizes_copy.read_text() == before and not report.exists()
+    return capsys.readouterr().err
+
+
+def test_infeasible_specification_stops_the_size_command(sizes_copy, tmp_path, capsys):
+    error = failed_search("infeasible.toml", 1, sizes_copy, tmp_path, capsys)
+    assert "specification is infeasible" in error and "zt_min_code (zt_dbohm min 91.65, best " in error
 
 
 def test_a_row_that_no_candidate_meets_is_named_first(sizes_copy, tmp_path, capsys):
     # a bandwidth of 2000 MHz is out of reach while every other row is the
     # specification's own
-    require_tables()
-    before = sizes_copy.read_text()
-    report = tmp_path / "report.md"
-    assert size_command("--config", str(CASES / "impossible_bandwidth.toml"), "--generations", "2",
-                        "--settings", str(small_search(tmp_path)), sizes=sizes_copy, report=report) == 2
-    error = capsys.readouterr().err
+    error = failed_search("impossible_bandwidth.toml", 2, sizes_copy, tmp_path, capsys)
     held = 2000 * (1 + SETTINGS["guard"]["bandwidth"])
     lead = "millrace: the specification is infeasible for the tool: no candidate of "
     assert error.startswith(lead)
@@ -335,7 +349,6 @@ def test_a_row_that_no_candidate_meets_is_named_first(sizes_copy, tmp_path, caps
     assert named.split(" met ")[1].startswith(f"bandwidth (bw_mhz min {held:g}, best ")
     best = float(named.split(", best ")[1].split(")")[0])
     assert 100 < best < held
-    assert sizes_copy.read_text() == before and not report.exists()
 
 
 class Tracked:

@@ -4,7 +4,7 @@ millrace-sizer is the analog front end of an integrated optical receiver on the 
 
 ## 1. Status
 
-The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within half the limit, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
+The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within the `dac_dnl` limit less its guard, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
 
 ## 2. Tools
 
@@ -23,19 +23,19 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification with a progress line, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. The search evaluates each population on every core. One search of 200 generations took 224 s on four cores, and the DAC's runs 214 s on two cores; a run searches again where the DAC unit changed (note Least-Area Sizing of the TIA, sections 4 and 6). The same inputs give the same sizes on any number of cores.
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. It prints a line for every table run, every generation, every polish round and every Monte Carlo run. The search evaluates each population on every core, and a run searches again where the DAC unit changed. On a clean clone pinned to two cores it took 17 min 21 s and at most 1.35 GB, of which the tables took 121 s, the search 715 s and the DAC's runs 185 s (note Least-Area Sizing of the TIA, section 4.4). The same inputs give the same sizes on any number of cores. The report `build/size/report.md` states the codes that the search held, the generation of its first candidate that meets every constraint and the polish rounds.
 
 ```
 make size
 ```
 
-The test command sets up the venv, builds the gm/ID tables, checks the committed sizes against the model at every corner (`millrace size --check`), builds the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a check, a test or sign-off fails.
+The test command sets up the venv, builds the gm/ID tables, checks the committed sizes against the model at every corner and code (`millrace size --check`), builds the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a check, a test or sign-off fails.
 
 ```
 make check
 ```
 
-The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model and search), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was.
+The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model, design rules, search and its variables, DAC unit sizing), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was, and so does a search that ends without a candidate meeting every constraint, whose message names first the rows that no candidate met, with the best figure of any.
 
 The views include three parameter files for the benches, which `millrace annotate` writes from `design/conditions.toml` and the gain code law of the sizes file. They are listed below.
 
