@@ -349,9 +349,13 @@ Selection is feasibility first. A candidate that misses a constraint scores
 above any area, ranked by the sum of its normalised shortfalls over every
 constraint, corner and device, so a candidate that meets every constraint
 always beats one that does not, and two such candidates are compared by
-area. scipy's ``differential_evolution`` runs 300 generations of 216
-candidates (8 a variable) with seed 8, the ``currenttobest1bin`` strategy
-and a recombination of 0.9, whole populations at once. A polish then steps
+area. scipy's ``differential_evolution`` runs 216 candidates (8 a
+variable) with the ``currenttobest1bin`` strategy, whole populations at
+once, in two parts: 200 generations at a recombination of 0.9 and then 100
+at 0.2, the second going on from the population and the random stream
+(seed 8) of the first. The high recombination moves most variables of a
+trial and finds the region, and the low one moves a few, which closes the
+last shortfalls as the polish does. A polish then steps
 each variable by 1, 4 and 16 both ways and moves to the neighbour of least
 area that meets every constraint, until no neighbour improves. It starts
 only from a candidate of the evolution that meets every constraint, so a
@@ -426,6 +430,29 @@ Falling tolerance, eight stages,         two-port  193            not run
 0.9, 135, 200
 =======================================  ========  =============  ===========
 
+The guards of bandwidth and headroom were then raised (section 3), and the
+attempts below ran with 0.44 and 0.13 V, a little above the 0.43 and
+0.125 V finally taken, except the last, which is the committed search.
+Those with a random stream drew it from a generator seeded with 8, so
+their paths differ from the runs above.
+
+=======================================  ========  =============  ===========
+Evolution                                Guards    First          Area
+                                                   feasible       (um2)
+=======================================  ========  =============  ===========
+currenttobest1bin, 0.9, 216, 300         raised    none (0.0878)  not run
+Falling tolerance from the 20% point     raised    233            not run
+of the first population, stages of 15,
+0.9, 135, 300
+The same with 216                        raised    none (0.159)   not run
+currenttobest1bin, 216, 200 at 0.9       raised    207            not run
+then 100 at 0.2
+Last population of the falling           raised    none (0.0966,  not run
+tolerance with 216, 60 more at 0.2                 0.128 at 0.9)
+currenttobest1bin, 216, 200 at 0.9       final     section 4.4    section 5.2
+then 100 at 0.2 (committed)
+=======================================  ========  =============  ===========
+
 SciPy's own constraint handling (Lampinen's rule, each of the nine
 constraints a component) keeps a parent unless the trial misses no
 constraint by more, and it closed in more slowly than the summed shortfall.
@@ -433,11 +460,12 @@ A tolerance on the summed shortfall that fell from 0.5 to zero over eight
 stages of 25 generations (each stage started from the last population)
 reached the first feasible candidate in generation 193, no earlier. The
 greedier ``currenttobest1bin`` with a high recombination and a larger
-population reached feasibility where the others did not, which fits a
-population that collapses onto whole-number codes, where a difference of
-equal codes can no longer move a variable. The chosen search reached its
-first feasible candidate in generation 183 of 300, and a population of 6 a
-variable did not reach one in 300 generations, so the margin is thin: a
+population came closest, but with the raised guards it ended 0.0878 short
+in 300 generations. Its last shortfalls were a few millivolts of saturation
+and a megahertz of bandwidth, which single-variable steps close, and a
+second part at a recombination of 0.2, whose trials move about a fifth of
+the variables, closed them within ten generations where a high
+recombination did not. The margin of any of these searches is thin: a
 change of the model, the guards or the seed can leave the evolution short
 again, and the tool then stops and names what it missed.
 
@@ -697,6 +725,19 @@ factor, the 15 units take 53% and the reference 21%. The first DAC sizing
 of this step, after a search that left the DAC's area out (0.42 um by
 6 um at 1.92 uA and 0.55 uA, 36 reference fingers, nfet switches), gave
 1340 um2 of 4819 um2.
+
+The reference diode takes the count of unit fingers nearest to
+I_ref / I_unit. At the kit's least finger width of 0.42 um, ngspice finds
+no model bin of ``pfet_01v8`` for 5, 10, 20 or 21 fingers (``could not find
+a valid modelname``) at any length from 2 um to 8 um, in op runs of 1 to 30
+fingers at tt, while fingers of 0.5 um to 1 um bin at every count. A first
+search with the raised guards of section 3 chose a law that needs 21
+fingers and stopped in the DAC's Monte Carlo runs, and the schematic would
+have failed every bench. The tool now takes the nearest count that bins,
+the lower of two equally near, and
+``test_refused_reference_counts_fail_in_ngspice_and_their_neighbours_run``
+runs 20 and 19 fingers to keep the fact in view. The cause inside
+ngspice's binning was not found.
 
 6.2 Against the dac bench
 -------------------------

@@ -7,8 +7,8 @@ E {}
 T {gain_dac: binary-weighted pfet units steered by pfet switches into the idac mirror or to vss} 160 -620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -440 0 0 {name=M1
 L=4
-W=7.14
-nf=17
+W=9.24
+nf=22
 mult=1
 model=pfet_01v8
 spiceprefix=X

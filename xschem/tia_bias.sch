@@ -21,7 +21,7 @@ N 180 -170 180 -190 {lab=ibias}
 N 180 -110 180 -90 {lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 380 -440 0 0 {name=R1
 W=0.35
-L=21.245
+L=19.985
 model=res_high_po
 spiceprefix=X
 mult=1

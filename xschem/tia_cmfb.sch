@@ -29,8 +29,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 360 -260 0 0 {name=M1
 L=0.75
-W=3
-nf=3
+W=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -43,8 +43,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 560 -260 0 0 {name=M2
 L=0.75
-W=3
-nf=3
+W=2
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -17,15 +17,15 @@ N 820 -330 820 -350 {lab=vcm}
 N 820 -270 820 -250 {lab=idac}
 C {sky130_fd_pr/res_high_po.sym} 400 -400 0 0 {name=R1
 W=0.35
-L=3.555
+L=3.77
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -400 0 0 {name=M1
 L=0.25
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,15 +38,15 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 400 -200 0 0 {name=R2
 W=0.35
-L=3.555
+L=3.77
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/pfet_01v8.sym} 580 -200 0 0 {name=M2
 L=0.25
-W=16
-nf=4
+W=12
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -59,8 +59,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=M3
 L=0.25
-W=80
-nf=20
+W=48
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,8 +91,8 @@ C {devices/lab_pin.sym} 780 -300 0 0 {name=l17 lab=idac}
 C {devices/lab_pin.sym} 820 -300 0 1 {name=l18 lab=vcm}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -400 0 0 {name=C1
 model=cap_mim_m3_1
-W=2.36
-L=2.36
+W=2.925
+L=2.925
 MF=1
 spiceprefix=X
 }
@@ -100,8 +100,8 @@ C {devices/lab_pin.sym} 1000 -430 0 1 {name=l19 lab=inp}
 C {devices/lab_pin.sym} 1000 -370 0 1 {name=l20 lab=outn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=C2
 model=cap_mim_m3_1
-W=2.36
-L=2.36
+W=2.925
+L=2.925
 MF=1
 spiceprefix=X
 }

@@ -24,8 +24,8 @@ N 720 -250 780 -250 {lab=cm}
 N 720 -250 720 -230 {lab=cm}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M4
 L=0.25
-W=80
-nf=20
+W=76
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,8 +38,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 520 -400 0 1 {name=M5
 L=0.25
-W=80
-nf=20
+W=76
+nf=19
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,8 +52,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M1
 L=0.15
-W=18
-nf=9
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,8 +66,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 1 {name=M2
 L=0.15
-W=18
-nf=9
+W=12
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 390 -200 0 0 {name=M3
 L=0.5
-W=48
-nf=12
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,14 +94,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 660 -300 0 0 {name=R1
 W=0.69
-L=1.2
+L=1.27
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 780 -300 0 0 {name=R2
 W=0.69
-L=1.2
+L=1.27
 model=res_high_po
 spiceprefix=X
 mult=1

@@ -52,8 +52,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=M1
 L=0.15
-W=12
-nf=6
+W=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -66,8 +66,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 520 -300 0 1 {name=M2
 L=0.15
-W=12
-nf=6
+W=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 390 -200 0 0 {name=M3
 L=0.5
-W=48
-nf=12
+W=40
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -94,14 +94,14 @@ spiceprefix=X
 }
 C {sky130_fd_pr/res_high_po.sym} 660 -300 0 0 {name=R1
 W=0.69
-L=1.275
+L=2.715
 model=res_high_po
 spiceprefix=X
 mult=1
 }
 C {sky130_fd_pr/res_high_po.sym} 780 -300 0 0 {name=R2
 W=0.69
-L=1.275
+L=2.715
 model=res_high_po
 spiceprefix=X
 mult=1
