@@ -394,9 +394,8 @@ with the search's codes and 8.31 s with every code, 2.7 times as long,
 measured on one core of this machine with other runs going (least of three
 runs each). The common-mode loops at code 15 cost 0.44 s of the 3.11 s,
 against 2.67 s with the loops at code 0 alone. Every code in the search
-would take a 300-generation search from about 12 min to about 32 min on
-two cores, so the search keeps its four codes and the check reads them
-all.
+would take the search of section 4.4 from 13 min to about 35 min on two
+cores, so the search keeps its four codes and the check reads them all.
 
 4.3 Feasibility of the evolution
 --------------------------------
@@ -472,19 +471,21 @@ again, and the tool then stops and names what it missed.
 4.4 Time and determinism
 ------------------------
 
-One model evaluation of one candidate at the nine corners takes 0.2 s, and
-a population of 216 takes 4.3 s on one core. Each population is cut into
-one part a core, evaluated by forked workers that share the loaded tables,
-and every candidate is evaluated on its own and only once, so the result
-does not depend on the number of cores. ``make size`` on a clean clone
-with an empty HOME, pinned to two cores (``taskset -c 0,1``), took
-17 min 21 s with a peak resident set of 1.35 GB (``/usr/bin/time -v``),
-against 12 min 09 s and 1.47 GB before this revision. The tables took
-121 s, the search 715 s for 69608 candidates, and the DAC's 90 Monte Carlo
-runs 185 s; it searched once, since the DAC unit did not change. The
-determinism test runs the search twice on a reduced problem with a known
-optimum, and another test checks that a pool of two workers gives the
-serial results bit for bit.
+One model evaluation of one candidate at the nine corners takes about
+0.2 s, and a population of 216 about 5 s on one core. Each population is
+cut into one part a core, evaluated by forked workers that share the
+loaded tables, and every candidate is evaluated on its own and only once,
+so the result does not depend on the number of cores. ``make size`` on a
+clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1``),
+took 19 min 23 s with a peak resident set of 1.35 GB (``/usr/bin/time
+-v``), against 12 min 09 s and 1.47 GB before this revision. The tables
+took 149 s, the search 788 s for 68166 candidates, with its first feasible
+candidate in generation 122 and 29 polish rounds, and the DAC's 90 Monte
+Carlo runs 200 s. It searched once, since the DAC unit did not change, and
+wrote the committed sizes file and schematics. The same settings on four
+cores wrote the same sizes file. The determinism test runs the search
+twice on a reduced problem with a known optimum, and another test checks
+that a pool of two workers gives the serial results bit for bit.
 
 5. Result
 =========
@@ -600,60 +601,65 @@ zt_max_code         70.6 dBOhm      70.7 dBOhm
 -------------------------------
 
 The committed sizes now come from the model with the leg two-port of
-section 1.2 and the search of section 4, at the same guards. The devices
-that changed are listed below.
+section 1.2, the raised guards of section 3 and the search of section 4.
+The devices that changed against the sizes of section 5.1 are listed below.
 
 ==============================  ===================  ===================
-Device                          Former sizes         Committed
+Device                          Section 5.1          Committed
 ==============================  ===================  ===================
-Stage 1 pair, load              11, 23 fingers       9, 20 fingers
-Stage 1 sense resistor          0.975 um             1.2 um
-Stage 2 tail, load              11, 21 fingers       12, 19 fingers
-Stage 2 sense resistor          1.755 um             1.275 um
-Stage 3 pair, load              10, 15 fingers       7, 17 fingers
-Stage 3 sense resistor          2.53 um              3.555 um
-Amplifier pair length           1.0 um               0.75 um
-Replica                         21 x 4 um            20 x 4 um
-Leg resistor                    3.63 um              3.555 um
-Feedback capacitor              2.715 um square      2.36 um square
-Reference resistor              20.95 um             21.245 um
-I_bleed, I_unit                 1.09 uA, 1.09 uA     1.16 uA, 1.16 uA
-DAC reference                   18 fingers           17 fingers
+Stage 1 pair, tail, load        11, 12, 23 fingers   6, 10, 19 fingers
+Stage 1 sense resistor          0.975 um             1.27 um
+Stage 2 pair, tail, load        6, 11, 21 fingers    5, 10, 19 fingers
+Stage 2 sense resistor          1.755 um             2.715 um
+Stage 3 pair, tail, load        10, 7, 15 fingers    7, 9, 19 fingers
+Stage 3 sense resistor          2.53 um              2.825 um
+Amplifier pair                  3 x 1 um, 1.0 um     2 x 1 um, 0.75 um
+Leg and replica                 4 and 21 x 4 um      3 and 12 x 4 um
+Leg resistor                    3.63 um              3.77 um
+Feedback capacitor              2.715 um square      2.925 um square
+Reference resistor              20.95 um             19.985 um
+I_bleed, I_unit                 1.09 uA, 1.09 uA     0.93 uA, 0.93 uA
+DAC reference                   18 fingers           22 fingers
 ==============================  ===================  ===================
 
-The estimated area is 4342 um2 against 4422 um2, of which the DAC takes
-819 um2 (unit 0.42 um by 4 um, 3-sigma DNL 0.213 LSB at ff_cold). The worst
+The estimated area is 4321 um2 against 4422 um2. The DAC unit stays
+0.42 um by 4 um, with a 3-sigma DNL of 0.241 LSB at ff_cold, and the
+reference takes 22 fingers for a ratio of 21.5 (section 6.1). The worst
 figure of every row is listed below: the model over the nine corners and
-every code, and the ``signoff run`` on the schematic over 20 samples at the
-binding corners (``settle`` rows nominal), before and after. The
-headroom figure of the bench changed from VDS less VDSAT of the DAC's
-output nfet, read by a device probe, to ``idac`` above the knee of the
-sink's output curve, read from nets in the ``dac`` bench, so the two bench
-figures of that row are not alike (the review table, finding R1).
+every code, and ``signoff run`` on the schematic over 20 samples at the
+binding corners (``settle`` rows nominal), on the sizes of section 5.1
+(before) and on these (after). The headroom figure of the bench changed
+from VDS less VDSAT of the DAC's output nfet, read by a device probe, to
+``idac`` above the knee of the sink's output curve, read from nets in the
+``dac`` bench, so the two bench figures of that row are not alike (the
+review table, finding R1).
 
 ==================  ==============  ==============  ==============
 Row                 Model           Bench, before   Bench, after
 ==================  ==============  ==============  ==============
-zt_min_code         67.86 dBOhm     67.78 dBOhm     67.16 dBOhm
-bandwidth           284 MHz         377 MHz         379 MHz
-phase_margin        56.0 deg        65.3 deg        65.7 deg
-input_noise         0.163 uA        0.173 uA        0.183 uA
-supply_current      1.59 mA         1.72 mA         1.77 mA
-gain_monotonic      0.114 dB        0.089 dB        0.100 dB
-dac_dnl             0.213 LSB,      -0.21 LSB to    -0.21 LSB to
-                    3 sigma         +0.09 LSB       +0.09 LSB
-vctrl_headroom      0.122 V         0.313 V         0.357 V
-cm_loop_margin      56.1 deg        62.3 deg        60.3 deg
+zt_min_code         68.41 dBOhm     67.78 dBOhm     67.63 dBOhm
+bandwidth           286 MHz         377 MHz         383 MHz
+phase_margin        56.0 deg        65.3 deg        66.6 deg
+input_noise         0.190 uA        0.173 uA        0.212 uA
+supply_current      1.50 mA         1.72 mA         1.67 mA
+gain_monotonic      0.105 dB        0.089 dB        0.091 dB
+dac_dnl             0.241 LSB,      -0.21 LSB to    -0.23 LSB to
+                    3 sigma         +0.09 LSB       +0.10 LSB
+vctrl_headroom      0.129 V         0.313 V         0.355 V
+cm_loop_margin      58.6 deg        62.3 deg        63.8 deg
 startup_settling    not modelled    0.993 us        0.992 us
-kick_settling       not modelled    26.0 ns         23.0 ns
-zt_max_code         70.4 dBOhm      70.7 dBOhm      70.5 dBOhm
+kick_settling       not modelled    26.0 ns         23.7 ns
+zt_max_code         70.8 dBOhm      70.7 dBOhm      71.0 dBOhm
 ==================  ==============  ==============  ==============
 
-The transimpedance, noise and supply current are worse than before by
-0.62 dB, 0.010 uA and 0.045 mA, each within the largest spread of the
-row's worst figure over the 20 samples at one corner (1.48 dB, 0.018 uA
-and 0.34 mA in the same run). The common-mode margin, run nominal, fell
-by 1.9 deg, within the spread of section 3.
+Every row but two is as good as before or within the spread of its worst
+figure over the 20 samples at one corner, 1.52 dB for the transimpedance
+and 0.20 LSB for the DNL's worst step in the same run. The input noise is
+0.039 uA worse, twice its 0.019 uA spread. The first stage is smaller (6
+pair fingers against 11), the model's noise rises at every corner with it,
+and it stays inside the 0.3 uA row and the 0.25 uA that the tool holds, so
+the least-area search spends that margin. The headroom row is read
+another way, as said above.
 
 6. Gain DAC
 ===========
@@ -700,9 +706,9 @@ second search. The committed sizes came from a run that started from a
 0.42 um by 4 um enough at that law and searched again; ``make size`` on a
 clean clone then reproduced them in one search.
 
-The spreads of the run that wrote the committed sizes (its report,
-``build/size/report.md``, lists every candidate) are listed below for the
-0.42 um width. Every width from 0.42 um to 1 um gave the same spread within
+The spreads of the run that wrote the committed sizes, at I_unit of
+0.93 uA (its report, ``build/size/report.md``, lists every candidate), are
+listed below for the 0.42 um width. Every width from 0.42 um to 1 um gave the same spread within
 about 10% at each length, because a wider unit at the same current sits
 deeper in weak inversion and its higher gm/ID undoes its larger gate. So
 the narrowest unit wins at every length, and the length alone sets the
@@ -711,17 +717,18 @@ DNL. ff_cold spread most at every size.
 ========  ==============  ===============  ============
 Length    Unit spread     3-sigma DNL      DAC area
 ========  ==============  ===============  ============
-2 um      4.02%           0.466 LSB        558 um2
-3 um      2.57%           0.298 LSB        693 um2
-4 um      1.89%           0.219 LSB        828 um2
-5 um      1.55%           0.180 LSB        963 um2
-6 um      1.32%           0.153 LSB        1097 um2
-8 um      1.02%           0.118 LSB        1367 um2
+2 um      4.42%           0.513 LSB        576 um2
+3 um      2.83%           0.329 LSB        719 um2
+4 um      2.08%           0.241 LSB        862 um2
+5 um      1.70%           0.198 LSB        1005 um2
+6 um      1.45%           0.168 LSB        1147 um2
+8 um      1.11%           0.129 LSB        1433 um2
 ========  ==============  ===============  ============
 
-The DAC takes 828 um2 of the front end's 4422 um2, with 18 reference
-fingers and a bleed equal to one unit. Of its footprint before the cell
-factor, the 15 units take 53% and the reference 21%. The first DAC sizing
+The DAC takes 862 um2 of the front end's 4321 um2, with 22 reference
+fingers and a bleed equal to one unit. In the sizes of section 5.1, at
+1.09 uA, it took 828 um2 of 4422 um2 with 18 fingers, and of its footprint
+before the cell factor the 15 units took 53% and the reference 21%. The first DAC sizing
 of this step, after a search that left the DAC's area out (0.42 um by
 6 um at 1.92 uA and 0.55 uA, 36 reference fingers, nfet switches), gave
 1340 um2 of 4819 um2.

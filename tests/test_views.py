@@ -49,8 +49,10 @@ def project_copy(tmp_path):
 
 
 def make(copy, target):
+    # The copy shares the project's venv. It is never remade from the copy,
+    # since a pip install there would point the editable package at the copy.
     env = dict(os.environ, HOME=str(copy))
-    return subprocess.run(["make", "-C", str(copy), f"VENV={VENV}", target],
+    return subprocess.run(["make", "-C", str(copy), f"VENV={VENV}", "-o", f"{VENV}/installed", target],
                           capture_output=True, text=True, env=env)
 
 
