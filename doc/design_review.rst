@@ -204,11 +204,13 @@ and the tool as listed, and the items after extraction stay open in
        ss_hot and ff_cold). The knee lies below the kit's VDSAT, at which
        the slope is still about 0.3, so in nominal runs on the schematic
        the bench reads 0.534 V at tt and 0.418 V at ss_hot against 0.509 V
-       and 0.388 V from the former VDS - VDSAT probe of ``frontend``. The
-       tool's model keeps VDS - VDSAT, whose figures in the sizes file lie
-       13 mV to 54 mV below these nominal runs at all nine corners, and
-       with the 63 mV to 65 mV spread of 20 samples the guard of 0.12 V
-       still covers both, by 1 mV.
+       and 0.388 V from the former VDS - VDSAT probe of ``frontend``, both
+       on the sizes of commit 980c0bb. The tool's model keeps VDS - VDSAT,
+       which reads 14 mV to 57 mV below the bench's nominal runs at all
+       nine corners on the later sizings. With the spread of 20 samples
+       that came to 0.123 V on the first sizes of the two-port model, so
+       the guard went from 0.12 V to 0.125 V, and the committed sizes
+       measure 0.116 V (note Least-Area Sizing of the TIA, section 3).
        The tool holds the same margin at all nine corners with the mirror's
        own size, and ``millrace size`` stops where the sizes file's mirror
        is not the one the model reads

@@ -264,48 +264,75 @@ high as before. Over the nine corners the transimpedance reads up to
 (ss_cold). The pieces are in ``studies/tool_sizing/guard_pieces_dac.csv``
 and section 3.
 
+2.2 The committed sizes
+-----------------------
+
+The same script ran on the committed sizes of section 5.2, with the model
+of section 1.2 and the ``dac`` bench's headroom figure. At the points of
+the table above the transimpedance comes within 0.35 dB (ss_hot, code 0,
+the model low), the bandwidth within -1.2% to +10.2% (ff_cold, code 0, the
+model high), the phase margin within 2.2 deg, the noise within -10.0% to
++1.1% (ss_hot, code 0, mean photocurrent, the model low) and the supply
+current within 1.6%. The model's headroom lies 14 mV to 52 mV below the
+bench's knee figure at every corner. The common-mode loops of stages 1
+and 2 come within 3.6 deg and stage 3 within 6.2 deg, the model high. Over
+the nine corners the transimpedance reads up to 0.41 dB low (ss_cold) and
+the least gain step up to 0.021 dB high (ss_cold). The pieces are in
+``studies/tool_sizing/guard_pieces_raised.csv`` and section 3.
+
 3. Guards
 =========
 
 Every limit is tightened by a guard of ``design/sizing.toml`` before the
-tool holds it. A guard is at least the largest difference between the model
-and the nominal bench over the nine corners, plus the largest spread of the
-row's worst figure over 20 samples at tt, ss_hot and ff_cold, both taken
-from the three sizings of section 2 (``studies/tool_sizing/guard_pieces_hand.csv``,
-``guard_pieces_tool.csv`` and ``guard_pieces_dac.csv``, written by
-``compare.py``). For the bandwidth
-the two combine as ratios. The guards and their pieces are listed below,
-and ``test_guards_cover_the_measured_pieces`` checks every guard against
-every file.
+tool holds it. For every sizing measured so far, a guard is at least the
+largest difference between the model and the nominal bench over the nine
+corners plus the largest spread of the row's worst figure over 20 samples
+at tt, ss_hot and ff_cold. The pieces of the five sizings are in
+``studies/tool_sizing/guard_pieces_hand.csv``, ``guard_pieces_tool.csv``,
+``guard_pieces_dac.csv`` (section 2), ``guard_pieces_two_port.csv`` (the
+first sizes of the two-port model, with the former guards) and
+``guard_pieces_raised.csv`` (the committed sizes), written by
+``compare.py`` from ``benches.sh`` runs. For the bandwidth the two combine
+as ratios. The guards, the largest sum of the two pieces over the five
+sizings and the bound held are listed below, and
+``test_guards_cover_the_measured_pieces`` checks every guard against every
+file.
 
-================  ========  ===========================  ===========================  ==============
-Row               Guard     Difference (hand, tool,      Spread (hand, tool, DAC)     Bound held
-                            DAC)
-================  ========  ===========================  ===========================  ==============
-zt_min_code       1.65 dB   0.60, 0.54, 0.84 dB          0.52, 0.52, 0.80 dB          67.65 dBOhm
-bandwidth         42%       15.6%, 16.6%, 14.9%          18.4%, 14.8%, 16.5%          284 MHz
-phase_margin      11 deg    3.9, 2.7, 2.9 deg            5.7, 4.8, 6.2 deg            56 deg
-input_noise       0.05 uA   0.025, 0.023, 0.022 uA       0.009, 0.011, 0.012 uA       0.25 uA
-supply_current    0.25 mA   0.054, 0.051, 0.053 mA       0.171, 0.157, 0.177 mA       2.25 mA
-gain_monotonic    0.1 dB    0.006, 0.010, 0.023 dB       0.024, 0.017, 0.021 dB       0.1 dB
-vctrl_headroom    0.12 V    0.044, 0.031, 0.022 V        0.065, 0.060, 0.065 V        0.12 V
-cm_loop_margin    11 deg    4.1, 3.7, 3.6 deg            2.2, 1.1, 1.2 deg            56 deg
-================  ========  ===========================  ===========================  ==============
+================  ========  ==============================  ==============
+Row               Guard     Largest sum (sizing)            Bound held
+================  ========  ==============================  ==============
+zt_min_code       1.65 dB   1.647 dB (DAC)                  67.65 dBOhm
+bandwidth         43%       42.5% (two-port)                286 MHz
+phase_margin      11 deg    9.6 deg (hand)                  56 deg
+input_noise       0.05 uA   0.042 uA (committed)            0.25 uA
+supply_current    0.25 mA   0.235 mA (two-port)             2.25 mA
+gain_monotonic    0.1 dB    0.047 dB (two-port)             0.1 dB
+vctrl_headroom    0.125 V   0.123 V (two-port)              0.125 V
+cm_loop_margin    11 deg    6.4 deg (hand)                  56 deg
+================  ========  ==============================  ==============
+
+The first sizes of the two-port model, sized with a bandwidth guard of 42%
+and a headroom guard of 0.12 V, measured 17.5% of bandwidth difference (sf,
+the model high) and 17.6% of spread (ff_cold), 42.5% in all, and 57 mV of
+headroom difference (ss_hot, the model low, against the ``dac`` bench's
+knee figure of the review table, finding R1) and 66 mV of spread, 0.123 V
+in all. Both guards were raised, to 43% and 0.125 V, and the committed
+sizes, sized with them, measure 35.5% and 0.116 V.
 
 The transimpedance guard was 1.2 dB until the DAC was drawn. The first
 sizes with the DAC and pfet switches (I_bleed and I_unit 0.68 uA, sized
 with 100 generations) measured 0.73 dB of difference at ss_cold, the model
 low, and 0.88 dB of spread at ff_cold, 1.61 dB in all, since the real DAC
 adds its own mismatch to the legs' current. The guard was raised to
-1.65 dB, and the committed sizes, sized with it, measure 0.84 dB and
-0.80 dB, 1.647 dB in all: inside the guard by 3 mdB, so the next sizing
-may need a larger one. With 1.65 dB and 100 generations the search found
+1.65 dB, and the sizes of section 5.1, sized with it, measure 0.84 dB and
+0.80 dB, 1.647 dB in all, and the committed sizes 0.41 dB and 0.93 dB,
+1.34 dB in all. With 1.65 dB and 100 generations the former search found
 no candidate that met every constraint (the best missed the saturation of
 the first common-mode amplifier's tail at ss_hot by 4 mV), so the
 generation count went to 200 (section 4).
 
-The gain step is held at 0.1 dB or more at every corner, which covers its
-pieces with no guard of its own. The common-mode guard also covers the
+The gain step is held at ``rules.least_step`` of the settings, 0.1 dB, or
+more at every corner, which covers its pieces with no guard of its own. The common-mode guard also covers the
 6.1 deg of section 2. Every saturated device keeps 50 mV of drain-source
 voltage over its saturation voltage, and the operating point must settle to
 2 mV within its fixed passes.
