@@ -60,10 +60,8 @@ class Variable:
 UA = 1e-6
 
 # search variable, the design keys it sets and the scale of its settings
-VARIABLE_KEYS = {}
-for _k in (1, 2, 3):
-    for _part in ("pair.l", "pair.nf", "tail.nf", "load.nf", "sense.l"):
-        VARIABLE_KEYS[f"tia_stage{_k}.{_part}"] = ((f"tia_stage{_k}.{_part}",), 1.0)
+VARIABLE_KEYS = {f"tia_stage{k}.{part}": ((f"tia_stage{k}.{part}",), 1.0)
+                 for k in (1, 2, 3) for part in ("pair.l", "pair.nf", "tail.nf", "load.nf", "sense.l")}
 VARIABLE_KEYS.update({
     "tia_cmfb.pair.l":         (("tia_cmfb.pair.l",), 1.0),
     "tia_cmfb.pair.nf":        (("tia_cmfb.pair.nf",), 1.0),
