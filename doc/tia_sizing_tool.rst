@@ -373,8 +373,9 @@ note Layout Area Estimate of the Front End, calibrated on the drawn
 -------------
 
 Selection is feasibility first. A candidate that misses a constraint scores
-above any area, ranked by the sum of its normalised shortfalls over every
-constraint, corner and device, so a candidate that meets every constraint
+above any area, ranked by the sum over the constraints of each one's
+normalised shortfall at its worst corner and device, so a candidate that
+meets every constraint
 always beats one that does not, and two such candidates are compared by
 area. scipy's ``differential_evolution`` runs 216 candidates (8 a
 variable) with the ``currenttobest1bin`` strategy, whole populations at
@@ -431,11 +432,14 @@ Until this revision the evolution ran 200 generations of 135 candidates
 with the ``best1bin`` strategy and a recombination of 0.7 and never found a
 candidate that met every constraint. Its best missed by a summed shortfall
 of 0.0217, and the polish found one in its first round and was still
-gaining area when it reached its limit of 60 rounds (4422 um2). The
-attempts below were run on the same sizes file and settings, seed 8, the
-upper part with the former leg linearisation and the lower with the
-two-port of section 1.2. The first feasible generation is that of the best
-candidate, and the area is that after the polish.
+gaining area when it reached its limit of 60 rounds (4422 um2). That
+search summed the shortfalls over every constraint, corner and device; the
+attempts below sum each constraint's worst, as the tool now does, so the
+first row's shortfall is not on their scale. They were run on the same
+sizes file and settings, seed 8, the upper part with the former leg
+linearisation and the lower with the two-port of section 1.2. The first
+feasible generation is that of the best candidate, and the area is that
+after the polish.
 
 =======================================  ========  =============  ===========
 Evolution                                Model     First          Area

@@ -22,11 +22,11 @@ CELL  = "gain_dac"
 MODEL = "pfet_01v8"
 KIT_NAME = "sky130_fd_pr__pfet_01v8"
 
-# Finger counts of the kit's least finger width for which ngspice finds no
+# Finger counts at the kit's least finger width for which ngspice finds no
 # model bin of pfet_01v8 ("could not find a valid modelname"), from op runs of
 # 1 to 30 fingers at lengths of 2 um to 8 um. Fingers of 0.5 um to 1 um bin
 # at every count.
-UNBINNED = {sizes_file.W_MIN: (5, 10, 20, 21)}
+UNBINNED = (5, 10, 20, 21)
 
 # settings of the [dac] table of the sizing settings
 KEYS = ("samples", "seed", "drain_v", "widths", "lengths")
@@ -100,8 +100,7 @@ def reference_fingers(i_ref, i_unit, unit_w=None):
         raise MillraceError(f"dac: reference {i_ref!r} A and unit {i_unit!r} A must both be above zero")
     ratio = i_ref / i_unit
     wanted = max(1, int(round(ratio)))
-    refused = next((counts for width, counts in UNBINNED.items()
-                    if unit_w is not None and abs(width - unit_w) < 1e-9), ())
+    refused = UNBINNED if unit_w is not None and abs(unit_w - sizes_file.W_MIN) < 1e-9 else ()
     if wanted not in refused:
         return wanted
     return min((count for count in range(1, 2 * wanted + 2) if count not in refused),

@@ -92,17 +92,15 @@ def read_variables(section, path):
         extra = sorted(set(entry) - {"choices", "low", "high", "step"})
         if extra:
             raise MillraceError(f"{where} has an unknown key {extra[0]}")
-        number = lambda value: not isinstance(value, bool) and isinstance(value, (int, float)) \
-            and math.isfinite(value) and value >= 0
         if "choices" in entry:
             choices = entry["choices"]
             if set(entry) != {"choices"} or not isinstance(choices, list) or not choices \
-                    or not all(number(value) for value in choices) or len(set(choices)) != len(choices):
+                    or not all(_number(value) for value in choices) or len(set(choices)) != len(choices):
                 raise MillraceError(f"{where}: choices must be a list of distinct numbers, alone")
             found.append(Variable(name, keys, values=tuple(float(value) for value in choices), scale=scale))
             continue
         low, high, step = entry.get("low"), entry.get("high"), entry.get("step", 1)
-        if not (number(low) and number(high) and number(step)) or step <= 0 or high <= low:
+        if not (_number(low) and _number(high) and _number(step)) or step <= 0 or high <= low:
             raise MillraceError(f"{where}: low, high and step must be numbers with low below high "
                                 f"and a step above zero, got {entry!r}")
         if abs((high - low) / step - round((high - low) / step)) > 1e-6:
@@ -150,9 +148,9 @@ TABLES = (("guard", GUARDS), ("search", SEARCH))
 OTHER  = ("model", "rules", "variables", "dac")  # tables with their own reader
 
 
-def _number(value, least=0.0):
-    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) \
-        and value >= least
+def _number(value):
+    """A finite number of at least zero, not a boolean."""
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value) and value >= 0
 
 
 def read_settings(path=SETTINGS_FILE):
@@ -299,11 +297,6 @@ def margins(figures, held):
     return {figure: np.min(values, axis=0) for figure, values in corner_margins(figures, held).items()}
 
 
-def shortfall(figures, held):
-    """Sum of every miss over constraints, corners and devices, so that the search sees each one."""
-    return sum(np.sum(np.maximum(-values, 0.0), axis=0) for values in corner_margins(figures, held).values())
-
-
 # =============================================================================
 # Area
 # =============================================================================
@@ -363,11 +356,11 @@ class Problem:
         self.known = {}
 
     def assess_part(self, codes):
-        """Area, total violation and the margins of one part of a population."""
+        """Area and the margins of one part of a population."""
         design = design_from_codes(codes, self.base, self.variables)
         figures = core.evaluate(design, self.tables, self.conditions, self.settings, codes=self.codes,
                                 step_codes=self.step_codes)
-        return self.area(design), shortfall(figures, self.held), margins(figures, self.held)
+        return self.area(design), margins(figures, self.held)
 
     def area(self, design):
         found = design_area(design)
@@ -377,7 +370,7 @@ class Problem:
         return found
 
     def assess(self, codes, pool=None):
-        """Area, total violation and the margins of candidates, (variables, candidates) codes.
+        """Area and the margins of candidates, (variables, candidates) codes.
 
         The population is cut into parts of at most the chunk size, and at
         least one a worker of the pool. Each candidate is evaluated on its
@@ -395,11 +388,10 @@ class Problem:
         else:
             found = [self.assess_part(piece) for piece in pieces]
         self.evaluations += count
-        margin = {key: np.concatenate([part[2][key] for part in found]) for key in found[0][2]}
+        margin = {key: np.concatenate([part[1][key] for part in found]) for key in found[0][1]}
         for figure, values in margin.items():
             self.best[figure] = max(self.best[figure], float(np.max(values)))
-        return (np.concatenate([part[0] for part in found]), np.concatenate([part[1] for part in found]),
-                margin)
+        return np.concatenate([part[0] for part in found]), margin
 
     def _known(self, codes):
         """Area and the shortfall of each constraint of every candidate, each assessed once."""
@@ -407,14 +399,14 @@ class Problem:
         keys = [column.tobytes() for column in codes.T]
         new = sorted({key: index for index, key in enumerate(keys) if key not in self.known}.values())
         if new:
-            areas, _, margin = self.assess(codes[:, new], self.pool)
+            areas, margin = self.assess(codes[:, new], self.pool)
             for position, index in enumerate(new):
                 self.known[keys[index]] = (float(areas[position]),
                                            np.array([max(-margin[figure][position], 0.0) for figure in self.held]))
         return [self.known[key] for key in keys]
 
     def violations(self, codes):
-        """Shortfall of each constraint, (constraints, candidates), zero where it holds."""
+        """Shortfall of each constraint at its worst corner and device, (constraints, candidates), zero where it holds."""
         return np.stack([shortfalls for _, shortfalls in self._known(codes)], axis=1)
 
     def objective(self, codes):
@@ -462,21 +454,15 @@ class Found:
     polish_rounds:  int
 
 
-def _rank(problem, codes):
-    """Order of candidates, feasibility first: (total shortfall, area), lowest best."""
-    shortfall_total = problem.violations(codes).sum(axis=0)
-    areas = problem.objective(codes)
-    return shortfall_total, np.where(shortfall_total > 0, np.inf, areas)
-
-
 def search(problem, generations, population, seed, polish_limit, progress=None, strategy="best1bin",
            recombination=0.7):
     """Differential evolution with a fixed seed and generation count, then a greedy polish.
 
     Selection is feasibility first: a candidate that misses a constraint
-    scores above any area, ranked by the sum of its shortfalls over every
-    constraint, corner and device, so a feasible trial beats an infeasible
-    one and two feasible ones are compared by area. generations and
+    scores above any area, ranked by the sum over the constraints of each
+    one's normalised shortfall at its worst corner and device, so a
+    feasible trial beats an infeasible one and two feasible ones are
+    compared by area. generations and
     recombination may be lists, one entry a part of the evolution, each
     part going on from the population and random stream of the one before,
     so that a late part can change fewer variables a trial. Every variable is a
@@ -528,7 +514,7 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
                 if 0 <= candidate[index] < variable.count:
                     neighbours.append(candidate)
         codes = np.stack(neighbours, axis=1)
-        shortfall_total, areas = _rank(problem, codes)
+        areas = np.where(problem.violations(codes).sum(axis=0) > 0, np.inf, problem.objective(codes))
         # argmin takes the first of equal areas, so a tie keeps the present best
         pick = int(np.argmin(areas))
         if pick == 0:

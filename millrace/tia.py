@@ -331,8 +331,13 @@ def phase_margin(frequency, loop):
     """
     f = _grid(frequency)
     t = _on_grid("loop gain", loop, f)
-    unity_crossings(f, t)                # raises where no margin can be read
-    return float(phase_margins(f, t))
+    _magnitude("loop gain", t, f)
+    margin = float(phase_margins(f, t))
+    if np.isnan(margin):
+        # unity_crossings raises with the reason the margin can't be read
+        unity_crossings(f, t)
+        raise MillraceError("loop gain has no phase margin that can be read")
+    return margin
 
 
 def input_noise_rms(frequency, output_density, transimpedance, band, reference_hz):

@@ -508,7 +508,7 @@ def test_changed_dac_reference_voltage_is_used(model):
 def test_common_mode_margin_is_held_at_both_codes_of_the_row(model):
     figures, found = changed(model)
     assert figures["codes"]["cm"] == (0, 15) and figures["cm_pm_deg"].shape[2:] == (2, 3)
-    # each code in turn made the worse, by hand, and the margin follows it
+    # each code in turn planted as the worse, and the margin follows it
     for worse in (0, 1):
         planted = {key: value for key, value in figures.items()}
         margins = np.array(figures["cm_pm_deg"], float)
