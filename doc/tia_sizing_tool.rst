@@ -507,14 +507,16 @@ One model evaluation of one candidate at the nine corners takes about
 cut into one part a core, evaluated by forked workers that share the
 loaded tables, and every candidate is evaluated on its own and only once,
 so the result does not depend on the number of cores. ``make size`` on a
-clean clone with an empty HOME, pinned to two cores (``taskset -c 0,1``),
-took 19 min 23 s with a peak resident set of 1.35 GB (``/usr/bin/time
--v``), against 12 min 09 s and 1.47 GB before this revision. The tables
-took 149 s, the search 788 s for 68166 candidates, with its first feasible
-candidate in generation 122 and 29 polish rounds, and the DAC's 90 Monte
-Carlo runs 200 s. It searched once, since the DAC unit did not change, and
-wrote the committed sizes file and schematics. The same settings on four
-cores wrote the same sizes file. The determinism test runs the search
+clean clone of commit ebf1c4e with an empty HOME, pinned to two cores
+(``taskset -c 0,1``), took 16 min 55 s with a peak resident set of
+1.35 GB (``/usr/bin/time -v``), against 12 min 09 s and 1.47 GB before
+this revision. The tables took 122 s, the search 688 s for 68166
+candidates, with its first feasible candidate in generation 122 and 29
+polish rounds, and the DAC's 90 Monte Carlo runs 183 s. It searched once,
+since the DAC unit did not change, and wrote the committed sizes file and
+schematics. The run that wrote these sizes (commit c7dc9c6) took 19 min
+23 s and also 1.35 GB, and runs of ebf1c4e on six cores and of 3fc0be3 on four
+wrote the same sizes file. The determinism test runs the search
 twice on a reduced problem with a known optimum, and another test checks
 that a pool of two workers gives the serial results bit for bit.
 

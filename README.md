@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. It prints a line for every table run, every generation, every polish round and every Monte Carlo run. The search evaluates each population on every core, and a run searches again where the DAC unit changed. On a clean clone pinned to two cores it took 19 min 23 s and at most 1.35 GB, of which the tables took 149 s, the search 788 s and the DAC's runs 200 s (note Least-Area Sizing of the TIA, section 4.4). The same inputs give the same sizes on any number of cores. The report `build/size/report.md` states the codes that the search held, the generation of its first candidate that meets every constraint and the polish rounds.
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. It prints a line for every table run, every generation, every polish round and every Monte Carlo run. The search evaluates each population on every core, and a run searches again where the DAC unit changed. On a clean clone of commit ebf1c4e pinned to two cores it took 16 min 55 s and at most 1.35 GB, of which the tables took 122 s, the search 688 s and the DAC's runs 183 s (note Least-Area Sizing of the TIA, section 4.4). The same inputs give the same sizes on any number of cores. The report `build/size/report.md` states the codes that the search held, the generation of its first candidate that meets every constraint and the polish rounds.
 
 ```
 make size
