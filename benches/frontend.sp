@@ -64,7 +64,7 @@ foreach mean 0 1
 
     * operating point
     op
-    let idd_ma    = -i(vdd) / 1e-3
+    let idd_ma    = -i(vdd) * 1e3
     let out_cm_v  = (v(outp) + v(outn)) / 2
     print idd_ma out_cm_v
 
@@ -74,7 +74,7 @@ foreach mean 0 1
     let meas_zt = v(outp) - v(outn)
 .include $ROOT/benches/measure/bandwidth.inc
     let zt_dbohm = zt_db
-    let bw_mhz   = bw * 1e-6
+    let bw_mhz   = bw / 1e6
     print zt_dbohm bw_mhz
     if code gt 0
 .include $ROOT/benches/measure/gain_step.inc
@@ -92,7 +92,7 @@ foreach mean 0 1
     set noise_plot = $curplot
     setplot $frontend_ac
 .include $ROOT/benches/measure/noise.inc
-    let noise_ua = noise_in / 1e-6
+    let noise_ua = noise_in * 1e6
     print noise_ua
 
     let code = code + 1

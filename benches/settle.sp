@@ -104,7 +104,7 @@ let meas_v      = (v(outpt) + v(outnt)) / 2
 let settle_from = 0
 let settle_tol  = 0.01
 .include $ROOT/benches/measure/settle.inc
-let startup_settle_us = settle_time / 1e-6
+let startup_settle_us = settle_time * 1e6
 let startup_cm_v      = meas_v[length(meas_v) - 1]
 print startup_settle_us startup_cm_v
 

@@ -734,11 +734,11 @@ def _where(figures, figure, kind, corners):
 ROW_OF = {figure: name for name, (figure, _) in ROWS.items()} | {"dc": "saturation"}
 
 
-def _misses(margin, held, figures=None, corners=None):
-    """Each missed constraint of the first candidate, the largest normalised shortfall first."""
+def _misses(margin, held, figures=None, corners=None, skip=()):
+    """Each missed constraint of the first candidate but those in skip, the largest normalised shortfall first."""
     found = []
     for figure, value in margin.items():
-        if value[0] >= 0:
+        if value[0] >= 0 or figure in skip:
             continue
         where = f" at {_where(figures, figure, held[figure][0], corners)}" if figures is not None else ""
         found.append((-value[0], f"{ROW_OF[figure]}: {figure} {held[figure][0]} {held[figure][1]:g} missed by "
@@ -761,8 +761,7 @@ def infeasible(problem, margin, figures, corners):
     """
     held = problem.held
     never = [figure for figure, best in sorted(problem.best.items(), key=lambda item: item[1]) if best < 0]
-    skipped = {ROW_OF[figure] for figure in never}
-    others = [text for text in _misses(margin, held, figures, corners) if text.split(":")[0] not in skipped]
+    others = _misses(margin, held, figures, corners, skip=never)
     if not never:
         return ("the search found no candidate that meets every constraint, and the best misses "
                 + "; ".join(others) + ". Nothing was written.")
@@ -935,7 +934,7 @@ def report_text(corners, worst, recorded, held, margin, problem, found, rows, ba
              f"{_code_list(problem.step_codes)} for the gain steps and {_code_list(core.CM_CODES)} for the "
              "common-mode loops, each without and with the mean photocurrent (the common-mode loops without it)",
              "", "## Constraints", "",
-             f"Least margin of the result over {_code_list(range(core.CODES))} and the nine corners.", "",
+             f"Least margin of the result over {_code_list(range(core.CODES))} and the {len(corners)} corners.", "",
              "| figure | bound held | least margin |", "|---|---|---|"]
     for figure, (kind, bound) in held.items():
         lines.append(f"| {figure} | {kind} {bound:.4g} | {margin[figure][0] * SCALE[figure]:.4g} |")
