@@ -309,7 +309,17 @@ supply_current    0.25 mA   0.235 mA (two-port)             2.25 mA
 gain_monotonic    0.1 dB    0.047 dB (two-port)             0.1 dB
 vctrl_headroom    0.125 V   0.123 V (two-port)              0.125 V
 cm_loop_margin    11 deg    6.4 deg (hand)                  56 deg
+zt_max_code       1.65 dB   0.502 dB (committed)            79.65 dBOhm
 ================  ========  ==============================  ==============
+
+The ``zt_max_code`` guard is held only where ``[stretch]`` of the settings
+asks (section 7). Its pieces were measured on the committed sizes alone
+(``benches.sh`` and ``compare.py`` run again on them for this row, with
+every other row of ``guard_pieces_raised.csv`` unchanged to the last
+digit): 0.054 dB of difference at ss_cold, the model low, and 0.449 dB of
+spread at ff_cold. It is set equal to the ``zt_min_code`` guard, and a
+design with a wider law must have the pieces of both rows measured again
+at codes 0 and 15 before it is committed.
 
 The first sizes of the two-port model, sized with a bandwidth guard of 42%
 and a headroom guard of 0.12 V, measured 17.5% of bandwidth difference (sf,

@@ -30,8 +30,10 @@ def _size(args):
     paths = dict(config=args.config, settings_path=args.settings, sizes_path=args.sizes, folder=args.tables)
     if args.check:
         optimize.check(**paths)
+    elif args.reach is not None:
+        optimize.reach(args.reach, report_path=args.report or optimize.REACH_FILE, **paths)
     else:
-        optimize.size(generations=args.generations, report_path=args.report, **paths)
+        optimize.size(generations=args.generations, report_path=args.report or optimize.REPORT_FILE, **paths)
 
 
 def parser():
@@ -61,7 +63,11 @@ def parser():
     size.add_argument("--sizes", default="design/rx_frontend.sizes.toml",
                       help="sizes file, read for the fixed devices and written (default design/rx_frontend.sizes.toml)")
     size.add_argument("--tables", default="build/gmid", help="table folder (default build/gmid)")
-    size.add_argument("--report", default="build/size/report.md", help="report (default build/size/report.md)")
+    size.add_argument("--report", default=None,
+                      help="report (default build/size/report.md, with --reach build/size/reach.md)")
+    size.add_argument("--reach", type=float, default=None, metavar="LOW",
+                      help="find the highest zt_max_code limit from LOW dBOhm up that the search holds with the gain "
+                           "range, by bisection to 0.25 dB; writes build/size/reach.md and leaves the sizes file")
     size.set_defaults(run=_size)
 
     return top

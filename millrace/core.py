@@ -792,7 +792,7 @@ def _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes,
     stages = small_signal(design, tables, op, junction)
     count = len(next(iter(design.values())))
     shape = (len(tables.corners), count)
-    every_code = sorted(set(codes) | set(step_codes) | set(cm_codes) | {0})
+    every_code = sorted(set(codes) | set(step_codes) | set(cm_codes) | {0, CODES - 1})
     currents = np.broadcast_to(idac(design, every_code)[None], shape + (len(every_code),))
     photocurrent = np.broadcast_to(np.asarray(conditions["ipd_max"], float)[every_code], currents.shape)
     leg = leg_point(design, tables, op, currents, photocurrent, junction)
@@ -800,14 +800,17 @@ def _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes,
     capacitor = tables.capacitance(capacitor_entry["w"], capacitor_entry["l"])
     leg4 = {key: value for key, value in leg.items() if key == "gate_noise" or np.ndim(value) == 4}
     chosen = [every_code.index(code) for code in codes]
-    stepped = [every_code.index(code) for code in step_codes]
+    zt_codes = sorted(set(step_codes) | {0, CODES - 1})
+    stepped = [every_code.index(code) for code in zt_codes]
 
-    # transimpedance of every code at the reference frequency, for the steps
+    # transimpedance at the reference frequency of the step codes and of
+    # codes 0 and 15, which bound the gain range
     reference = np.array([conditions["f_zt"] / 1.0001, conditions["f_zt"] * 1.0001])
     at_steps = {key: _codes(value, stepped) for key, value in leg4.items()}
     every = closed_loop(stages, at_steps, capacitor, conditions, reference, tables.kt, loop=False, noise=False)
     zt_every = 20 * np.log10(np.abs(every["zt"]).mean(axis=-1))
-    step_pairs = [k for k in range(len(step_codes) - 1) if list(step_codes)[k + 1] == list(step_codes)[k] + 1]
+    step_pairs = [zt_codes.index(code) for code in step_codes if code + 1 in step_codes]
+    least, top = zt_every[:, :, zt_codes.index(0)], zt_every[:, :, zt_codes.index(CODES - 1)]
 
     # whole response at the chosen codes
     picked = {key: _codes(value, chosen) for key, value in leg4.items()}
@@ -821,6 +824,8 @@ def _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes,
         "noise_ua":  tia.noise_rms(f, noise_power, (conditions["f_low"], conditions["f_high"])) * 1e6,
         "zt_every_dbohm": zt_every,
         "gain_step_db": np.diff(zt_every, axis=2)[:, :, step_pairs],
+        "zt_top_dbohm": top,
+        "zt_range_db": top - least,
     }
 
     # Supply current, every code without the mean photocurrent. The DAC
@@ -839,7 +844,7 @@ def _evaluate(design, tables, conditions, settings, codes, step_codes, cm_codes,
         loops = cm_loops(design, tables, op, stages, at_code, capacitor, conditions, f, junction)
         cm_margins.append(np.stack([tia.phase_margins(f, loop) for loop in loops], axis=-1))
     figures["cm_pm_deg"] = np.stack(cm_margins, axis=2)
-    figures["codes"] = {"response": codes, "steps": step_codes, "cm": cm_codes}
+    figures["codes"] = {"response": codes, "steps": step_codes, "zt": tuple(zt_codes), "cm": cm_codes}
 
     # saturation and the common-mode window
     figures["dc"] = dc_margins(design, tables, op, stages, leg, settings["rules"]["cmfb_share"])

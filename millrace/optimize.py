@@ -139,13 +139,16 @@ def codes_from_design(design, variables):
 # Settings
 # =============================================================================
 
-GUARDS = ("zt_min_code", "bandwidth", "phase_margin", "input_noise", "supply_current", "gain_monotonic",
-          "vctrl_headroom", "cm_loop_margin", "saturation", "dac_dnl")
+GUARDS = ("zt_min_code", "zt_max_code", "bandwidth", "phase_margin", "input_noise", "supply_current",
+          "gain_monotonic", "vctrl_headroom", "cm_loop_margin", "saturation", "dac_dnl")
 SEARCH = ("seed", "population", "polish_limit", "chunk")
 CODE_LISTS = ("codes", "step_codes")
 STRATEGIES = ("best1bin", "currenttobest1bin", "randtobest1bin", "rand1bin", "best2bin", "rand2bin")
 TABLES = (("guard", GUARDS), ("search", SEARCH))
-OTHER  = ("model", "rules", "variables", "dac")  # tables with their own reader
+OTHER  = ("model", "rules", "variables", "dac", "stretch")  # tables with their own reader
+
+# stretch rows that the search holds when the settings ask
+STRETCH = ("zt_max_code",)
 
 
 def _number(value):
@@ -211,7 +214,25 @@ def read_settings(path=SETTINGS_FILE):
     settings["rules"] = core.read_rules(data["rules"], path)
     settings["variables"] = read_variables(data["variables"], path)
     settings["dac"] = dac.read_settings(data["dac"], path)
+    settings["stretch"] = read_stretch(data["stretch"], path)
+    if settings["stretch"]["zt_max_code"] and not {0, core.CODES - 1} <= set(settings["search"]["step_codes"]):
+        raise MillraceError(f"{path}: search.step_codes must hold codes 0 and {core.CODES - 1} when the search "
+                            "holds the gain range")
     return settings
+
+
+def read_stretch(section, path):
+    """Which stretch rows the search holds, {row: bool}; every one must be named."""
+    unknown = sorted(set(section) - set(STRETCH))
+    if unknown:
+        raise MillraceError(f"{path}: stretch.{unknown[0]} is not a stretch row that the tool can hold")
+    found = {}
+    for name in STRETCH:
+        value = section.get(name)
+        if not isinstance(value, bool):
+            raise MillraceError(f"{path}: stretch.{name} must be true or false, got {value!r}")
+        found[name] = value
+    return found
 
 
 # =============================================================================
@@ -241,11 +262,19 @@ REPORTED = {
 
 # scale that turns each margin into a comparable number
 SCALE = {"zt_dbohm": 1.0, "bw_mhz": 100.0, "pm_deg": 10.0, "noise_ua": 0.1, "idd_ma": 1.0,
-         "gain_step_db": 0.1, "vctrl_margin_v": 0.1, "cm_pm_deg": 10.0, "dc": 0.1}
+         "gain_step_db": 0.1, "vctrl_margin_v": 0.1, "cm_pm_deg": 10.0, "dc": 0.1, "zt_top_dbohm": 1.0,
+         "zt_range_db": 1.0}
 
 
-def constraints(rows, guard, least_step):
-    """Bounds the tool holds, {figure: (kind, bound)}, from the rows, the guards and the least gain step."""
+def constraints(rows, guard, least_step, stretch=None, top=None):
+    """Bounds the tool holds, {figure: (kind, bound)}, from the rows, the guards and the least gain step.
+
+    Where stretch asks for zt_max_code, the transimpedance of code 15 is
+    held at the row's limit plus its guard, and the gain range, code 15
+    less code 0 at each corner and case, at the zt_max_code limit less the
+    zt_min_code limit, since a least-area search would otherwise narrow the
+    range. top, when given, stands for the zt_max_code limit in both.
+    """
     known = set(ROWS) | set(REPORTED)
     unknown = sorted(set(rows) - known)
     if unknown:
@@ -269,6 +298,14 @@ def constraints(rows, guard, least_step):
             bound = bound - margin
         held[figure] = (kind, bound)
     held["dc"] = ("min", guard["saturation"])
+    if stretch and stretch.get("zt_max_code"):
+        for name in ("zt_max_code", "zt_min_code"):
+            if "min" not in rows.get(name, {}):
+                raise MillraceError(f"the search holds the gain range, but the specification has no {name} row "
+                                    "with a min bound")
+        limit = rows["zt_max_code"]["min"] if top is None else top
+        held["zt_top_dbohm"] = ("min", limit + guard["zt_max_code"])
+        held["zt_range_db"] = ("min", limit - rows["zt_min_code"]["min"])
     return held
 
 
@@ -355,12 +392,17 @@ class Problem:
         self.best = {figure: -np.inf for figure in held}
         self.known = {}
 
+    def evaluate(self, design, every=False):
+        """Figures of a design at the search's codes, or at every code."""
+        if every:
+            return core.evaluate(design, self.tables, self.conditions, self.settings)
+        return core.evaluate(design, self.tables, self.conditions, self.settings, codes=self.codes,
+                             step_codes=self.step_codes)
+
     def assess_part(self, codes):
         """Area and the margins of one part of a population."""
         design = design_from_codes(codes, self.base, self.variables)
-        figures = core.evaluate(design, self.tables, self.conditions, self.settings, codes=self.codes,
-                                step_codes=self.step_codes)
-        return self.area(design), margins(figures, self.held)
+        return self.area(design), margins(self.evaluate(design), self.held)
 
     def area(self, design):
         found = design_area(design)
@@ -455,7 +497,7 @@ class Found:
 
 
 def search(problem, generations, population, seed, polish_limit, progress=None, strategy="best1bin",
-           recombination=0.7):
+           recombination=0.7, first_only=False):
     """Differential evolution with a fixed seed and generation count, then a greedy polish.
 
     Selection is feasibility first: a candidate that misses a constraint
@@ -472,6 +514,9 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
     area that meets every constraint. It starts only from a feasible
     result and stops where no neighbour improves; reaching polish_limit
     rounds means an objective that keeps changing, and stops the tool.
+    With first_only the evolution stops at the first generation whose best
+    candidate meets every constraint and that candidate is returned
+    unpolished: a question of feasibility, not of least area.
     """
     start = time.monotonic()
     state = {"generation": 0, "first": None}
@@ -491,6 +536,7 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
         if progress:
             kind, value = ("area", best) if best < INFEASIBLE else ("shortfall", best / INFEASIBLE - 1)
             progress(f"generation {state['generation']}", total, kind, value, time.monotonic() - start)
+        return bool(first_only and best < INFEASIBLE)
 
     stream = np.random.default_rng(seed)
     population_now = "latinhypercube"
@@ -500,8 +546,10 @@ def search(problem, generations, population, seed, polish_limit, progress=None, 
             recombination=float(rate), integrality=np.ones(len(problem.variables), bool), vectorized=True,
             updating="deferred", polish=False, tol=0, atol=0, init=population_now, callback=callback)
         population_now = result.population
+        if first_only and state["first"] is not None:
+            break
     best = np.rint(result.x)
-    if problem.violations(best).sum() > 0:
+    if problem.violations(best).sum() > 0 or first_only:
         return Found(best, state["first"], 0)
 
     rounds = 0
@@ -576,12 +624,8 @@ RECORDED = (("zt_dbohm", "min"), ("bw_mhz", "min"), ("pm_deg", "min"), ("noise_u
 def corner_figures(figures, candidate=0):
     """Worst of each recorded figure at each corner, {corner index: {figure: value}}."""
     worst = {}
-    zt = np.asarray(figures["zt_every_dbohm"])
-    top = list(figures["codes"]["steps"]).index(core.CODES - 1)
     for name, kind in RECORDED:
-        if name == "zt_top_dbohm":
-            values = zt[:, candidate, top, :]
-        elif name == "dc_margin_v":
+        if name == "dc_margin_v":
             values = np.stack([value[:, candidate] for value in figures["dc"].values()], axis=-1)
         else:
             values = np.asarray(figures[name])[:, candidate]
@@ -710,7 +754,7 @@ def _setup(config, settings_path, sizes_path, conditions_path, folder):
     from . import bench, sizes
     settings = read_settings(settings_path)
     corners, rows = read_spec(config)
-    held = constraints(rows, settings["guard"], settings["rules"]["least_step"])
+    held = constraints(rows, settings["guard"], settings["rules"]["least_step"], settings["stretch"])
     settings["dac_target"] = dnl_target(rows, settings["guard"])
     conditions = bench.load_conditions(conditions_path)
     committed = sizes.load(sizes_path)
@@ -731,7 +775,8 @@ def _where(figures, figure, kind, corners):
 
 
 # row name of each held figure, for messages
-ROW_OF = {figure: name for name, (figure, _) in ROWS.items()} | {"dc": "saturation"}
+ROW_OF = {figure: name for name, (figure, _) in ROWS.items()} | {"dc": "saturation", "zt_top_dbohm": "zt_max_code",
+                                                                  "zt_range_db": "gain range"}
 
 
 def _misses(margin, held, figures=None, corners=None, skip=()):
@@ -752,7 +797,7 @@ def best_figure(figure, held, margin):
     return bound + margin * SCALE[figure] if kind == "min" else bound - margin * SCALE[figure]
 
 
-def infeasible(problem, margin, figures, corners):
+def infeasible(problem, margin, figures, corners, closing="Nothing was written."):
     """Message of a search that found no candidate meeting every constraint.
 
     Rows that no candidate met come first, each with the best figure of
@@ -764,13 +809,13 @@ def infeasible(problem, margin, figures, corners):
     others = _misses(margin, held, figures, corners, skip=never)
     if not never:
         return ("the search found no candidate that meets every constraint, and the best misses "
-                + "; ".join(others) + ". Nothing was written.")
+                + "; ".join(others) + ". " + closing)
     text = (f"the specification is infeasible for the tool: no candidate of {problem.evaluations} met "
             + "; ".join(f"{ROW_OF[figure]} ({figure} {held[figure][0]} {held[figure][1]:g}, best "
                         f"{best_figure(figure, held, problem.best[figure]):.4g})" for figure in never))
     if others:
         text += ". The best candidate also misses " + "; ".join(others)
-    return text + ". Nothing was written."
+    return text + ". " + closing
 
 
 def figure_table(corners, worst):
@@ -781,12 +826,172 @@ def figure_table(corners, worst):
     return lines
 
 
+def range_lines(corners, figures, candidate=0):
+    """Table of code 0 and code 15 transimpedance and their range at each corner, the worst of both cases."""
+    least = np.asarray(figures["zt_every_dbohm"])[:, candidate, list(figures["codes"]["zt"]).index(0)]
+    top = np.asarray(figures["zt_top_dbohm"])[:, candidate]
+    spread = np.asarray(figures["zt_range_db"])[:, candidate]
+    lines = ["| corner | code 0 dBOhm | code 15 dBOhm | range dB |", "|---|---|---|---|"]
+    for index, corner in enumerate(corners):
+        lines.append(f"| {corner.name} | {np.nanmin(least[index]):.2f} | {np.nanmin(top[index]):.2f} "
+                     f"| {np.nanmin(spread[index]):.2f} |")
+    return lines
+
+
+def law_lines(corners, figures, design, corner="tt", candidate=0):
+    """Transimpedance of every code at one corner without the mean photocurrent, each step, the least and the largest.
+
+    figures must hold every code, as core.evaluate gives them by default.
+    """
+    names = [entry.name for entry in corners]
+    if corner not in names:
+        raise MillraceError(f"the specification has no corner {corner} for the gain law")
+    codes = list(figures["codes"]["zt"])
+    if codes != list(range(core.CODES)):
+        raise MillraceError("the gain law needs the transimpedance of every code")
+    zt = np.asarray(figures["zt_every_dbohm"])[names.index(corner), candidate, :, 0]
+    steps = np.diff(zt)
+    currents = core.idac({key: value[candidate:candidate + 1] for key, value in design.items()})[0]
+    lines = [f"| code | idac uA | zt dBOhm | step dB |", "|---|---|---|---|"]
+    for code in codes:
+        step = f"{steps[code - 1]:.3f}" if code else ""
+        lines.append(f"| {code} | {currents[code] * 1e6:.2f} | {zt[code]:.2f} | {step} |")
+    least, largest = int(np.argmin(steps)), int(np.argmax(steps))
+    lines += ["", f"Least step {steps[least]:.3f} dB (code {least} to {least + 1}), largest {steps[largest]:.3f} dB "
+              f"(code {largest} to {largest + 1}), at {corner} without the mean photocurrent."]
+    return lines
+
+
+def run_search(problem, generations, recombination, progress=None, first_only=False):
+    """The search of the settings on every core, and its time in s."""
+    found = problem.settings["search"]
+    # One evaluation loads every table member that the model reads, so that
+    # forked workers share them and never read the same open file at once.
+    problem.evaluate(problem.base)
+    pool = worker_pool(problem, spice.cores())
+    problem.pool = pool
+    start = time.monotonic()
+    try:
+        result = search(problem, generations, int(found["population"]), int(found["seed"]),
+                        int(found["polish_limit"]), progress, found["strategy"], recombination,
+                        first_only=first_only)
+    finally:
+        problem.pool = None
+        if pool is not None:
+            pool.close()
+            pool.join()
+    return result, time.monotonic() - start
+
+
+def judge(problem, found, corners):
+    """The result's design, its figures and margins at every code, and the message of a miss or None.
+
+    A result that misses at the search's codes is reported as the search
+    saw it; one that meets them is evaluated at every code.
+    """
+    design = design_from_codes(found.codes[:, None], problem.base, problem.variables)
+    figures = problem.evaluate(design)
+    margin = margins(figures, problem.held)
+    whole = problem.evaluate(design, every=True)
+    if any(value[0] < 0 for value in margin.values()):
+        text = infeasible(problem, margin, figures, corners, closing="")
+        return design, whole, margins(whole, problem.held), text.strip()
+    margin = margins(whole, problem.held)
+    misses = _misses(margin, problem.held, whole, corners)
+    if misses:
+        return design, whole, margin, (
+            f"the best candidate meets every constraint at the search's {_code_list(problem.codes)} but misses at "
+            f"{_code_list(range(core.CODES))}: " + "; ".join(misses) + ". Add the codes to search.codes.")
+    return design, whole, margin, None
+
+
+def held_lines(held, margin, figures, corners):
+    lines = ["| figure | bound held | least margin | worst at |", "|---|---|---|---|"]
+    for figure, (kind, bound) in held.items():
+        lines.append(f"| {figure} | {kind} {bound:.4g} | {margin[figure][0] * SCALE[figure]:.4g} "
+                     f"| {_where(figures, figure, kind, corners)} |")
+    return lines
+
+
+def variable_lines(variables, design):
+    lines = ["| variable | value |", "|---|---|"]
+    for variable in variables:
+        lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
+    return lines
+
+
+def infeasible_text(corners, problem, design, figures, margin, message, found):
+    """Report of a search that ended without a candidate meeting every constraint: its best candidate."""
+    first = "none" if found.first_feasible is None else f"generation {found.first_feasible}"
+    lines = ["# Sizing report: no candidate met every constraint", "",
+             f"Written by {GENERATOR}. The sizes file was not written. {message.strip()}", "",
+             f"Candidates evaluated: {problem.evaluations}; first candidate meeting every constraint: {first}. "
+             f"The best candidate below is the search's result, evaluated at {_code_list(range(core.CODES))}.", "",
+             "## Constraints of the best candidate", ""]
+    lines += held_lines(problem.held, margin, figures, corners)
+    lines += ["", "## Worst figure at each corner", ""]
+    lines += figure_table(corners, corner_figures(figures))
+    lines += ["", "## Gain range at each corner", "", "Worst of the cases without and with the mean photocurrent.",
+              ""]
+    lines += range_lines(corners, figures)
+    lines += ["", "## Variables", ""] + variable_lines(problem.variables, design)
+    return "\n".join(lines) + "\n"
+
+
+def bisect_bound(feasible, low, high, resolution):
+    """Highest bound from low to high at which feasible(bound) holds, found to within resolution.
+
+    high is tried first and returned where it holds; low is tried next and
+    None returned where it fails. Between them the interval is halved
+    until it is no wider than resolution. Feasibility is taken to hold at
+    every bound below one where it holds. Returns the bound and the trials
+    as (bound, feasible) in the order run.
+    """
+    if not high > low or not resolution > 0:
+        raise MillraceError(f"the bisection needs a low bound below the high one and a resolution above zero, "
+                            f"got {low:g}, {high:g} and {resolution:g}")
+    trials = []
+
+    def trial(bound):
+        result = feasible(bound)
+        if not isinstance(result, bool):
+            raise MillraceError(f"the feasibility at {bound:g} was not decided: {result!r}")
+        trials.append((bound, result))
+        return result
+
+    if trial(high):
+        return high, trials
+    if not trial(low):
+        return None, trials
+    while high - low > resolution + 1e-9:
+        middle = round((low + high) / 2, 6)
+        if trial(middle):
+            low = middle
+        else:
+            high = middle
+    return low, trials
+
+
 def _code_list(codes):
     codes = list(codes)
     if codes == list(range(core.CODES)):
         return f"every code 0 to {core.CODES - 1}"
     return "codes " + ", ".join(str(code) for code in codes[:-1]) + f" and {codes[-1]}" if len(codes) > 1 \
         else f"code {codes[0]}"
+
+
+def sized_devices(committed, design):
+    """The committed sizes with every device entry of a one-candidate design written in.
+
+    Keys of the design that name no device of the sizes, such as the gain
+    law or a study's own variables, are left out.
+    """
+    sized = {cell: {name: dict(entry) for name, entry in devices.items()} for cell, devices in committed.items()}
+    for key, values in design.items():
+        cell, name, field = (key.split(".") + ["", ""])[:3]
+        if field in ("w", "l", "nf") and name in sized.get(cell, {}):
+            sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
+    return sized
 
 
 def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None,
@@ -835,36 +1040,13 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     for search_pass in range(1, DAC_PASSES + 1):
         if search_pass > 1:
             problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
-        # The tables are loaded by now, so forked workers share them.
-        jobs = spice.cores()
-        pool = worker_pool(problem, jobs)
-        problem.pool = pool
-        start = time.monotonic()
-        try:
-            found = search(problem, generations, int(search_settings["population"]), int(search_settings["seed"]),
-                           int(search_settings["polish_limit"]), progress, search_settings["strategy"],
-                           recombination)
-        finally:
-            problem.pool = None
-            if pool is not None:
-                pool.close()
-                pool.join()
-        elapsed = time.monotonic() - start
-
-        # the result at the codes the search held, then at every code as --check reads it
-        design = design_from_codes(found.codes[:, None], base, variables)
-        figures = core.evaluate(design, tables, conditions, settings, codes=problem.codes,
-                                step_codes=problem.step_codes)
-        margin = margins(figures, held)
-        if any(value[0] < 0 for value in margin.values()):
-            raise MillraceError(infeasible(problem, margin, figures, corners))
-        figures = core.evaluate(design, tables, conditions, settings)
-        margin = margins(figures, held)
-        misses = _misses(margin, held, figures, corners)
-        if misses:
-            raise MillraceError(f"the best candidate meets every constraint at the search's "
-                                f"{_code_list(problem.codes)} but misses at {_code_list(range(core.CODES))}: "
-                                + "; ".join(misses) + ". Add the codes to search.codes. Nothing was written.")
+        found, elapsed = run_search(problem, generations, recombination, progress)
+        design, figures, margin, message = judge(problem, found, corners)
+        if message:
+            where = Path(report_path).with_name(INFEASIBLE_NAME)
+            _atomic_write(where, infeasible_text(corners, problem, design, figures, margin, message, found))
+            raise MillraceError(f"{message} The sizes file was not written; the best candidate's figures at "
+                                f"every corner are in {where}.")
         sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
         dac_entries, dac_chosen, dac_rows = size_dac(sized_law, conditions, committed, settings,
                                                      dac_corners(corners, rows), out)
@@ -877,12 +1059,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     else:
         raise MillraceError(f"the DAC unit still changed after {DAC_PASSES} searches. Nothing was written.")
 
-    sized = {cell: {name: dict(entry) for name, entry in devices.items()} for cell, devices in committed.items()}
-    for key, values in design.items():
-        if key.startswith("gain_code."):
-            continue
-        cell, name, field = key.split(".")
-        sized[cell][name][field] = int(values[0]) if field == "nf" else float(values[0])
+    sized = sized_devices(committed, design)
     sized[dac.CELL] = dac_entries
     recorded = predictions(figures, corners, design, dac_entries, dac_chosen["dnl_3sigma"])
     header = [
@@ -896,20 +1073,137 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     ]
     text = sizes.dumps(sized, sized_law, recorded, header)
     worst = corner_figures(figures)
+    before = float(design_area(base)[0]) + dac.dac_area(committed[dac.CELL])
+    # the result against the sizes the search started from, which a search
+    # without the stretch rows wrote where stretch.zt_max_code was false
+    compared = {"result": (recorded["area_um2"], figures),
+                "sizes file it started from": (before, problem.evaluate(base, every=True))}
     search_figures = {"single": single, "whole": whole, "generations": generations,
                       "recombination": recombination, "elapsed": elapsed,
                       "passes": search_pass, "first_feasible": found.first_feasible,
-                      "polish_rounds": found.polish_rounds}
+                      "polish_rounds": found.polish_rounds, "figures": figures, "compared": compared}
     report = report_text(corners, worst, recorded, held, margin, problem, search_figures, rows, base, design,
                          dac_rows, settings)
     _atomic_write(report_path, report)
     _atomic_write(sizes_path, text)
     out("\n".join(figure_table(corners, worst)))
-    before = float(design_area(base)[0]) + dac.dac_area(committed[dac.CELL])
     out(f"size: area {recorded['area_um2']:.0f} um2 with the DAC against {before:.0f} um2 before, "
         f"{problem.evaluations} candidates in {elapsed:.0f} s of the last search, first feasible candidate in "
         f"generation {found.first_feasible}, {found.polish_rounds} polish rounds, sizes written to {sizes_path}, "
         f"report to {report_path}")
+
+
+REACH_FILE = ROOT / "build" / "size" / "reach.md"
+INFEASIBLE_NAME = "infeasible.md"
+
+
+def reach(low, config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None,
+          report_path=REACH_FILE, folder=None, resolution=0.25, out=print, problem_class=None, conditions=None,
+          label="present core", high=None):
+    """Best zt_max_code limit that the search can hold with the gain range, by bisection from low up to the row's.
+
+    Each trial holds the transimpedance of code 15 at the trial limit
+    plus its guard and the range at the trial limit less the zt_min_code
+    limit, and searches with the settings until the first candidate that
+    meets every constraint. Nothing of the sizes file is changed: the
+    report and the sizes of the best feasible trial go beside it.
+    problem_class and conditions let a study put another circuit or
+    bias under the same search, and high lets it go on below a limit
+    that an earlier bisection found out of reach.
+    """
+    from . import bench, sizes
+    sizes_path = Path(sizes_path or sizes.SIZES_FILE)
+    conditions_path = Path(conditions_path or bench.CONDITIONS_FILE)
+    settings, corners, rows, _, found_conditions, committed, law, tables = _setup(
+        config, settings_path, sizes_path, conditions_path, folder)
+    conditions = found_conditions if conditions is None else conditions
+    problem_class = problem_class or Problem
+    settings["stretch"] = dict(settings["stretch"], zt_max_code=True)
+    if not {0, core.CODES - 1} <= set(settings["search"]["step_codes"]):
+        raise MillraceError(f"{settings_path}: search.step_codes must hold codes 0 and {core.CODES - 1} for the "
+                            "gain range")
+    limit = float(rows["zt_max_code"]["min"])
+    high = limit if high is None else float(high)
+    if not low < high <= limit:
+        raise MillraceError(f"the bisection starts below the zt_max_code limit of {limit:g} dBOhm and ends at or "
+                            f"below it, got {low:g} and {high:g}")
+    base = core.design_from_sizes(committed, law)
+    fixed = _dac_fixed(committed)
+    i_ref = dac_reference(found_conditions, committed)
+    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
+    generations, recombination = settings["search"]["generations"], settings["search"]["recombination"]
+    records = {}
+
+    def feasible(bound):
+        held = constraints(rows, settings["guard"], settings["rules"]["least_step"], settings["stretch"], top=bound)
+        problem = problem_class(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
+
+        def progress(label_now, total, kind, value, elapsed):
+            if label_now.endswith("0") or kind == "area":
+                out(f"reach {bound:g}: {label_now} of {total}, {kind} {value:.4f}, {elapsed:.0f} s", flush=True)
+        found, elapsed = run_search(problem, generations, recombination, progress, first_only=True)
+        design, figures, margin, message = judge(problem, found, corners)
+        records[bound] = dict(problem=problem, found=found, elapsed=elapsed, design=design, figures=figures,
+                              margin=margin, message=message)
+        out(f"reach: limit {bound:g} dBOhm {'held' if message is None else 'not held'}, "
+            f"{problem.evaluations} candidates, {elapsed:.0f} s" + (f". {message}" if message else ""), flush=True)
+        return message is None
+
+    best, trials = bisect_bound(feasible, float(low), high, resolution)
+    lines = [f"# Gain range reach: {label}", "",
+             f"Written by {GENERATOR} --reach. Each trial holds zt_max_code at the trial limit plus its guard of "
+             f"{settings['guard']['zt_max_code']:g} dB at every corner and the gain range, code 15 less code 0, at "
+             f"the trial limit less the zt_min_code limit of {rows['zt_min_code']['min']:g} dBOhm, besides every "
+             f"other constraint. A trial searches until its first candidate that meets every constraint "
+             f"(at most {' then '.join(str(count) for count in generations)} generations), so the area below is "
+             f"that candidate's, not the least. Bisection from {low:g} to {high:g} dBOhm to {resolution:g} dB.", "",
+             "| trial | limit dBOhm | held | candidates | first feasible generation | area um2 | supply current mA "
+             "| least code 15 dBOhm | least range dB | time s |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for number, (bound, held_now) in enumerate(trials, start=1):
+        record = records[bound]
+        figures = record["figures"]
+        area_now = float(record["problem"].area(record["design"])[0])
+        lines.append(f"| {number} | {bound:g} | {'yes' if held_now else 'no'} | {record['problem'].evaluations} "
+                     f"| {record['found'].first_feasible if record['found'].first_feasible is not None else 'none'} "
+                     f"| {area_now:.0f} | {float(np.nanmax(figures['idd_ma'][:, 0])):.3f} "
+                     f"| {float(np.nanmin(figures['zt_top_dbohm'][:, 0])):.2f} "
+                     f"| {float(np.nanmin(figures['zt_range_db'][:, 0])):.2f} | {record['elapsed']:.0f} |")
+    lines.append("")
+    lines.append(f"Best limit held: {best:g} dBOhm." if best is not None else
+                 f"Not even {low:g} dBOhm was held.")
+    lines += ["", "Misses of the best candidate of each trial that was not held:", ""]
+    lines += [f"- {bound:g} dBOhm: {records[bound]['message']}" for bound, held_now in trials if not held_now]
+    # the feasible trial, the least limit that was not held and the highest limit
+    failed = sorted(bound for bound, held_now in trials if not held_now)
+    shown = [(f"Best feasible trial, limit {best:g} dBOhm", best)] if best is not None else []
+    shown += [(f"Best candidate at {bound:g} dBOhm, not held", bound) for bound in dict.fromkeys(failed[:1] + failed[-1:])]
+    for title, bound in shown:
+        record = records[bound]
+        lines += ["", f"## {title}", ""]
+        if record["message"]:
+            lines += [record["message"], ""]
+        lines += held_lines(record["problem"].held, record["margin"], record["figures"], corners)
+        lines += ["", "Worst figure at each corner:", ""] + figure_table(corners, corner_figures(record["figures"]))
+        lines += ["", "Gain range at each corner:", ""] + range_lines(corners, record["figures"])
+        lines += ["", "Gain law:", ""] + law_lines(corners, record["figures"], record["design"])
+        lines += ["", "Variables:", ""] + variable_lines(record["problem"].variables, record["design"])
+    _atomic_write(report_path, "\n".join(lines) + "\n")
+    if best is not None:
+        record = records[best]
+        design = record["design"]
+        sized_law = {key: float(design[f"gain_code.{key}"][0]) for key in ("i_bleed", "i_unit")}
+        sized = sized_devices(committed, design)
+        sized[dac.CELL] = dac.devices(unit["w"], unit["l"], sized_law, i_ref, fixed)
+        header = ["# " + "-" * 76, "# reach.sizes.toml              Sizes of the best feasible bisection trial",
+                  "# " + "-" * 76,
+                  f"# Generated by {GENERATOR} --reach ({label}, limit {best:g} dBOhm). A study result, not the",
+                  "# committed design; the DAC unit is that of the sizes file it started from."]
+        _atomic_write(Path(report_path).with_name("reach.sizes.toml"),
+                      sizes.dumps(sized, sized_law, {}, header))
+    out(f"reach: best zt_max_code limit held {best if best is not None else 'none'} dBOhm after {len(trials)} "
+        f"trials, report in {report_path}")
+    return best, trials
 
 
 def report_text(corners, worst, recorded, held, margin, problem, found, rows, base, design, dac_rows, settings):
@@ -939,15 +1233,28 @@ def report_text(corners, worst, recorded, held, margin, problem, found, rows, ba
     for figure, (kind, bound) in held.items():
         lines.append(f"| {figure} | {kind} {bound:.4g} | {margin[figure][0] * SCALE[figure]:.4g} |")
     lines += ["", "## Rows the tool does not hold", ""]
-    lines += [f"- {name}: {reason}" for name, reason in REPORTED.items() if name in rows]
+    lines += [f"- {name}: {reason}" for name, reason in REPORTED.items()
+              if name in rows and not (name == "zt_max_code" and "zt_top_dbohm" in held)]
+    lines += ["", "## Gain range", "",
+              "Transimpedance at codes 0 and 15 and their difference, the worst of the cases without and with the "
+              "mean photocurrent." + (" The search held zt_max_code and the range (section Constraints)."
+                                      if "zt_top_dbohm" in held else
+                                      " The search held neither; design/sizing.toml sets stretch.zt_max_code = "
+                                      "false."), ""]
+    lines += range_lines(corners, found["figures"])
+    lines += ["", "| sizes | area um2 with the DAC | worst supply current mA | least code 15 dBOhm | least range dB |",
+              "|---|---|---|---|---|"]
+    for title, (found_area, figures) in found["compared"].items():
+        lines.append(f"| {title} | {found_area:.1f} | {float(np.nanmax(figures['idd_ma'][:, 0])):.4g} "
+                     f"| {float(np.nanmin(figures['zt_top_dbohm'][:, 0])):.2f} "
+                     f"| {float(np.nanmin(figures['zt_range_db'][:, 0])):.2f} |")
+    lines += ["", "## Gain law at tt", ""] + law_lines(corners, found["figures"], design)
     lines += ["", "## Worst figure at each corner", "",
               f"Worst of {_code_list(range(core.CODES))}, without and with the mean photocurrent; the gain steps "
               f"between every pair of neighbouring codes; the common-mode loops at {_code_list(core.CM_CODES)} "
               "without it.", ""]
     lines += figure_table(corners, worst)
-    lines += ["", "## Variables", "", "| variable | value |", "|---|---|"]
-    for variable in problem.variables:
-        lines.append(f"| {variable.name} | {float(design[variable.keys[0]][0]):.6g} |")
+    lines += ["", "## Variables", ""] + variable_lines(problem.variables, design)
     dac_settings = settings["dac"]
     lines += ["", "## Gain DAC unit", "",
               f"Relative current spread of {dac_settings['samples']} units of each size with the kit's mismatch "
@@ -998,6 +1305,7 @@ def check(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, cond
         problems.append(f"prediction {extra[0]} is recorded but not a corner of the specification")
 
     out("\n".join(figure_table(corners, corner_figures(figures))))
+    out("\n".join(["", "Gain law at tt:"] + law_lines(corners, figures, design)))
     if problems:
         raise CheckFailed(f"{sizes_path}: " + "; ".join(problems))
     out(f"size --check: {sizes_path} meets every constraint at {len(corners)} corners and "

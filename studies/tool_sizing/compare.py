@@ -27,7 +27,8 @@ FIGURES = (("zt_dbohm", "frontend"), ("bw_mhz", "frontend"), ("pm_deg", "loop"),
 ROWS = (("zt_min_code", "zt_dbohm", "frontend", "min"), ("bandwidth", "bw_mhz", "frontend", "min"),
         ("phase_margin", "pm_deg", "loop", "min"), ("input_noise", "noise_ua", "frontend", "max"),
         ("supply_current", "idd_ma", "frontend", "max"), ("gain_monotonic", "gain_step_db", "frontend", "min"),
-        ("vctrl_headroom", "vctrl_margin_v", "dac", "min"), ("cm_loop_margin", "cm_pm_deg", "settle", "min"))
+        ("vctrl_headroom", "vctrl_margin_v", "dac", "min"), ("cm_loop_margin", "cm_pm_deg", "settle", "min"),
+        ("zt_max_code", "zt_top_dbohm", "frontend", "min"))
 
 
 def bench_values(folder, bench_name, corner, samples=0):
@@ -93,7 +94,10 @@ def guard_points(folder, where, figures):
     """
     for row, name, bench_name, kind in ROWS:
         for corner in CORNERS:
-            nominal = worst(bench_values(folder, bench_name, corner)[name], kind)
+            printed = bench_values(folder, bench_name, corner)[name]
+            if name == "zt_top_dbohm" and len(printed) != 2:
+                raise SystemExit(f"frontend at {corner} printed {len(printed)} zt_top_dbohm values, not 2")
+            nominal = worst(printed, kind)
             sampled = worst([worst(values[name], kind) for values in
                              bench_values(folder, bench_name, corner, 20).values()], kind) \
                 if corner in BINDING else float("nan")

@@ -23,7 +23,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` m
 
 ## 3. Commands
 
-The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. It prints a line for every table run, every generation, every polish round and every Monte Carlo run. The search evaluates each population on every core, and a run searches again where the DAC unit changed. On a clean clone of commit ebf1c4e pinned to two cores it took 16 min 55 s and at most 1.35 GB, of which the tables took 122 s, the search 688 s and the DAC's runs 183 s (note Least-Area Sizing of the TIA, section 4.4). The same inputs give the same sizes on any number of cores. The report `build/size/report.md` states the codes that the search held, the generation of its first candidate that meets every constraint and the polish rounds.
+The main job sets up the venv, builds the gm/ID tables where they are missing, sizes the front end for the committed specification, sizes the DAC unit from 90 Monte Carlo runs (30 unit sizes at three corners), prints the predicted figures at every corner and writes the sizes into the schematics. It prints a line for every table run, every generation, every polish round and every Monte Carlo run. The search evaluates each population on every core, and a run searches again where the DAC unit changed. On a clean clone of commit ebf1c4e pinned to two cores it took 16 min 55 s and at most 1.35 GB, of which the tables took 122 s, the search 688 s and the DAC's runs 183 s (note Least-Area Sizing of the TIA, section 4.4). The same inputs give the same sizes on any number of cores. The report `build/size/report.md` states the codes that the search held, the generation of its first candidate that meets every constraint and the polish rounds, the transimpedance of codes 0 and 15 at every corner, and the gain law at tt with its least and largest step.
 
 ```
 make size
@@ -35,7 +35,9 @@ The test command sets up the venv, builds the gm/ID tables, checks the committed
 make check
 ```
 
-The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model, design rules, search and its variables, DAC unit sizing), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was, and so does a search that ends without a candidate meeting every constraint, whose message names first the rows that no candidate met, with the best figure of any.
+The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model, design rules, stretch rows held, search and its variables, DAC unit sizing), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was, and so does a search that ends without a candidate meeting every constraint. Its message names first the rows that no candidate met, with the best figure of any, and the best candidate's figures at every corner are written to `build/size/infeasible.md`.
+
+Where `[stretch] zt_max_code` is true, the search also holds the code 15 transimpedance at the `zt_max_code` limit plus its guard, and the gain range from code 0 to code 15 at the difference of the `zt_max_code` and `zt_min_code` limits, at every corner. `millrace size --reach LOW` finds the highest `zt_max_code` limit from LOW dBOhm up that the search can hold with that range. It bisects to 0.25 dB, each trial searching only until its first candidate that meets every constraint, and writes `build/size/reach.md` and the sizes of the best trial to `build/size/reach.sizes.toml`, leaving the sizes file as it was.
 
 The views include three parameter files for the benches, which `millrace annotate` writes from `design/conditions.toml` and the gain code law of the sizes file. They are listed below.
 
@@ -80,5 +82,5 @@ The folders below hold one view each.
 | `signoff/` | Sign-off configuration, locked limits and open items |
 | `doc/` | Design notes, the gm/ID tables and the design review table |
 | `benches/` | Sign-off testbenches, and in `measure/` their shared measurement files |
-| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison, the review cases, the area model and the tool's comparison with the benches, each with its run script |
+| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison, the review cases, the area model, the tool's comparison with the benches and the gain range study, each with its run script |
 | `tests/` | Tests, their inputs (`cases/`) and planted faults (`faults/`) |
