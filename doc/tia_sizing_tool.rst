@@ -846,9 +846,256 @@ code: 0.037 mA with the committed 1.09 uA and 1.09 uA.
 compares it with the hand sum. The model's supply current lies within
 1.5% of the ``frontend`` bench at the points of section 2.1.
 
-7. Not Run and Open Points
-==========================
+7. Gain Range
+=============
 
+The specification asks for at least 66 dBOhm at the least-gain code and,
+as the stretch row ``zt_max_code``, at least 78 dBOhm at the greatest, a
+gain control of about 12 dB. The committed sizes span 2.5 dB at tt (section
+7.4). Over the corners their leg is 3.1 kOhm to 3.9 kOhm at code 0 and
+3.9 kOhm to 5.2 kOhm at code 15. The study below holds the row and the
+range in the search for three designs, each a different idea and the
+second tried in two forms, and finds the highest limit that the search can
+hold for each. None reaches 78 dBOhm, so
+the committed sizes stay as they are and the row stays a listed miss.
+
+7.1 What bounds the range
+-------------------------
+
+The loop crosses near A/(2 pi Rf Cin), where A is the core gain and Cin
+the input capacitance. Code 15 must keep 286 MHz of bandwidth at its weakest
+corner, which takes about A >= 2 pi x 286 MHz x 8 kOhm x 1.6 pF, or 23, for
+the 8 kOhm leg of 78 dBOhm. Code 0 has a leg four times smaller, so at the
+corner with the most core gain it crosses four times higher per unit of A,
+and its phase margin falls with it. The core gain of the committed sizes
+is listed below, each stage's gm over its output conductance and their
+product, with the fixed 20 uA reference and with the constant-gm reference
+of section 7.3 (``studies/gain_range/spread.py``, model at the committed
+sizes).
+
+===========  =====  =====  =====  ======  ==========
+Corner       A1     A2     A3     A       A, cgm
+===========  =====  =====  =====  ======  ==========
+tt           2.20   2.96   3.20   20.8    20.9
+ss_hot       2.21   3.01   3.27   21.8    21.0
+ff_cold      2.21   2.94   3.18   20.6    20.3
+ss_cold      2.61   3.50   3.78   34.5    20.0
+ff_hot       1.84   2.51   2.66   12.3    18.2
+ss_rc_low    1.75   2.39   2.59   10.8    18.5
+ff_rc_high   2.73   3.59   3.88   38.0    21.4
+sf           2.23   3.01   3.23   21.7    21.6
+fs           2.15   2.91   3.17   19.8    19.9
+===========  =====  =====  =====  ======  ==========
+
+With the fixed reference A spreads 3.5 times, from ss_rc_low (hot, low
+resistors) to ff_rc_high (cold, high resistors), since each stage's gain is
+its pair's gm, which falls with temperature at a fixed current, times its
+sense resistor, which moves with the resistor corner. A core with A of 23
+at ss_rc_low has 80 at ff_rc_high, and code 0 there crosses near 4 GHz,
+well past the core's second pole. Two ideas follow, a core gain that does
+not spread over the corners and a core gain that rises with the code.
+
+7.2 The range in the search
+---------------------------
+
+Where ``[stretch] zt_max_code`` of ``design/sizing.toml`` is true, the
+search holds the code 15 transimpedance at the row's limit plus its guard
+(79.65 dBOhm) and the range, code 15 less code 0 at every corner and
+photocurrent case, at the ``zt_max_code`` limit less the ``zt_min_code``
+limit (12 dB). Without the range a least-area search would narrow it
+toward the 1.5 dB that fifteen steps of 0.1 dB allow, where the phase
+margin is easiest. A search that ends without a candidate meeting every
+constraint writes its best candidate's figures at every corner to
+``build/size/infeasible.md`` before it stops with exit status 2.
+
+``millrace size --reach LOW`` lowers the held limit until the search holds
+it. It tries the row's limit, then LOW, and then halves the interval until
+it is 0.25 dB wide, the range following the trial limit (for a limit of
+70 dBOhm, code 15 at 71.65 dBOhm or more and a range of 4 dB or more).
+Each trial runs the settings' search until its first candidate that meets
+every constraint, with the DAC unit of the sizes file, so the area and
+supply current of a trial are those of that candidate and not the least.
+The search is stochastic, so a trial that is not held says that this
+search with this seed found no candidate, not that none exists. The
+attempts run through ``studies/gain_range/attempts.py`` with the same
+bisection and their own circuit model, and ``studies/gain_range/run.sh``
+runs them all. Their reports are ``studies/gain_range/reach_*.md``, with
+the worst figure at each corner, the range at each corner and the gain
+law of the best trial held and of the trials next above it.
+
+7.3 Attempts
+------------
+
+Every attempt below ran the committed settings (seed 8, 216 candidates,
+200 generations at a recombination of 0.9 and 100 at 0.2) from the
+committed sizes, with the bisection from 66 dBOhm. The results are listed
+below. A limit in the last column is the least trial limit that was not
+held, with what its best candidate missed.
+
+=====================  ==========  ==========  ===========  ===========  ==========
+Attempt                Best limit  Code 15,    Area of its  Supply, its  Least limit
+                       held        least       candidate    candidate    not held
+                       (dBOhm)     (dBOhm)     (um2)        (mA)         (dBOhm)
+=====================  ==========  ==========  ===========  ===========  ==========
+Present core           68.625      70.94       4532         1.79         68.8125
+Constant-gm bias       none        none        none         none         66
+Half constant-gm       none        none        none         none         66
+Switched core gain     70.125      72.45       4775         1.54         70.3125
+=====================  ==========  ==========  ===========  ===========  ==========
+
+The committed sizes, searched without the stretch row, have 4321 um2 and
+1.50 mA at worst in the model, with code 15 at 70.83 dBOhm and a range of
+2.12 dB at worst (ss_rc_low), so they would hold a limit of 68.12 dBOhm.
+At 78 dBOhm every attempt's best candidate gave up the bandwidth of code
+15: 89 MHz at ff_hot for the present core, 98 MHz at ss_hot for the half
+constant-gm bias and 124 MHz at ff_hot for the switched core gain, against
+the 286 MHz held. The constant-gm bias met no saturation margin there
+either. The attempts ran at once on eight cores, with a ``make size`` run
+beside them for part of the time. A trial took 5 min to 22 min, and the
+attempts 76 min (present core), 26 min and 29 min (the two constant-gm
+runs, two trials each) and 91 min (switched core gain).
+
+**Present core.** The search holds every variable of section 4 as before.
+It holds 68.625 dBOhm, a code 15 of 70.28 dBOhm or more with a range of
+2.6 dB or more, and not 68.8125 dBOhm, where its best candidate missed
+the saturation of the third amplifier's tail at ss_hot by 4 mV and the
+bandwidth at ss_rc_low by 2.4 MHz. Between 69 and 72 dBOhm the saturation
+of the first amplifier's pair at ss_cold, the phase margin at ss_cold and
+the bandwidth at ss_rc_low stop it, as section 7.1 expects: the wider law
+needs more core gain for code 15 at the hot low-resistance corners, and
+code 0 then loses margin at the cold ones.
+
+**Constant-gm bias.** Every tail and bias sink mirrors the reference branch
+of a beta-multiplier cell (``studies/gain_range/constant_gm.sp``): an nfet
+diode of one unit and an nfet of four units with a ``res_high_po``
+resistor of 0.35 um by 3.64 um in its source, a 1:1 pfet mirror of
+16 um by 1 um and a start-up branch, all kit devices. Its currents at the
+nine corners come from ngspice (``constant_gm.sh``) and are listed below,
+with the gm of the diode times the resistor, which the cell holds near
+0.85. Each reached its operating point from a 1 us supply ramp. The model
+takes the reference current as ``ibias`` at each corner, and adds the
+cell's other branch and start-up and the external 20 uA reference, which
+stays for the DAC, to the supply current.
+
+===========  ===========  ============  ========  ======
+Corner       Iref (uA)    Supply (uA)   R (Ohm)   gm R
+===========  ===========  ============  ========  ======
+tt           20.02        40.68         4585      0.846
+ss_hot       19.37        39.21         5191      0.830
+ff_cold      19.78        40.57         3957      0.868
+ss_cold      13.53        27.55         4927      0.839
+ff_hot       26.40        53.45         4168      0.813
+ss_rc_low    30.92        62.54         3909      0.781
+ff_rc_high   13.05        27.06         5253      0.905
+sf           19.99        40.57         4585      0.846
+fs           20.06        40.83         4585      0.846
+===========  ===========  ============  ========  ======
+
+On the committed sizes it brings the spread of A from 3.5 to 1.19 (section
+7.1). The current spreads 2.37 times, however, and no candidate of the
+search met the saturation margins even at 66 dBOhm. The best of any
+candidate kept 8 mV of drain-source voltage over saturation against the
+50 mV held. The best candidate of the search missed it with the stage 3
+tail at ss_rc_low, where the cell gives 30.9 uA, and at ss_cold, where it
+gives 13.5 uA. That candidate met every other row with room, with a phase
+margin of 64.6 deg at worst against 56.0 deg for the committed sizes. A second
+run took half the diode's current from the cell and half from the external
+reference (16.5 uA to 25.5 uA, A spreading 1.97 times on the committed
+sizes). It missed at 66 dBOhm too, by 10 mV of saturation of the second
+common-mode amplifier's pair at ss_cold and by 0.0001 dB of the least gain
+step at ff_cold. Since neither holds every binding row in the model, the
+bias scheme is not taken into the design.
+
+**Core gain switched by b3.** The sense resistors of stages 2 and 3 gain a
+series segment (a variable each, 0.5 um to 6 um) that an nfet driven by
+``b3`` shorts at codes 0 to 7, so the core gain, and with it the loop's
+crossing, rises with the leg. Each half of the code range is evaluated as
+its own circuit, the gain step from code 7 to 8 joins the two, and the
+switch's on-resistance is left out. The area adds the segments and a
+4 um by 0.5 um switch of two fingers on each side.
+It holds 70.125 dBOhm, 1.5 dB more than the present core, with a code 15 of
+72.45 dBOhm or more and a range of 4.3 dB at worst, and not 70.3125 dBOhm,
+where the best candidate missed the bandwidth at ss_rc_low by 0.37 MHz.
+Its best trial switches 0.705 um and 0.74 um of sense resistor, 36% of
+the stage 2 and 26% of the stage 3 resistor, which raises the core gain by
+1.28 to 1.35 times at codes 8 to 15 (model at that trial's sizes). Above
+70.5 dBOhm the saturation of the common-mode amplifiers at ss_hot and
+ss_cold, their loop margin at ff_rc_high and the bandwidth at ff_hot stop
+it. One switch follows the leg only in one step. Within each half the leg
+still grows with the core gain fixed, by 21% from code 0 to 7 and by 35%
+from code 8 to 15 at tt, and the spread over the corners of section 7.1
+stays whole.
+
+7.4 Gain law in dB
+------------------
+
+The committed law, 0.93 uA of bleed and 0.93 uA a code, gives the
+transimpedance below at tt without the mean photocurrent (``millrace size
+--check``).
+
+======  ==========  ===========  =========
+Code    idac (uA)   Zt (dBOhm)   Step (dB)
+======  ==========  ===========  =========
+0       14.88       70.22
+1       13.95       70.34        0.122
+2       13.02       70.46        0.126
+3       12.09       70.59        0.130
+4       11.16       70.73        0.134
+5       10.23       70.87        0.139
+6       9.30        71.01        0.145
+7       8.37        71.16        0.150
+8       7.44        71.32        0.157
+9       6.51        71.48        0.164
+10      5.58        71.66        0.172
+11      4.65        71.84        0.181
+12      3.72        72.03        0.191
+13      2.79        72.23        0.202
+14      1.86        72.45        0.217
+15      0.93        72.68        0.234
+======  ==========  ===========  =========
+
+The steps grow from 0.122 dB (code 0 to 1) to 0.234 dB (code 14 to 15),
+since the leg's triode conductance falls in proportion to the DAC current
+while the poly resistor in parallel stays. A law wide enough for 12 dB is
+far less even: the best candidate of the present core at 78 dBOhm steps
+from 0.388 dB (code 0 to 1) to 1.779 dB (code 14 to 15) at tt. The
+specification sets no bound on the steps but their sign and the tool's
+0.1 dB.
+
+7.5 Result
+----------
+
+No attempt holds 78 dBOhm, so the committed sizes and schematics are
+unchanged, and ``signoff/pending`` keeps ``millrace:miss:zt_max_code``
+with the best figure on the schematic and a pointer to this section. The
+DAC unit, the law, the ``shorted_dac_unit`` fault patch and the layout of
+``tia_stage1`` stay as they were. The worst figure of every row on the
+schematic is listed below, from ``signoff run --only spec`` in this study
+on the committed sizes (20 samples at tt, ss_hot and ff_cold, ``settle``
+rows nominal), beside the figures of section 5.2 on the same sizes. Every
+figure repeats, so no row lost margin.
+
+==================  ==============  ================================
+Row                 Section 5.2     This study
+==================  ==============  ================================
+zt_min_code         67.63 dBOhm     67.631 dBOhm, ff_cold sample 18
+bandwidth           383 MHz         382.73 MHz, ss_hot sample 17
+phase_margin        66.6 deg        66.631 deg, ff_cold sample 18
+input_noise         0.212 uA        0.2115 uA, ss_hot sample 18
+supply_current      1.67 mA         1.6712 mA, ff_cold sample 18
+gain_monotonic      0.091 dB        0.0907 dB, ff_cold sample 5
+dac_dnl             -0.23 LSB to    -0.2282 LSB to +0.1015 LSB
+                    +0.10 LSB
+vctrl_headroom      0.355 V         0.3549 V, ss_hot sample 7
+cm_loop_margin      63.8 deg        63.778 deg, tt
+startup_settling    0.992 us        0.9923 us, ss_hot
+kick_settling       23.7 ns         23.65 ns, ss_hot
+zt_max_code         71.0 dBOhm      70.953 dBOhm, ff_cold sample 20
+Area, estimated     4321 um2        4321 um2
+==================  ==============  ================================
+
+8. Not Run and Open Points
+==========================
 The points below were not run or stay open.
 
 - The transients of the ``settle`` bench (start-up and common-mode kick)
@@ -888,3 +1135,9 @@ The points below were not run or stay open.
   feasible candidate late (generation 183 of 300).
 - The search holds four codes of the response; the check reads every code
   (section 4.2).
+- The gain range attempts of section 7 ran in the model only. Neither the
+  best trials nor the constant-gm reference were drawn in a schematic or
+  run on the benches, and each bisection ran one seed. The switched core
+  gain leaves out its switches' on-resistance and capacitance.
+- The ``zt_max_code`` guard's pieces were measured on the committed sizes
+  only, where the search does not hold the row.

@@ -852,7 +852,7 @@ def law_lines(corners, figures, design, corner="tt", candidate=0):
     zt = np.asarray(figures["zt_every_dbohm"])[names.index(corner), candidate, :, 0]
     steps = np.diff(zt)
     currents = core.idac({key: value[candidate:candidate + 1] for key, value in design.items()})[0]
-    lines = [f"| code | idac uA | zt dBOhm | step dB |", "|---|---|---|---|"]
+    lines = ["| code | idac uA | zt dBOhm | step dB |", "|---|---|---|---|"]
     for code in codes:
         step = f"{steps[code - 1]:.3f}" if code else ""
         lines.append(f"| {code} | {currents[code] * 1e6:.2f} | {zt[code]:.2f} | {step} |")
@@ -1099,7 +1099,7 @@ INFEASIBLE_NAME = "infeasible.md"
 
 def reach(low, config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, conditions_path=None,
           report_path=REACH_FILE, folder=None, resolution=0.25, out=print, problem_class=None, conditions=None,
-          label="present core", high=None):
+          label="present core", high=None, writer=f"{GENERATOR} --reach"):
     """Best zt_max_code limit that the search can hold with the gain range, by bisection from low up to the row's.
 
     Each trial holds the transimpedance of code 15 at the trial limit
@@ -1151,7 +1151,7 @@ def reach(low, config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None,
 
     best, trials = bisect_bound(feasible, float(low), high, resolution)
     lines = [f"# Gain range reach: {label}", "",
-             f"Written by {GENERATOR} --reach. Each trial holds zt_max_code at the trial limit plus its guard of "
+             f"Written by {writer}. Each trial holds zt_max_code at the trial limit plus its guard of "
              f"{settings['guard']['zt_max_code']:g} dB at every corner and the gain range, code 15 less code 0, at "
              f"the trial limit less the zt_min_code limit of {rows['zt_min_code']['min']:g} dBOhm, besides every "
              f"other constraint. A trial searches until its first candidate that meets every constraint "

@@ -222,7 +222,8 @@ def main(argv=None):
             parser.error("give the lowest limit of the bisection, or --least-area")
         else:
             optimize.reach(args.low, settings_path=args.settings, report_path=args.report,
-                           problem_class=problem_class, conditions=conditions, label=label, high=args.high)
+                           problem_class=problem_class, conditions=conditions, label=label, high=args.high,
+                           writer=f"studies/gain_range/attempts.py {args.attempt}")
     except MillraceError as error:
         print(f"attempts: {error}", file=sys.stderr)
         return 2

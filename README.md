@@ -4,7 +4,7 @@ millrace-sizer is the analog front end of an integrated optical receiver on the 
 
 ## 1. Status
 
-The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within the `dac_dnl` limit less its guard, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
+The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within the `dac_dnl` limit less its guard, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. Where its settings ask, the search also holds the stretch row `zt_max_code` with a gain range of 12 dB; a study of that range found 78 dBOhm out of reach in the model for three designs, so the committed sizes do not hold it. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
 
 ## 2. Tools
 
