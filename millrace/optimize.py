@@ -215,10 +215,16 @@ def read_settings(path=SETTINGS_FILE):
     settings["variables"] = read_variables(data["variables"], path)
     settings["dac"] = dac.read_settings(data["dac"], path)
     settings["stretch"] = read_stretch(data["stretch"], path)
-    if settings["stretch"]["zt_max_code"] and not {0, core.CODES - 1} <= set(settings["search"]["step_codes"]):
+    if settings["stretch"]["zt_max_code"]:
+        range_codes(settings, path)
+    return settings
+
+
+def range_codes(settings, path):
+    """Fail where the search's step codes leave out code 0 or 15, which bound the gain range."""
+    if not {0, core.CODES - 1} <= set(settings["search"]["step_codes"]):
         raise MillraceError(f"{path}: search.step_codes must hold codes 0 and {core.CODES - 1} when the search "
                             "holds the gain range")
-    return settings
 
 
 def read_stretch(section, path):
@@ -480,6 +486,9 @@ def worker_pool(problem, jobs):
     import multiprocessing
     if jobs < 2:
         return None
+    # One evaluation loads every table member that the model reads, so that
+    # the workers share them and never read the same open file at once.
+    problem.evaluate(problem.base)
     _problem["current"] = problem
     return multiprocessing.get_context("fork").Pool(jobs)
 
@@ -644,6 +653,13 @@ def dac_reference(conditions, sizes):
     sink = sizes["tia_bias"]["sink"]
     return conditions["ibias"] * (sink["w"] * sink["nf"] / sink["l"]) / (reference["w"] * reference["nf"]
                                                                          / reference["l"])
+
+
+def dac_weighing(committed, conditions):
+    """The unit of the sizes file, the DAC's fixed entries and its reference current, as a Problem weighs the DAC."""
+    fixed = _dac_fixed(committed)
+    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
+    return unit, fixed, dac_reference(conditions, committed)
 
 
 def _dac_fixed(sizes):
@@ -865,9 +881,6 @@ def law_lines(corners, figures, design, corner="tt", candidate=0):
 def run_search(problem, generations, recombination, progress=None, first_only=False):
     """The search of the settings on every core, and its time in s."""
     found = problem.settings["search"]
-    # One evaluation loads every table member that the model reads, so that
-    # forked workers share them and never read the same open file at once.
-    problem.evaluate(problem.base)
     pool = worker_pool(problem, spice.cores())
     problem.pool = pool
     start = time.monotonic()
@@ -920,21 +933,26 @@ def variable_lines(variables, design):
     return lines
 
 
+def candidate_lines(corners, problem, design, figures, margin):
+    """A candidate's constraints, worst figure and gain range at each corner, gain law and variables."""
+    lines = held_lines(problem.held, margin, figures, corners)
+    lines += ["", "Worst figure at each corner:", ""] + figure_table(corners, corner_figures(figures))
+    lines += ["", "Gain range at each corner:", ""] + range_lines(corners, figures)
+    lines += ["", "Gain law:", ""] + law_lines(corners, figures, design)
+    lines += ["", "Variables:", ""] + variable_lines(problem.variables, design)
+    return lines
+
+
 def infeasible_text(corners, problem, design, figures, margin, message, found):
     """Report of a search that ended without a candidate meeting every constraint: its best candidate."""
     first = "none" if found.first_feasible is None else f"generation {found.first_feasible}"
     lines = ["# Sizing report: no candidate met every constraint", "",
-             f"Written by {GENERATOR}. The sizes file was not written. {message.strip()}", "",
+             f"Written by {GENERATOR}. The sizes file was not written. {message}", "",
              f"Candidates evaluated: {problem.evaluations}; first candidate meeting every constraint: {first}. "
-             f"The best candidate below is the search's result, evaluated at {_code_list(range(core.CODES))}.", "",
-             "## Constraints of the best candidate", ""]
-    lines += held_lines(problem.held, margin, figures, corners)
-    lines += ["", "## Worst figure at each corner", ""]
-    lines += figure_table(corners, corner_figures(figures))
-    lines += ["", "## Gain range at each corner", "", "Worst of the cases without and with the mean photocurrent.",
-              ""]
-    lines += range_lines(corners, figures)
-    lines += ["", "## Variables", ""] + variable_lines(problem.variables, design)
+             f"The best candidate below is the search's result, evaluated at {_code_list(range(core.CODES))}, "
+             "each figure the worst of the cases without and with the mean photocurrent.", "",
+             "## Best candidate", ""]
+    lines += candidate_lines(corners, problem, design, figures, margin)
     return "\n".join(lines) + "\n"
 
 
@@ -1010,9 +1028,7 @@ def size(config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None, condi
     else:
         generations, recombination = (int(generations),), search_settings["recombination"][:1]
     base = core.design_from_sizes(committed, law)
-    fixed = _dac_fixed(committed)
-    i_ref = dac_reference(conditions, committed)
-    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
+    unit, fixed, i_ref = dac_weighing(committed, conditions)
     problem = Problem(base, tables, conditions, held, settings, dac=(unit, fixed, i_ref))
 
     # one model evaluation, timed for the generation count once the tables are loaded
@@ -1119,18 +1135,14 @@ def reach(low, config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None,
     conditions = found_conditions if conditions is None else conditions
     problem_class = problem_class or Problem
     settings["stretch"] = dict(settings["stretch"], zt_max_code=True)
-    if not {0, core.CODES - 1} <= set(settings["search"]["step_codes"]):
-        raise MillraceError(f"{settings_path}: search.step_codes must hold codes 0 and {core.CODES - 1} for the "
-                            "gain range")
+    range_codes(settings, settings_path)
     limit = float(rows["zt_max_code"]["min"])
     high = limit if high is None else float(high)
     if not low < high <= limit:
         raise MillraceError(f"the bisection starts below the zt_max_code limit of {limit:g} dBOhm and ends at or "
                             f"below it, got {low:g} and {high:g}")
     base = core.design_from_sizes(committed, law)
-    fixed = _dac_fixed(committed)
-    i_ref = dac_reference(found_conditions, committed)
-    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
+    unit, fixed, i_ref = dac_weighing(committed, found_conditions)
     generations, recombination = settings["search"]["generations"], settings["search"]["recombination"]
     records = {}
 
@@ -1183,11 +1195,7 @@ def reach(low, config=CONFIG_FILE, settings_path=SETTINGS_FILE, sizes_path=None,
         lines += ["", f"## {title}", ""]
         if record["message"]:
             lines += [record["message"], ""]
-        lines += held_lines(record["problem"].held, record["margin"], record["figures"], corners)
-        lines += ["", "Worst figure at each corner:", ""] + figure_table(corners, corner_figures(record["figures"]))
-        lines += ["", "Gain range at each corner:", ""] + range_lines(corners, record["figures"])
-        lines += ["", "Gain law:", ""] + law_lines(corners, record["figures"], record["design"])
-        lines += ["", "Variables:", ""] + variable_lines(record["problem"].variables, record["design"])
+        lines += candidate_lines(corners, record["problem"], record["design"], record["figures"], record["margin"])
     _atomic_write(report_path, "\n".join(lines) + "\n")
     if best is not None:
         record = records[best]

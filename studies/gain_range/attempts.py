@@ -49,14 +49,12 @@ class ConstantGm(optimize.Problem):
     The model takes that current as ibias at each corner. The cell's
     other branch and start-up draw the rest of its supply, and the
     external 20 uA reference stays for the gain DAC, so both are added to
-    the supply current.
+    the supply current, as the conditions' extra_supply_ma.
     """
-
-    extra_ma = None
 
     def evaluate(self, design, every=False):
         figures = super().evaluate(design, every)
-        figures["idd_ma"] = figures["idd_ma"] + self.extra_ma[:, :, None]
+        figures["idd_ma"] = figures["idd_ma"] + self.conditions["extra_supply_ma"][:, :, None]
         return figures
 
 
@@ -65,8 +63,7 @@ def constant_gm_setup(conditions, corners, share=1.0):
     reference, supply = reference_currents(corners)
     external = conditions["ibias"]
     diode = share * reference + (1 - share) * external
-    ConstantGm.extra_ma = (supply - diode + external) * 1e3
-    return dict(conditions, ibias=diode)
+    return dict(conditions, ibias=diode, extra_supply_ma=(supply - diode + external) * 1e3)
 
 
 # =============================================================================
@@ -139,15 +136,6 @@ class Switched(optimize.Problem):
         return found
 
 
-class SwitchedConstantGm(Switched):
-    """The switched core gain with the constant-gm bias."""
-
-    def evaluate(self, design, every=False):
-        figures = super().evaluate(design, every)
-        figures["idd_ma"] = figures["idd_ma"] + ConstantGm.extra_ma[:, :, None]
-        return figures
-
-
 # =============================================================================
 # Command
 # =============================================================================
@@ -157,52 +145,13 @@ ATTEMPTS = {
     "constant_gm": ("constant-gm bias of the core", ConstantGm),
     "half_constant_gm": ("bias of the core half constant-gm, half external", ConstantGm),
     "switched":    ("core gain switched by b3", Switched),
-    "switched_constant_gm": ("core gain switched by b3, constant-gm bias", SwitchedConstantGm),
 }
-
-
-def least_area(problem_class, conditions, label, settings_path, report_path):
-    """The settings' least-area search with the attempt's circuit and no stretch row held."""
-    from millrace import bench, sizes
-    settings, corners, _, held, found_conditions, committed, law, tables = optimize._setup(
-        optimize.CONFIG_FILE, settings_path, sizes.SIZES_FILE, bench.CONDITIONS_FILE, None)
-    settings["stretch"] = dict(settings["stretch"], zt_max_code=False)
-    base = core.design_from_sizes(committed, law)
-    fixed = optimize._dac_fixed(committed)
-    unit = {key: float(fixed["unit"][key]) for key in ("w", "l")}
-    dac = (unit, fixed, optimize.dac_reference(found_conditions, committed))
-    problem = (problem_class or optimize.Problem)(base, tables, conditions or found_conditions, held, settings,
-                                                  dac=dac)
-
-    def progress(label_now, total, kind, value, elapsed):
-        if label_now.endswith("0") or label_now.startswith("polish"):
-            print(f"least area: {label_now}, {kind} {value:.4f}, {elapsed:.0f} s", flush=True)
-    search = settings["search"]
-    found, elapsed = optimize.run_search(problem, search["generations"], search["recombination"], progress)
-    design, figures, margin, message = optimize.judge(problem, found, corners)
-    first = "none" if found.first_feasible is None else f"generation {found.first_feasible}"
-    lines = [f"# Least-area search: {label}", "",
-             f"Written by studies/gain_range/attempts.py --least-area. The search of the settings, no stretch row "
-             f"held, the DAC weighed with the unit of the sizes file. {problem.evaluations} candidates, first "
-             f"meeting every constraint in {first}, {found.polish_rounds} polish rounds, {elapsed:.0f} s.", "",
-             (message or f"Estimated area {float(problem.area(design)[0]):.1f} um2 with the DAC, worst supply "
-                         f"current {float(np.nanmax(figures['idd_ma'][:, 0])):.4g} mA."), ""]
-    lines += optimize.held_lines(problem.held, margin, figures, corners)
-    lines += ["", "Worst figure at each corner:", ""] + optimize.figure_table(corners, optimize.corner_figures(figures))
-    lines += ["", "Gain range at each corner:", ""] + optimize.range_lines(corners, figures)
-    lines += ["", "Gain law:", ""] + optimize.law_lines(corners, figures, design)
-    lines += ["", "Variables:", ""] + optimize.variable_lines(problem.variables, design)
-    Path(report_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(report_path).write_text("\n".join(lines) + "\n")
-    print(lines[4])
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bisection of the zt_max_code limit for one attempt")
     parser.add_argument("attempt", choices=sorted(ATTEMPTS))
-    parser.add_argument("low", type=float, nargs="?", help="lowest limit of the bisection, dBOhm")
-    parser.add_argument("--least-area", action="store_true",
-                        help="run the least-area search without the stretch row in place of the bisection")
+    parser.add_argument("low", type=float, help="lowest limit of the bisection, dBOhm")
     parser.add_argument("--report", required=True)
     parser.add_argument("--settings", default=str(optimize.SETTINGS_FILE))
     parser.add_argument("--high", type=float, default=None,
@@ -216,14 +165,9 @@ def main(argv=None):
         share = 0.5 if args.attempt.startswith("half") else 1.0
         conditions = constant_gm_setup(bench.load_conditions(), corners, share)
     try:
-        if args.least_area:
-            least_area(problem_class, conditions, label, args.settings, args.report)
-        elif args.low is None:
-            parser.error("give the lowest limit of the bisection, or --least-area")
-        else:
-            optimize.reach(args.low, settings_path=args.settings, report_path=args.report,
-                           problem_class=problem_class, conditions=conditions, label=label, high=args.high,
-                           writer=f"studies/gain_range/attempts.py {args.attempt}")
+        optimize.reach(args.low, settings_path=args.settings, report_path=args.report, problem_class=problem_class,
+                       conditions=conditions, label=label, high=args.high,
+                       writer=f"studies/gain_range/attempts.py {args.attempt}")
     except MillraceError as error:
         print(f"attempts: {error}", file=sys.stderr)
         return 2
