@@ -17,10 +17,13 @@ CORE_CELLS   := tia_stage1 tia_stage2 tia_stage3 tia_cmfb tia_bias
 LAYOUT_CELLS := tia_stage1
 BENCH_FILES  := build/bench/params.spice build/bench/codes.inc build/bench/frequencies.inc
 
+CACE         := $(VENV)/bin/cace
+JOBS         ?= $(shell nproc)
 XSCHEM       := xschem -n -s -q -x -r --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'
 
-.PHONY: size size-check views netlists layouts bench tables test check signoff annotate clean
+.PHONY: size size-check views netlists layouts extracted bench tables test check signoff annotate clean \
+        datasheet datasheet-short
 
 #==============================================================================
 # Main job
@@ -41,7 +44,7 @@ views: netlists layouts bench
 $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
-	$(PY) -m pip install -q -e '.[test]'
+	$(PY) -m pip install -q -e '.[test,datasheet]'
 	touch $@
 
 #==============================================================================
@@ -96,6 +99,41 @@ layouts: $(LAYOUT_CELLS:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.tcl $(wildcard layout/lib/*.tcl) layout/build.sh build/layout/sizes.tcl
 	layout/build.sh $*
 
+# The netlists that signoff extract writes, for the datasheet's extracted cells
+extracted: $(LAYOUT_CELLS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds $(CONFIG)
+	signoff extract $(CONFIG) $*
+
+#==============================================================================
+# CACE datasheet
+#==============================================================================
+
+# CACE exits 2 when a parameter misses its limit; millrace datasheet write then
+# fails unless a millrace:miss: row lists that row. The area needs the layout
+# of rx_frontend, which does not exist yet.
+DATASHEET_INPUTS := netlists bench extracted
+CACE_RUN = status=0; HOME=$${HOME:-/tmp}; mkdir -p "$$HOME/.xschem"; \
+           $(CACE) $(1) -s schematic -j $(JOBS) --no-progress-bar $(2) > $(3) 2>&1 || status=$$?; \
+           if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then \
+             tail -20 $(3); echo "CACE failed with status $$status (see $(3))" >&2; exit 1; fi
+
+datasheet: $(VENV)/installed $(DATASHEET_INPUTS)
+	$(MILLRACE) datasheet symbols --check
+	$(MILLRACE) datasheet prepare
+	rm -rf build/datasheet/runs build/datasheet/netlist
+	$(call CACE_RUN,cace/rx_frontend.yaml,-sp area,build/datasheet/cace.log)
+	$(MILLRACE) datasheet write
+
+# CI runs one parameter at tt, so that the testbenches and the flow cannot rot.
+datasheet-short: $(VENV)/installed $(DATASHEET_INPUTS)
+	$(MILLRACE) datasheet symbols --check
+	$(MILLRACE) datasheet prepare
+	$(MILLRACE) datasheet short
+	rm -rf build/datasheet/short/runs build/datasheet/short/netlist
+	$(call CACE_RUN,build/datasheet/short/rx_frontend.yaml,,build/datasheet/short/cace.log)
+	$(MILLRACE) datasheet write --short
+
 #==============================================================================
 # gm/ID tables
 #==============================================================================
@@ -120,7 +158,7 @@ signoff: views
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
-check: size-check test signoff
+check: size-check test datasheet-short signoff
 
 clean:
 	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} +

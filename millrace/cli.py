@@ -36,6 +36,26 @@ def _size(args):
         optimize.size(generations=args.generations, report_path=args.report or optimize.REPORT_FILE, **paths)
 
 
+def _datasheet(args):
+    from . import datasheet
+    if args.action == "prepare":
+        cells = datasheet.prepare()
+        print(f"datasheet: corner files and cell netlists in build/datasheet; laid out: {', '.join(cells)}")
+    elif args.action == "short":
+        path = datasheet.short_datasheet()
+        print(f"datasheet: short form in {path.relative_to(datasheet.ROOT)}")
+    elif args.action == "write":
+        from . import sheet
+        if args.short:
+            sheet.run_command(short=True, datasheet_path=datasheet.SHORT / "rx_frontend.yaml",
+                              runs_folder=datasheet.SHORT / "runs")
+        else:
+            sheet.run_command()
+    elif args.action == "symbols":
+        datasheet.symbols(check=args.check)
+        print("datasheet: primitive symbols " + ("agree with the cells' symbols" if args.check else "written"))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="millrace", description="Sizing tool for the SKY130 receiver front end")
     commands = top.add_subparsers(dest="command", required=True)
@@ -69,6 +89,17 @@ def parser():
                       help="find the highest zt_max_code limit from LOW dBOhm up that the search holds with the gain "
                            "range, by bisection to 0.25 dB; writes build/size/reach.md and leaves the sizes file")
     size.set_defaults(run=_size)
+
+    sheet = commands.add_parser("datasheet", help="inputs of the CACE datasheet and its document")
+    sheet.add_argument("action", choices=["prepare", "symbols", "short", "write"],
+                       help="prepare: corner files and cell netlists under build/datasheet; "
+                            "symbols: primitive symbols of the cells below the DUT in cace/templates; "
+                            "short: the short form of the datasheet for CI under build/datasheet/short; "
+                            "write: read the CACE run in build/datasheet/runs and write doc/datasheet")
+    sheet.add_argument("--check", action="store_true", help="with symbols: compare, and fail where one differs")
+    sheet.add_argument("--short", action="store_true",
+                       help="with write: judge the short form's run and write no document")
+    sheet.set_defaults(run=_datasheet)
 
     return top
 
