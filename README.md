@@ -4,7 +4,7 @@ millrace-sizer is the analog front end of an integrated optical receiver on the 
 
 ## 1. Status
 
-The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within the `dac_dnl` limit less its guard, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. Where its settings ask, the search also holds the stretch row `zt_max_code` with a gain range of 12 dB; a study of that range found 78 dBOhm out of reach in the model for three designs, so the committed sizes do not hold it. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
+The front end is drawn on the schematic whole: the top cell `rx_frontend` joins the three-stage core `tia_core` (cells `tia_stage1` to `tia_stage3`, `tia_cmfb` and `tia_bias`), the feedback legs `tia_feedback`, the dummy input capacitor `input_dummy_cap` and the 4-bit gain DAC `gain_dac`. `millrace size` sizes the front end for least estimated area from a model built on the gm/ID tables, holding every TIA row and the project's own common-mode and headroom rows at all nine corners of the specification with guard margins. Its search weighs the DAC's area at each gain law; the DAC's unit pfet is then sized at the law it chose, from Monte Carlo runs of the kit's mismatch sections, for a 3-sigma DNL within the `dac_dnl` limit less its guard, and the search runs again where the unit changed. Both are written into `design/rx_frontend.sizes.toml`. Where its settings ask, the search also holds the stretch row `zt_max_code` with a gain range of 12 dB; a study of that range found 78 dBOhm out of reach in the model for three designs, so the committed sizes do not hold it. The benches `frontend`, `loop`, `settle` and `dac` hold every binding row and own row on the schematic at tt, ss_hot and ff_cold, with 20 mismatch samples where the row asks for them, with the real DAC driven by its code bits. Only `tia_stage1` is laid out, and it passes DRC, LVS and extraction in sign-off. The CACE datasheet of `rx_frontend`, `doc/datasheet/rx_frontend.md`, holds every row over the three corners and the codes, the samples at tt and the characterisation beyond the rows, simulated on the schematic by xschem testbenches that measure as the sign-off benches do (note CACE Datasheet of the Front End). The open items of the specification and the parts not yet built are listed in `signoff/pending`, which CI prints after every run. The tool, its model against the benches, the sizing results and the DAC's unit sizing are in the note Least-Area Sizing of the TIA.
 
 ## 2. Tools
 
@@ -17,6 +17,7 @@ The project needs the tools below on the PATH and the SkyWater sky130A PDK under
 | xschem | Schematics and their netlists |
 | Magic | Layout generators |
 | Netgen, KLayout | Run by `signoff` for LVS and DRC |
+| CACE 2.13.0 | The datasheet, installed into the venv as the package's `datasheet` extra |
 | Python 3.11 | The `millrace` package, in a venv under `build/venv` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/rx_frontend.toml` means that the block is signed off. `SIGNOFF OPEN` means that every failure is an item of `signoff/pending`.
@@ -29,13 +30,19 @@ The main job sets up the venv, builds the gm/ID tables where they are missing, s
 make size
 ```
 
-The test command sets up the venv, builds the gm/ID tables, checks the committed sizes against the model at every corner and code (`millrace size --check`), builds the views, runs the tests, runs `signoff run` whole and prints the open items. It fails when a check, a test or sign-off fails.
+The test command sets up the venv, builds the gm/ID tables, checks the committed sizes against the model at every corner and code (`millrace size --check`), builds the views, runs the tests, runs the short form of the datasheet (`make datasheet-short`, the `frontend` parameter at tt through CACE and the same reading of its run), runs `signoff run` whole and prints the open items. It fails when a check, a test or sign-off fails.
 
 ```
 make check
 ```
 
-The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model, design rules, stretch rows held, search and its variables, DAC unit sizing), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was, and so does a search that ends without a candidate meeting every constraint. Its message names first the rows that no candidate met, with the best figure of any, and the best candidate's figures at every corner are written to `build/size/infeasible.md`.
+The datasheet command runs CACE on every parameter of `cace/rx_frontend.yaml` on the schematic source, on every core (`JOBS=N` sets the number), and writes `doc/datasheet/rx_frontend.md` with nine plots. Its run folders are under `build/datasheet/`. It fails when CACE fails to run a parameter, when a run leaves an ngspice error or an incomplete result file, and when a parameter misses its limit without a `millrace:miss:` row in `signoff/pending`. On a clean clone of commit 54d5903 pinned to two cores (`JOBS=2`) it took 2 min 5 s, of which CACE took 1 min 35 s for the 77 ngspice runs of its 11 parameters and the rest was the venv, the netlists, the layout of `tia_stage1` and its extraction.
+
+```
+make datasheet
+```
+
+The other targets are `make views` (every netlist and layout), `make netlists`, `make layouts`, `make extracted` (`signoff extract` of every laid-out cell, for the datasheet), `make bench`, `make tables`, `make size-check`, `make annotate` (writes the sizes of `design/rx_frontend.sizes.toml` into the schematics) and `make clean`. `millrace size` reads `signoff/rx_frontend.toml` and the limits file it includes, `design/conditions.toml` and its settings in `design/sizing.toml` (guard margins, model, design rules, stretch rows held, search and its variables, DAC unit sizing), and writes its report to `build/size/report.md`. A bad input stops it with exit status 2 and leaves the sizes file as it was, and so does a search that ends without a candidate meeting every constraint. Its message names first the rows that no candidate met, with the best figure of any, and the best candidate's figures at every corner are written to `build/size/infeasible.md`.
 
 Where `[stretch] zt_max_code` is true, the search also holds the code 15 transimpedance at the `zt_max_code` limit plus its guard, and the gain range from code 0 to code 15 at the difference of the `zt_max_code` and `zt_min_code` limits, at every corner. `millrace size --reach LOW` finds the highest `zt_max_code` limit from LOW dBOhm up that the search can hold with that range. It bisects to 0.25 dB, each trial searching only until its first candidate that meets every constraint, and writes `build/size/reach.md` and the sizes of the best trial to `build/size/reach.sizes.toml`, leaving the sizes file as it was.
 
@@ -80,7 +87,8 @@ The folders below hold one view each.
 | `layout/` | Magic Tcl layout generators |
 | `millrace/` | The sizing tool |
 | `signoff/` | Sign-off configuration, locked limits and open items |
-| `doc/` | Design notes, the gm/ID tables and the design review table |
+| `cace/` | CACE datasheet, its xschem testbenches and primitive cell symbols (`templates/`) and its row scripts (`scripts/`) |
+| `doc/` | Design notes, the gm/ID tables, the design review table and the datasheet (`datasheet/`, written by `make datasheet`) |
 | `benches/` | Sign-off testbenches, and in `measure/` their shared measurement files |
-| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison, the review cases, the area model, the tool's comparison with the benches and the gain range study, each with its run script |
+| `studies/` | ngspice decks of the hand sizing, the closed-loop comparison, the review cases, the area model, the tool's comparison with the benches, the gain range study and the datasheet's agreement with sign-off, each with its run script |
 | `tests/` | Tests, their inputs (`cases/`) and planted faults (`faults/`) |
