@@ -113,10 +113,11 @@ build/extracted/%.spice: build/gds/%.gds $(CONFIG)
 # fails unless a millrace:miss: row lists that row. The area needs the layout
 # of rx_frontend, which does not exist yet.
 DATASHEET_INPUTS := netlists bench extracted
-CACE_RUN = status=0; HOME=$${HOME:-/tmp}; mkdir -p "$$HOME/.xschem"; \
+CACE_RUN = status=0; start=$$(date +%s); HOME=$${HOME:-/tmp}; mkdir -p "$$HOME/.xschem"; \
            $(CACE) $(1) -s schematic -j $(JOBS) --no-progress-bar $(2) > $(3) 2>&1 || status=$$?; \
            if [ $$status -ne 0 ] && [ $$status -ne 2 ]; then \
-             tail -20 $(3); echo "CACE failed with status $$status (see $(3))" >&2; exit 1; fi
+             tail -20 $(3); echo "CACE failed with status $$status (see $(3))" >&2; exit 1; fi; \
+           echo "CACE ran $(1) in $$(( $$(date +%s) - start )) s with status $$status"
 
 datasheet: $(VENV)/installed $(DATASHEET_INPUTS)
 	$(MILLRACE) datasheet symbols --check

@@ -9,12 +9,14 @@ Design Review of the Plan
 1. Scope
 ========
 
-The millrace-sizer Architecture was reviewed three times. The first review,
+The millrace-sizer Architecture was reviewed five times. The first review,
 the Design Review of the Architecture, merged its faults into eight
 findings, and the plan was fixed for each. The second review raised three
 cases from reading the plan and the specification, with no simulation. The
 third, recorded in section 4 of the same document, read the plan before the
-closed-loop, sizing and DAC steps and added findings 9 to 16. The tables
+closed-loop, sizing and DAC steps and added findings 9 to 16. The fourth,
+before the repair, datasheet and first layout steps, added findings 17 to
+21, and the fifth, of the gain-range step, findings 22 to 26. The tables
 below name, for each finding and case, the test, row or run that covers it.
 Where that cover does not exist yet, the row names the step of the release
 plan (millrace-sizer Architecture, section 5) or the tool command that
@@ -353,3 +355,125 @@ listed below with their cover.
        Least-Area Sizing of the TIA, sections 2 and 3, and
        ``tests/test_optimize.py::test_guards_cover_the_measured_pieces``
        checks every guard of ``design/sizing.toml`` against them.
+
+5. Fourth Review
+================
+
+The review before the repair, datasheet and first layout steps raised the
+findings below. Findings 18 and 19 are covered by the datasheet, and
+finding 20 by the layout steps still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 17
+     - high
+     - A bench that reads a device's operating point through ``@m...``
+       voids every run once sign-off renumbers the extracted devices.
+     - Benches read nets and source currents only, and the headroom comes
+       from the sink's current against its drain voltage.
+     - No bench reads ``@m``. The ``dac`` bench takes ``vctrl_margin_v``
+       from ``benches/measure/headroom.inc``, whose cases are in
+       ``tests/test_measure.py`` (``test_headroom_*``). The ``frontend``
+       bench on the extracted block comes with the layout of
+       ``rx_frontend``.
+   * - 18
+     - high
+     - CACE's post-layout source gets the flat netlist of ``rx_frontend``,
+       so a testbench that opens cells below the DUT finds them undefined.
+     - The extracted netlist of each laid-out cell is included ahead of the
+       schematic ones, chosen by one datasheet condition.
+     - The ``stage1`` parameter of the datasheet runs the settle wiring with
+       the extracted ``tia_stage1`` (CACE Datasheet of the Front End,
+       section 3), and ``millrace datasheet write`` fails an extracted run
+       in which ngspice kept the schematic cell
+       (``tests/test_datasheet.py::test_an_extracted_run_must_have_used_the_extracted_cells``).
+   * - 19
+     - medium
+     - A mismatch sample's draws follow the instance order, so the
+       datasheet and sign-off need not agree sample by sample.
+     - Nominal points are compared, and the samples by mean and standard
+       deviation.
+     - ``studies/datasheet/agreement.md``, written by
+       ``studies/datasheet/run.sh``. The testbenches follow the benches'
+       instance order, so the draws agree sample by sample too.
+   * - 20
+     - high
+     - With cells laid out, the gated schematic items of ``loop``,
+       ``settle`` and ``dac`` run on the extracted cells, and the benches
+       slow down.
+     - A miss there is mended within its layout step, which also measures
+       the bench times and estimates the CI time.
+     - To come with the layout steps of the core, the feedback and the DAC.
+   * - 21
+     - medium
+     - One shared measurement cannot both raise and return NaN where no
+       crossing exists.
+     - The population function returns NaN and a scalar entry on top of it
+       raises.
+     - ``tests/test_tia.py``: ``test_bandwidth_beyond_the_grid_is_not_a_number``,
+       ``test_phase_margin_is_not_a_number_where_it_cannot_be_read`` and
+       ``test_population_measures_refuse_a_bad_input`` on the population
+       functions, the raising cases on the scalar entries.
+
+6. Fifth Review
+===============
+
+The review of the gain-range step raised the findings below, each covered
+by the gain range study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 26 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - 22
+     - high
+     - Nothing held the range, so a search holding ``zt_max_code`` alone
+       narrows the law.
+     - The tool holds a range of at least 12 dB with ``zt_max_code``.
+     - ``tests/test_gain_range.py`` (the range and the top code just either
+       side of their bounds, the worst corner in either order), and the
+       gain law at tt in the size report.
+   * - 23
+     - high
+     - The core gain spreads about 3.4 times over the corners, so the
+       stretch row looks out of reach with the present core.
+     - A study of three attempts, one shrinking the spread.
+     - Least-Area Sizing of the TIA, section 7.3: the present core, a
+       constant-gm bias, half of each, and a core gain switched by b3.
+       None holds 78 dBOhm, so the committed design is unchanged.
+   * - 24
+     - high
+     - Guards measured on the present sizes describe neither end of a new
+       law.
+     - The guard pieces are measured at codes 0 and 15 on the new design.
+     - No new design was taken, so the guards stay those of the committed
+       sizes. The ``zt_max_code`` guard of 1.65 dB covers that row's pieces
+       in ``studies/tool_sizing/guard_pieces_raised.csv``
+       (``tests/test_optimize.py::test_guards_cover_the_measured_pieces``).
+   * - 25
+     - medium
+     - A rule that no row may end worse than its limit plus guard fails any
+       design on a guarded bound.
+     - The benches meet each limit, and the model each limit plus guard.
+     - The table of every row before and after in Least-Area Sizing of the
+       TIA, section 7.5.
+   * - 26
+     - medium
+     - A search without a feasible candidate wrote nothing and gave no best
+       figure.
+     - The best candidate's figures go to a report file, and the reachable
+       limit is found by bisection.
+     - ``tests/test_gain_range.py``: ``test_infeasible_search_writes_its_best_candidate``
+       and the ``test_bisection_*`` cases.

@@ -416,6 +416,28 @@ def plot_spectra(path, runs, name, codes, scale, label, provenance, title, kind=
     _save(figure, axes, path, provenance, "spectra", title)
 
 
+def plot_bode(path, runs, provenance):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib.figure import Figure
+    figure = Figure(figsize=(6.4, 5.0), dpi=80)
+    magnitude, phase = figure.subplots(2, 1, sharex=True)
+    code_column = values(runs, "code")
+    frequency = values(runs, "frequency")
+    for code in range(16):
+        chosen = code_column == code
+        if not chosen.any():
+            raise MillraceError(f"the spectra hold no code {code}")
+        magnitude.semilogx(frequency[chosen], values(runs, "zt_db")[chosen], linewidth=1, label=f"code {code}")
+        phase.semilogx(frequency[chosen], values(runs, "zt_deg")[chosen], linewidth=1)
+    magnitude.set_ylabel("|zt| (dBOhm)")
+    magnitude.legend(fontsize=6, ncol=2)
+    phase.set_ylabel("Phase (deg)")
+    phase.set_xlabel("Frequency (Hz)")
+    phase.grid(True, which="both", linewidth=0.4, alpha=0.5)
+    _save(figure, magnitude, path, provenance, "spectra", "Transimpedance of v(outp) - v(outn) against frequency, tt")
+
+
 def plot_step(path, runs, provenance):
     figure, axes = _figure()
     code_column = values(runs, "code")
@@ -585,14 +607,15 @@ def write(out, datasheet, runs, verdicts, misses, corners, summary, provenance):
 
     # frequency response and noise
     spectra = runs["spectra"]
-    plot_spectra(out / "bode.png", spectra, "zt_db", range(16), 1.0, "Transimpedance (dBOhm)", provenance,
-                 "Transimpedance against frequency, tt")
+    plot_bode(out / "bode.png", spectra, provenance)
     plot_spectra(out / "noise_density.png", spectra, "noise_density", (0, 15), 1e12,
                  "Input noise density (pA/sqrt(Hz))", provenance, "Input-referred noise current density, tt",
                  kind="loglog")
     plot_spectra(out / "supply_rejection.png", spectra, "supply_gain_db", (0, 15), 1.0,
                  "Differential output per supply volt (dB)", provenance, "Supply to differential output, tt")
-    lines += ["## 5. Frequency Response", "", "The transimpedance of every code at tt is plotted below.", ""]
+    lines += ["## 5. Frequency Response", "", "The transimpedance of every code at tt is plotted below in "
+              "magnitude and phase. The phase starts at 180 deg, because the differential output falls for a "
+              "current drawn out of inp.", ""]
     lines += caption("bode.png", "spectra", "Transimpedance against frequency for the 16 codes at tt")
     lines += ["## 6. Noise", "", "The input-referred noise current density at codes 0 and 15 is plotted "
               "below; the row integrates it from 1 kHz to 200 MHz.", ""]
@@ -611,7 +634,8 @@ def write(out, datasheet, runs, verdicts, misses, corners, summary, provenance):
 
     # supply
     lines += ["## 8. Supply", "", "The differential output per volt of supply ripple at codes 0 and 15 is "
-              "plotted first; the supply current against temperature and supply follows.", ""]
+              "plotted first, and the supply rejection is its negative. The supply current against temperature "
+              "and supply follows.", ""]
     lines += caption("supply_rejection.png", "spectra", "Differential output per supply volt at codes 0 and 15, tt")
     supply = runs["supply"]
     current = "supply_current" if "supply_current" in supply[0].columns else "idd_a"
@@ -716,8 +740,10 @@ def run_command(short=False, datasheet_path=DATASHEET_FILE, runs_folder=RUNS, ou
 
     if short:
         lines = [f"CACE short form, {provenance.run}: {counted} ngspice runs of {', '.join(queued)}"]
-        lines += [f"  {verdict.parameter} {verdict.result}: {verdict.status}" for verdict in verdicts
-                  if verdict.parameter in queued]
+        lines += [f"  {verdict.parameter} {verdict.result}: {verdict.status}"
+                  + (f" (listed as millrace:miss:{verdict.result})" if verdict.status != "Pass"
+                     and verdict.result in misses else "")
+                  for verdict in verdicts if verdict.parameter in queued]
         print("\n".join(lines))
     else:
         missing = [name for name, parameter in datasheet["parameters"].items()

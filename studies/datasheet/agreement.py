@@ -6,7 +6,7 @@ import argparse
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -26,11 +26,45 @@ MISMATCH_CORNER = "tt_mm"
 # datasheet parameter of each bench, nominal and with samples
 NOMINAL = {"frontend": "frontend", "loop": "loop", "dac": "dac", "settle": "settle"}
 MISMATCH = {"frontend": "frontend_mc", "loop": "loop_mc", "dac": "dac_mc"}
-PARAMETERS = (*NOMINAL.values(), *MISMATCH.values())
+CHARACTERISATION = ("spectra", "step", "supply")
+PARAMETERS = (*NOMINAL.values(), *MISMATCH.values(), *CHARACTERISATION)
 
 # mean test in standard errors, two-sided confidence of the spread test
 MEAN_ERRORS = 3.0
 SPREAD_CONFIDENCE = 0.99
+
+# characterisation points
+EDGE_CODES = (0, CODES - 1)
+F_ZT = 1e6
+NOISE_BAND = (1e3, 200e6)
+STEP_CURRENT = 1e-6
+STEP_TIME = 2e-9
+STEP_WINDOW = 2e-9
+SENSE_FREQUENCY = 1e3
+SENSE_PHASE = 180.0
+SUPPLY_TEMPERATURE = 27
+SUPPLY_VOLTAGE = 1.8
+RIPPLE_FREQUENCY = 1e6
+RIPPLE_PERIODS = 4
+RIPPLE_DECK = "supply_rejection"
+RIPPLE_FOLDER = "supply_rejection_tt"
+
+# resolutions of the characterisation points
+ZT_RESOLUTION = 0.05
+NOISE_RESOLUTION = 0.005
+CURRENT_RESOLUTION = 0.01
+STEP_RESOLUTION = 0.1
+PHASE_RESOLUTION = 5.0
+RIPPLE_RESOLUTION = 0.5
+
+# The rows carry 6 significant digits, so a grid point is matched within
+# this fraction of its frequency.
+GRID_TOLERANCE = 1e-6
+
+# fit of the supply ripple: the output amplitudes of the two halves of the
+# window, and the rms residual against the amplitude
+SETTLED = 1e-3
+RESIDUAL = 0.01
 
 
 # =============================================================================
@@ -130,6 +164,149 @@ def worst_step(steps):
     return index, float(numbers[index])
 
 
+def _curve(name, axis, *arrays):
+    numbers = [np.asarray(array, float) for array in arrays]
+    if any(array.ndim != 1 for array in numbers) or len({array.size for array in numbers}) != 1:
+        raise MillraceError(f"{name}: the columns are not of one length")
+    if numbers[0].size < 2:
+        raise MillraceError(f"{name}: {numbers[0].size} points, at least two are needed")
+    if not all(np.all(np.isfinite(array)) for array in numbers):
+        raise MillraceError(f"{name}: a value is not a finite number")
+    if np.any(np.diff(numbers[0]) <= 0):
+        raise MillraceError(f"{name}: the {axis} do not rise")
+    return numbers
+
+
+def band_noise(frequencies, density, low, high):
+    """RMS of a noise density from low to high, by trapezoids of the power density linear in frequency.
+
+    The band starts on a grid point. Where high lies between two grid points,
+    the density at high is interpolated in log-log between them and the last
+    trapezoid ends at high.
+    """
+    frequency, density = _curve("noise", "frequencies", frequencies, density)
+    _finite(low, high)
+    if not 0 < low < high:
+        raise MillraceError(f"noise: the band {low:g} to {high:g} Hz does not rise from above zero")
+    if np.any(frequency <= 0) or np.any(density <= 0):
+        raise MillraceError("noise: a frequency or density is at or below zero")
+
+    on_low = np.flatnonzero(np.abs(frequency / low - 1) <= GRID_TOLERANCE)
+    if on_low.size != 1:
+        raise MillraceError(f"noise: the grid holds no point at {low:g} Hz")
+    reach = np.flatnonzero(frequency >= high * (1 - GRID_TOLERANCE))
+    if not reach.size:
+        raise MillraceError(f"noise: the grid ends at {frequency[-1]:g} Hz, short of {high:g} Hz")
+    start, top = int(on_low[0]), int(reach[0])
+    if top <= start:
+        raise MillraceError(f"noise: the grid holds no interval from {low:g} to {high:g} Hz")
+
+    if abs(frequency[top] / high - 1) <= GRID_TOLERANCE:
+        density_high = density[top]
+    else:
+        below = top - 1
+        fraction = math.log(high / frequency[below]) / math.log(frequency[top] / frequency[below])
+        density_high = math.exp(math.log(density[below])
+                                + fraction * (math.log(density[top]) - math.log(density[below])))
+    band = np.append(frequency[start:top], high)
+    power = np.append(density[start:top], density_high) ** 2
+    return math.sqrt(float(np.sum(np.diff(band) * (power[1:] + power[:-1]) / 2)))
+
+
+def settled_step(times, values, step_time=STEP_TIME, window=STEP_WINDOW):
+    """Mean over the last window less the mean before the step."""
+    time, value = _curve("step", "times", times, values)
+    if time[-1] - window < step_time:
+        raise MillraceError(f"step: the waveform ends at {time[-1]:g} s, short of the step and its final window")
+    before = value[time < step_time]
+    final = value[time >= time[-1] - window]
+    if before.size < 2 or final.size < 2:
+        raise MillraceError("step: fewer than two points before the step or in the final window")
+    step = float(final.mean() - before.mean())
+    if step == 0:
+        raise MillraceError("step: the output does not move")
+    return step
+
+
+@dataclass(frozen=True)
+class Sense:
+    step:      float
+    phase:     float
+    falls:     bool
+    inverting: bool
+    agrees:    bool
+
+
+def step_sense(step, phase, expected=SENSE_PHASE, resolution=PHASE_RESOLUTION):
+    """The output must fall for current drawn out of inp, and the low-frequency phase lie near 180 deg."""
+    _finite(step, phase)
+    if step == 0:
+        raise MillraceError("a step of zero has no sense")
+    offset = (phase - expected + 180) % 360 - 180
+    falls = step < 0
+    inverting = abs(offset) <= resolution
+    return Sense(step, phase, falls, inverting, falls and inverting)
+
+
+def sine_amplitude(times, values, frequency):
+    """Amplitude and rms residual of a least-squares fit of offset, drift, sine and cosine at frequency."""
+    time, value = _curve("ripple", "times", times, values)
+    angle = 2 * math.pi * frequency * time
+    basis = np.column_stack([np.ones_like(time), time - time.mean(), np.sin(angle), np.cos(angle)])
+    weights, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    residual = value - basis @ weights
+    return float(math.hypot(weights[2], weights[3])), float(np.sqrt(np.mean(residual**2)))
+
+
+@dataclass(frozen=True)
+class Ripple:
+    gain_db:  float
+    output:   float
+    supply:   float
+    residual: float
+    halves:   float
+
+
+def ripple_gain(times, output, supply, frequency=RIPPLE_FREQUENCY, periods=RIPPLE_PERIODS):
+    """20 log10 of the output amplitude over the supply amplitude, fitted over the last whole periods.
+
+    The grid must be uniform with a whole number of points a period. The
+    output amplitude of each half of the window is fitted too, and the two
+    must agree within SETTLED, so that the start of the sine has died away.
+    """
+    time, output, supply = _curve("ripple", "times", times, output, supply)
+    _finite(frequency)
+    if periods < 2 or periods % 2:
+        raise MillraceError(f"ripple: {periods} periods do not split into two halves")
+    steps = np.diff(time)
+    if steps.max() - steps.min() > 1e-6 * steps.mean():
+        raise MillraceError("ripple: the time grid is not uniform")
+    per_period = round(1 / (frequency * steps.mean()))
+    if per_period < 20 or abs(per_period * frequency * steps.mean() - 1) > 1e-6:
+        raise MillraceError("ripple: the grid does not hold a whole number of 20 or more points a period")
+    size = periods * per_period
+    if time.size <= size:
+        raise MillraceError(f"ripple: {time.size} points, fewer than the {periods} periods of the fit")
+
+    window = slice(time.size - size, None)
+    output_amplitude, residual = sine_amplitude(time[window], output[window], frequency)
+    supply_amplitude, supply_residual = sine_amplitude(time[window], supply[window], frequency)
+    if output_amplitude == 0 or supply_amplitude == 0:
+        raise MillraceError("ripple: the output or the supply holds no sine")
+    if residual > RESIDUAL * output_amplitude or supply_residual > RESIDUAL * supply_amplitude:
+        raise MillraceError(f"ripple: the fit leaves more than {RESIDUAL:.0%} of the amplitude, so the waveform "
+                            f"is not a sine at {frequency:g} Hz")
+    half = size // 2
+    first, _ = sine_amplitude(time[-size:-half], output[-size:-half], frequency)
+    second, _ = sine_amplitude(time[-half:], output[-half:], frequency)
+    halves = abs(second / first - 1)
+    if halves > SETTLED:
+        raise MillraceError(f"ripple: the output amplitude moves by {halves:.2%} between the halves of the fit, "
+                            f"so it has not settled")
+    return Ripple(20 * math.log10(output_amplitude / supply_amplitude), output_amplitude, supply_amplitude,
+                  residual, halves)
+
+
 # =============================================================================
 # Sign-off run logs
 # =============================================================================
@@ -227,6 +404,50 @@ def sample_logs(folder, bench, samples=SAMPLES):
 
 
 # =============================================================================
+# Supply ripple transient
+# =============================================================================
+
+RIPPLE_HEADER = ["time", "vout", "vsupply"]
+
+
+def read_ripple(text, source="ripple.txt"):
+    """Time, differential output and supply of a wrdata file with its vector names."""
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines or lines[0][1] != RIPPLE_HEADER:
+        raise MillraceError(f"{source}: the first line is not the header {' '.join(RIPPLE_HEADER)}")
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != len(RIPPLE_HEADER):
+            raise MillraceError(f"{source}:{number}: {len(words)} values for {len(RIPPLE_HEADER)} columns")
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MillraceError(f"{source}:{number}: not a row of numbers: {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MillraceError(f"{source}:{number}: a value is not finite: {' '.join(words)!r}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MillraceError(f"{source}: {len(rows)} rows, a waveform needs at least two")
+    table = np.array(rows)
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def ripple_run(folder, code):
+    """The waveforms of one code, after checking the deck's log for ngspice errors."""
+    folder = Path(folder)
+    log = folder / f"{RIPPLE_DECK}.log"
+    if not log.is_file():
+        raise MillraceError(f"{spice.where(log)} is missing, so {RIPPLE_DECK}.sp did not run there")
+    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
+        if spice.FAILURE.search(line):
+            raise MillraceError(f"{spice.where(log)}:{number}: ngspice reported '{line.strip()}'")
+    path = folder / f"ripple_code_{code}.txt"
+    if not path.is_file():
+        raise MillraceError(f"{spice.where(path)} is missing, so the transient of code {code} wrote no rows")
+    return read_ripple(path.read_text(), spice.where(path))
+
+
+# =============================================================================
 # Datasheet rows
 # =============================================================================
 
@@ -291,6 +512,25 @@ def loop_margin(run, code, loop):
         raise MillraceError(f"{spice.where(run.folder)} holds {int(chosen.sum())} rows of code {code} "
                             f"loop {loop}, not one")
     return float(margins[chosen][0])
+
+
+def code_rows(run, code, axis, *names):
+    """The columns of one code's rows, its axis rising."""
+    chosen = column(run, "code") == code
+    if not chosen.any():
+        raise MillraceError(f"{spice.where(run.folder)} holds no rows of code {code}")
+    arrays = [column(run, axis)[chosen], *[column(run, name)[chosen] for name in names]]
+    if np.any(np.diff(arrays[0]) <= 0):
+        raise MillraceError(f"{spice.where(run.folder)}: the {axis} of code {code} do not rise")
+    return arrays
+
+
+def grid_index(frequencies, frequency, source):
+    """Index of the one grid point at frequency."""
+    matches = np.flatnonzero(np.abs(np.asarray(frequencies) / frequency - 1) <= GRID_TOLERANCE)
+    if matches.size != 1:
+        raise MillraceError(f"{source}: {matches.size} grid points at {frequency:g} Hz, not one")
+    return int(matches[0])
 
 
 # =============================================================================
@@ -407,6 +647,88 @@ def sample_rows(cace, signoff, chosen):
     return rows
 
 
+@dataclass(frozen=True)
+class CheckRow:
+    figure:     str
+    unit:       str
+    code:       str
+    datasheet:  float
+    reference:  float
+    source:     str
+    point:      Point
+    resolution: str
+
+
+@dataclass
+class Characterisation:
+    rows:   list = field(default_factory=list)
+    senses: dict = field(default_factory=dict)
+    plain:  dict = field(default_factory=dict)
+
+
+def check_row(figure, unit, code, datasheet, reference, source, absolute=None, relative=None):
+    point = compare_point(datasheet, reference, absolute=absolute, relative=relative)
+    resolution = f"{absolute:g} {unit}" if absolute is not None else f"{relative * 100:g}%"
+    return CheckRow(figure, unit, str(code), datasheet, reference, source, point, resolution)
+
+
+def spectrum_noise(run, code):
+    """Input noise current in uA from the density rows of one code, referred as sign-off refers it, and as it stands.
+
+    Sign-off divides the integrated output noise by the transimpedance at
+    1 MHz, while the density is referred by the transimpedance at each
+    frequency, so the density is first multiplied by |zt(f)| / |zt(1 MHz)|.
+    """
+    frequency, density, zt_db = code_rows(run, code, "frequency", "noise_density", "zt_db")
+    gain = 10 ** (zt_db / 20)
+    reference = gain[grid_index(frequency, F_ZT, spice.where(run.folder))]
+    referred = band_noise(frequency, density * gain / reference, *NOISE_BAND) * 1e6
+    return referred, band_noise(frequency, density, *NOISE_BAND) * 1e6
+
+
+def low_frequency_phase(run, code):
+    frequency, phase = code_rows(run, code, "frequency", "zt_deg")
+    return float(phase[grid_index(frequency, SENSE_FREQUENCY, spice.where(run.folder))])
+
+
+def characterisation(cace, log, ripple_folder, chosen):
+    found = Characterisation()
+    if "spectra" in chosen:
+        run = nominal_run(cace["spectra"], "spectra")
+        zt = derived(run, "zt_1mhz", CODES)
+        for code in EDGE_CODES:
+            found.rows.append(check_row("Transimpedance at 1 MHz, spectra", "dBOhm", code, float(zt[code]),
+                                        log[("zt_dbohm", 0, code)], "sign-off zt_dbohm", absolute=ZT_RESOLUTION))
+        for code in EDGE_CODES:
+            referred, plain = spectrum_noise(run, code)
+            found.rows.append(check_row("Input noise current from the density", "uA", code, referred,
+                                        log[("noise_ua", 0, code)], "sign-off noise_ua", relative=NOISE_RESOLUTION))
+            found.plain[code] = (plain, log[("noise_ua", 0, code)])
+        gains = derived(run, "supply_gain_1mhz", len(EDGE_CODES))
+        for index, code in enumerate(EDGE_CODES):
+            ripple = ripple_gain(*ripple_run(ripple_folder, code))
+            found.rows.append(check_row("Supply to differential output at 1 MHz", "dB", code, float(gains[index]),
+                                        ripple.gain_db, f"{RIPPLE_DECK}.sp transient", absolute=RIPPLE_RESOLUTION))
+    if "step" in chosen:
+        if "spectra" not in cace:
+            raise MillraceError("the sense of the step is read against the phase of the spectra run, which the "
+                                "CACE run does not hold")
+        run, spectra = nominal_run(cace["step"], "step"), nominal_run(cace["spectra"], "spectra")
+        for code in EDGE_CODES:
+            step = settled_step(*code_rows(run, code, "time", "vout_v"))
+            found.rows.append(check_row("Transimpedance from the 1 uA step", "dBOhm", code,
+                                        20 * math.log10(abs(step) / STEP_CURRENT), log[("zt_dbohm", 0, code)],
+                                        "sign-off zt_dbohm", absolute=STEP_RESOLUTION))
+            found.senses[code] = step_sense(step, low_frequency_phase(spectra, code))
+    if "supply" in chosen:
+        run = nominal_run(cace["supply"], "supply")
+        current = row_value(run, "supply_current", code=0, temperature=SUPPLY_TEMPERATURE,
+                            vdd_v=SUPPLY_VOLTAGE) * 1e3
+        found.rows.append(check_row(f"Supply current at {SUPPLY_TEMPERATURE} C and {SUPPLY_VOLTAGE:g} V", "mA", 0,
+                                    current, log[("idd_ma", 0, 0)], "sign-off idd_ma", relative=CURRENT_RESOLUTION))
+    return found
+
+
 # =============================================================================
 # Report
 # =============================================================================
@@ -424,8 +746,16 @@ def _verdict(agrees):
     return "yes" if agrees else "**no**"
 
 
-def report(run, signoff_folder, chosen, nominal, samples, command, left_out):
+def report(run, signoff_folder, chosen, nominal, samples, found, command, left_out):
     benches = [bench for bench in NOMINAL if NOMINAL[bench] in chosen or MISMATCH.get(bench) in chosen]
+    if found.rows and "frontend" not in benches:
+        benches.insert(0, "frontend")
+    sides = [["Datasheet", f"CACE run {run.name} in {spice.where(run.parent)}", ", ".join(chosen)],
+             ["Sign-off", f"signoff sim at tt, nominal and {SAMPLES} samples, on the schematics, "
+              f"copied to {spice.where(signoff_folder)}", ", ".join(benches)]]
+    if "spectra" in chosen:
+        sides.append(["Second simulation", f"studies/datasheet/{RIPPLE_DECK}.sp at tt, run in "
+                      f"{spice.where(Path(signoff_folder) / RIPPLE_FOLDER)}", "spectra"])
     lines = [f"<!-- generated by studies/datasheet/run.sh (agreement.py) from CACE {run.name}; do not edit -->",
              "", "# Datasheet Agreement with Sign-off", "",
              "The CACE datasheet of rx_frontend (cace/rx_frontend.yaml) measures with the testbenches of "
@@ -434,25 +764,24 @@ def report(run, signoff_folder, chosen, nominal, samples, command, left_out):
              "same figure on both sides, and the mismatch samples the same statistics.", "",
              "## 1. Runs", "",
              "The runs that were compared are listed below.", ""]
-    lines += _table(["Side", "Run", "Parameters or benches"],
-                    [["Datasheet", f"CACE run {run.name} in {spice.where(run.parent)}", ", ".join(chosen)],
-                     ["Sign-off", f"signoff sim at tt, nominal and {SAMPLES} samples, on the schematics, "
-                      f"copied to {spice.where(signoff_folder)}", ", ".join(benches)]])
+    lines += _table(["Side", "Run", "Parameters or benches"], sides)
     lines += ["", f"The report was written by `{command}`."]
     if left_out:
         lines += ["", f"The parameters {', '.join(left_out)} were left out by --only and are not compared here."]
+    section = iter(range(2, 10))
 
-    lines += ["", "## 2. Nominal Points", "",
-              "Each point below is taken at tt without mismatch, and without the mean photocurrent where a "
-              "bench steps it, in the unit that the sign-off bench prints. The difference is the datasheet "
-              "value less the sign-off value, and a relative resolution is taken of the sign-off value.", ""]
-    lines += _table(["Figure", "Corner", "Code", "Datasheet", "Sign-off", "Difference", "Resolution", "Agrees"],
-                    [[f"{row.figure} ({row.unit})", CORNER, row.code, _number(row.datasheet),
-                      _number(row.signoff), f"{row.point.difference:+.3g}", row.resolution,
-                      _verdict(row.point.agrees)] for row in nominal])
+    if nominal:
+        lines += ["", f"## {next(section)}. Nominal Points", "",
+                  "Each point below is taken at tt without mismatch, and without the mean photocurrent where a "
+                  "bench steps it, in the unit that the sign-off bench prints. The difference is the datasheet "
+                  "value less the sign-off value, and a relative resolution is taken of the sign-off value.", ""]
+        lines += _table(["Figure", "Corner", "Code", "Datasheet", "Sign-off", "Difference", "Resolution", "Agrees"],
+                        [[f"{row.figure} ({row.unit})", CORNER, row.code, _number(row.datasheet),
+                          _number(row.signoff), f"{row.point.difference:+.3g}", row.resolution,
+                          _verdict(row.point.agrees)] for row in nominal])
 
     if samples:
-        lines += ["", "## 3. Mismatch Samples", "",
+        lines += ["", f"## {next(section)}. Mismatch Samples", "",
                   f"The {SAMPLES} mismatch samples at tt of each side are compared below. The means must lie "
                   f"within {MEAN_ERRORS:g} standard errors of their difference, and the ratio of the standard "
                   f"deviations (datasheet over sign-off) within the square roots of the two-sided "
@@ -474,15 +803,89 @@ def report(run, signoff_folder, chosen, nominal, samples, command, left_out):
         lines += ["", f"Both sides draw sample k with seed k. The two draws of one seed differ by at most "
                   f"{pair:.2g} of the sign-off standard deviation ({figure})."]
 
-    misses = disagreements(nominal, samples)
-    lines += ["", f"## {4 if samples else 3}. Verdict", ""]
+    if found.rows or found.senses:
+        lines += ["", f"## {next(section)}. Characterisation", ""] + characterisation_text(found)
+
+    misses = disagreements(nominal, samples, found)
+    lines += ["", f"## {next(section)}. Verdict", ""]
     if misses:
         lines += [f"{len(misses)} of the compared figures do not agree:", ""]
         lines += [f"- {miss}" for miss in misses]
     else:
-        lines += [f"All {len(nominal)} nominal points agree"
+        parts = []
+        if nominal:
+            parts.append(f"{len(nominal)} nominal points")
+        if found.rows:
+            parts.append(f"{len(found.rows)} characterisation points")
+        if found.senses:
+            parts.append(f"{len(found.senses)} step senses")
+        counted = ", ".join(parts[:-1]) + " and " + parts[-1] if len(parts) > 1 else "".join(parts)
+        lines += [f"All {counted or 'compared figures'} agree"
                   + (f", and so do the means and spreads of the {len(samples)} sample figures." if samples else ".")]
     return "\n".join(lines) + "\n"
+
+
+def characterisation_text(found):
+    lines = ["The spectra, the step response and the supply current of the datasheet are not measured by "
+             "sign-off. Each is compared at tt, at codes 0 and 15 or at code 0, with a figure of the sign-off "
+             "frontend bench, either read from the datasheet's rows or computed again from them, or with a second "
+             "simulation. The difference is the datasheet value less the reference, and a relative resolution "
+             "is taken of the reference.", ""]
+    lines += _table(["Figure", "Code", "Datasheet", "Reference", "Reference from", "Difference", "Resolution",
+                     "Agrees"],
+                    [[f"{row.figure} ({row.unit})", row.code, _number(row.datasheet), _number(row.reference),
+                      row.source, f"{row.point.difference:+.3g}", row.resolution, _verdict(row.point.agrees)]
+                     for row in found.rows])
+    figures = {row.figure for row in found.rows}
+    notes = []
+    if "Transimpedance at 1 MHz, spectra" in figures:
+        notes.append("The spectra transimpedance is the row of the 1 MHz grid point, the value that the "
+                     "datasheet gives as zt_1mhz.")
+    if "Input noise current from the density" in figures:
+        plain = ", ".join(f"{value:.4g} uA at code {code} ({(value / signoff - 1) * 100:+.2f}%)"
+                          for code, (value, signoff) in found.plain.items())
+        notes.append(
+            "The input noise current is computed from the density rows of the spectra run (dec 20 from 1 kHz). "
+            "Sign-off divides the integrated output noise by the transimpedance at 1 MHz, whereas ngspice refers "
+            "the density by the transimpedance at each frequency. Each density is therefore multiplied by "
+            "|zt(f)| / |zt(1 MHz)| from the zt_db rows of the same code, and its square is integrated linearly "
+            "in frequency by trapezoids from the 1 kHz grid point to 200 MHz. The density at 200 MHz is "
+            "interpolated in log-log between the grid points either side of it, and the last trapezoid ends "
+            "there. Sign-off integrates its own dec 20 grid from 1 kHz to 200 MHz by the power law through "
+            "adjacent points and extends it to 200 MHz by the same law. The differences in the table come "
+            f"from those two rules, and the resolution of {NOISE_RESOLUTION:.1%} leaves room for them while a "
+            "factor of 2 in power (41% in current) fails. Note that the density integrated as it stands gives "
+            f"{plain}, since the transimpedance falls towards 200 MHz, where most of the noise lies.")
+    if "Supply to differential output at 1 MHz" in figures:
+        notes.append(
+            f"The supply gain is checked by {RIPPLE_DECK}.sp, the circuit of the spectra testbench in a "
+            "transient with a 1 mV sine at 1 MHz on vdd from the operating point, for 8 us on a uniform "
+            "1 ns grid. An offset, a linear drift, a sine and a cosine at 1 MHz are fitted by least squares to "
+            f"the differential output and to vdd over the last {RIPPLE_PERIODS} whole periods, and the gain is "
+            "20 log10 of the ratio of the amplitudes. The fits of the two halves of that window must give "
+            f"output amplitudes within {SETTLED:.1%} of each other, and the residual must stay below "
+            f"{RESIDUAL:.0%} of the amplitude.")
+    if "Transimpedance from the 1 uA step" in figures:
+        notes.append(
+            "The step transimpedance is the mean of the differential output over the last 2 ns less its mean "
+            "before the step at 2 ns, divided by the 1 uA step, against the sign-off transimpedance at 1 MHz. "
+            "The last 2 ns still hold the slow tail of the step, which lies slightly above its final value, "
+            f"so the resolution is {STEP_RESOLUTION:g} dB, against the 6 dB of a factor of 2.")
+    if any(figure.startswith("Supply current at") for figure in figures):
+        notes.append(f"The supply current is the supply row at {SUPPLY_TEMPERATURE} C and {SUPPLY_VOLTAGE:g} V, "
+                     "the tt corner, at code 0.")
+    for note in notes:
+        lines += ["", note]
+
+    if found.senses:
+        lines += ["", "The photocurrent step is drawn out of inp, so the differential output must fall, and the "
+                  f"phase of the spectra transimpedance at 1 kHz must lie within {PHASE_RESOLUTION:g} deg of "
+                  f"{SENSE_PHASE:g} deg. Both are checked at each step code below.", ""]
+        lines += _table(["Code", "Step (mV)", "Output falls", "Phase at 1 kHz (deg)", "Phase near 180 deg",
+                         "Agrees"],
+                        [[str(code), f"{sense.step * 1e3:+.4g}", _verdict(sense.falls), f"{sense.phase:.4g}",
+                          _verdict(sense.inverting), _verdict(sense.agrees)] for code, sense in found.senses.items()])
+    return lines
 
 
 def pair_difference(row):
@@ -491,7 +894,7 @@ def pair_difference(row):
     return float(np.max(np.abs(np.subtract(row.datasheet, row.signoff)))) / sigma
 
 
-def disagreements(nominal, samples):
+def disagreements(nominal, samples, found=None):
     misses = [f"{row.figure} at code {row.code}: datasheet {_number(row.datasheet)}, sign-off "
               f"{_number(row.signoff)} {row.unit}, difference {row.point.difference:+.3g} beyond "
               f"{row.resolution}" for row in nominal if not row.point.agrees]
@@ -502,6 +905,15 @@ def disagreements(nominal, samples):
         if not row.spreads.agrees:
             misses.append(f"{row.figure} at code {row.code}, sample spreads: sigma ratio {row.spreads.ratio:.3f} "
                           f"outside {row.spreads.low:.3f} to {row.spreads.high:.3f}")
+    if found is not None:
+        misses += [f"{row.figure} at code {row.code}: datasheet {_number(row.datasheet)}, {row.source} "
+                   f"{_number(row.reference)} {row.unit}, difference {row.point.difference:+.3g} beyond "
+                   f"{row.resolution}" for row in found.rows if not row.point.agrees]
+        for code, sense in found.senses.items():
+            if not sense.agrees:
+                misses.append(f"Step sense at code {code}: the output steps by {sense.step * 1e3:+.4g} mV and the "
+                              f"phase at 1 kHz is {sense.phase:.4g} deg, where a fall and {SENSE_PHASE:g} deg "
+                              f"are expected")
     return misses
 
 
@@ -537,13 +949,18 @@ def compare(signoff_folder, run, datasheet_path, chosen):
     for bench, parameter in MISMATCH.items():
         if parameter in chosen:
             samples[bench] = sample_logs(signoff_folder, bench)
-    return nominal_rows(cace, signoff, chosen), sample_rows(cace, samples, chosen)
+    found = Characterisation()
+    if any(name in chosen for name in CHARACTERISATION):
+        log = signoff.get("frontend") or nominal_log(signoff_folder, "frontend")
+        found = characterisation(cace, log, Path(signoff_folder) / RIPPLE_FOLDER, chosen)
+    return nominal_rows(cace, signoff, chosen), sample_rows(cace, samples, chosen), found
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Compare the datasheet's CACE run with sign-off bench runs at tt.")
     parser.add_argument("signoff", type=Path, nargs="?", default=SIGNOFF_RUNS,
-                        help="folder of the copied signoff sim runs (default build/studies/datasheet)")
+                        help="folder of the copied signoff sim runs and the supply ripple transient "
+                             "(default build/studies/datasheet)")
     parser.add_argument("--run", type=Path, help="CACE run folder (default the one run in build/datasheet/runs)")
     parser.add_argument("--datasheet", type=Path, default=sheet.DATASHEET_FILE, help="datasheet of the run")
     parser.add_argument("--only", help="parameters to compare, with commas, while the datasheet lacks some")
@@ -553,7 +970,7 @@ def main(argv=None):
     try:
         chosen = chosen_parameters(args.only)
         run = args.run.resolve() if args.run else sheet.find_run()
-        nominal, samples = compare(args.signoff, run, args.datasheet, chosen)
+        nominal, samples, found = compare(args.signoff, run, args.datasheet, chosen)
     except MillraceError as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 2
@@ -569,10 +986,11 @@ def main(argv=None):
         options += ["--report", spice.where(args.report)]
     command = " ".join(["studies/datasheet/run.sh", *options])
     left_out = [name for name in PARAMETERS if name not in chosen]
-    args.report.write_text(report(run, args.signoff, chosen, nominal, samples, command, left_out))
-    misses = disagreements(nominal, samples)
-    print(f"agreement: {len(nominal)} nominal points and {len(samples)} sample figures of {run.name} against "
-          f"sign-off; {len(misses)} do not agree; wrote {spice.where(args.report)}")
+    args.report.write_text(report(run, args.signoff, chosen, nominal, samples, found, command, left_out))
+    misses = disagreements(nominal, samples, found)
+    print(f"agreement: {len(nominal)} nominal points, {len(samples)} sample figures, {len(found.rows)} "
+          f"characterisation points and {len(found.senses)} step senses of {run.name}; {len(misses)} do not "
+          f"agree; wrote {spice.where(args.report)}")
     for miss in misses:
         print(f"  {miss}")
     return 1 if misses else 0

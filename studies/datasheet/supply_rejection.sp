@@ -54,9 +54,12 @@ vb3     b3    0      dc 0
 let level = @vdd[dc]
 let t_stop = periods / f_ripple
 let t_step = 1 / (f_ripple * 1000)
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
 * The rows are put on a uniform grid of 1000 points a period, so that the
-* fit in agreement.py sees whole periods with equal weight.
+* fit in agreement.py takes whole periods with equal weight.
 foreach supply_code 0 15
   let code = $supply_code
   alter vb0 dc = level * bit0_code[code]
@@ -68,9 +71,6 @@ foreach supply_code 0 15
   linearize v(outp) v(outn) v(vdd)
   let vout = v(outp) - v(outn)
   let vsupply = v(vdd)
-  set wr_singlescale
-  set wr_vecnames
-  set numdgt=12
   wrdata ripple_code_{$supply_code}.txt vout vsupply
 end
 .endc

@@ -89,7 +89,7 @@ The transimpedance at 1 MHz and the -3 dB bandwidth of each code are given below
 
 ## 5. Frequency Response
 
-The transimpedance of every code at tt is plotted below.
+The transimpedance of every code at tt is plotted below in magnitude and phase. The phase starts at 180 deg, because the differential output falls for a current drawn out of inp.
 
 ![Transimpedance against frequency for the 16 codes at tt](bode.png)
 
@@ -118,7 +118,7 @@ The overshoot of the differential output after a single-ended photocurrent step 
 
 ## 8. Supply
 
-The differential output per volt of supply ripple at codes 0 and 15 is plotted first; the supply current against temperature and supply follows.
+The differential output per volt of supply ripple at codes 0 and 15 is plotted first, and the supply rejection is its negative. The supply current against temperature and supply follows.
 
 ![Differential output per supply volt at codes 0 and 15, tt](supply_rejection.png)
 

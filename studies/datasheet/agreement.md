@@ -10,8 +10,9 @@ The runs that were compared are listed below.
 
 | Side | Run | Parameters or benches |
 |---|---|---|
-| Datasheet | CACE run RUN_2026-12-23_06-21-54 in build/datasheet/runs | frontend, loop, dac, settle, frontend_mc, loop_mc, dac_mc |
+| Datasheet | CACE run RUN_2026-12-23_06-21-54 in build/datasheet/runs | frontend, loop, dac, settle, frontend_mc, loop_mc, dac_mc, spectra, step, supply |
 | Sign-off | signoff sim at tt, nominal and 20 samples, on the schematics, copied to build/studies/datasheet | frontend, loop, dac, settle |
+| Second simulation | studies/datasheet/supply_rejection.sp at tt, run in build/studies/datasheet/supply_rejection_tt | spectra |
 
 The report was written by `studies/datasheet/run.sh`.
 
@@ -52,6 +53,39 @@ The 20 mismatch samples at tt of each side are compared below. The means must li
 
 Both sides draw sample k with seed k. The two draws of one seed differ by at most 0.00018 of the sign-off standard deviation (Transimpedance at 1 MHz, code 0).
 
-## 4. Verdict
+## 4. Characterisation
 
-All 14 nominal points agree, and so do the means and spreads of the 7 sample figures.
+The spectra, the step response and the supply current of the datasheet are not measured by sign-off. Each is compared at tt, at codes 0 and 15 or at code 0, with a figure of the sign-off frontend bench, either read from the datasheet's rows or computed again from them, or with a second simulation. The difference is the datasheet value less the reference, and a relative resolution is taken of the reference.
+
+| Figure | Code | Datasheet | Reference | Reference from | Difference | Resolution | Agrees |
+|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 MHz, spectra (dBOhm) | 0 | 70.3685 | 70.3685 | sign-off zt_dbohm | +1.29e-05 | 0.05 dBOhm | yes |
+| Transimpedance at 1 MHz, spectra (dBOhm) | 15 | 72.6671 | 72.6671 | sign-off zt_dbohm | -2.11e-06 | 0.05 dBOhm | yes |
+| Input noise current from the density (uA) | 0 | 0.165394 | 0.165328 | sign-off noise_ua | +6.61e-05 | 0.5% | yes |
+| Input noise current from the density (uA) | 15 | 0.155619 | 0.155565 | sign-off noise_ua | +5.41e-05 | 0.5% | yes |
+| Supply to differential output at 1 MHz (dB) | 0 | -63.0168 | -63.0168 | supply_rejection.sp transient | +3.49e-05 | 0.5 dB | yes |
+| Supply to differential output at 1 MHz (dB) | 15 | -60.7226 | -60.7226 | supply_rejection.sp transient | -4.29e-05 | 0.5 dB | yes |
+| Transimpedance from the 1 uA step (dBOhm) | 0 | 70.3874 | 70.3685 | sign-off zt_dbohm | +0.0189 | 0.1 dBOhm | yes |
+| Transimpedance from the 1 uA step (dBOhm) | 15 | 72.7025 | 72.6671 | sign-off zt_dbohm | +0.0354 | 0.1 dBOhm | yes |
+| Supply current at 27 C and 1.8 V (mA) | 0 | 1.46842 | 1.46842 | sign-off idd_ma | -1.72e-07 | 1% | yes |
+
+The spectra transimpedance is the row of the 1 MHz grid point, the value that the datasheet gives as zt_1mhz.
+
+The input noise current is computed from the density rows of the spectra run (dec 20 from 1 kHz). Sign-off divides the integrated output noise by the transimpedance at 1 MHz, whereas ngspice refers the density by the transimpedance at each frequency. Each density is therefore multiplied by |zt(f)| / |zt(1 MHz)| from the zt_db rows of the same code, and its square is integrated linearly in frequency by trapezoids from the 1 kHz grid point to 200 MHz. The density at 200 MHz is interpolated in log-log between the grid points either side of it, and the last trapezoid ends there. Sign-off integrates its own dec 20 grid from 1 kHz to 200 MHz by the power law through adjacent points and extends it to 200 MHz by the same law. The differences in the table come from those two rules, and the resolution of 0.5% leaves room for them while a factor of 2 in power (41% in current) fails. Note that the density integrated as it stands gives 0.1665 uA at code 0 (+0.72%), 0.1606 uA at code 15 (+3.26%), since the transimpedance falls towards 200 MHz, where most of the noise lies.
+
+The supply gain is checked by supply_rejection.sp, the circuit of the spectra testbench in a transient with a 1 mV sine at 1 MHz on vdd from the operating point, for 8 us on a uniform 1 ns grid. An offset, a linear drift, a sine and a cosine at 1 MHz are fitted by least squares to the differential output and to vdd over the last 4 whole periods, and the gain is 20 log10 of the ratio of the amplitudes. The fits of the two halves of that window must give output amplitudes within 0.1% of each other, and the residual must stay below 1% of the amplitude.
+
+The step transimpedance is the mean of the differential output over the last 2 ns less its mean before the step at 2 ns, divided by the 1 uA step, against the sign-off transimpedance at 1 MHz. The last 2 ns still hold the slow tail of the step, which lies slightly above its final value, so the resolution is 0.1 dB, against the 6 dB of a factor of 2.
+
+The supply current is the supply row at 27 C and 1.8 V, the tt corner, at code 0.
+
+The photocurrent step is drawn out of inp, so the differential output must fall, and the phase of the spectra transimpedance at 1 kHz must lie within 5 deg of 180 deg. Both are checked at each step code below.
+
+| Code | Step (mV) | Output falls | Phase at 1 kHz (deg) | Phase near 180 deg | Agrees |
+|---|---|---|---|---|---|
+| 0 | -3.307 | yes | 180 | yes | yes |
+| 15 | -4.316 | yes | 180 | yes | yes |
+
+## 5. Verdict
+
+All 14 nominal points, 9 characterisation points and 2 step senses agree, and so do the means and spreads of the 7 sample figures.
