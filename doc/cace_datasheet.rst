@@ -154,13 +154,13 @@ of one seed differ by at most 0.00018 of a standard deviation.
 =======
 
 The CACE run of every parameter is 77 ngspice runs. ``make datasheet`` with
-``JOBS=2`` on a clean clone of commit 54d5903 pinned to two cores took
-2 min 5 s, of which CACE took 1 min 35 s (run RUN_2026-12-23_06-26-44 of that
+``JOBS=2`` on a clean clone of commit 4745a61 pinned to two cores took
+2 min 15 s, of which CACE took 1 min 44 s (run RUN_2026-12-23_06-37-58 of that
 clone) and the rest went to the venv, the netlists, the layout of
 ``tia_stage1`` and its extraction. In a working tree with its views built it
-took 1 min 40 s (run RUN_2026-12-23_06-21-54). CI runs the short form
+took 1 min 40 s (run RUN_2026-12-23_06-21-54, whose document is committed). CI runs the short form
 ``make datasheet-short``, the ``frontend`` parameter at tt alone, which
-steps every code in one ngspice run.
+steps every code in one ngspice run. Its CACE run took 5 s.
 
 6. Not Run
 ==========

@@ -36,7 +36,7 @@ The test command sets up the venv, builds the gm/ID tables, checks the committed
 make check
 ```
 
-The datasheet command runs CACE on every parameter of `cace/rx_frontend.yaml` on the schematic source, on every core (`JOBS=N` sets the number), and writes `doc/datasheet/rx_frontend.md` with nine plots. Its run folders are under `build/datasheet/`. It fails when CACE fails to run a parameter, when a run leaves an ngspice error or an incomplete result file, and when a parameter misses its limit without a `millrace:miss:` row in `signoff/pending`. On a clean clone of commit 54d5903 pinned to two cores (`JOBS=2`) it took 2 min 5 s, of which CACE took 1 min 35 s for the 77 ngspice runs of its 11 parameters and the rest was the venv, the netlists, the layout of `tia_stage1` and its extraction.
+The datasheet command runs CACE on every parameter of `cace/rx_frontend.yaml` on the schematic source, on every core (`JOBS=N` sets the number), and writes `doc/datasheet/rx_frontend.md` with nine plots. Its run folders are under `build/datasheet/`. It fails when CACE fails to run a parameter, when a run leaves an ngspice error or an incomplete result file, and when a parameter misses its limit without a `millrace:miss:` row in `signoff/pending`. On a clean clone of commit 4745a61 pinned to two cores (`JOBS=2`) it took 2 min 15 s, of which CACE took 1 min 44 s for the 77 ngspice runs of its 11 parameters and the rest went to the venv, the netlists, the layout of `tia_stage1` and its extraction.
 
 ```
 make datasheet
