@@ -7,6 +7,7 @@
 # condition), the primitive symbols of the cells that a testbench opens below
 # the DUT, and compares CACE's DUT netlist with the sign-off netlist.
 
+import os
 import re
 import tomllib
 from pathlib import Path
@@ -25,8 +26,8 @@ EXTRACTED = ROOT / "build" / "extracted"
 BELOW_DUT = ("tia_core", "tia_feedback", "input_dummy_cap", "gain_dac",
              "tia_stage1", "tia_stage2", "tia_stage3", "tia_cmfb", "tia_bias")
 
-# the Monte Carlo corner: the kit's mismatch section of the typical process
-MISMATCH = core.Corner("tt_mm", "tt_mm", 1.8, 27.0, "typical", "typical")
+# the Monte Carlo corner, named after the kit's mismatch section of tt
+MISMATCH = "tt_mm"
 
 
 # =============================================================================
@@ -47,8 +48,7 @@ def datasheet_corners(limits=core.LIMITS_FILE):
     typical = [corner for corner in corners if corner.name == "tt"]
     if not typical:
         raise MillraceError(f"{limits}: no corner named tt, which the Monte Carlo corner copies")
-    mismatch = core.Corner(MISMATCH.name, MISMATCH.process, typical[0].vdd, typical[0].temp,
-                           typical[0].res, typical[0].cap)
+    mismatch = core.Corner(MISMATCH, MISMATCH, typical[0].vdd, typical[0].temp, typical[0].res, typical[0].cap)
     return [*corners, mismatch]
 
 
@@ -243,7 +243,6 @@ SHORT = BUILD / "short"
 
 def short_datasheet(source=DATASHEET_FILE, folder=SHORT, parameter="frontend", corner="tt"):
     """A copy of the datasheet with one parameter at one corner, for CI."""
-    import os
     import yaml
     source, folder = Path(source), Path(folder)
     data = yaml.safe_load(source.read_text())

@@ -377,12 +377,6 @@ def _save(figure, axes, path, provenance, parameter, title):
                                    "Description": provenance.line(parameter)})
 
 
-def _by_code(runs, name, **where):
-    codes = values(runs, "code", **where)
-    numbers = values(runs, name, **where)
-    return codes, numbers
-
-
 def plot_against_code(path, runs, name, corners, scale, label, provenance, title, limit=None, mean=0):
     figure, axes = _figure()
     for corner in corners:
@@ -557,7 +551,7 @@ def write(out, datasheet, runs, verdicts, misses, corners, summary, provenance):
     """The datasheet markdown and its plots in out."""
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    names = [corner for corner in ("tt", "ss_hot", "ff_cold")]
+    names = [str(corner) for corner in datasheet["parameters"]["frontend"]["conditions"]["corner"]["enumerate"]]
     figure = iter(range(1, 100))
 
     def caption(name, parameter, text):
