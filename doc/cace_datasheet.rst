@@ -84,7 +84,10 @@ once a row: the gain steps of codes 1 to 15 and the code 15 transimpedance
 the settling times (``settle_rows.py``), the points at 1 MHz
 (``spectra_rows.py``) and the overshoot of each step (``step_rows.py``).
 Only ``step_rows.py`` computes a figure, and its tests hold it against
-waveforms of known overshoot in both senses.
+waveforms of known overshoot in both senses. Each script first reads its
+columns through ``millrace.sheet.script_columns``, which refuses a missing
+or ragged column and any value that is not a finite number, because CACE
+hands nan and ragged rows on to a script.
 
 The instances of ``loop.sch``, ``dac.sch``, ``settle.sch`` and ``stage.sch``
 are drawn in the order of the sign-off benches, because the netlist follows

@@ -9,14 +9,16 @@ Design Review of the Plan
 1. Scope
 ========
 
-The millrace-sizer Architecture was reviewed five times. The first review,
-the Design Review of the Architecture, merged its faults into eight
-findings, and the plan was fixed for each. The second review raised three
-cases from reading the plan and the specification, with no simulation. The
-third, recorded in section 4 of the same document, read the plan before the
-closed-loop, sizing and DAC steps and added findings 9 to 16. The fourth,
-before the repair, datasheet and first layout steps, added findings 17 to
-21, and the fifth, of the gain-range step, findings 22 to 26. The tables
+The Design Review of the Architecture records four reviews of the
+millrace-sizer Architecture, and section 3 below holds the cases of one more,
+the second. The first review, in sections 1 and 2 of that document, merged
+its faults into eight findings, and the plan was fixed for each. The second
+review raised three cases from reading the plan and the specification, with
+no simulation. The third, recorded in section 4 of the same document, read
+the plan before the closed-loop, sizing and DAC steps and added findings 9
+to 16. The fourth, in its section 5, came before the repair, datasheet and
+first layout steps and added findings 17 to 21, and the fifth, in its
+section 6, of the gain-range step, added findings 22 to 26. The tables
 below name, for each finding and case, the test, row or run that covers it.
 Where that cover does not exist yet, the row names the step of the release
 plan (millrace-sizer Architecture, section 5) or the tool command that

@@ -83,29 +83,56 @@ class Run:
     derived:    dict = field(default_factory=dict)
 
 
+def number_rows(lines, width, source):
+    """A table of the (line number, words) pairs given, each row exactly width finite numbers."""
+    rows = []
+    for number, words in lines:
+        if len(words) != width:
+            raise MillraceError(f"{source}:{number}: {len(words)} values for {width} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MillraceError(f"{source}:{number}: not a row of numbers: {' '.join(words)!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MillraceError(f"{source}:{number}: a value is not finite: {' '.join(words)!r}")
+        rows.append(values)
+    return np.array(rows, float).reshape(len(rows), width)
+
+
 def read_rows(path, variables):
     """Columns of a result file, one number for each variable in every row."""
     path = Path(path)
     if not path.is_file():
         raise MillraceError(f"{spice.where(path)} is missing, so its run wrote no rows")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != len(variables):
-            raise MillraceError(f"{spice.where(path)}:{number}: {len(words)} values for {len(variables)} columns")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MillraceError(f"{spice.where(path)}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MillraceError(f"{spice.where(path)}:{number}: a value is not finite: {line.strip()!r}")
-        rows.append(values)
-    if not rows:
+    lines = [(number, line.split()) for number, line in enumerate(path.read_text().splitlines(), 1) if line.split()]
+    table = number_rows(lines, len(variables), spice.where(path))
+    if not len(table):
         raise MillraceError(f"{spice.where(path)} holds no rows")
-    table = np.array(rows)
     return {name: table[:, index] for index, name in enumerate(variables) if name is not None}
+
+
+def script_columns(results, names, what):
+    """The rows of the named columns that CACE hands a row script, each value a finite number.
+
+    CACE reads a result file word by word and lets nan and ragged rows
+    through, so each script in cace/scripts checks its columns here before
+    it selects.
+    """
+    missing = [name for name in names if name not in results]
+    if missing:
+        raise ValueError(f"{what}: no column {', '.join(missing)}")
+    lengths = {len(results[name]) for name in names}
+    if len(lengths) != 1:
+        raise ValueError(f"{what}: columns differ in length ({sorted(lengths)})")
+    if lengths == {0}:
+        raise ValueError(f"{what}: the run wrote no rows")
+    rows = []
+    for index, row in enumerate(zip(*(results[name] for name in names))):
+        for name, value in zip(names, row):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{what}: row {index} holds {value!r} as {name}")
+        rows.append(tuple(float(value) for value in row))
+    return rows
 
 
 def check_logs(folder):
@@ -115,9 +142,8 @@ def check_logs(folder):
         raise MillraceError(f"{spice.where(folder)} holds no ngspice log, so ngspice did not run there")
     for log in logs:
         if log.is_file():
-            for line in log.read_text(errors="replace").splitlines():
-                if spice.FAILURE.search(line) and not BENIGN.search(line):
-                    raise MillraceError(f"ngspice reported '{line.strip()}' (see {spice.where(log)})")
+            lines = log.read_text(errors="replace").splitlines()
+            spice.check_log("\n".join(line for line in lines if not BENIGN.search(line)), log)
 
 
 def check_extracted(folder, cells):
@@ -170,7 +196,12 @@ def read_parameter(folder, parameter, defaults, scripts, laid_out=()):
             columns = read_rows(sample / f"{stem}_{index}{suffix}", variables)
             derived = {}
             if script is not None:
-                derived = script.postprocess({name: list(values) for name, values in columns.items()}, conditions)
+                try:
+                    derived = script.postprocess({name: list(values) for name, values in columns.items()},
+                                                 conditions)
+                except ValueError as error:
+                    raise MillraceError(f"row script {block['script']} refused {spice.where(sample)}: "
+                                        f"{error}") from None
                 missing = [name for name in selected if name not in derived]
                 if missing:
                     raise MillraceError(f"row script {block['script']} gave no {missing[0]} for {spice.where(sample)}")

@@ -2,21 +2,17 @@
 # test_cace_cells.py             Row scripts of the dac and settle datasheet runs
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import math
 
 import pytest
 
-from millrace import ROOT
+from millrace import ROOT, sheet
 
 SCRIPTS = ROOT / "cace" / "scripts"
 
 
 def load(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return sheet.load_script(SCRIPTS, f"{name}.py")
 
 
 dac_rows = load("dac_rows")

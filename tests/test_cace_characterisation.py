@@ -2,23 +2,19 @@
 # test_cace_characterisation.py  Row scripts of the characterisation testbenches
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import re
 
 import pytest
 
-from millrace import ROOT
+from millrace import ROOT, sheet
 
 SCRIPTS = ROOT / "cace" / "scripts"
 TEMPLATES = ROOT / "cace" / "templates"
 
 
 def script(name):
-    spec = importlib.util.spec_from_file_location(name, SCRIPTS / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return sheet.load_script(SCRIPTS, f"{name}.py")
 
 
 spectra = script("spectra_rows")

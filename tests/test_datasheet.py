@@ -2,7 +2,6 @@
 # test_datasheet.py              CACE datasheet inputs, run reading and verdicts
 # -----------------------------------------------------------------------------
 
-import importlib.util
 import math
 import subprocess
 import tomllib
@@ -17,11 +16,7 @@ SIGNOFF_NETLIST = ROOT / "build" / "netlist" / "rx_frontend.spice"
 
 
 def load_script(name):
-    path = ROOT / "cace" / "scripts" / name
-    spec = importlib.util.spec_from_file_location(path.stem, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return sheet.load_script(ROOT / "cace" / "scripts", name)
 
 
 # =============================================================================
@@ -555,3 +550,25 @@ def test_an_extracted_run_must_have_used_the_extracted_cells(tmp_path):
     (tmp_path / "ngspice_stderr.out").write_text("Warning: redefinition of .subckt tia_stage10, ignored\n")
     with pytest.raises(MillraceError, match="kept the schematic tia_stage1"):
         sheet.check_extracted(tmp_path, ["tia_stage1"])
+
+
+def test_a_row_script_that_refuses_its_rows_fails_the_run(tmp_path):
+    path = fake_run(tmp_path)
+    data = tmp_path / "runs" / "RUN_2026-12-23_00-00-00" / "parameters" / "frontend" / "run_1" / "frontend_1.data"
+    rows = data.read_text().splitlines()
+    rows[3] = rows[2]
+    data.write_text("\n".join(rows) + "\n")
+    (tmp_path / "pending").write_text("millrace:miss:zt_max_code   stretch row missed\n")
+    with pytest.raises(MillraceError, match="frontend_rows.py refused .*run_1"):
+        sheet.run_command(short=True, datasheet_path=path, runs_folder=tmp_path / "runs",
+                          pending=tmp_path / "pending")
+
+
+def test_script_columns_refuse_what_cace_lets_through():
+    rows = sheet.script_columns({"code": [0, 1], "zt": [70.0, 70.1]}, ("code", "zt"), "test rows")
+    assert rows == [(0.0, 70.0), (1.0, 70.1)]
+    for results, said in (({"code": [0]}, "no column zt"), ({"code": [0, 1], "zt": [70.0]}, "differ in length"),
+                          ({"code": [], "zt": []}, "no rows"), ({"code": [0], "zt": [math.nan]}, "holds nan"),
+                          ({"code": [True], "zt": [70.0]}, "holds True")):
+        with pytest.raises(ValueError, match=said):
+            sheet.script_columns(results, ("code", "zt"), "test rows")

@@ -4,24 +4,19 @@
 # CACE calls postprocess with every column of a run's rows, over every sample
 # when the samples are collated. Each run writes a row for each mean and code.
 
+from millrace.sheet import script_columns
+
 CODES = 16
 
 
 def _runs(results):
-    names = ("mean", "code", "zt_min_code", "gain_step_db")
-    columns = [results.get(name) for name in names]
-    if any(column is None for column in columns):
-        missing = [name for name, column in zip(names, columns) if column is None]
-        raise ValueError(f"frontend rows lack the column {missing[0]}")
-    if len({len(column) for column in columns}) != 1 or not columns[0]:
-        raise ValueError("frontend rows are empty or their columns differ in length")
-    rows = list(zip(*columns))
+    rows = script_columns(results, ("mean", "code", "zt_min_code", "gain_step_db"), "frontend rows")
     block = 2 * CODES
     if len(rows) % block:
         raise ValueError(f"frontend rows come in runs of {block}, got {len(rows)}")
     for start in range(0, len(rows), block):
         run = rows[start:start + block]
-        keys = sorted((int(mean), int(code)) for mean, code, *_ in run)
+        keys = sorted((mean, code) for mean, code, *_ in run)
         if keys != [(mean, code) for mean in (0, 1) for code in range(CODES)]:
             raise ValueError("a frontend run does not hold codes 0 to 15 once each, without and with the mean")
         yield run

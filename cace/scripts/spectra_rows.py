@@ -2,7 +2,7 @@
 # spectra_rows.py                Spectra rows picked at 1 MHz
 # -----------------------------------------------------------------------------
 
-import math
+from millrace.sheet import script_columns
 
 COLUMNS = ("code", "frequency", "zt_db", "zt_deg", "noise_density", "supply_gain_db")
 CODES = tuple(range(16))
@@ -16,23 +16,9 @@ FREQUENCY_TOLERANCE = 1e-6
 
 def read_rows(results):
     """Rows of one run as dicts, after checking every column and value."""
-    missing = [name for name in COLUMNS if name not in results]
-    if missing:
-        raise ValueError(f"spectra rows: no column {', '.join(missing)}")
-    lengths = {len(results[name]) for name in COLUMNS}
-    if len(lengths) != 1:
-        raise ValueError(f"spectra rows: columns differ in length ({sorted(lengths)})")
-    if lengths == {0}:
-        raise ValueError("spectra rows: the run wrote no rows")
-
     rows = []
-    for index in range(lengths.pop()):
-        row = {}
-        for name in COLUMNS:
-            value = results[name][index]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"spectra rows: row {index} holds {value!r} as {name}")
-            row[name] = float(value)
+    for index, values in enumerate(script_columns(results, COLUMNS, "spectra rows")):
+        row = dict(zip(COLUMNS, values))
         if row["code"] not in CODES:
             raise ValueError(f"spectra rows: row {index} names code {row['code']:g}")
         if row["frequency"] <= 0 or row["noise_density"] <= 0:

@@ -4,6 +4,8 @@
 
 import math
 
+from millrace.sheet import script_columns
+
 COLUMNS = ("code", "time", "vout_v")
 STEP_CODES = (0, 15)
 STEP_TIME = 2e-9
@@ -17,22 +19,8 @@ RESOLUTION = 1e-4
 
 def read_waveforms(results):
     """Time and output of each step code, after checking every column and value."""
-    missing = [name for name in COLUMNS if name not in results]
-    if missing:
-        raise ValueError(f"step rows: no column {', '.join(missing)}")
-    lengths = {len(results[name]) for name in COLUMNS}
-    if len(lengths) != 1:
-        raise ValueError(f"step rows: columns differ in length ({sorted(lengths)})")
-    if lengths == {0}:
-        raise ValueError("step rows: the run wrote no rows")
-
     waveforms = {code: ([], []) for code in STEP_CODES}
-    for index in range(lengths.pop()):
-        row = [results[name][index] for name in COLUMNS]
-        for name, value in zip(COLUMNS, row):
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise ValueError(f"step rows: row {index} holds {value!r} as {name}")
-        code, time, vout = (float(value) for value in row)
+    for index, (code, time, vout) in enumerate(script_columns(results, COLUMNS, "step rows")):
         if code not in STEP_CODES:
             raise ValueError(f"step rows: row {index} names code {code:g}")
         waveforms[code][0].append(time)

@@ -380,9 +380,7 @@ def read_log(path, bench):
     if not path.is_file():
         raise MillraceError(f"{spice.where(path)} is missing, so sign-off did not run {bench} there")
     text = path.read_text(errors="replace")
-    for number, line in enumerate(text.splitlines(), 1):
-        if spice.FAILURE.search(line):
-            raise MillraceError(f"{spice.where(path)}:{number}: ngspice reported '{line.strip()}'")
+    spice.check_log(text, path)
     return read_printed(text, LAYOUTS[bench], spice.where(path))
 
 
@@ -415,20 +413,9 @@ def read_ripple(text, source="ripple.txt"):
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
     if not lines or lines[0][1] != RIPPLE_HEADER:
         raise MillraceError(f"{source}: the first line is not the header {' '.join(RIPPLE_HEADER)}")
-    rows = []
-    for number, words in lines[1:]:
-        if len(words) != len(RIPPLE_HEADER):
-            raise MillraceError(f"{source}:{number}: {len(words)} values for {len(RIPPLE_HEADER)} columns")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise MillraceError(f"{source}:{number}: not a row of numbers: {' '.join(words)!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MillraceError(f"{source}:{number}: a value is not finite: {' '.join(words)!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise MillraceError(f"{source}: {len(rows)} rows, a waveform needs at least two")
-    table = np.array(rows)
+    table = sheet.number_rows(lines[1:], len(RIPPLE_HEADER), source)
+    if len(table) < 2:
+        raise MillraceError(f"{source}: {len(table)} rows, a waveform needs at least two")
     return table[:, 0], table[:, 1], table[:, 2]
 
 
@@ -438,9 +425,7 @@ def ripple_run(folder, code):
     log = folder / f"{RIPPLE_DECK}.log"
     if not log.is_file():
         raise MillraceError(f"{spice.where(log)} is missing, so {RIPPLE_DECK}.sp did not run there")
-    for number, line in enumerate(log.read_text(errors="replace").splitlines(), 1):
-        if spice.FAILURE.search(line):
-            raise MillraceError(f"{spice.where(log)}:{number}: ngspice reported '{line.strip()}'")
+    spice.check_log(log.read_text(errors="replace"), log)
     path = folder / f"ripple_code_{code}.txt"
     if not path.is_file():
         raise MillraceError(f"{spice.where(path)} is missing, so the transient of code {code} wrote no rows")
