@@ -23,7 +23,7 @@ XSCHEM       := xschem -n -s -q -x -r --rcfile xschem/xschemrc \
                 --tcl 'set undo_type memory; set lvs_netlist 1; set top_subckt 1'
 
 .PHONY: size size-check views netlists layouts extracted bench tables test check signoff annotate clean \
-        datasheet datasheet-short
+        datasheet datasheet-inputs datasheet-short
 
 #==============================================================================
 # Main job
@@ -119,17 +119,18 @@ CACE_RUN = status=0; start=$$(date +%s); HOME=$${HOME:-/tmp}; mkdir -p "$$HOME/.
              tail -20 $(3); echo "CACE failed with status $$status (see $(3))" >&2; exit 1; fi; \
            echo "CACE ran $(1) in $$(( $$(date +%s) - start )) s with status $$status"
 
-datasheet: $(VENV)/installed $(DATASHEET_INPUTS)
+# primitive symbols against the cells, corner files and cell netlist lists
+datasheet-inputs: $(VENV)/installed $(DATASHEET_INPUTS)
 	$(MILLRACE) datasheet symbols --check
 	$(MILLRACE) datasheet prepare
+
+datasheet: datasheet-inputs
 	rm -rf build/datasheet/runs build/datasheet/netlist
 	$(call CACE_RUN,cace/rx_frontend.yaml,-sp area,build/datasheet/cace.log)
 	$(MILLRACE) datasheet write
 
 # CI runs one parameter at tt, so that the testbenches and the flow cannot rot.
-datasheet-short: $(VENV)/installed $(DATASHEET_INPUTS)
-	$(MILLRACE) datasheet symbols --check
-	$(MILLRACE) datasheet prepare
+datasheet-short: datasheet-inputs
 	$(MILLRACE) datasheet short
 	rm -rf build/datasheet/short/runs build/datasheet/short/netlist
 	$(call CACE_RUN,build/datasheet/short/rx_frontend.yaml,,build/datasheet/short/cace.log)
