@@ -649,7 +649,7 @@ def write(out, datasheet, runs, verdicts, misses, corners, summary, provenance):
     # step response
     step = runs["step"]
     plot_step(out / "step.png", step, provenance)
-    lines += ["## 7. Step Response", "", "The overshoot of the differential output at tt on the schematic, "
+    lines += ["## 7. Step Response", "", "The overshoot of the differential output at tt, "
               "after a 1 uA photocurrent step at inp with a 10 ps edge, is taken against the mean output 8 to "
               "10 ns after the step. The output is still settling then, so its overshoot against the settled "
               "output is larger. The table gives it at codes 0 and 15.", ""]

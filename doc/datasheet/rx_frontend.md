@@ -105,7 +105,7 @@ The input-referred noise current density at codes 0 and 15 is plotted below; the
 
 ## 7. Step Response
 
-The overshoot of the differential output at tt on the schematic, after a 1 uA photocurrent step at inp with a 10 ps edge, is taken against the mean output 8 to 10 ns after the step. The output is still settling then, so its overshoot against the settled output is larger. The table gives it at codes 0 and 15.
+The overshoot of the differential output at tt, after a 1 uA photocurrent step at inp with a 10 ps edge, is taken against the mean output 8 to 10 ns after the step. The output is still settling then, so its overshoot against the settled output is larger. The table gives it at codes 0 and 15.
 
 | Code | Overshoot (%) |
 |---|---|
